@@ -24,7 +24,7 @@ XMt32n trim3_buf trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 XMt32p trim3_buf trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * constant-gm core
-* lvt at W/L 1/8, twice the pair unit's current density at code 8: the core's gm R then
+* lvt at W/L 1/8, 2.2 times the pair unit's current density at code 8: the core's gm R then
 * falls with temperature as the pairs' gm does at their own density, so the held-code Gm
 * tracks 1/R (tt code 8, 1.7 V, -40/85 C: -0.5/-2.8 %, against +4.3/-6.3 % at W/L 1/2).
 * L = 8 for matching and output resistance.
@@ -52,8 +52,9 @@ XMsd kick ref_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29
 XMsk ref_gate_p kick ref_gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * copy I_ref (units as XMp2)
-* 11/16 I_ref feeds the coarse stage, so code 8 gives I_u = I_ref
-XMpc coarse_gate ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=11 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10/16 I_ref feeds the coarse stage, so code 8 gives I_u = 10/11 I_ref: f0 at tt
+* sits 1.2 % under 2 MHz and the codes searched at ss and ff stay off the range ends
+XMpc coarse_gate ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpf vbf ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 21/16 I_ref sets the fixed part of the common-mode offset
 XMpx cm_source ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=21 m=21 ad=1.16 as=1.16 pd=8.58 ps=8.58

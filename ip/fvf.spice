@@ -2,10 +2,11 @@
 .subckt fvf in out fbo fbi vbf vdd vss
 
 * mirror the fixed 3 uA sink x4 into the follower, 15 uA in all
+* Every device is a w=4 unit repeated, never fingers, so each takes the bin of its own width.
 XMr pg vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.38 uA/um: Vsg 1.2 V at ss -40 C leaves 0.5 V on XMr at 1.7 V
-XMpr pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMpb fbo pgf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMpr pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb fbo pgf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror gate filter
 * The mirror's own noise was 15 % of the filter's input noise at ss, 85 C: 520 kOhm
@@ -15,7 +16,7 @@ XCf pgf vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * follower
 * gm/ID 18 at 12 uA: out sits near vcm - 0.62 V, input capacitance about 7 fF
-XM1 fbo in out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM1 fbo in out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shunt device
 * Vgs 0.74 V, Vdsat 0.14 V at tt: centres out between its Vdsat and fbo - Vdsat(XM1)
