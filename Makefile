@@ -22,7 +22,7 @@ signoff:
 # quadrature AC response at tt, plotted
 demo:
 	signoff sim signoff/cbpf.toml ac --corner tt
-	$(PYTHON) tools/plot_ac.py $(DEMO_RUN) docs/img/ac_tt.png
+	$(PYTHON) tools/plot_ac.py $(DEMO_RUN) doc/img/ac_tt.png
 
 # gm/ID tables of the kit's devices
 tables:

@@ -6,7 +6,7 @@ through 1 kOhm), and one gm cell of each size hangs on those lines. Each cell's
 outputs are held at v(vcm) by ammeters, its load gate is driven by a bench loop
 that zeroes the common-mode output current, and its inputs sit at vcm with 1 V
 differential AC at 100 kHz. Gm = current into outp per differential volt.
-Writes docs/gmcode_<corner>.md and docs/img/gmcode_<corner>.png.
+Writes doc/gmcode_<corner>.md and doc/img/gmcode_<corner>.png.
 """
 import argparse
 import re
@@ -212,12 +212,12 @@ def main():
         lines += ["", "Operating point found by gmin or source stepping (it completed, and the "
                   "bias current, load gate and common-mode current were checked) at codes "
                   + ", ".join(stepped) + "."]
-    docs = ROOT / "docs"
+    docs = ROOT / "doc"
     (docs / "img").mkdir(parents=True, exist_ok=True)
     (docs / f"gmcode_{corner}.md").write_text("\n".join(lines) + "\n")
     plot(rows, corner, docs / "img" / f"gmcode_{corner}.png")
     print(summary)
-    print(f"gmcode: wrote docs/gmcode_{corner}.md and docs/img/gmcode_{corner}.png")
+    print(f"gmcode: wrote doc/gmcode_{corner}.md and doc/img/gmcode_{corner}.png")
     bad = [code for (code, _), s in zip(rows, spreads) if s > LAW_TOL_PCT]
     if bad:
         sys.exit(f"gmcode: sizes do not follow one law (spread > {LAW_TOL_PCT} %) at codes "

@@ -7,7 +7,7 @@ four inputs at vcm through 1 kOhm and the outputs loaded with 1 pF. A first
 ngspice pass lists the flattened devices ('listing e'), a second solves the
 operating point and prints each device's vds, vgs, vth, vdsat and id. An
 operating point that needed gmin or source stepping, or a transient op, is a
-failure. Writes docs/optable_<corner>_code<code>.md and prints the worst ten.
+failure. Writes doc/optable_<corner>_code<code>.md and prints the worst ten.
 """
 import argparse
 import re
@@ -312,12 +312,12 @@ def main():
                  f"supply {nodes['idd'] * 1e6:.1f} uA)")
     devices = [dict(described[name], **classify(values[name])) for name in names]
     lines, meant, flagged = report(devices, nodes, notes, corner, code)
-    out = ROOT / "docs" / f"optable_{corner}_code{code}.md"
+    out = ROOT / "doc" / f"optable_{corner}_code{code}.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     print(f"optable: {len(devices)} devices, {len(flagged)} flagged in triode; worst ten:")
     print("\n".join(HEAD + [row(d) for d in meant[:10]]))
-    print(f"optable: wrote docs/{out.name}")
+    print(f"optable: wrote doc/{out.name}")
 
 
 if __name__ == "__main__":

@@ -78,10 +78,10 @@ the search); the worst column is over tt, ss and ff, with the corner named.
 The passband gain at 2 MHz is -1.04 dB at tt, most of it the output buffers' body
 effect (gain 0.86). The quadrature response at tt (`make demo`, from the ac run at tt):
 
-![Quadrature response at tt](docs/img/ac_tt.png)
+![Quadrature response at tt](doc/img/ac_tt.png)
 
 Open items, each with its reason, are listed in signoff/pending: the IM3 and noise rows
-(three recorded attempts each in docs/notes.md), the Python model, the control logic and
+(three recorded attempts each in doc/notes.md), the Python model, the control logic and
 its flow, the drawn and extracted first pole section, and the planted faults. Until the
 first section is drawn, image rejection is judged on its schematic.
 
@@ -92,7 +92,7 @@ matplotlib and pytest, and `signoff`, the sign-off command of this workplace. Th
 last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
 
-Run the main job, the quadrature AC response at tt plotted to docs/img/ac_tt.png:
+Run the main job, the quadrature AC response at tt plotted to doc/img/ac_tt.png:
 
     make demo
 
@@ -103,8 +103,8 @@ configuration in signoff/):
 
 `make tables` regenerates the gm/ID tables in sizing/tables, from which the devices are
 sized. Two design aids are make targets, not sign-off rows: `make gmcode` (Gm per unit
-against trim code for every cell size, docs/gmcode_tt.md) and `make optable` (Vds - Vdsat
-of every device at ss, -40 C, 1.7 V, code 15, docs/optable_ss_code15.md). .ci/run installs what the tests use and runs `make test` with an empty HOME.
+against trim code for every cell size, doc/gmcode_tt.md) and `make optable` (Vds - Vdsat
+of every device at ss, -40 C, 1.7 V, code 15, doc/optable_ss_code15.md). .ci/run installs what the tests use and runs `make test` with an empty HOME.
 
 ## Verification
 
