@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/cbpf.sim.ac/spec/ac/tt
 
-.PHONY: test unit signoff demo tables gmcode optable
+.PHONY: test unit signoff demo tables gmcode optable mismatch crossings layout
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
@@ -11,13 +11,17 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config; status=$$?; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# pole1 drawn by its gdstk script, with a picture for the docs
+layout:
+	$(PYTHON) layout/pole1.py build/gds/pole1.gds doc/img/pole1_layout.png
 
 # quadrature AC response at tt, plotted
 demo:
@@ -35,3 +39,24 @@ gmcode:
 # Vds - Vdsat of every device at ss, -40 C, 1.7 V, code 15 (design aid)
 optable:
 	$(PYTHON) sizing/optable.py --corner ss --code 15
+
+# load currents and margins under 10 mismatch samples, at the searched codes
+mismatch:
+	$(PYTHON) sizing/optable.py --samples 10 --corner tt ss --code 8 14
+
+# each block's shortest bench at the crossing corners, outside CI
+CROSSINGS_OUT ?= build/crossings
+JOBS ?= 3
+crossings: layout
+	mkdir -p $(CROSSINGS_OUT)
+	$(PYTHON) tools/crossings.py config > build/crossings.toml
+	signoff validate build/crossings.toml
+	@status=0; \
+	for corner in $$($(PYTHON) tools/crossings.py names); do \
+	  echo "crossing $$corner"; \
+	  signoff sim build/crossings.toml $$($(PYTHON) tools/crossings.py benches) --corner $$corner \
+	    -j $(JOBS) --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.txt 2>&1 || status=1; \
+	  grep "^row " $(CROSSINGS_OUT)/$$corner.txt || true; \
+	done; \
+	$(PYTHON) tools/crossings.py table $(CROSSINGS_OUT); \
+	exit $$status

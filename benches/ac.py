@@ -9,7 +9,7 @@ from tools import filterbench as fb, measure, spice  # noqa: E402
 
 def main():
     session = spice.Session()
-    code, _ = fb.trim_search(session)
+    code, prefix = fb.trim_code(session)
 
     # reset code, then the held code on both sidebands, at the run's own conditions
     held = "\n".join(f"alter @vtrim{k}[dc] = {session.vdd * bit:g}" for k, bit in enumerate(fb.bits(code)))
@@ -38,12 +38,17 @@ wrdata neg.txt outi outq"""
     f0 = measure.centre(f, pos["outi"])
     wanted = [measure.at_frequency(f, pos[k], fb.F_CENTRE) for k in ("outi", "outq")]
     image = [measure.at_frequency(f, neg[k], fb.F_CENTRE) for k in ("outi", "outq")]
-    print(f"f0_pre_pct = {fb.percent(f0_pre):.3f}")
-    print(f"code = {code}")
-    print(f"f0_err_pct = {fb.percent(f0):.3f}")
-    print(f"irr_db = {measure.image_rejection_db(wanted, image):.3f}")
-    print(f"ripple_db = {measure.ripple_db(f, pos['outi'], 1.5e6, 2.5e6):.4f}")
-    print(f"gain_db = {fb.db(abs(wanted[0])):.4f}")
+    figures = {
+        "f0_pre_pct": f"{fb.percent(f0_pre):.3f}",
+        "code": f"{code}",
+        "f0_err_pct": f"{fb.percent(f0):.3f}",
+        "irr_db": f"{measure.image_rejection_db(wanted, image):.3f}",
+        "ripple_db": f"{measure.ripple_db(f, pos['outi'], 1.5e6, 2.5e6):.4f}",
+        "ripple_centred_db": f"{measure.centred_ripple_db(f, pos['outi']):.4f}",
+        "gain_db": f"{fb.db(abs(wanted[0])):.4f}",
+    }
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ POWER_WINDOW = 5e-6
 
 def main():
     session = spice.Session()
-    code, _ = fb.trim_search(session)
+    code, prefix = fb.trim_code(session)
 
     # supply, en and the reset code ramp up together; the searched code is set late
     ramp = f"PWL(0 0 {RAMP:g} {{vdd}})"
@@ -41,9 +41,9 @@ def main():
     leak = measure.tone(t, z, -fb.F_CENTRE, T_CODE - GUARD - WINDOW, T_CODE - GUARD)
     image = (abs(mirror) ** 2 + abs(leak) ** 2) ** 0.5 / IMAGE
     power = measure.average(t, data["supply"], T_END - POWER_WINDOW, T_END)
-    print(f"code = {code}")
-    print(f"irr_db = {fb.db(wanted / image):.3f}")
-    print(f"p_mw = {power * 1e3:.4f}")
+    print(f"{prefix}code = {code}")
+    print(f"{prefix}irr_db = {fb.db(wanted / image):.3f}")
+    print(f"{prefix}p_mw = {power * 1e3:.4f}")
 
 
 if __name__ == "__main__":

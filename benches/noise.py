@@ -12,7 +12,7 @@ SWEEP = "lin 241 1.4meg 2.6meg"
 
 def main():
     session = spice.Session()
-    code, _ = fb.trim_search(session)
+    code, prefix = fb.trim_code(session)
 
     # gains from the I pair alone and the Q pair alone, then .noise at the I output
     steps = f"""{fb.quadrature(+1, q_on=False)}
@@ -39,8 +39,8 @@ wrdata density.txt density"""
     if len(density["frequency"]) != len(f) or abs(density["frequency"] - f).max() > 1e-3:
         raise measure.MeasureError("noise and gain sweeps differ")
     rms = measure.input_noise_rms(f, density["density"] ** 2, gain_i["gain"], gain_q["gain"], *BAND)
-    print(f"code = {code}")
-    print(f"vn_in_uvrms = {rms * 1e6:.3f}")
+    print(f"{prefix}code = {code}")
+    print(f"{prefix}vn_in_uvrms = {rms * 1e6:.3f}")
 
 
 if __name__ == "__main__":

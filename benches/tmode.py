@@ -14,7 +14,7 @@ TAIL = 0.2e-6
 
 def main():
     session = spice.Session()
-    code, _ = fb.trim_search(session)
+    code, prefix = fb.trim_code(session)
 
     # test mode off, then on: the tm pin's edge through 1 kOhm, 1 ns
     t_switch = T_ON + SETTLE + WINDOW
@@ -31,8 +31,8 @@ def main():
     off = abs(measure.tone(t, z, fb.F_CENTRE, t_switch - WINDOW, t_switch))
     on = [measure.tone(t, z, side * fb.F_CENTRE, stop - WINDOW, stop) for side in (+1, -1)]
     on_total = (abs(on[0]) ** 2 + abs(on[1]) ** 2) ** 0.5
-    print(f"code = {code}")
-    print(f"irr_db = {fb.db(off / on_total):.3f}")
+    print(f"{prefix}code = {code}")
+    print(f"{prefix}irr_db = {fb.db(off / on_total):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,45 +1,232 @@
-Design review of the plan: second round
-=======================================
+Design review
+=============
 
-The cases below were found by reading the plan and the specification, after the
-first review (docs/review.md). Each was checked against the built circuit and its
-benches; every one held for the plan as written, and each is now covered by a row of
-signoff/cbpf.toml.
+Each change of architecture in cbpf was reviewed before it was built, by reviewers
+who had no part in it and who worked concrete failing cases through it. This page
+keeps every finding with its severity, the fix (or the reason for none) and the run
+that shows where it stands. Runs are named as configuration, bench and corner:
+``sim B at C`` is ``signoff sim signoff/cbpf.toml B --corner C``, ``CI`` is the whole
+``signoff run`` of .ci/run, and make targets are named as such.
+
+The plan
+--------
+
+The plan was reviewed by reading, before any circuit existed (R1 to R11).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 28 8 30 34
 
    * - Failing case
      - Severity
      - Fix
-     - Test or run
+     - Test or run, result
+   * - R1: several CMFB loops share one node, so a probe in one loop reads
+       T_i/(1 + the others) and a few mV of amplifier offset drive a small cell's
+       loads out of range.
+     - high
+     - One CMFB amplifier per node in each pole file, driving the load gates of
+       every cell on the node; the V-I cells' loads take node 1's line.
+     - stab bench, each node's single loop at codes 0 and 15 (CI). Load currents
+       of every cell under 10 mismatch samples: doc/corners.md.
+   * - R2: the trim span was sized at the corners' own temperatures, while the
+       code is chosen at 27 C.
+     - high
+     - 4-bit pseudo-exponential DAC, 1.077 current ratio a code, reset code 8
+       re-centred so that f0 at tt lies between -3 % and 0 % (finding F3).
+     - ac bench prints the searched code at every corner (CI); ``make gmcode``
+       (doc/gmcode_tt.md).
+   * - R3: degeneration changes the trim law, so gmx/G and the passband gain drift
+       with the code.
+     - medium
+     - Every cell is a repeat of one undegenerated unit, so Gm per unit follows one
+       law at every code.
+     - ``make gmcode``: Gm per unit of 3, 6, 12 and 16 unit cells equal at every
+       code. Passband shape at codes 0 and 15: doc/corners.md.
+   * - R4: the IM3 budget is not closed; overdrive is lowest at ss, -40 C.
+     - high
+     - Remedies tried in the plan's order (doc/notes.md, In-band IM3).
+     - im3 bench at every corner (CI) and at ss, 85 C (row im3_ss_hot). The row
+       misses after three recorded attempts and is pending. im3 at ss with code
+       15: doc/corners.md.
+   * - R5: dividing the I-output noise by the quadrature gain is 3 dB optimistic.
+     - medium
+     - Referral by sqrt(\|A_I\|^2 + \|A_Q\|^2) from two AC runs.
+     - noise bench; tests/test_measure.py::test_noise_referral_by_both_input_pairs.
+       The row misses and is pending.
+   * - R6: the noise bench at the reset code measures the skirt at ss, 85 C.
+     - medium
+     - Every performance bench searches the code at 27 C, 1.8 V and holds it.
+     - noise bench prints its code (CI).
+   * - R7: no headroom for the input pair at ss, -40 C, 1.7 V with the input
+       common mode at vdd/2.
+     - high
+     - Internal vcm from a replica of the pair over a tail, exported on the vcm
+       pin; crossbar PMOS wells on their node; fvf sized at that level.
+     - ``make optable`` (doc/optable_ss_code15.md); tmode and chan at ss.
+   * - R8: the chan bench puts no signal on Q, so a crossbar that flips the
+       sideband passes.
+     - high
+     - Wanted and image tones one after the other, the image tone 10 dB larger,
+       each output normalised to its own input.
+     - chan bench at every corner (CI). The planted fault xbar_q_crossed is a
+       listed miss: the trim search errors before chan measures (signoff/pending).
+   * - R9: the start-up figure is undefined on a slow ramp.
+     - medium
+     - Last exit from the 5 % band of a known conducting state, floored at 0; a
+       record that ends outside the band counts as its whole length.
+     - startup bench (CI); tests/test_measure.py settling cases. The planted fault
+       bias_startup_gate fails the startup row.
+   * - R10: node-2 loss spends the ripple budget twice.
+     - medium
+     - fc 0.75 MHz, one 2 MOhm sense pair per node, input-driven cascodes and
+       cascoded loads.
+     - ac ripple at tt (CI); node2 bench prints the node-2 loss (CI,
+       doc/corners.md).
+   * - R11: a trim search that silently ran at the wrong temperature would pass the
+       held-code row untested.
+     - medium
+     - The search reads its temperature back from a bench resistor and fails
+       unless it is 27 C.
+     - search_temp_c in every log (CI);
+       tests/test_spice.py::test_trim_search_fails_at_a_wrong_temperature.
+
+The benches
+-----------
+
+The second round read the plan and the specification against the built circuit and
+its benches. Every case held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
    * - A bias that falls into its zero-current state after en 1-0-1 settles at its
        own leakage, so a band around the run's final current passes it.
      - high
      - The band is taken around the reference of a known conducting operating
-       point (a node set on the conducting state) at the same corner and code, for
-       the reference and for vcm; a record that ends outside the band counts as its
-       whole length, and every record runs at least 25 us past its event.
-     - startup bench, row startup, every corner
+       point at the same corner and code, for the reference and for vcm; a record
+       that ends outside the band counts as its whole length, and every record runs
+       at least 25 us past its event.
+     - startup bench, row startup, every corner (CI).
    * - With both tones applied at once, a dead Q input turns the image tone into
        wanted signal, and the bench reads better than the ideal filter.
      - high
-     - The wanted tone and the image tone run one after the other in one transient;
-       for the image tone the output at +2 MHz and at -2 MHz both count against the
-       wanted tone's output, each over its own input.
-     - chan bench, row channel, every corner
+     - The wanted and image tones run one after the other; for the image tone the
+       output at +2 MHz and at -2 MHz both count.
+     - chan bench, row channel, every corner (CI).
    * - The slow corner is tighter at 85 C than at -40 C: constant gm raises the
        overdrive and tail current as mobility falls, and the PMOS load stack ran out
        of room at ss, 85 C, 1.7 V, code 15.
      - high
-     - vcm follows a replica of the pair over a tail unit at the trimmed current;
-       wider PMOS load and cascode units; the headroom was checked at ss and ff, both
-       temperatures, codes 0 and 15.
-     - row im3_ss_hot (im3 at ss, 85 C, 1.7 V, trimmed); `make optable`
+     - vcm follows a replica of the pair; wider PMOS load and cascode units;
+       headroom checked at ss and ff, both temperatures, codes 0 and 15.
+     - row im3_ss_hot (CI); ``make optable``.
    * - Power measured at the reset code understates the trimmed filter's current.
      - medium
-     - The chan bench searches the code at 27 C first, starts the filter at the
-       reset code from the supply ramp, switches to the searched code, and averages
-       the supply power in a settled window after that.
-     - chan bench, row power at tt
+     - The chan bench searches the code first, starts at the reset code from the
+       supply ramp, switches to the searched code and averages the supply power
+       after that.
+     - chan bench, row power at tt (CI).
+
+The first build
+---------------
+
+The review of the first whole filter on transistors (F1 to F6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - F1: at ss, -40 C, 1.7 V, code 13 the IM3 reads -40.7 dBc at node 1, -29.9
+       at node 2 and -23.8 at node 3; halving both tones improves it by 12 dB each
+       time, so it is weak third-order distortion set by node 2's gmx cells and
+       node 3's own cells.
+     - high
+     - None yet: the redesign of the cell waits for the model, which gives each
+       cell group's share. The row stays pending.
+     - im3 bench prints each node's IM3 as figures (doc/corners.md).
+   * - F2: noise is set by the cells' noise per unit of Gm, not by the process.
+     - high
+     - None yet, as F1.
+     - noise bench at tt and ss, both 85 C (doc/corners.md).
+   * - F3: the trim range is used up at ff: f0 before trim +29.5 % and code 0.
+     - medium
+     - Code 8 re-centred: 10/16 of the reference current into the coarse stage.
+     - sim ac at tt, ss, ff: f0 before trim -1.22, -20.97 and +23.81 %, searched
+       codes 8, 14 and 2.
+   * - F4: runs the first review still owes (R1, R3, R4, R10, crossings).
+     - medium
+     - The runs are made.
+     - doc/corners.md.
+   * - F5: two documentation folders with two review tables.
+     - low
+     - docs/ merged into doc/; one review table (this page).
+     - This page.
+   * - F6: fvf and xbar use fingers, which pick a wrong model bin in this kit.
+     - medium
+     - Every fvf and crossbar device is a repeated unit (m and mult), never nf.
+     - sim stab and tmode at tt, ss, ff: fvf margin 66.8 deg worst, tmode 44.0 dB
+       worst.
+
+The re-centred code and the pole1 floorplan
+-------------------------------------------
+
+The re-centred reset code (F3) and the floorplan and matching of pole1
+(doc/layout.md) were reviewed before pole1 was drawn. The reviewer ran the ac bench
+in a copy with two more corners: ff devices with high R and C (ffhi) and ss devices
+with low R and C (sslo).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - L1: at ffhi f0 needs 1.794 times the span between ffhi and sslo, against
+       the DAC's 1.742: ffhi trims to code 15 at -2.33 %, and 4 of 10 mismatch
+       samples miss the +-2.5 % row (worst -5.37 %; held at 85 C, 1.7 V, -8.50 %).
+       The transistor corner moves Gm R by about 6 %, and the bias mismatch gives
+       f0 a sigma of 1.94 % at a fixed code.
+     - high
+     - None in this build: the spread must shrink (Gm R independent of the
+       transistor corner, less bias mismatch) before the reset code is
+       re-centred between ffhi and sslo. The case is listed in signoff/pending.
+     - Crossings pass (doc/corners.md).
+   * - L2: f0 at the reset code leaves +-30 % at sslo (+34.5 %, +36.1 % at -40 C,
+       1.9 V) and at ff, -40 C, 1.9 V in 3 of 10 samples (+33.2 %).
+     - medium
+     - As L1; listed with it.
+     - Crossings pass (doc/corners.md).
+   * - L3: a load n-well drawn apart from the deep n-well's ring fails Magic's
+       nwell.7 (4.5 um), which the KLayout deck does not check.
+     - medium
+     - The load n-well of a row and the deep n-well's ring are one n-well.
+     - signoff run signoff/pole1.toml, drc.
+   * - L4: Magic extracts a bent res_high_po as its centre line less one width a
+       U-turn, so a serpentine sized by its centre line fails LVS above 57 turns.
+     - low
+     - Legs sized by Magic's rule.
+     - signoff run signoff/pole1.toml, lvs.
+   * - L5: doc/layout.md called the section mirror-symmetric and the I and Q
+       centroids equal within a row, and left out the bypass capacitors and the
+       zero resistor.
+     - low
+     - doc/layout.md corrected.
+     - doc/layout.md.
+
+Checked and found sound in this round: the CMFB and fvf margins, start-up, test
+mode and IM3 at the ss and ff crossings of temperature and supply; the isolated
+p-well's body, which Magic ties to the island's tap; the anti-parallel capacitor
+halves in LVS; and the I/Q wiring budget, where 100 fF more on one node pair costs
+0.6 dB of image rejection.

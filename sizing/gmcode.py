@@ -9,10 +9,7 @@ differential AC at 100 kHz. Gm = current into outp per differential volt.
 Writes doc/gmcode_<corner>.md and doc/img/gmcode_<corner>.png.
 """
 import argparse
-import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tools.filterbench import bits  # noqa: E402
-from tools.kit import CORNERS, header  # noqa: E402
-from tools.spice import FATAL, SpiceError, parse_figures  # noqa: E402
+from tools.kit import CORNERS  # noqa: E402
+from tools.spice import Session, SpiceError  # noqa: E402
 
 SIZES = (3, 6, 12, 16)
 CODES = range(16)
@@ -36,23 +33,9 @@ CM_GAIN = 1e4 * 1e3
 TARGET_US = 7.85
 
 
-def op_notes(text):
-    """ngspice's operating-point fallback notes in a log, and whether the op stands.
-
-    A gmin or source stepping that completed still solves the circuit itself.
-    The op does not stand if a transient op was started, or if the last
-    fallback note is not a completed stepping.
-    """
-    notes = [line.strip() for line in text.splitlines()
-             if re.search(r"gmin stepping|source stepping|transient op", line, re.I)]
-    stands = not notes or (re.search(r"stepping completed", notes[-1], re.I) is not None
-                           and not any(re.search(r"transient op", n, re.I) for n in notes))
-    return notes, stands
-
-
 def deck(code, corner):
     """Bench of the four cell sizes on one bias block at one code"""
-    process, temp, vdd, res = CORNERS[corner]
+    _, _, vdd, _ = CORNERS[corner]
     trims = "\n".join(f"Vtrim{k} trim{k}_pin 0 {bit * vdd:g}\nRtrim{k} trim{k}_pin trim{k} 1k"
                       for k, bit in enumerate(bits(code)))
     cells = []
@@ -73,13 +56,7 @@ Bcm{n} cmfb{n} 0 V = v(vcm) - 0.45 + {CM_GAIN:g} * (i(Vop{n}) + i(Von{n}))""")
     for n in SIZES:
         control += [f"let gm{n} = (real(i(Vop{n})) - real(i(Von{n}))) / 2", f"print gm{n}",
                     f"let gmq{n} = (imag(i(Vop{n})) - imag(i(Von{n}))) / 2", f"print gmq{n}"]
-    return f"""* gmcode: gm cells on the bias block, code {code}, {corner}
-{header(process, res)}
-.temp {temp}
-.option reltol=1e-4
-.include {ROOT / 'ip' / 'bias.spice'}
-.include {ROOT / 'ip' / 'gm.spice'}
-Vdd vdd 0 {vdd:g}
+    return f"""Vdd vdd 0 {vdd:g}
 Ven en 0 {vdd:g}
 {trims}
 Xbias en trim0 trim1 trim2 trim3 vbt vbc vbf vcm vdd 0 bias
@@ -91,26 +68,13 @@ Eout outcm 0 vcm 0 1
 {chr(10).join(cells)}
 .control
 {chr(10).join(control)}
-.endc
-.end
-"""
+.endc"""
 
 
-def run(code, corner, workdir):
+def run(code, corner, session):
     """Figures of one code's deck; a failed run or a fallback operating point raises"""
-    path = Path(workdir) / f"code{code}.sp"
-    path.write_text(deck(code, corner))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True,
-                          text=True, timeout=600)
-    text = done.stdout + done.stderr
-    (Path(workdir) / f"code{code}.log").write_text(text)
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    notes, stands = op_notes(text)
-    if done.returncode != 0 or bad or not stands:
-        raise SpiceError(f"code {code}: ngspice failed (exit {done.returncode}): "
-                         + "; ".join((bad + notes)[:6]))
-    figures = parse_figures(text)
-    figures["stepped"] = float(bool(notes))
+    figures = session.run(f"code{code}", deck(code, corner), op_must_stand=True)
+    figures["stepped"] = float(bool(session.notes))
     _, _, vdd, _ = CORNERS[corner]
     missing = [f"{p}{n}" for n in SIZES for p in ("gm", "gmq", "iu", "icm", "cmfb")
                if (f"{p}{n}_v" if p == "cmfb" else f"{p}{n}") not in figures]
@@ -191,14 +155,15 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     args = parser.parse_args()
     corner = args.corner
+    process, temp, vdd, res = CORNERS[corner]
+    session = Session.from_kit(ROOT / "build" / "gmcode" / corner, corner, process, temp, vdd, res)
     rows = []
-    with tempfile.TemporaryDirectory() as workdir:
-        for code in CODES:
-            print(f"gmcode: {corner} code {code}", flush=True)
-            try:
-                rows.append((code, run(code, corner, workdir)))
-            except SpiceError as error:
-                sys.exit(f"gmcode: {error}")
+    for code in CODES:
+        print(f"gmcode: {corner} code {code}", flush=True)
+        try:
+            rows.append((code, run(code, corner, session)))
+        except SpiceError as error:
+            sys.exit(f"gmcode: {error}")
     lines = table(rows, corner)
     print("\n".join(lines[4:]))
     means = [np.mean([f[f"gm{n}"] / n for n in SIZES]) for _, f in rows]

@@ -6,23 +6,23 @@ the corner's supply, en high, tm low, trim pins at the code through 1 kOhm, the
 four inputs at vcm through 1 kOhm and the outputs loaded with 1 pF. A first
 ngspice pass lists the flattened devices ('listing e'), a second solves the
 operating point and prints each device's vds, vgs, vth, vdsat and id. An
-operating point that needed gmin or source stepping, or a transient op, is a
-failure. Writes doc/optable_<corner>_code<code>.md and prints the worst ten.
+operating point that fell back to a transient op is a failure. Writes
+doc/optable_<corner>_code<code>.md and prints the worst ten.
+
+With --samples N the same operating point is solved on the kit's mismatch
+models with seeds 1 to N, at each corner and code given, and
+doc/optable_mismatch.md lists each gm cell's load current over half its tail
+current and each device's worst margin over the samples.
 """
 import argparse
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools.kit import CORNERS, header  # noqa: E402
-from tools.spice import FATAL, SpiceError  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "sizing"))
-from gmcode import op_notes  # noqa: E402
+from tools.kit import CORNERS  # noqa: E402
+from tools.spice import Session, SpiceError  # noqa: E402
 
 PARAMS = ("vds", "vgs", "vth", "vdsat", "id")
 MOS = re.compile(r"^sky130_fd_pr__(nfet|pfet)_01v8(_lvt)?$")
@@ -133,18 +133,12 @@ def parse_values(text, names):
 # the bench
 
 def bench(corner, code, control):
-    process, temp, vdd, res = CORNERS[corner]
-    blocks = "\n".join(f".include {path}" for path in sorted((ROOT / "ip").glob("*.spice")))
+    _, _, vdd, _ = CORNERS[corner]
     trims = "\n".join(f"Vtrim{k} trim{k}_pin 0 {((code >> k) & 1) * vdd:g}\n"
                       f"Rtrim{k} trim{k}_pin trim{k} 1k" for k in range(4))
     inputs = "\n".join(f"Rin{p} incm in{p} 1k" for p in ("ip", "in", "qp", "qn"))
     loads = "\n".join(f"Cout{p} out{p} 0 1p" for p in ("ip", "in", "qp", "qn"))
-    return f"""* optable: cbpf at {corner}, code {code}
-{header(process, res)}
-.temp {temp}
-.option reltol=1e-4
-{blocks}
-Vdd vdd 0 {vdd:g}
+    return f"""Vdd vdd 0 {vdd:g}
 Ven en 0 {vdd:g}
 Vtm tm 0 0
 {trims}
@@ -156,22 +150,56 @@ Xdut inip inin inqp inqn outip outin outqp outqn vcm en tm trim0 trim1 trim2 tri
 .control
 set num_threads=1
 {control}
-.endc
-.end
-"""
+.endc"""
 
 
-def ngspice(deck, name, workdir):
-    path = Path(workdir) / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True,
-                          text=True, timeout=900)
-    text = done.stdout + done.stderr
-    (Path(workdir) / f"{name}.log").write_text(text)
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}): " + "; ".join(bad[:5]))
-    return text
+def session_for(corner, code, seed=None):
+    """A kit session in build/optable; a seed turns the mismatch models on"""
+    process, temp, vdd, res = CORNERS[corner]
+    folder = ROOT / "build" / "optable" / (f"{corner}_code{code}" + (f"_seed{seed}" if seed else ""))
+    return Session.from_kit(folder, corner, process, temp, vdd, res, mismatch=seed is not None,
+                            seed=seed or 1)
+
+
+def device_names(corner, code, subckts):
+    """Flattened MOS devices of cbpf, described"""
+    session = session_for(corner, code)
+    print(f"optable: listing the devices of cbpf at {corner}, code {code}", flush=True)
+    # batch ngspice wants an analysis in every run
+    session.run("listing", bench(corner, code, "listing e\nop"))
+    names = [d[0] for d in parse_listing(session.text)]
+    if not names:
+        raise SpiceError("the listing holds no MOS device")
+    return names, {name: describe(name, subckts) for name in names}
+
+
+def operating_point(session, corner, code, names, strict=False):
+    """Values of every device and the bias nodes; the op must stand"""
+    control = ["op"]
+    control += [f"print @{name}[{p}]" for name in names for p in PARAMS]
+    control += ["let idd = -i(Vdd)", "print idd"]
+    control += [f"print v({node})" for node in
+                ("vcm", "xdut.xcore.vbt", "xdut.xcore.vbc", "xdut.xcore.vbf")]
+    session.run("op", bench(corner, code, "\n".join(control)), op_must_stand=True)
+    text = session.text
+    for note in session.notes:
+        print(f"optable: ngspice: {note}", flush=True)
+    if session.notes and strict:
+        raise SpiceError("the operating point needed a fallback: " + "; ".join(session.notes[:6]))
+    values = parse_values(text, names)
+    nodes = {}
+    for key, pattern in (("idd", r"idd"), ("vcm", r"v\(vcm\)"),
+                         ("vbt", r"v\(xdut\.xcore\.vbt\)"), ("vbc", r"v\(xdut\.xcore\.vbc\)"),
+                         ("vbf", r"v\(xdut\.xcore\.vbf\)")):
+        match = re.search(rf"^{pattern}\s*=\s*(\S+)\s*$", text, re.M)
+        if not match:
+            raise SpiceError(f"no value printed for {key}")
+        nodes[key] = float(match.group(1))
+    _, _, vdd, _ = CORNERS[corner]
+    if not (0.5 < nodes["vcm"] < vdd - 0.3 and nodes["idd"] > 100e-6):
+        raise SpiceError(f"the bias is not running (vcm {nodes['vcm']:.3f} V, "
+                         f"supply {nodes['idd'] * 1e6:.1f} uA)")
+    return values, nodes, list(session.notes)
 
 
 def describe(name, subckts):
@@ -259,57 +287,126 @@ def report(devices, nodes, notes, corner, code):
     return lines, meant, flagged
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="ss", choices=sorted(CORNERS))
-    parser.add_argument("--code", default=15, type=int, choices=range(16), metavar="0..15")
-    parser.add_argument("--strict", action="store_true",
-                        help="fail on any fallback, even a gmin or source stepping that completed")
-    args = parser.parse_args()
-    corner, code = args.corner, args.code
-    subckts = {}
+def cell_units(subckts_text):
+    """units= of every gm instance: {(parent subckt, instance): units}"""
+    units = {}
+    parent = None
+    for line in logical_lines(subckts_text):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            parent = words[1]
+        elif words[0] == ".ends":
+            parent = None
+        elif parent and words[0].startswith("x") and "gm" in words:
+            match = re.search(r"\bunits=(\d+)", line)
+            units[(parent, words[0])] = int(match.group(1)) if match else 6
+    return units
+
+
+def load_ratios(values, devices):
+    """Each gm cell's two load currents over half its tail current: {cell path: [outp side, outn side]}"""
+    cells = {}
+    for name, d in devices.items():
+        if d["cell"] == "gm":
+            cell, local = d["path"].rsplit(".", 1)
+            cells.setdefault(cell, {})[local] = abs(values[name]["id"])
+    ratios = {}
+    for cell, ids in cells.items():
+        missing = [k for k in ("xm5", "xm6", "xm7", "xm8") if k not in ids]
+        if missing:
+            raise SpiceError(f"gm cell {cell} has no device {', '.join(missing)}")
+        half = (ids["xm5"] + ids["xm6"]) / 2
+        if half <= 0:
+            raise SpiceError(f"gm cell {cell} carries no tail current")
+        ratios[cell] = [ids["xm7"] / half, ids["xm8"] / half]
+    return ratios
+
+
+def ratio_extremes(sampled, cell):
+    """Least and greatest load ratio of a cell over the samples: ((ratio, seed), (ratio, seed))"""
+    pairs = [(ratio, seed) for seed, ratios in sampled for ratio in ratios[cell]]
+    if not pairs:
+        raise SpiceError(f"no sample holds gm cell {cell}")
+    return min(pairs), max(pairs)
+
+
+def worst_point(runs, name):
+    """The sample in which a device has its least margin: (classified point, seed)"""
+    if not runs or any(name not in values for _, values in runs):
+        raise SpiceError(f"a sample has no values for device {name}")
+    points = [(classify(values[name]), seed) for seed, values in runs]
+    return min(points, key=lambda item: item[0]["margin"])
+
+
+def mismatch_report(results, samples):
+    """Markdown of the mismatch runs; results = [(corner, code, nominal, [(seed, values, nodes)], devices, units)]"""
+    lines = ["<!-- generated by sizing/optable.py --samples; do not edit -->",
+             "# Load currents and margins of cbpf under mismatch",
+             "",
+             f"The operating point of the whole filter (the bench of sizing/optable.py) is solved on "
+             f"the kit's mismatch models with seeds 1 to {samples}, and once without mismatch. The "
+             "load ratio of a gm cell is the current of each of its two PMOS loads over half its tail "
+             "current, so 1.000 means that the cell's own tail feeds its loads exactly; the outputs "
+             "take the difference from the other cells on the node. Margin = |Vds| - Vdsat; a "
+             "device in triode by intent (switches, inverters) is left out, as in the single table.",
+             ""]
+    for corner, code, nominal, runs, devices, units in results:
+        process, temp, vdd, res = CORNERS[corner]
+        nominal_ratios = load_ratios(nominal[0], devices)
+        sampled = [(seed, load_ratios(values, devices)) for seed, values, _ in runs]
+        lines += [f"## {corner}: {process} models, {temp} C, {vdd:g} V, resistors and MIM {res}, code {code}",
+                  "",
+                  "Supply current " + ", ".join(f"{nodes['idd'] * 1e6:.1f}" for _, _, nodes in runs)
+                  + f" uA over the samples ({nominal[1]['idd'] * 1e6:.1f} uA without mismatch).",
+                  "",
+                  "| gm cell | units | ratio, no mismatch | least ratio | sample | greatest ratio | sample |",
+                  "|---|---:|---:|---:|---:|---:|---:|"]
+        for cell in sorted(nominal_ratios):
+            low, high = ratio_extremes(sampled, cell)
+            lines.append(f"| {cell} | {units.get(cell, '')} | {min(nominal_ratios[cell]):.3f} | "
+                         f"{low[0]:.3f} | {low[1]} | {high[0]:.3f} | {high[1]} |")
+        worst = []
+        for name, d in devices.items():
+            if d["intent"]:
+                continue
+            if all(classify(values[name])["region"].startswith("off") for _, values, _ in runs):
+                continue
+            point, seed = worst_point([(seed, values) for seed, values, _ in runs], name)
+            worst.append((point["margin"], d, point, seed, classify(nominal[0][name])["margin"]))
+        worst.sort(key=lambda item: item[0])
+        triode = [item for item in worst if item[2]["region"].startswith("triode")]
+        lines += ["", f"Devices meant to be saturated that reach triode in a sample: {len(triode)}."
+                  + ("" if not triode else " " + ", ".join(f"{d['path']} (sample {seed})"
+                                                            for _, d, _, seed, _ in triode) + "."),
+                  "",
+                  "| device | cell | worst margin mV | sample | Vds V | Vdsat V | Id uA | no mismatch mV |",
+                  "|---|---|---:|---:|---:|---:|---:|---:|"]
+        lines += [f"| {d['path']} | {d['cell']} | {margin * 1e3:+.0f} | {seed} | {point['vds']:.3f} | "
+                  f"{point['vdsat']:.3f} | {point['id'] * 1e6:.3f} | {plain * 1e3:+.0f} |"
+                  for margin, d, point, seed, plain in worst]
+        lines.append("")
+    return lines
+
+
+def subckts_of_ip():
+    subckts, text = {}, ""
     for path in sorted((ROOT / "ip").glob("*.spice")):
         try:
             subckts.update(parse_subckts(path.read_text()))
         except ValueError as error:
-            sys.exit(f"optable: {path.name}: {error}")
-    with tempfile.TemporaryDirectory() as workdir:
-        try:
-            print(f"optable: listing the devices of cbpf at {corner}, code {code}", flush=True)
-            # batch ngspice wants an analysis in every run
-            listing_text = ngspice(bench(corner, code, "listing e\nop"), "listing", workdir)
-            listing = parse_listing(listing_text)
-            names = [d[0] for d in listing]
-            if not names:
-                raise SpiceError("the listing holds no MOS device")
-            described = {name: describe(name, subckts) for name in names}
-            control = ["op"]
-            control += [f"print @{name}[{p}]" for name in names for p in PARAMS]
-            control += ["let idd = -i(Vdd)", "print idd"]
-            control += [f"print v({node})" for node in
-                        ("vcm", "xdut.xcore.vbt", "xdut.xcore.vbc", "xdut.xcore.vbf")]
-            print(f"optable: operating point of {len(names)} devices", flush=True)
-            text = ngspice(bench(corner, code, "\n".join(control)), "op", workdir)
-            for note in op_notes(listing_text)[0] + op_notes(text)[0]:
-                print(f"optable: ngspice: {note}", flush=True)
-            notes, stands = op_notes(text)
-            if not stands or (notes and args.strict):
-                raise SpiceError("the operating point failed: " + "; ".join(notes[:6]))
-            values = parse_values(text, names)
-            nodes = {}
-            for key, pattern in (("idd", r"idd"), ("vcm", r"v\(vcm\)"),
-                                 ("vbt", r"v\(xdut\.xcore\.vbt\)"), ("vbc", r"v\(xdut\.xcore\.vbc\)"),
-                                 ("vbf", r"v\(xdut\.xcore\.vbf\)")):
-                match = re.search(rf"^{pattern}\s*=\s*(\S+)\s*$", text, re.M)
-                if not match:
-                    raise SpiceError(f"no value printed for {key}")
-                nodes[key] = float(match.group(1))
-        except SpiceError as error:
-            sys.exit(f"optable: {error}")
-    _, _, vdd, _ = CORNERS[corner]
-    if not (0.5 < nodes["vcm"] < vdd - 0.3 and nodes["idd"] > 100e-6):
-        sys.exit(f"optable: the bias is not running (vcm {nodes['vcm']:.3f} V, "
-                 f"supply {nodes['idd'] * 1e6:.1f} uA)")
+            raise SpiceError(f"{path.name}: {error}") from None
+        text += path.read_text() + "\n"
+    return subckts, text
+
+
+def single(corner, code, strict):
+    """The table of one corner and code, without mismatch"""
+    subckts, _ = subckts_of_ip()
+    names, described = device_names(corner, code, subckts)
+    print(f"optable: operating point of {len(names)} devices", flush=True)
+    values, nodes, notes = operating_point(session_for(corner, code), corner, code, names, strict)
     devices = [dict(described[name], **classify(values[name])) for name in names]
     lines, meant, flagged = report(devices, nodes, notes, corner, code)
     out = ROOT / "doc" / f"optable_{corner}_code{code}.md"
@@ -318,6 +415,56 @@ def main():
     print(f"optable: {len(devices)} devices, {len(flagged)} flagged in triode; worst ten:")
     print("\n".join(HEAD + [row(d) for d in meant[:10]]))
     print(f"optable: wrote doc/{out.name}")
+
+
+def sampled(points, samples, strict):
+    """Load ratios and worst margins under mismatch at each (corner, code)"""
+    subckts, text = subckts_of_ip()
+    units_by_instance = cell_units(text)
+    results = []
+    for corner, code in points:
+        names, described = device_names(corner, code, subckts)
+        units = {}
+        for d in described.values():
+            if d["cell"] == "gm":
+                cell = d["path"].rsplit(".", 1)[0]
+                parent = "cbpf_core" if cell.count(".") == 1 else cell.split(".")[1][1:]
+                units[cell] = units_by_instance.get((parent, cell.rsplit(".", 1)[1]), "")
+        print(f"optable: {corner}, code {code}, without mismatch", flush=True)
+        values, nodes, _ = operating_point(session_for(corner, code), corner, code, names, strict)
+        runs = []
+        for seed in range(1, samples + 1):
+            print(f"optable: {corner}, code {code}, mismatch seed {seed}", flush=True)
+            runs.append((seed, *operating_point(session_for(corner, code, seed), corner, code, names,
+                                                strict)[:2]))
+        results.append((corner, code, (values, nodes), runs, described, units))
+    lines = mismatch_report(results, samples)
+    out = ROOT / "doc" / "optable_mismatch.md"
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(line for line in lines if line.startswith("| xcore") and "| gm |" not in line))
+    print(f"optable: wrote doc/{out.name}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", nargs="+", default=["ss"], choices=sorted(CORNERS))
+    parser.add_argument("--code", nargs="+", default=[15], type=int, choices=range(16), metavar="0..15")
+    parser.add_argument("--samples", type=int, default=0,
+                        help="mismatch seeds 1..N at each corner and code, into doc/optable_mismatch.md")
+    parser.add_argument("--strict", action="store_true",
+                        help="fail on any fallback, even a gmin or source stepping that completed")
+    args = parser.parse_args()
+    if len(args.corner) != len(args.code):
+        sys.exit("optable: give one --code for each --corner")
+    points = list(zip(args.corner, args.code))
+    try:
+        if args.samples:
+            sampled(points, args.samples, args.strict)
+        else:
+            for corner, code in points:
+                single(corner, code, args.strict)
+    except SpiceError as error:
+        sys.exit(f"optable: {error}")
 
 
 if __name__ == "__main__":

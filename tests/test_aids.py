@@ -1,9 +1,9 @@
-"""Tests of the parsing in the design aids sizing/gmcode.py and sizing/optable.py"""
+"""Tests of the parsing and the mismatch figures of the design aid sizing/optable.py"""
 from pathlib import Path
 
 import pytest
 
-from sizing import gmcode, optable
+from sizing import optable
 from tools.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -45,9 +45,45 @@ def test_garbled_or_missing_values_fail():
         optable.parse_values((CASES / "aids_print.txt").read_text(), [DEVICE, "m.xdut.xm2.msky130_fd_pr__nfet_01v8"])
 
 
-def test_op_fallbacks():
-    assert gmcode.op_notes("Note: No compatibility mode selected!\nv(vcm) = 1") == ([], True)
-    notes, stands = gmcode.op_notes((CASES / "aids_oplog_stepped.txt").read_text())
-    assert len(notes) == 4 and stands
-    notes, stands = gmcode.op_notes((CASES / "aids_oplog_transient.txt").read_text())
-    assert not stands
+def gm_cell(ids):
+    """Devices and values of one gm cell from its tail, load and cascode currents"""
+    devices, values = {}, {}
+    for local, current in ids.items():
+        name = f"m.xdut.xcore.xpole2.xgi1.{local}.msky130_fd_pr__nfet_01v8"
+        devices[name] = {"cell": "gm", "path": f"xcore.xpole2.xgi1.{local}"}
+        values[name] = {"id": current}
+    return devices, values
+
+
+def test_load_ratios_are_each_load_over_half_the_tail():
+    devices, values = gm_cell({"xm5": 6e-6, "xm6": 6e-6, "xm7": 6.6e-6, "xm8": -5.4e-6, "xm9": 6.6e-6})
+    ratios = optable.load_ratios(values, devices)
+    assert ratios["xcore.xpole2.xgi1"] == pytest.approx([1.1, 0.9])
+
+
+def test_load_ratios_fail_without_a_device_or_a_tail_current():
+    devices, values = gm_cell({"xm5": 6e-6, "xm6": 6e-6, "xm7": 6e-6})
+    with pytest.raises(SpiceError):
+        optable.load_ratios(values, devices)
+    devices, values = gm_cell({"xm5": 0.0, "xm6": 0.0, "xm7": 6e-6, "xm8": 6e-6})
+    with pytest.raises(SpiceError):
+        optable.load_ratios(values, devices)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_extremes_name_their_samples_in_either_order(order):
+    sampled = [(1, {"c": [1.02, 0.97]}), (2, {"c": [0.95, 1.01]}), (3, {"c": [1.00, 1.04]})][::order]
+    assert optable.ratio_extremes(sampled, "c") == ((0.95, 2), (1.04, 3))
+    with pytest.raises(SpiceError):
+        optable.ratio_extremes([], "c")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_takes_the_least_margin_in_either_order(order):
+    def point(vds):
+        return {DEVICE: {"vds": vds, "vgs": 0.8, "vth": 0.6, "vdsat": 0.15, "id": 1e-5}}
+    runs = [(1, point(0.30)), (2, point(0.17)), (3, point(0.25))][::order]
+    worst, seed = optable.worst_point(runs, DEVICE)
+    assert seed == 2 and worst["margin"] == pytest.approx(0.02)
+    with pytest.raises(SpiceError):
+        optable.worst_point([(1, {})], DEVICE)

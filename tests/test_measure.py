@@ -89,6 +89,46 @@ def test_ripple_over_the_band():
         measure.ripple_db(f, mag, 0.5e6, 2.5e6)
 
 
+def flat_band(f, fc, bump_at, dip_at, bump_db=0.3, dip_db=0.2):
+    """Flat top between steep skirts, edges fc -+ 0.325 fc, one bump and one dip inside"""
+    skirt = 1 / np.sqrt(1 + ((f - fc) / (0.325 * fc)) ** 32)
+    width = 0.02 * fc
+    shape_db = (bump_db * np.exp(-((f - bump_at * fc) / width) ** 2)
+                - dip_db * np.exp(-((f - dip_at * fc) / width) ** 2))
+    return skirt * 10 ** (shape_db / 20)
+
+
+@pytest.mark.parametrize("bump_at, dip_at", [(0.85, 1.15), (1.15, 0.85)])
+def test_centred_ripple_takes_the_bump_and_dip_in_either_order(bump_at, dip_at):
+    f = np.linspace(0.2e6, 6e6, 5801)
+    # the skirts droop under 0.001 dB at 0.75 and 1.25 fc
+    assert measure.centred_ripple_db(f, flat_band(f, 2e6, bump_at, dip_at)) == pytest.approx(0.5, abs=2e-3)
+
+
+def test_centred_ripple_follows_the_response_to_its_own_centre():
+    f = np.linspace(0.2e6, 6e6, 5801)
+    # a dip at 1.4 fc lies outside 0.75..1.25 fc, and inside 0.5..1.5 fc
+    moved = flat_band(f, 1.45e6, 0.85, 1.4, bump_db=0.3, dip_db=0.4)
+    assert measure.centred_ripple_db(f, moved) == pytest.approx(0.3, abs=2e-3)
+    # the fixed 1.5..2.5 MHz band of the same response reads the skirt instead
+    assert measure.ripple_db(f, moved, 1.5e6, 2.5e6) > 20
+
+
+def test_centred_ripple_fails_on_bad_input():
+    f = np.linspace(0.2e6, 6e6, 581)
+    assert measure.centred_ripple_db(f, bandpass(f)) > 0
+    with pytest.raises(MeasureError):
+        measure.centred_ripple_db(f, bandpass(f), low=1.25, high=0.75)
+    with pytest.raises(MeasureError):
+        measure.centred_ripple_db(f, bandpass(f)[:-1])
+    with pytest.raises(MeasureError):
+        measure.centred_ripple_db(f[f > 2.5e6], bandpass(f[f > 2.5e6]))
+    garbled = bandpass(f)
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.centred_ripple_db(f, garbled)
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_image_rejection_takes_the_worse_output_in_either_order(order):
     wanted, image = [1.0, 0.9], [0.01, 0.03]

@@ -36,6 +36,56 @@ def test_session_needs_signoff(monkeypatch):
         spice.Session()
 
 
+def test_kit_session_takes_the_corner_and_the_ip_netlists(tmp_path):
+    session = spice.Session.from_kit(tmp_path / "run", "ss", "ss", -40, 1.7, "high", mismatch=True, seed=4)
+    assert "parameters_fet_ss.spice" in session.header and "parameters_res_high.spice" in session.header
+    assert "MC_MM_SWITCH=1" in session.header and ".option seed=4" in session.header
+    text = session.header_at(27, 1.8)
+    assert ".temp 27\n" in text and ".param vdd=1.8" in text and "-40" not in text
+    names = [path.name for path in session.includes]
+    assert "cbpf.spice" in names and "gm.spice" in names and "bias.spice" in names
+    settings = (tmp_path / "run" / ".spiceinit").read_text()
+    assert "set num_threads=1" in settings
+    assert session.environment["SPICE_USERINIT_DIR"] == str(tmp_path / "run")
+
+
+def plain_session(tmp_path):
+    """A session on no models at all, for decks of ideal elements"""
+    return spice.Session(tmp_path, ".temp 27\n.param vdd=1.8", [], 27, 1.8, "plain")
+
+
+def test_session_runs_a_deck_and_reads_its_figures(tmp_path):
+    body = """Vs top 0 {vdd}
+R1 top mid 3k
+R2 mid 0 1k
+.control
+op
+let half = v(mid)
+echo "mid_v = $&half"
+.endc"""
+    figures = plain_session(tmp_path).run("divider", body)
+    assert figures["mid_v"] == pytest.approx(0.45)
+    assert (tmp_path / "divider.log").is_file()
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    body = """Vs top 0 1
+X1 top 0 nosuch
+.control
+op
+.endc"""
+    with pytest.raises(spice.SpiceError):
+        plain_session(tmp_path).run("broken", body)
+
+
+def test_operating_point_fallbacks():
+    assert spice.op_notes("Note: No compatibility mode selected!\nv(vcm) = 1") == ([], True)
+    notes, stands = spice.op_notes((CASES / "aids_oplog_stepped.txt").read_text())
+    assert len(notes) == 4 and stands
+    notes, stands = spice.op_notes((CASES / "aids_oplog_transient.txt").read_text())
+    assert not stands
+
+
 def run_sources(tmp_path, body):
     deck = tmp_path / "sources.sp"
     deck.write_text(f"sources\nVcm cmx 0 0\n{body}\n.end\n")
@@ -126,6 +176,32 @@ def test_trim_search_fails_at_a_wrong_temperature():
     session = FakeSession(-40.0, lambda code: 1.6e6 * 1.04 ** code)
     with pytest.raises(measure.MeasureError):
         fb.trim_search(session)
+
+
+class NoSearch:
+    """A session that must not be asked to simulate"""
+
+    def run(self, *args, **kwargs):
+        raise AssertionError("the search ran with a held code")
+
+
+@pytest.mark.parametrize("given, code", [("0.0", 0), ("15", 15), ("8.0", 8)])
+def test_held_code_skips_the_search_and_renames_the_figures(monkeypatch, given, code):
+    monkeypatch.setenv("SIGNOFF_CODE", given)
+    assert fb.trim_code(NoSearch()) == (code, "held_")
+
+
+def test_without_a_held_code_the_search_runs(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    session = FakeSession(27.0, lambda code: 1.6e6 * 1.04 ** code)
+    assert fb.trim_code(session) == (5, "")
+
+
+@pytest.mark.parametrize("given", ["3.5", "16", "-1", "nan", "eight"])
+def test_a_garbled_held_code_fails(monkeypatch, given):
+    monkeypatch.setenv("SIGNOFF_CODE", given)
+    with pytest.raises(measure.MeasureError):
+        fb.trim_code(NoSearch())
 
 
 def test_header_takes_the_search_conditions(monkeypatch, tmp_path):

@@ -1,4 +1,6 @@
 """Deck fragments and steps shared by the filter's benches"""
+import os
+
 import numpy as np
 
 from tools import measure
@@ -109,6 +111,34 @@ def trim_search(session, label="search"):
     code, f0, _ = measure.search_code(f0_at, F_CENTRE)
     print(f"search_temp_c = {SEARCH_TEMP:g}")
     return code, f0
+
+
+def held_code():
+    """The trim code given as the run's parameter code (signoff sim --at code=N), or None"""
+    given = os.environ.get("SIGNOFF_CODE", "").strip()
+    if not given:
+        return None
+    try:
+        value = float(given)
+    except ValueError as error:
+        raise measure.MeasureError(f"SIGNOFF_CODE = {given!r} is not a trim code") from error
+    if not np.isfinite(value) or value != round(value) or not 0 <= value <= 15:
+        raise measure.MeasureError(f"SIGNOFF_CODE = {given!r} is not a trim code 0..15")
+    return int(round(value))
+
+
+def trim_code(session, label="search"):
+    """Searched code, or the held one; returns (code, prefix of the figure names).
+
+    A held code prints every figure as held_NAME, so that no row of the
+    sign-off can take a figure of a run that skipped the search.
+    """
+    code = held_code()
+    if code is None:
+        code, _ = trim_search(session, label)
+        return code, ""
+    print(f"trim code {code} held from the run's parameter code; no search", flush=True)
+    return code, "held_"
 
 
 def percent(f0):

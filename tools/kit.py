@@ -3,6 +3,8 @@ import os
 from pathlib import Path
 
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+# the kit's ngspice settings (ngbehavior=hsa, ng_nomodcheck)
+SPINIT = COMBINED.parent / "ngspice" / "spinit"
 RESCAP = {"low": "low", "high": "high", "nom": "typical"}
 
 # the sign-off corners, and the crossings that the specification's ranges allow

@@ -110,6 +110,14 @@ def ripple_db(f, mag, f_low, f_high):
     return float(db.max() - db.min())
 
 
+def centred_ripple_db(f, mag, low=0.75, high=1.25):
+    """Ripple over [low, high] times the response's own centre (midpoint of the -3 dB edges)"""
+    if not 0 < low < 1 < high:
+        raise MeasureError(f"centred ripple: band {low:g}..{high:g} of f0 does not hold f0")
+    f0 = centre(f, mag)
+    return ripple_db(f, mag, low * f0, high * f0)
+
+
 def at_frequency(f, values, freq):
     """Complex value at freq, interpolated in re and im"""
     f = _check_axis(f, "frequency")

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tools import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # lines of an ngspice log that void a run
@@ -68,19 +70,66 @@ def read_wrdata(path):
     return columns
 
 
-class Session:
-    """Decks of one bench run, in the run's own folder, on the corner's models"""
+def op_notes(text):
+    """ngspice's operating-point fallback notes in a log, and whether the op stands.
 
-    def __init__(self):
-        missing = [v for v in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(v)]
-        if missing:
-            raise SpiceError("not run by signoff: " + ", ".join(missing) + " unset")
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.temp = float(os.environ["SIGNOFF_TEMP"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+    A gmin or source stepping that completed still solves the circuit itself.
+    The op does not stand if a transient op was started, or if the last
+    fallback note is not a completed stepping.
+    """
+    notes = [line.strip() for line in text.splitlines()
+             if re.search(r"gmin stepping|source stepping|transient op", line, re.I)]
+    stands = not notes or (re.search(r"stepping completed", notes[-1], re.I) is not None
+                           and not any(re.search(r"transient op", n, re.I) for n in notes))
+    return notes, stands
+
+
+class Session:
+    """Decks of one run, in the run's own folder, on one corner's models.
+
+    Session() serves a bench under signoff and takes the header and netlist that
+    the sign-off run wrote. Session.from_kit() serves a design aid: the header
+    comes from tools/kit.py and the netlist is the ip/ files themselves.
+    """
+
+    def __init__(self, folder=None, header=None, includes=None, temp=None, vdd=None, corner=None,
+                 environment=None):
+        if folder is None:
+            missing = [v for v in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(v)]
+            if missing:
+                raise SpiceError("not run by signoff: " + ", ".join(missing) + " unset")
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            includes = [Path(os.environ["SIGNOFF_NETLIST"]), ROOT / "ip" / "cbpf.spice"]
+            temp = float(os.environ["SIGNOFF_TEMP"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ.get("SIGNOFF_CORNER", "?")
+        self.folder = Path(folder)
+        self.header = header
+        self.includes = list(includes)
+        self.temp = temp
+        self.vdd = vdd
+        self.corner = corner
+        self.environment = environment
+        self.text = ""
+        self.notes = []
+
+    @classmethod
+    def from_kit(cls, folder, corner, process, temp, vdd, res, mismatch=False, seed=1):
+        """A session on the kit's models and the ip/ netlists, outside sign-off"""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        # the kit's own ngspice settings, one thread
+        if not kit.SPINIT.is_file():
+            raise SpiceError(f"the kit's ngspice settings {kit.SPINIT} are missing")
+        (folder / ".spiceinit").write_text("set num_threads=1\n" + kit.SPINIT.read_text())
+        header = (f"{kit.header(process, res, mismatch=mismatch, seed=seed)}\n"
+                  f".option reltol=1e-4\n.temp {temp:g}\n.param vdd={vdd:g}")
+        includes = sorted((ROOT / "ip").glob("*.spice"))
+        if not includes:
+            raise SpiceError("no netlist in ip/")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+        return cls(folder, header, includes, temp, vdd, corner, environment)
 
     def header_at(self, temp, vdd):
         """The corner's model header with its temperature and supply replaced"""
@@ -90,26 +139,36 @@ class Session:
             raise SpiceError(f"header has {temps} .temp and {supplies} vdd lines, expected one each")
         return text
 
-    def run(self, name, body, temp=None, vdd=None):
-        """Run one deck; returns its printed figures"""
+    def run(self, name, body, temp=None, vdd=None, op_must_stand=False):
+        """Run one deck; returns its printed figures.
+
+        self.notes keeps the run's operating-point fallback notes; with
+        op_must_stand, an operating point that fell back to a transient one, or
+        whose stepping did not complete, fails the run.
+        """
         temp = self.temp if temp is None else temp
         vdd = self.vdd if vdd is None else vdd
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        includes = "\n".join(f".include {path}" for path in self.includes)
         deck.write_text(f"* {name} at {self.corner}, {temp:g} C, {vdd:g} V\n"
                         f"{self.header_at(temp, vdd)}\n"
-                        f".include {self.netlist}\n"
-                        f".include {ROOT / 'ip' / 'cbpf.spice'}\n"
+                        f"{includes}\n"
                         f"{body}\n.end\n")
         print(f"{name}: ngspice at {temp:g} C, {vdd:g} V", flush=True)
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment,
                               capture_output=True, text=True, timeout=1800)
         text = done.stdout + done.stderr
         log.write_text(text)
+        self.text = text
         bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
         if done.returncode != 0 or bad:
             raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}): "
                              + "; ".join(bad[:5]) + f" (log {log})")
+        self.notes, stands = op_notes(text)
+        if op_must_stand and not stands:
+            raise SpiceError(f"{name}: the operating point failed: " + "; ".join(self.notes[:6])
+                             + f" (log {log})")
         return parse_figures(text)
 
     def data(self, filename):

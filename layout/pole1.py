@@ -1,0 +1,556 @@
+"""pole1 layout"""
+import sys
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+
+# name the GDS layers (sky130A.map)
+NWELL, DNWELL = (64, 20), (64, 18)
+DIFF, TAP = (65, 20), (65, 44)
+POLY, LICON, POLYRES = (66, 20), (66, 44), (66, 13)
+LI, MCON = (67, 20), (67, 44)
+M1, VIA1, M2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, LVTN, NPC, RPM = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+# set the sizes, all in nm
+SD = 290          # source/drain stripe: 60 to the gate, licon, 60 to the edge
+PITCH = 8000      # gm unit
+ROW = 31000       # vss rail to vdd rail
+TRACK = 300       # met2 bus width
+
+
+class Frame:
+    """A cell seen through a move, a flip or a transpose (all in nm)"""
+
+    def __init__(self, cell, matrix=(1, 0, 0, 1), x=0, y=0):
+        self.cell, self.m, self.x, self.y = cell, matrix, x, y
+
+    def point(self, u, v):
+        a, b, c, d = self.m
+        return self.x + a * u + b * v, self.y + c * u + d * v
+
+    def at(self, u, v, matrix=(1, 0, 0, 1)):
+        a, b, c, d = self.m
+        p, q, r, s = matrix
+        x, y = self.point(u, v)
+        return Frame(self.cell, (a * p + b * r, a * q + b * s, c * p + d * r, c * q + d * s), x, y)
+
+    def box(self, layer, u0, v0, u1, v1):
+        (x0, y0), (x1, y1) = self.point(u0, v0), self.point(u1, v1)
+        self.cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000),
+                                      (max(x0, x1) / 1000, max(y0, y1) / 1000), layer=layer[0], datatype=layer[1]))
+
+    def label(self, text, layer, u, v):
+        x, y = self.point(u, v)
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+FLIP = (1, 0, 0, -1)      # mirror in y
+MIRROR = (-1, 0, 0, 1)    # mirror in x
+SWAP = (0, 1, 1, 0)       # transpose
+
+
+def cuts(f, layer, u0, v0, u1, v1, size, space):
+    """Fill a box with a centred array of square cuts; returns the array's extent"""
+    pitch = size + space
+    nu, nv = max(1, (u1 - u0 - size) // pitch + 1), max(1, (v1 - v0 - size) // pitch + 1)
+    su = u0 + (u1 - u0 - size - (nu - 1) * pitch) // 10 * 5
+    sv = v0 + (v1 - v0 - size - (nv - 1) * pitch) // 10 * 5
+    for i in range(nu):
+        for j in range(nv):
+            f.box(layer, su + i * pitch, sv + j * pitch, su + i * pitch + size, sv + j * pitch + size)
+    return su, sv, su + (nu - 1) * pitch + size, sv + (nv - 1) * pitch + size
+
+
+def stripe(f, u0, v0, u1, v1):
+    """licon, li, mcon and met1 up a contact region; returns the met1 extent"""
+    a, b, c, d = cuts(f, LICON, u0, v0, u1, v1, 170, 170)
+    f.box(LI, a, b - 80, c, d + 80)
+    a, b, c, d = cuts(f, MCON, a, b - 80, c, d + 80, 170, 190)
+    mid = (a + c) // 2
+    f.box(M1, mid - 145, b - 60, mid + 145, d + 60)
+    return mid - 145, b - 60, mid + 145, d + 60
+
+
+def via1(f, u, v):
+    f.box(VIA1, u - 75, v - 75, u + 75, v + 75)
+
+
+def via2(f, u, v):
+    f.box(VIA2, u - 100, v - 100, u + 100, v + 100)
+    f.box(M2, u - 185, v - 140, u + 185, v + 140)
+    f.box(M3, u - 200, v - 200, u + 200, v + 200)
+
+
+def poly_contact(f, u, v):
+    """Gate contact with its pad on met1"""
+    f.box(POLY, u - 165, v - 165, u + 165, v + 165)
+    f.box(LICON, u - 85, v - 85, u + 85, v + 85)
+    f.box(NPC, u - 185, v - 185, u + 185, v + 185)
+    f.box(LI, u - 165, v - 85, u + 165, v + 85)
+    f.box(MCON, u - 85, v - 85, u + 85, v + 85)
+    f.box(M1, u - 145, v - 175, u + 145, v + 175)
+
+
+def mos(f, u, v, w, gates, n=True, lvt=False, implant=True):
+    """Diffusion strip from u with one gate of each length, w high; returns S/D centres and gate spans"""
+    centres, spans, p = [], [], u
+    for length in gates + [None]:
+        centres.append(p + SD // 2)
+        stripe(f, p + 60, v + 100, p + 230, v + w - 100)
+        if length is None:
+            break
+        spans.append((p + SD, p + SD + length))
+        f.box(POLY, p + SD, v - 130, p + SD + length, v + w + 130)
+        p += SD + length
+    f.box(DIFF, u, v, p + SD, v + w)
+    if implant:
+        f.box(NSDM if n else PSDM, u - 125, v - 125, p + SD + 125, v + w + 125)
+    if lvt:
+        f.box(LVTN, spans[0][0] - 180, v - 180, spans[-1][1] + 180, v + w + 180)
+    return centres, spans
+
+
+def tap_rail(f, u0, u1, v, n):
+    """Substrate or well tap along u at v, with its met1 rail"""
+    f.box(TAP, u0, v - 205, u1, v + 205)
+    f.box(NSDM if n else PSDM, u0 - 125, v - 330, u1 + 125, v + 330)
+    a, _, c, _ = cuts(f, LICON, u0 + 60, v - 85, u1 - 60, v + 85, 170, 170)
+    f.box(LI, a - 80, v - 85, c + 80, v + 85)
+    cuts(f, MCON, a, v - 85, c, v + 85, 170, 190)
+    f.box(M1, u0, v - 300, u1, v + 300)
+
+
+def mim(f, u, v, side):
+    """MIM capacitor (cap_mim_m3_1) at u, v: met3 bottom plate, capm, top plate as met4 stripes.
+    The top plate is striped because Magic counts met4 over capm as wiring to the bottom plate."""
+    f.box(CAPM, u, v, u + side, v + side)
+    f.box(M3, u - 200, v - 200, u + side + 200, v + side + 200)
+    count = side // 20000 + 1
+    for k in range(count):
+        x = u + side // 2 - 300 if count == 1 else u + 400 + (side - 1400) * k // (count - 1) // 5 * 5
+        f.box(M4, x, v + 200, x + 600, v + side - 200)
+        cuts(f, VIA3, x + 200, v + 340, x + 400, v + side - 340, 200, 1800)
+
+
+def resistor(f, u, v, segments, length):
+    """res_high_po (w=0.35) as straight segments side by side, joined head to head in li into one
+    series string; returns its two ends (met1 pads), both at the bottom for an even count"""
+    pitch = 830
+    for k in range(segments):
+        x = u + k * pitch
+        f.box(POLY, x, v - 2080, x + 350, v + length + 2080)
+        f.box(POLYRES, x, v, x + 350, v + length)
+        f.box(NPC, x - 95, v - 2175, x + 445, v + length + 2175)
+        for y in (v - 2000, v + length):
+            f.box(LICON, x + 80, y, x + 270, y + 2000)
+        f.box(LI, x, v - 2080, x + 350, v + 80)
+        f.box(LI, x, v + length - 80, x + 350, v + length + 2080)
+        if k % 2 == 0 and k + 1 < segments:
+            f.box(LI, x, v + length + 1500, x + pitch + 350, v + length + 2080)
+        elif k % 2 and k + 1 < segments:
+            f.box(LI, x, v - 2080, x + pitch + 350, v - 1500)
+    end = u + (segments - 1) * pitch + 350
+    f.box(RPM, u - 460, v - 2280, end + 460, v + length + 2280)
+    f.box(PSDM, u - 110, v - 2190, end + 110, v + length + 2190)
+    ends = [(u + 175, v - 1630), (end - 175, v - 1630 if segments % 2 == 0 else v + length + 1630)]
+    for x, y in ends:
+        f.box(MCON, x - 85, y - 85, x + 85, y + 85)
+        f.box(M1, x - 145, y - 330, x + 145, y + 330)
+    return ends
+
+
+def stack(f, u, v):
+    """Vias from met1 up to met3 at one point"""
+    f.box(M1, u - 145, v - 160, u + 145, v + 160)
+    via1(f, u, v)
+    f.box(M2, u - 160, v - 160, u + 160, v + 160)
+    via2(f, u, v)
+
+
+def line(f, layer, u0, u1, v, width=TRACK):
+    f.box(layer, min(u0, u1) - 200, v - width // 2, max(u0, u1) + 200, v + width // 2)
+
+
+def mim_out(f, u, v, side, top_v, bottom_v):
+    """MIM with a bottom-plate tab and a top-plate exit on its left (u < 0 of the frame).
+    Returns the two pins on met2, (top plate, bottom plate), as (u, v)."""
+    mim(f, u, v, side)
+    f.box(M3, u - 2200, v - 200, u, v + side + 200)
+    via2(f, u - 1200, bottom_v)
+    f.box(M4, u - 3900, top_v - 300, u + side - 400, top_v + 300)
+    f.box(VIA3, u - 3800, top_v - 100, u - 3600, top_v + 100)
+    f.box(M3, u - 4000, top_v - 300, u - 3400, top_v + 300)
+    via2(f, u - 3700, top_v)
+    return (u - 3700, top_v), (u - 1200, bottom_v)
+
+
+# --- gm unit -------------------------------------------------------------------
+
+# place the unit's parts (y of a row drawn upright, vss rail at 0, vdd rail at ROW)
+Y_TAIL, Y_PAIR, Y_CASC, Y_LOAD = 1000, 3400, 10100, 21600
+DNW = (8720, 21500)
+HOLE = (9750, 20440)
+ISLANDS = ((435, 2515), (5485, 7565))
+# assign bus tracks by role; the two cells of a row are "a" and "b".
+# The two sides of a node never run on neighbouring tracks, since that coupling adds
+# straight to the node capacitance.
+TRACKS = {"vbt": 725, "s_a": 1500, "s_b": 2500,
+          "inp_a": 4290, "inp_b": 5090, "inn_a": 5890, "inn_b": 6690,
+          "outp_a": 10600, "cmfb_a": 11600, "outn_a": 12600, "xn_a": 13600, "xp_a": 14600,
+          "outp_b": 15600, "cmfb_b": 16600, "outn_b": 17600, "xn_b": 18600, "xp_b": 19600,
+          "ln_a": 23100, "lp_a": 24700, "ln_b": 26300, "lp_b": 27900, "vbc": 30350}
+
+
+def gate_row(f, centres, v, reach):
+    """Gate contacts side by side at v, joined in li; each gate's poly runs from reach to the contact"""
+    for u, (g0, g1) in centres:
+        f.box(POLY, g0, reach, g1, v - 165 if reach > v else v + 165)
+        f.box(LICON, u - 85, v - 85, u + 85, v + 85)
+        f.box(NPC, u - 185, v - 185, u + 185, v + 185)
+    f.box(LI, centres[0][0] - 165, v - 85, centres[-1][0] + 165, v + 85)
+
+
+def gm_unit(f, cell):
+    """One unit of the gm cell; its halves mirror each other about the unit's centre.
+    cell is "a" or "b" (whose buses it taps), or None for a dummy tied to the rails."""
+    # draw the tails (XM5 | XM6, drains on the centre stripe) and their vbt contact
+    (vss_l, s, vss_r), tails = mos(f, 1565, Y_TAIL, 2000, [2000, 2000], implant=False)
+    gate_row(f, [(2855, tails[0]), (5145, tails[1])], Y_TAIL - 275, Y_TAIL + 1000)
+    f.box(MCON, 3915, Y_TAIL - 360, 4085, Y_TAIL - 190)
+    f.box(M1, 3830, Y_TAIL - 420, 4170, Y_TAIL - 130)
+    for u in (vss_l, vss_r):
+        f.box(M1, u - 145, -300, u + 145, Y_TAIL + 200)
+    f.box(M1, s - 145, Y_TAIL + 200, s + 145, Y_PAIR + 290)
+    f.box(M1, 1560, Y_PAIR, PITCH - 1560, Y_PAIR + 290)
+    f.box(NSDM, 1435, Y_TAIL - 125, PITCH - 1435, Y_PAIR + 4705)
+
+    # draw loads and cascodes (XM10 XM8 | XM7 XM9), vdd on the centre stripe
+    _, gates = mos(f, 775, Y_LOAD, 8000, [500, 2000, 2000, 500], n=False, implant=False)
+    f.box(PSDM, 650, Y_LOAD - 125, PITCH - 650, Y_LOAD + 8125)
+    f.box(M1, 3855, Y_LOAD + 7000, 4145, ROW)
+    gate_row(f, [(2855, gates[1]), (5145, gates[2])], Y_LOAD - 320, Y_LOAD)
+    f.box(MCON, 3915, Y_LOAD - 405, 4085, Y_LOAD - 235)
+    f.box(M1, 3855, Y_LOAD - 465, 4145, Y_LOAD - 175)
+    for u, span in ((1315, gates[0]), (PITCH - 1315, gates[3])):
+        gate_row(f, [(u, span)], Y_LOAD + 8320, Y_LOAD + 8000)
+        f.box(LI, u - 165, Y_LOAD + 8235, u + 165, Y_LOAD + 8405)
+        f.box(MCON, u - 85, Y_LOAD + 8235, u + 85, Y_LOAD + 8405)
+        f.box(M1, u - 145, Y_LOAD + 8175, u + 145, Y_LOAD + 8465)
+
+    for half in (f, f.at(PITCH, 0, MIRROR)):
+        # draw the input-driven cascode (XM11) in its p-well island, body on source
+        mos(half, 775, Y_CASC, 10000, [350], lvt=True)
+        half.box(POLY, 1065, Y_PAIR + 4290, 1415, Y_CASC)
+        half.box(TAP, 1975, Y_CASC, 2385, Y_CASC + 10000)
+        half.box(PSDM, 1830, Y_CASC - 125, 2510, Y_CASC + 10125)
+        stripe(half, 2095, Y_CASC + 100, 2265, Y_CASC + 9900)
+        half.box(M1, 1415, Y_PAIR + 4290, 2325, Y_CASC + 9700)
+        # draw the input device (XM1) across the unit, its gate joined to XM11's
+        mos(half.at(1560, Y_PAIR, SWAP), 0, 0, 1000, [4000], lvt=True, implant=False)
+        half.box(POLY, 1065, Y_PAIR + 290, 3000, Y_PAIR + 4290)
+        half.box(M1, 1560, Y_PAIR + 4290, 2560, Y_PAIR + 4580)
+
+    # tie a dummy to the rails
+    if cell is None:
+        poly_contact(f, 2835, TRACKS["inp_a"])
+        poly_contact(f, PITCH - 2835, TRACKS["inp_a"])
+        f.box(M1, 775, -300, PITCH - 775, Y_CASC + 9700)
+        f.box(M1, 775, Y_LOAD - 465, PITCH - 775, ROW)
+        return
+
+    # tap the row's buses
+    roles = ("s", "inp", "inn", "outp", "outn", "xn", "xp", "cmfb", "ln", "lp")
+    t = {role: TRACKS[role + "_" + cell] for role in roles}
+    t.update(vbt=TRACKS["vbt"], vbc=TRACKS["vbc"])
+    for u, v in ((4000, t["vbt"]), (s, t["s"]), (920, t["outn"]), (PITCH - 920, t["outp"]),
+                 (1870, t["xn"]), (PITCH - 1870, t["xp"]), (1710, t["ln"]), (PITCH - 1710, t["lp"]),
+                 (1315, t["vbc"]), (PITCH - 1315, t["vbc"]), (4000, t["cmfb"])):
+        via1(f, u, v)
+    for u, role in ((2835, "inp"), (PITCH - 2835, "inn")):
+        poly_contact(f, u, t[role])
+        via1(f, u, t[role])
+    f.box(M1, 3855, t["cmfb"] - 160, 4145, Y_LOAD - 175)
+    for u in (920, PITCH - 920):
+        f.box(M1, u - 145, Y_CASC + 9000, u + 145, Y_LOAD + 1000)
+    for u in (1315, PITCH - 1315):
+        f.box(M1, u - 145, Y_LOAD + 8175, u + 145, t["vbc"] + 160)
+
+
+def gm_row(f, cells, left, right):
+    """A row of gm units (cells as in gm_unit) with its wells, drawn upright in f; rails span left..right"""
+    end = len(cells) * PITCH
+    for k, cell in enumerate(cells):
+        gm_unit(f.at(k * PITCH, 0), cell)
+
+    # draw the deep n-well band, its ring and the n-well strips between the islands
+    f.box(DNWELL, -600, DNW[0], end + 600, DNW[1])
+    f.box(NWELL, -1000, DNW[0] - 400, end + 1000, HOLE[0])
+    f.box(NWELL, left - 400, HOLE[1], right + 400, ROW + 400)
+    f.box(NWELL, -1000, HOLE[0], ISLANDS[0][0], HOLE[1])
+    f.box(NWELL, end - ISLANDS[0][0], HOLE[0], end + 1000, HOLE[1])
+    for k in range(len(cells)):
+        x = k * PITCH
+        f.box(NWELL, x + ISLANDS[0][1], HOLE[0], x + ISLANDS[1][0], HOLE[1])
+        if k:
+            f.box(NWELL, x - PITCH + ISLANDS[1][1], HOLE[0], x + ISLANDS[0][0], HOLE[1])
+
+    # draw the rails
+    tap_rail(f, left, right, 0, n=False)
+    tap_rail(f, left, right, ROW, n=True)
+
+
+# --- common-mode feedback amplifier (pole1_cm) --------------------------------
+
+# list the strips: (u, w, gate lengths, net of each S/D stripe, net of each gate, lvt)
+CM_NMOS = [(0, 1000, [2000, 2000], ["da", "s", "db"], ["vcm", "cms"], True),              # XMA XMB
+           (5870, 2000, [2000, 2000], ["vss", "s", "vss"], ["vbf", "vbf"], False),         # XTA
+           (11740, 2000, [2000, 2000], ["na", "vss", "cmo"], ["na", "na"], False),         # XNA XNX
+           (17610, 2000, [2000], ["vss", "t"], ["vbt"], False),                            # XT
+           (21190, 1000, [4000], ["t", "cmo"], ["vcm"], True)]                             # XR
+CM_PMOS = [(0, 4000, [1000] * 5, ["na", "vdd", "da", "vdd", "da", "vdd"], ["da"] * 5),   # XPA2 XPA
+           (7740, 4000, [1000] * 5, ["cmo", "vdd", "db", "vdd", "db", "vdd"], ["db"] * 5),  # XPB2 XPB
+           (15480, 8000, [2000, 500], ["vdd", "dd", "cmo"], ["cmo", "vbc"])]               # XPD XPC
+Y_CMN, Y_CMP, CM_TOP = 5500, 21100, 25700
+CM_TRACKS = {"gate_n": {"vbt": 1000, "vbf": 1800, "vcm": 2600, "cms": 3400, "na": 4200},
+             "drain": {"s": 8300, "t": 9100, "da": 9900, "db": 10700, "na": 11500, "cmo": 12300},
+             "gate_p": {"da": 22300, "db": 23100, "cmo": 23900, "vbc": 24700}}
+CM_JUMPERS = {"na": 28000, "da": 29000, "db": 30000, "cmo": 31000}
+CM_SHARED = ("vbt", "vbf", "vcm", "vbc")     # run on across the axis into the Q amplifier
+
+
+def cm_amp(f):
+    """Error pair, mirrors and output stage of one CMFB amplifier; rails at 0 and CM_TOP"""
+    for n, strips, rail in ((True, CM_NMOS, 0), (False, CM_PMOS, CM_TOP)):
+        for u, w, lengths, stripes, gate_nets, *lvt in strips:
+            v = Y_CMN if n else Y_CMP - w
+            centres, spans = mos(f, u, v, w, lengths, n=n, lvt=bool(lvt and lvt[0]))
+            # run S/D stripes to the rail or to the drain channel
+            for x, net in zip(centres, stripes):
+                if net in ("vss", "vdd"):
+                    f.box(M1, x - 145, min(v, rail) - 300 * n, x + 145, max(v + w, rail) + 300 * (not n))
+                elif net in CM_TRACKS["drain"]:
+                    y = CM_TRACKS["drain"][net]
+                    f.box(M1, x - 145, min(y - 160, v + 200), x + 145, max(y + 160, v + w - 200))
+                    via1(f, x, y)
+            # contact the gates, joined in li where neighbours share a net
+            row_v = v - 275 if n else v + w + 320
+            channel = CM_TRACKS["gate_n" if n else "gate_p"]
+            k = 0
+            while k < len(spans):
+                j = k
+                while j + 1 < len(spans) and gate_nets[j + 1] == gate_nets[k]:
+                    j += 1
+                group = [((g0 + g1) // 2, (g0, g1)) for g0, g1 in spans[k:j + 1]]
+                gate_row(f, group, row_v, v + w // 2)
+                x, y = group[0][0], channel[gate_nets[k]]
+                f.box(MCON, x - 85, row_v - 85, x + 85, row_v + 85)
+                f.box(M1, x - 145, min(y - 160, row_v - 145), x + 145, max(y + 160, row_v + 145))
+                via1(f, x, y)
+                k = j + 1
+
+    # draw the n-well and the rails
+    f.box(NWELL, -1000, 12500, 20850, CM_TOP + 400)
+    tap_rail(f, -1000, 31000, 0, n=False)
+    f.box(M1, 31000, -300, 32000, 300)
+    tap_rail(f, -800, 20600, CM_TOP, n=True)
+    f.box(M1, 20600, CM_TOP - 300, 32000, CM_TOP + 300)
+
+    # lay the channel tracks, and jumpers where a net is in two channels
+    for channel in CM_TRACKS.values():
+        for net, y in channel.items():
+            f.box(M2, -1000, y - TRACK // 2, 32000 if net in CM_SHARED else CM_JUMPERS.get(net, 27000) + 200,
+                  y + TRACK // 2)
+    for net, x in CM_JUMPERS.items():
+        ys = [channel[net] for channel in CM_TRACKS.values() if net in channel]
+        f.box(M3, x - 200, min(ys) - 200, x + 200, max(ys) + 200)
+        for y in ys:
+            via2(f, x, y)
+
+
+def plot(cell, path):
+    """Draw the main layers of a flattened cell into a small PNG"""
+    colours = [(DNWELL, "#d8c8f0"), (NWELL, "#c8e0c8"), (DIFF, "#60b060"), (TAP, "#80c080"), (POLY, "#d04040"),
+               (POLYRES, "#f0a040"), (M1, "#4060d0"), (M2, "#40b0d0"), (M3, "#c040c0"), (CAPM, "#e0c000")]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(5, 5 * (y1 - y0) / (x1 - x0)), dpi=110)
+    for layer, colour in colours:
+        shapes = [p.points for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.6))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# --- section -------------------------------------------------------------------
+
+# list the cell pairs from the top: I and Q instance, units, and the I and Q nets of inp inn outp outn
+PAIRS = [("xgix", "xgqx", 16, ("n1qn", "n1qp", "n1ip", "n1in"), ("n1ip", "n1in", "n1qp", "n1qn")),
+         ("xgi2", "xgq2", 9, ("n2in", "n2ip", "n1ip", "n1in"), ("n2qn", "n2qp", "n1qp", "n1qn")),
+         ("xgi1", "xgq1", 6, ("n1in", "n1ip", "n1ip", "n1in"), ("n1qn", "n1qp", "n1qp", "n1qn"))]
+# order the met3 trunks out from the axis; I nets on the left, Q nets on the right
+TRUNKS = ["vss", "vdd", "vbt", "vbc", "cmg", "n1p", "n1n", "n2p", "n2n"]
+SIDES = {-1: {"cmg": "cmg1i", "n1p": "n1ip", "n1n": "n1in", "n2p": "n2ip", "n2n": "n2in"},
+         1: {"cmg": "cmg1q", "n1p": "n1qp", "n1n": "n1qn", "n2p": "n2qp", "n2n": "n2qn"}}
+INNER = ("s", "xn", "xp", "ln", "lp")
+Y_RES, Y_AMP, Y_ROWS = 56000, 60000, 88000
+NODE_C, LEAD_C = 37090, 67080
+
+
+def trunk(side, net):
+    """x of the trunk that carries net on a side, or None"""
+    names = [SIDES[side].get(name, name) for name in TRUNKS]
+    return side * (80000 + 1000 * names.index(net)) if net in names else None
+
+
+def section(f):
+    top = Y_ROWS + 6 * ROW
+    lead = top + 6000 + 2 * NODE_C + 10000
+    height = lead + 2 * LEAD_C + 8000
+
+    # draw the gm rows, two a cell pair, the imaginary-resistor pair at the top
+    for k, (cell_i, cell_q, units, nets_i, nets_q) in enumerate(reversed(PAIRS)):
+        base = Y_ROWS + 2 * k * ROW
+        half = (units + 2) * PITCH // 2
+        nets = {"vbt": "vbt", "vbc": "vbc"}
+        for cell, name, io, side in (("a", cell_i, nets_i, -1), ("b", cell_q, nets_q, 1)):
+            nets.update({f"{role}_{cell}": net for role, net in zip(("inp", "inn", "outp", "outn"), io)})
+            nets.update({f"{role}_{cell}": f"{name}_{role}" for role in INNER})
+            nets[f"cmfb_{cell}"] = SIDES[side]["cmg"]
+        straps = {f"{name}_{role}": side * (half + 2500 + 1000 * j)
+                  for name, side in ((cell_i, -1), (cell_q, 1)) for j, role in enumerate(INNER)}
+        lower = [None] + [("b", "a")[j % 2] for j in range(units)] + [None]
+        upper = [None] + [("a", "b")[j % 2] for j in range(units)] + [None]
+        gm_row(f.at(-half, base), lower, half - 81200, half + 81200)
+        gm_row(f.at(-half, base + 2 * ROW, FLIP), upper, half - 81200, half + 81200)
+        # run the buses out to the trunks, and strap inner nets between the two rows
+        for role, v in TRACKS.items():
+            net = nets[role]
+            ends = [x for x in (trunk(-1, net), trunk(1, net), straps.get(net)) if x is not None]
+            for y in (base + v, base + 2 * ROW - v):
+                line(f, M2, min(ends + [-half]), max(ends + [half]), y)
+                for x in ends:
+                    via2(f, x, y)
+            if net in straps:
+                f.box(M3, straps[net] - 200, base + v - 200, straps[net] + 200, base + 2 * ROW - v + 200)
+        for side in (-1, 1):
+            for y, net in ((base, "vss"), (base + ROW, "vdd"), (base + 2 * ROW, "vss")):
+                stack(f, trunk(side, net), y)
+
+    # draw the common-mode feedback amplifiers; g draws the I side, mirrored for Q
+    for side in (-1, 1):
+        g = f.at(0, 0, (-side, 0, 0, 1))
+        cm_amp(g.at(-32000, Y_AMP))
+        # draw the sense resistors, heads up, and join their ends at cms
+        resistor(g.at(-72000, Y_RES, FLIP), 0, 0, 40, 50200)
+        resistor(g.at(-3800, Y_RES, (-1, 0, 0, -1)), 0, 0, 40, 50200)
+        for x in (-71825, -39455, -36345):
+            via1(g, x, Y_RES + 1630)
+        line(g, M2, -71825, -85000, Y_RES + 1630)
+        via2(g, -85000, Y_RES + 1630)
+        line(g, M2, -39455, -36345, Y_RES + 1630)
+        g.box(M1, -4120, Y_RES + 1630, -3830, Y_RES + 3160)
+        via1(g, -3975, Y_RES + 3000)
+        line(g, M2, -3975, -86000, Y_RES + 3000)
+        via2(g, -86000, Y_RES + 3000)
+        via2(g, -37900, Y_RES + 1630)
+        g.box(M3, -38100, Y_RES + 1430, -37700, Y_AMP + 9000)
+        via2(g, -37900, Y_AMP + 3400)
+        line(g, M2, -37900, -33000, Y_AMP + 3400)
+        # draw the bypass capacitors on one cms plate, top plates out to p and n
+        g.box(M3, -54200, Y_AMP + 8800, -37700, Y_AMP + 16200)
+        for u, x, v in ((-54000, -85000, Y_AMP + 18200), (-46000, -86000, Y_AMP + 19400)):
+            mim(g, u, Y_AMP + 9000, 7000)
+            g.box(M4, u + 3200, Y_AMP + 15000, u + 3800, v + 300)
+            g.box(VIA3, u + 3400, v - 100, u + 3600, v + 100)
+            g.box(M3, u + 3200, v - 300, u + 3800, v + 300)
+            via2(g, u + 3500, v)
+            line(g, M2, u + 3500, x, v)
+            via2(g, x, v)
+        # run bias lines and rails out to the trunks
+        for v, x in ((1000, -82000), (24700, -83000)):
+            line(g, M2, -33000, x, Y_AMP + v)
+            via2(g, x, Y_AMP + v)
+        for v, x in ((0, -80000), (CM_TOP, -81000)):
+            line(g, M1, -33000, x, Y_AMP + v, 600)
+            stack(g, x, Y_AMP + v)
+
+    # draw the node halves, then the lead capacitors, each a 2 x 2 group
+    groups = [(NODE_C, top + 6000, {(-1, 0): ("n1ip", "n1in"), (1, 0): ("n1qp", "n1qn"),
+                                    (-1, 1): ("n1qn", "n1qp"), (1, 1): ("n1in", "n1ip")}),
+              (LEAD_C, lead, {(-1, 0): ("n1ip", "xi"), (1, 0): ("n1qp", "xq"),
+                              (-1, 1): ("n1qn", "xq"), (1, 1): ("n1in", "xi")})]
+    risers = {"xi": -76000, "xq": 76000}
+    riser_ys = {"xi": [], "xq": []}
+    for side_c, base, caps in groups:
+        for (side, row), nets in caps.items():
+            v = base + row * (side_c + 4000)
+            frame = f.at(-2000 - side_c, v) if side < 0 else f.at(2000 + side_c, v, MIRROR)
+            offsets = (6000, 2000) if side < 0 else (-2000, -6000)
+            pins = mim_out(frame, 0, 0, side_c, side_c // 2 + offsets[0], side_c // 2 + offsets[1])
+            for (u, pv), net in zip(pins, nets):
+                x, y = frame.point(u, pv)
+                target = risers.get(net) or trunk(-1, net) or trunk(1, net)
+                line(f, M2, x, target, y)
+                via2(f, target, y)
+                riser_ys.get(net, []).append(y)
+    # draw the lead zeros (XRZ) from x to vss, beside the risers
+    for side, net in ((-1, "xi"), (1, "xq")):
+        g = f.at(0, 0, (-side, 0, 0, 1))
+        resistor(g.at(-78175, lead + 10000), 0, 0, 1, 9000)
+        for y, x in ((lead + 8370, -80000), (lead + 20630, -76000)):
+            via1(g, -78000, y)
+            line(g, M2, -78000, x, y)
+            via2(g, x, y)
+        riser_ys[net].append(lead + 20630)
+        f.box(M3, risers[net] - 200, min(riser_ys[net]) - 200, risers[net] + 200, max(riser_ys[net]) + 200)
+
+    # draw the trunks and the guard ring
+    for side in (-1, 1):
+        for j in range(len(TRUNKS)):
+            x = side * (80000 + 1000 * j)
+            f.box(M3, x - 200, -3000, x + 200, height)
+        stack(f, side * 80000, -3000)
+    ring = 92000
+    for v in (-3000, height + 1000):
+        tap_rail(f, -ring + 700, ring - 700, v, n=False)
+        f.box(PSDM, -ring, v - 330, ring, v + 330)
+    for u in (-ring, ring):
+        tap_rail(f.at(u, 0, SWAP), -3205, height + 1205, 0, n=False)
+
+    # label the ports
+    for side in (-1, 1):
+        for name in ("cmg", "n1p", "n1n", "n2p", "n2n"):
+            f.label(SIDES[side][name], M3, trunk(side, SIDES[side][name]), Y_ROWS + ROW)
+    for net in ("vss", "vdd", "vbt", "vbc"):
+        f.label(net, M3, trunk(-1, net), Y_ROWS + ROW)
+    f.label("cmo1i", M3, -32000 + CM_JUMPERS["cmo"], Y_AMP + CM_TRACKS["drain"]["cmo"])
+    f.label("cmo1q", M3, 32000 - CM_JUMPERS["cmo"], Y_AMP + CM_TRACKS["drain"]["cmo"])
+    f.label("vcm", M2, 0, Y_AMP + CM_TRACKS["gate_n"]["vcm"])
+    f.label("vbf", M2, 0, Y_AMP + CM_TRACKS["gate_n"]["vbf"])
+
+
+def main():
+    gds, png = sys.argv[1:3]
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("pole1")
+    section(Frame(cell))
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(gds)
+    plot(cell, png)
+    print(f"wrote {gds} and {png}")
+
+
+if __name__ == "__main__":
+    main()

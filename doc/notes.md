@@ -156,3 +156,58 @@ on node 2's CMFB loop at ff, 85 C, 1.9 V, code 15, where it had 63.6 deg: the lo
 vcm left the node-fed tails with little headroom, and their common-mode coupling between
 the I and Q node-2 loops grew. The leg was withdrawn. A diode clamp across the offset
 resistor, tried before, clamped the fast corner before the slow one.
+
+## pole1 layout: load diffusion across the deep n-well edge
+Symptom: Magic's DRC flagged dnwell.5 (p+ diffusion straddles the deep n-well) on every
+unit, which the KLayout deck passed.
+Cause: the deep n-well must reach 1.03 um past the island holes, which put its edge
+inside the load transistors.
+Fix: the load diffusion starts above the deep n-well; the row grew from 30.3 to 31 um.
+
+## pole1 layout: a dummy unit joined vdd to vss
+Symptom: LVS reported the ports vss and vdd shorted.
+Cause: the met1 link from the cascode's drain up to the load's drain was also drawn in
+the dummies, where it joined the plate that ties the n-channel devices to vss and the
+one that ties the p-channel devices to vdd.
+Fix: the link is drawn only in units that tap the buses.
+
+## pole1 layout: the two CMFB amplifiers on shared nets
+Symptom: LVS counted 12 nfet_01v8 against 14 and found the tail node, the output
+copy's source and cms of the I and Q amplifiers on one net each.
+Cause: every channel track of the amplifier ran to the axis, as the bias tracks that
+the mirrored Q amplifier shares must.
+Fix: only vbt, vbf, vcm and vbc run to the axis; the amplifier's own tracks end at its
+jumpers. The same run showed the bypass capacitors' plate floating: the cms riser
+stopped under it, and now reaches it.
+
+## pole1 layout: contacts, enclosures and the guard ring
+Symptom: li.5, via.5a, licon.2, ct.2 and psdm.1 on the first full drawing.
+Cause: gate-row li ended flush with the end contacts; met1 pads under via1 were square
+with 70 nm on every side; the guard ring's sides crossed with their contact arrays out
+of step, and their implants left a 0.25 um gap at the corners.
+Fix: gate-row li runs 80 nm past the end contacts, pads under via1 are 350 nm long, the
+ring's horizontal sides stop their contacts 0.7 um short of the corners and draw their
+implant full length.
+
+## pole1 layout: extracted pole frequency 6.5 % low
+Symptom: bench pole1 read f0 6.5 points under the schematic at tt, ss and ff
+(-26.5 % at ss against the +-30 % row).
+Cause: 0.37 pF between the two sides of each node and 0.38 pF from each side to the lead
+capacitors' x node. Magic counts the met4 top plate over the capm as wiring to the
+bottom plate besides the capacitor itself, and the node's two sides ran on neighbouring
+bus tracks in every row.
+Fix: the top plates are met4 stripes about 20 um apart, and the two sides of a node
+never share a track boundary: the extraction now lowers f0 by 2.4 to 4.8 points
+(-5.3 %, -23.9 % and +18.1 % at tt, ss and ff). What remains is the wiring of a node
+across six rows and two capacitor groups, about 0.34 pF on 10 pF.
+
+## Centre frequency at the crossings of passives against transistors
+Symptom: with pole1 extracted, ss devices with low R and C at -40 C and 1.7 V put f0
+32.6 % high before trim (row +-30 %), and ff devices with high R and C at 85 C and 1.7 V
+ended the search at code 15 with f0 3.4 % low at 27 C (row +-2.5 %) (make crossings).
+Cause: f0 follows 1/(RC) of the poly reference and the MIM capacitors, whose corners
+span 1.67 times, and the pairs' Gm follows 1/R across process only to within about
+3.4 % either way. Together they fill the +-30 % window, and the trim range sits about
+1 % low for the fast crossing once the extracted capacitance of pole1 is added.
+Fix: none yet. DAC outputs about 2.6 % higher with reset code 7 are estimated to hold
+the crossings at 1.7 V with 0.4 to 0.9 % to spare (doc/corners.md).

@@ -3,7 +3,7 @@
 
 ss models, -40 C, vdd 1.7 V, resistors and MIM high; en high, tm low, trim pins at code 15 through 1 kOhm, inputs at vcm through 1 kOhm, outputs loaded with 1 pF. Values from ngspice's BSIM4 operating point of each flattened device (PMOS type-corrected); margin = |Vds| - Vdsat, Id summed over m. Off = under 10 nA with the gate below threshold.
 
-Supply current 1243.3 uA; vcm 1.016 V, vbt 0.773 V, vbc 0.370 V, vbf 0.738 V.
+Supply current 1145.1 uA; vcm 0.999 V, vbt 0.766 V, vbc 0.380 V, vbf 0.738 V.
 
 Operating point: found by ngspice's fallback (Note: Starting dynamic gmin stepping; Note: Dynamic gmin stepping completed).
 
@@ -15,323 +15,323 @@ None.
 
 | device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region |
 |---|---|---:|---:|---:|---:|---:|---|
-| xcore.xpole1.xgi1.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 17.924 | sat |
-| xcore.xpole1.xgi1.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 17.924 | sat |
-| xcore.xpole1.xgi2.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 26.887 | sat |
-| xcore.xpole1.xgi2.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 26.887 | sat |
-| xcore.xpole1.xgix.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 47.799 | sat |
-| xcore.xpole1.xgix.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 47.799 | sat |
-| xcore.xpole1.xgq1.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 17.924 | sat |
-| xcore.xpole1.xgq1.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 17.924 | sat |
-| xcore.xpole1.xgq2.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 26.887 | sat |
-| xcore.xpole1.xgq2.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 26.887 | sat |
-| xcore.xpole1.xgqx.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 47.799 | sat |
-| xcore.xpole1.xgqx.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 47.799 | sat |
-| xcore.xvii.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 35.849 | sat |
-| xcore.xvii.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 35.849 | sat |
-| xcore.xviq.xm7 | gm | 0.149 | 0.125 | +25 | +112 | 35.849 | sat |
-| xcore.xviq.xm8 | gm | 0.149 | 0.125 | +25 | +112 | 35.849 | sat |
-| xcore.xpole3.xgi1.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 26.874 | sat |
-| xcore.xpole3.xgi1.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 26.874 | sat |
-| xcore.xpole3.xgi2.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 17.916 | sat |
-| xcore.xpole3.xgi2.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 17.916 | sat |
-| xcore.xpole3.xgix.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 47.777 | sat |
-| xcore.xpole3.xgix.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 47.777 | sat |
-| xcore.xpole3.xgq1.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 26.874 | sat |
-| xcore.xpole3.xgq2.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 17.916 | sat |
-| xcore.xpole3.xgq2.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 17.916 | sat |
-| xcore.xpole3.xgqx.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 47.777 | sat |
-| xcore.xpole3.xgqx.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 47.777 | sat |
-| xcore.xpole2.xgi1.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgi1.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgi2.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgi2.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgix.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 47.776 | sat |
-| xcore.xpole2.xgix.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 47.776 | sat |
-| xcore.xpole2.xgq1.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgq1.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 5.972 | sat |
-| xcore.xpole2.xgqx.xm7 | gm | 0.150 | 0.125 | +25 | +112 | 47.776 | sat |
-| xcore.xpole2.xgqx.xm8 | gm | 0.150 | 0.125 | +25 | +112 | 47.776 | sat |
-| xcore.xpole1.xcmi.xpd | pole1_cm | 0.152 | 0.125 | +28 | +112 | 2.994 | sat |
-| xcore.xpole1.xcmq.xpd | pole1_cm | 0.152 | 0.125 | +28 | +112 | 2.994 | sat |
-| xcore.xpole3.xcmi.xpd | pole3_cm | 0.152 | 0.125 | +28 | +112 | 2.993 | sat |
-| xcore.xpole3.xcmq.xpd | pole3_cm | 0.152 | 0.125 | +28 | +112 | 2.993 | sat |
-| xcore.xpole2.xcmi.xpd | pole2_cm | 0.152 | 0.125 | +28 | +112 | 2.993 | sat |
-| xcore.xpole2.xcmq.xpd | pole2_cm | 0.152 | 0.125 | +28 | +112 | 2.993 | sat |
-| xcore.xbias.xmcms | bias | 0.172 | 0.138 | +34 | +144 | 1.848 | sat |
-| xcore.xpole1.xgi1.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 17.914 | sat |
-| xcore.xpole1.xgi1.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 17.914 | sat |
-| xcore.xpole1.xgix.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 47.771 | sat |
-| xcore.xpole1.xgix.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 47.771 | sat |
-| xcore.xpole1.xgq1.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 17.914 | sat |
-| xcore.xpole1.xgq1.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 17.914 | sat |
-| xcore.xpole1.xgqx.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 47.771 | sat |
-| xcore.xpole1.xgqx.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 47.771 | sat |
-| xcore.xpole2.xgi1.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 5.971 | sat |
-| xcore.xpole2.xgi1.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 5.971 | sat |
-| xcore.xpole2.xgq1.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 5.971 | sat |
-| xcore.xpole2.xgq1.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 5.971 | sat |
-| xcore.xpole1.xgi2.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole1.xgi2.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole1.xgq2.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole1.xgq2.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole3.xgi2.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 17.916 | sat |
-| xcore.xpole3.xgi2.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 17.916 | sat |
-| xcore.xpole3.xgix.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xpole3.xgix.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xpole3.xgq2.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 17.916 | sat |
-| xcore.xpole3.xgq2.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 17.916 | sat |
-| xcore.xpole3.xgqx.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xpole3.xgqx.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xpole2.xgi2.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 5.972 | sat |
-| xcore.xpole2.xgi2.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 5.972 | sat |
-| xcore.xpole3.xgi1.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole3.xgi1.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 26.874 | sat |
-| xcore.xpole2.xgix.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xpole2.xgix.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xpole2.xgqx.xm1 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xpole2.xgqx.xm2 | gm | 0.282 | 0.238 | +44 | +280 | 47.777 | sat |
-| xcore.xvii.xm1 | gm | 0.283 | 0.238 | +45 | +280 | 35.900 | sat |
-| xcore.xvii.xm2 | gm | 0.283 | 0.238 | +45 | +280 | 35.900 | sat |
-| xcore.xviq.xm1 | gm | 0.283 | 0.238 | +45 | +280 | 35.900 | sat |
-| xcore.xviq.xm2 | gm | 0.283 | 0.238 | +45 | +280 | 35.900 | sat |
-| xcore.xpole1.xgi1.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 17.914 | sat |
-| xcore.xpole1.xgi1.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 17.914 | sat |
-| xcore.xpole1.xgix.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 47.771 | sat |
-| xcore.xpole1.xgix.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 47.771 | sat |
-| xcore.xpole1.xgq1.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 17.914 | sat |
-| xcore.xpole1.xgq1.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 17.914 | sat |
-| xcore.xpole1.xgqx.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 47.771 | sat |
-| xcore.xpole1.xgqx.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 47.771 | sat |
-| xcore.xpole2.xgi1.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 5.971 | sat |
-| xcore.xpole2.xgi1.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 5.971 | sat |
-| xcore.xpole2.xgq1.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 5.971 | sat |
-| xcore.xpole2.xgq1.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 5.971 | sat |
-| xcore.xpole2.xgi2.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 5.972 | sat |
-| xcore.xpole2.xgi2.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 5.972 | sat |
-| xcore.xpole3.xgi2.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 17.916 | sat |
-| xcore.xpole3.xgi2.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 17.916 | sat |
-| xcore.xpole3.xgix.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole3.xgix.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole3.xgq2.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 17.916 | sat |
-| xcore.xpole3.xgq2.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 17.916 | sat |
-| xcore.xpole3.xgqx.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole3.xgqx.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole1.xgi2.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole1.xgi2.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole1.xgq2.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole1.xgq2.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole2.xgix.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole2.xgix.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole2.xgqx.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole2.xgqx.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 47.777 | sat |
-| xcore.xpole3.xgi1.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole3.xgi1.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm5 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm6 | gm | 0.172 | 0.123 | +49 | +128 | 26.874 | sat |
-| xcore.xpole1.xcmi.xt | pole1_cm | 0.174 | 0.123 | +51 | +128 | 2.989 | sat |
-| xcore.xpole1.xcmq.xt | pole1_cm | 0.174 | 0.123 | +51 | +128 | 2.989 | sat |
-| xcore.xpole2.xcmi.xt | pole2_cm | 0.174 | 0.123 | +51 | +128 | 2.989 | sat |
-| xcore.xpole2.xcmq.xt | pole2_cm | 0.174 | 0.123 | +51 | +128 | 2.989 | sat |
-| xcore.xpole3.xcmi.xt | pole3_cm | 0.174 | 0.123 | +51 | +128 | 2.989 | sat |
-| xcore.xpole3.xcmq.xt | pole3_cm | 0.174 | 0.123 | +51 | +128 | 2.989 | sat |
-| xcore.xvii.xm5 | gm | 0.175 | 0.123 | +53 | +128 | 35.900 | sat |
-| xcore.xvii.xm6 | gm | 0.175 | 0.123 | +53 | +128 | 35.900 | sat |
-| xcore.xviq.xm5 | gm | 0.175 | 0.123 | +53 | +128 | 35.900 | sat |
-| xcore.xviq.xm6 | gm | 0.175 | 0.123 | +53 | +128 | 35.900 | sat |
-| xcore.xbias.xmn2 | bias | 0.197 | 0.142 | +55 | +153 | 1.943 | sat |
-| xcore.xpole1.xcmi.xma | pole1_cm | 0.293 | 0.138 | +156 | +138 | 1.892 | sat |
-| xcore.xpole1.xcmq.xma | pole1_cm | 0.293 | 0.138 | +156 | +138 | 1.892 | sat |
-| xcore.xpole3.xcmi.xma | pole3_cm | 0.293 | 0.137 | +156 | +138 | 1.890 | sat |
-| xcore.xpole3.xcmq.xma | pole3_cm | 0.293 | 0.137 | +156 | +138 | 1.890 | sat |
-| xcore.xpole2.xcmi.xma | pole2_cm | 0.293 | 0.137 | +156 | +138 | 1.890 | sat |
-| xcore.xpole2.xcmq.xma | pole2_cm | 0.293 | 0.137 | +156 | +138 | 1.890 | sat |
-| xcore.xpole2.xcmi.xmb | pole2_cm | 0.296 | 0.135 | +161 | +134 | 1.799 | sat |
-| xcore.xpole2.xcmq.xmb | pole2_cm | 0.296 | 0.135 | +161 | +134 | 1.799 | sat |
-| xcore.xpole3.xcmi.xmb | pole3_cm | 0.296 | 0.135 | +161 | +134 | 1.799 | sat |
-| xcore.xpole3.xcmq.xmb | pole3_cm | 0.296 | 0.135 | +161 | +134 | 1.799 | sat |
-| xcore.xpole1.xcmi.xmb | pole1_cm | 0.296 | 0.134 | +161 | +134 | 1.796 | sat |
-| xcore.xpole1.xcmq.xmb | pole1_cm | 0.296 | 0.134 | +161 | +134 | 1.796 | sat |
-| xcore.xpole1.xcmi.xta | pole1_cm | 0.277 | 0.099 | +178 | +93 | 3.688 | sat |
-| xcore.xpole1.xcmq.xta | pole1_cm | 0.277 | 0.099 | +178 | +93 | 3.688 | sat |
-| xcore.xpole3.xcmi.xta | pole3_cm | 0.277 | 0.099 | +178 | +93 | 3.688 | sat |
-| xcore.xpole3.xcmq.xta | pole3_cm | 0.277 | 0.099 | +178 | +93 | 3.688 | sat |
-| xcore.xpole2.xcmi.xta | pole2_cm | 0.277 | 0.099 | +178 | +93 | 3.688 | sat |
-| xcore.xpole2.xcmq.xta | pole2_cm | 0.277 | 0.099 | +178 | +93 | 3.688 | sat |
-| xcore.xbias.xmc2 | bias | 0.249 | 0.035 | +214 | -96 | 1.943 | sat |
-| xcore.xbias.xmbcs | bias | 0.370 | 0.123 | +247 | +128 | 6.235 | sat |
-| xcore.xbufip.xm2 | fvf | 0.353 | 0.097 | +256 | +81 | 7.578 | sat |
-| xcore.xbufin.xm2 | fvf | 0.353 | 0.097 | +256 | +81 | 7.578 | sat |
-| xcore.xbufqp.xm2 | fvf | 0.353 | 0.097 | +256 | +81 | 7.578 | sat |
-| xcore.xbufqn.xm2 | fvf | 0.353 | 0.097 | +256 | +81 | 7.578 | sat |
-| xcore.xbufip.xm1 | fvf | 0.397 | 0.058 | +339 | +1 | 7.578 | sat |
-| xcore.xbufin.xm1 | fvf | 0.397 | 0.058 | +339 | +1 | 7.578 | sat |
-| xcore.xbufqp.xm1 | fvf | 0.397 | 0.058 | +339 | +1 | 7.578 | sat |
-| xcore.xbufqn.xm1 | fvf | 0.397 | 0.058 | +339 | +1 | 7.578 | sat |
-| xcore.xbias.xmco | bias | 0.467 | 0.098 | +370 | +85 | 2.145 | sat |
-| xcore.xbias.xmcos | bias | 0.467 | 0.098 | +370 | +85 | 0.743 | sat |
-| xcore.xpole1.xcmi.xnx | pole1_cm | 0.429 | 0.058 | +371 | +21 | 0.456 | sat |
-| xcore.xpole1.xcmq.xnx | pole1_cm | 0.429 | 0.058 | +371 | +21 | 0.456 | sat |
-| xcore.xpole3.xcmi.xnx | pole3_cm | 0.429 | 0.058 | +371 | +21 | 0.455 | sat |
-| xcore.xpole3.xcmq.xnx | pole3_cm | 0.429 | 0.058 | +371 | +21 | 0.455 | sat |
-| xcore.xpole2.xcmi.xnx | pole2_cm | 0.429 | 0.058 | +371 | +21 | 0.455 | sat |
-| xcore.xpole2.xcmq.xnx | pole2_cm | 0.429 | 0.058 | +371 | +21 | 0.455 | sat |
-| xcore.xbufip.xmr | fvf | 0.528 | 0.099 | +429 | +93 | 1.899 | sat |
-| xcore.xbufin.xmr | fvf | 0.528 | 0.099 | +429 | +93 | 1.899 | sat |
-| xcore.xbufqp.xmr | fvf | 0.528 | 0.099 | +429 | +93 | 1.899 | sat |
-| xcore.xbufqn.xmr | fvf | 0.528 | 0.099 | +429 | +93 | 1.899 | sat |
-| xcore.xpole2.xgi1.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgi1.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgi2.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgi2.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgix.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 47.776 | sat |
-| xcore.xpole2.xgix.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 47.776 | sat |
-| xcore.xpole2.xgq1.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgq1.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 5.972 | sat |
-| xcore.xpole2.xgqx.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 47.776 | sat |
-| xcore.xpole2.xgqx.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 47.776 | sat |
-| xcore.xpole3.xgi1.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 26.874 | sat |
-| xcore.xpole3.xgi1.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 26.874 | sat |
-| xcore.xpole3.xgi2.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 17.916 | sat |
-| xcore.xpole3.xgi2.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 17.916 | sat |
-| xcore.xpole3.xgix.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 47.777 | sat |
-| xcore.xpole3.xgix.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 47.777 | sat |
-| xcore.xpole3.xgq1.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 26.874 | sat |
-| xcore.xpole3.xgq2.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 17.916 | sat |
-| xcore.xpole3.xgq2.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 17.916 | sat |
-| xcore.xpole3.xgqx.xm9 | gm | 0.538 | 0.077 | +462 | +26 | 47.777 | sat |
-| xcore.xpole3.xgqx.xm10 | gm | 0.538 | 0.077 | +462 | +26 | 47.777 | sat |
-| xcore.xpole1.xgi1.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 17.924 | sat |
-| xcore.xpole1.xgi1.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 17.924 | sat |
-| xcore.xpole1.xgi2.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 26.887 | sat |
-| xcore.xpole1.xgi2.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 26.887 | sat |
-| xcore.xpole1.xgix.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 47.799 | sat |
-| xcore.xpole1.xgix.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 47.799 | sat |
-| xcore.xpole1.xgq1.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 17.924 | sat |
-| xcore.xpole1.xgq1.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 17.924 | sat |
-| xcore.xpole1.xgq2.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 26.887 | sat |
-| xcore.xpole1.xgq2.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 26.887 | sat |
-| xcore.xpole1.xgqx.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 47.799 | sat |
-| xcore.xpole1.xgqx.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 47.799 | sat |
-| xcore.xvii.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 35.849 | sat |
-| xcore.xvii.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 35.849 | sat |
-| xcore.xviq.xm9 | gm | 0.539 | 0.077 | +462 | +26 | 35.849 | sat |
-| xcore.xviq.xm10 | gm | 0.539 | 0.077 | +462 | +26 | 35.849 | sat |
-| xcore.xvii.xm11 | gm | 0.553 | 0.039 | +514 | -60 | 35.900 | sat |
-| xcore.xvii.xm12 | gm | 0.553 | 0.039 | +514 | -60 | 35.900 | sat |
-| xcore.xviq.xm11 | gm | 0.553 | 0.039 | +514 | -60 | 35.900 | sat |
-| xcore.xviq.xm12 | gm | 0.553 | 0.039 | +514 | -60 | 35.900 | sat |
-| xcore.xpole1.xgi2.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole1.xgi2.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole1.xgq2.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole1.xgq2.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole3.xgi1.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole3.xgi1.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole3.xgq1.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 26.874 | sat |
-| xcore.xpole1.xgi1.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 17.914 | sat |
-| xcore.xpole1.xgi1.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 17.914 | sat |
-| xcore.xpole1.xgix.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 47.771 | sat |
-| xcore.xpole1.xgix.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 47.771 | sat |
-| xcore.xpole1.xgq1.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 17.914 | sat |
-| xcore.xpole1.xgq1.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 17.914 | sat |
-| xcore.xpole1.xgqx.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 47.771 | sat |
-| xcore.xpole1.xgqx.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 47.771 | sat |
-| xcore.xpole3.xgi2.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 17.916 | sat |
-| xcore.xpole3.xgi2.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 17.916 | sat |
-| xcore.xpole3.xgix.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole3.xgix.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole3.xgq2.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 17.916 | sat |
-| xcore.xpole3.xgq2.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 17.916 | sat |
-| xcore.xpole3.xgqx.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole3.xgqx.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole2.xgix.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole2.xgix.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole2.xgqx.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole2.xgqx.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 47.777 | sat |
-| xcore.xpole2.xgi2.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 5.972 | sat |
-| xcore.xpole2.xgi2.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 5.972 | sat |
-| xcore.xpole2.xgq2.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 5.972 | sat |
-| xcore.xpole2.xgi1.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 5.971 | sat |
-| xcore.xpole2.xgi1.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 5.971 | sat |
-| xcore.xpole2.xgq1.xm11 | gm | 0.557 | 0.039 | +518 | -60 | 5.971 | sat |
-| xcore.xpole2.xgq1.xm12 | gm | 0.557 | 0.039 | +518 | -60 | 5.971 | sat |
-| xcore.xbias.xmfoc | bias | 0.684 | 0.136 | +548 | +133 | 2.991 | sat |
-| xcore.xbias.xmfocs | bias | 0.684 | 0.136 | +548 | +133 | 0.230 | sat |
-| xcore.xbias.xmn1 | bias | 0.834 | 0.260 | +574 | +318 | 1.932 | sat |
-| xcore.xbias.xmcm | bias | 0.844 | 0.241 | +602 | +284 | 3.222 | sat |
-| xcore.xpole2.xcmi.xna | pole2_cm | 0.665 | 0.058 | +607 | +21 | 0.471 | sat |
-| xcore.xpole2.xcmq.xna | pole2_cm | 0.665 | 0.058 | +607 | +21 | 0.471 | sat |
-| xcore.xpole3.xcmi.xna | pole3_cm | 0.665 | 0.058 | +607 | +21 | 0.471 | sat |
-| xcore.xpole3.xcmq.xna | pole3_cm | 0.665 | 0.058 | +607 | +21 | 0.471 | sat |
-| xcore.xpole1.xcmi.xna | pole1_cm | 0.665 | 0.058 | +607 | +21 | 0.472 | sat |
-| xcore.xpole1.xcmq.xna | pole1_cm | 0.665 | 0.058 | +607 | +21 | 0.472 | sat |
-| xcore.xbias.xmcd | bias | 0.708 | 0.098 | +611 | +85 | 1.332 | sat |
-| xcore.xbias.xmbf | bias | 0.738 | 0.099 | +639 | +93 | 1.936 | sat |
-| xcore.xbias.xmbt | bias | 0.773 | 0.123 | +650 | +128 | 6.455 | sat |
-| xcore.xbias.xmfot | bias | 0.927 | 0.136 | +792 | +133 | 5.994 | sat |
-| xcore.xbias.xmfots | bias | 0.927 | 0.136 | +792 | +133 | 0.461 | sat |
-| xcore.xbias.xmp1 | bias | 0.865 | 0.050 | +815 | -27 | 1.932 | sat |
-| xcore.xbufip.xmpb | fvf | 0.950 | 0.078 | +871 | +34 | 7.578 | sat |
-| xcore.xbufin.xmpb | fvf | 0.950 | 0.078 | +871 | +34 | 7.578 | sat |
-| xcore.xbufqp.xmpb | fvf | 0.950 | 0.078 | +871 | +34 | 7.578 | sat |
-| xcore.xbufqn.xmpb | fvf | 0.950 | 0.078 | +871 | +34 | 7.578 | sat |
-| xcore.xbias.xmpf | bias | 0.962 | 0.050 | +912 | -27 | 1.936 | sat |
-| xcore.xbias.xmpc | bias | 0.992 | 0.050 | +942 | -27 | 1.332 | sat |
-| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.034 | 0.064 | +971 | +1 | 0.472 | sat |
-| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.034 | 0.064 | +971 | +1 | 0.472 | sat |
-| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.035 | 0.064 | +971 | +1 | 0.471 | sat |
-| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.035 | 0.064 | +971 | +1 | 0.471 | sat |
-| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.035 | 0.064 | +971 | +1 | 0.471 | sat |
-| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.035 | 0.064 | +971 | +1 | 0.471 | sat |
-| xcore.xpole2.xcmi.xpc | pole2_cm | 1.118 | 0.076 | +1042 | +24 | 2.993 | sat |
-| xcore.xpole2.xcmq.xpc | pole2_cm | 1.118 | 0.076 | +1042 | +24 | 2.993 | sat |
-| xcore.xpole3.xcmi.xpc | pole3_cm | 1.118 | 0.076 | +1042 | +24 | 2.993 | sat |
-| xcore.xpole3.xcmq.xpc | pole3_cm | 1.118 | 0.076 | +1042 | +24 | 2.993 | sat |
-| xcore.xpole1.xcmi.xpc | pole1_cm | 1.118 | 0.076 | +1042 | +24 | 2.994 | sat |
-| xcore.xpole1.xcmq.xpc | pole1_cm | 1.118 | 0.076 | +1042 | +24 | 2.994 | sat |
-| xcore.xpole1.xcmi.xpb | pole1_cm | 1.127 | 0.063 | +1064 | -1 | 1.796 | sat |
-| xcore.xpole1.xcmq.xpb | pole1_cm | 1.127 | 0.063 | +1064 | -1 | 1.796 | sat |
-| xcore.xpole3.xcmi.xpb | pole3_cm | 1.127 | 0.063 | +1064 | -1 | 1.799 | sat |
-| xcore.xpole3.xcmq.xpb | pole3_cm | 1.127 | 0.063 | +1064 | -1 | 1.799 | sat |
-| xcore.xpole2.xcmi.xpb | pole2_cm | 1.127 | 0.063 | +1064 | -1 | 1.799 | sat |
-| xcore.xpole2.xcmq.xpb | pole2_cm | 1.127 | 0.063 | +1064 | -1 | 1.799 | sat |
-| xcore.xpole2.xcmi.xpa | pole2_cm | 1.129 | 0.064 | +1066 | +1 | 1.890 | sat |
-| xcore.xpole2.xcmq.xpa | pole2_cm | 1.129 | 0.064 | +1066 | +1 | 1.890 | sat |
-| xcore.xpole3.xcmi.xpa | pole3_cm | 1.129 | 0.064 | +1066 | +1 | 1.890 | sat |
-| xcore.xpole3.xcmq.xpa | pole3_cm | 1.129 | 0.064 | +1066 | +1 | 1.890 | sat |
-| xcore.xpole1.xcmi.xpa | pole1_cm | 1.129 | 0.064 | +1066 | +1 | 1.892 | sat |
-| xcore.xpole1.xcmq.xpa | pole1_cm | 1.129 | 0.064 | +1066 | +1 | 1.892 | sat |
-| xcore.xbias.xmp2 | bias | 1.118 | 0.050 | +1068 | -27 | 1.943 | sat |
-| xcore.xbufip.xmpr | fvf | 1.172 | 0.078 | +1094 | +34 | 1.899 | sat |
-| xcore.xbufin.xmpr | fvf | 1.172 | 0.078 | +1094 | +34 | 1.899 | sat |
-| xcore.xbufqp.xmpr | fvf | 1.172 | 0.078 | +1094 | +34 | 1.899 | sat |
-| xcore.xbufqn.xmpr | fvf | 1.172 | 0.078 | +1094 | +34 | 1.899 | sat |
-| xcore.xbias.xmfd | bias | 1.233 | 0.136 | +1097 | +133 | 2.888 | sat |
-| xcore.xbias.xmbc | bias | 1.178 | 0.077 | +1102 | +26 | 6.235 | sat |
-| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.270 | 0.063 | +1208 | -1 | 0.452 | sat |
-| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.270 | 0.063 | +1208 | -1 | 0.452 | sat |
-| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.270 | 0.063 | +1208 | -1 | 0.452 | sat |
-| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.270 | 0.063 | +1208 | -1 | 0.452 | sat |
-| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.271 | 0.063 | +1208 | -1 | 0.451 | sat |
-| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.271 | 0.063 | +1208 | -1 | 0.451 | sat |
-| xcore.xbias.xmbcf | bias | 1.549 | 0.099 | +1450 | +93 | 8.255 | sat |
-| xcore.xbias.xmpx | bias | 1.528 | 0.050 | +1478 | -27 | 2.570 | sat |
+| xcore.xpole1.xgi1.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 16.401 | sat |
+| xcore.xpole1.xgi1.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 16.401 | sat |
+| xcore.xpole1.xgi2.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 24.601 | sat |
+| xcore.xpole1.xgi2.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 24.601 | sat |
+| xcore.xpole1.xgix.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 43.736 | sat |
+| xcore.xpole1.xgix.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 43.736 | sat |
+| xcore.xpole1.xgq1.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 16.401 | sat |
+| xcore.xpole1.xgq1.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 16.401 | sat |
+| xcore.xpole1.xgq2.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 24.601 | sat |
+| xcore.xpole1.xgq2.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 24.601 | sat |
+| xcore.xpole1.xgqx.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 43.736 | sat |
+| xcore.xpole1.xgqx.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 43.736 | sat |
+| xcore.xvii.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 32.802 | sat |
+| xcore.xvii.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 32.802 | sat |
+| xcore.xviq.xm7 | gm | 0.145 | 0.120 | +25 | +106 | 32.802 | sat |
+| xcore.xviq.xm8 | gm | 0.145 | 0.120 | +25 | +106 | 32.802 | sat |
+| xcore.xpole3.xgi1.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 24.590 | sat |
+| xcore.xpole3.xgi1.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 24.590 | sat |
+| xcore.xpole3.xgi2.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 16.394 | sat |
+| xcore.xpole3.xgi2.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 16.394 | sat |
+| xcore.xpole3.xgix.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole3.xgix.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole3.xgq1.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 24.590 | sat |
+| xcore.xpole3.xgq2.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 16.394 | sat |
+| xcore.xpole3.xgq2.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 16.394 | sat |
+| xcore.xpole3.xgqx.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole3.xgqx.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole2.xgi1.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgi1.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgi2.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgi2.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgix.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole2.xgix.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole2.xgq1.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgq2.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgq2.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 5.464 | sat |
+| xcore.xpole2.xgqx.xm7 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm8 | gm | 0.145 | 0.120 | +25 | +105 | 43.716 | sat |
+| xcore.xpole1.xcmi.xpd | pole1_cm | 0.148 | 0.120 | +27 | +106 | 2.740 | sat |
+| xcore.xpole1.xcmq.xpd | pole1_cm | 0.148 | 0.120 | +27 | +106 | 2.740 | sat |
+| xcore.xpole3.xcmi.xpd | pole3_cm | 0.148 | 0.120 | +27 | +105 | 2.739 | sat |
+| xcore.xpole3.xcmq.xpd | pole3_cm | 0.148 | 0.120 | +27 | +105 | 2.739 | sat |
+| xcore.xpole2.xcmi.xpd | pole2_cm | 0.148 | 0.120 | +27 | +105 | 2.739 | sat |
+| xcore.xpole2.xcmq.xpd | pole2_cm | 0.148 | 0.120 | +27 | +105 | 2.739 | sat |
+| xcore.xbias.xmcms | bias | 0.167 | 0.133 | +35 | +138 | 1.701 | sat |
+| xcore.xpole1.xgi1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.392 | sat |
+| xcore.xpole1.xgi1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.392 | sat |
+| xcore.xpole1.xgix.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.711 | sat |
+| xcore.xpole1.xgix.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.711 | sat |
+| xcore.xpole1.xgq1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.392 | sat |
+| xcore.xpole1.xgq1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.392 | sat |
+| xcore.xpole1.xgqx.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.711 | sat |
+| xcore.xpole1.xgqx.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.711 | sat |
+| xcore.xpole2.xgi1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 5.464 | sat |
+| xcore.xpole2.xgi1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 5.464 | sat |
+| xcore.xpole1.xgi2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xpole1.xgi2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xpole1.xgq2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xpole1.xgq2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xpole3.xgi2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
+| xcore.xpole3.xgi2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
+| xcore.xpole3.xgix.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole3.xgix.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole3.xgq2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
+| xcore.xpole3.xgq2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
+| xcore.xpole3.xgqx.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole3.xgqx.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole2.xgi2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 5.465 | sat |
+| xcore.xpole2.xgi2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 5.465 | sat |
+| xcore.xpole2.xgq2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 5.465 | sat |
+| xcore.xpole2.xgq2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 5.465 | sat |
+| xcore.xpole2.xgix.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole2.xgix.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.716 | sat |
+| xcore.xpole3.xgi1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xpole3.xgi1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 24.590 | sat |
+| xcore.xvii.xm1 | gm | 0.273 | 0.229 | +45 | +269 | 32.846 | sat |
+| xcore.xvii.xm2 | gm | 0.273 | 0.229 | +45 | +269 | 32.846 | sat |
+| xcore.xviq.xm1 | gm | 0.273 | 0.229 | +45 | +269 | 32.846 | sat |
+| xcore.xviq.xm2 | gm | 0.273 | 0.229 | +45 | +269 | 32.846 | sat |
+| xcore.xpole1.xgi1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 16.392 | sat |
+| xcore.xpole1.xgi1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 16.392 | sat |
+| xcore.xpole1.xgix.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.711 | sat |
+| xcore.xpole1.xgix.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.711 | sat |
+| xcore.xpole1.xgq1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 16.392 | sat |
+| xcore.xpole1.xgq1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 16.392 | sat |
+| xcore.xpole1.xgqx.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.711 | sat |
+| xcore.xpole1.xgqx.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.711 | sat |
+| xcore.xpole2.xgi1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 5.464 | sat |
+| xcore.xpole2.xgi1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 5.464 | sat |
+| xcore.xpole2.xgi2.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 5.465 | sat |
+| xcore.xpole2.xgi2.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 5.465 | sat |
+| xcore.xpole2.xgq2.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 5.465 | sat |
+| xcore.xpole2.xgq2.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 5.465 | sat |
+| xcore.xpole3.xgi2.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
+| xcore.xpole3.xgi2.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
+| xcore.xpole3.xgix.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole3.xgix.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole3.xgq2.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
+| xcore.xpole3.xgq2.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
+| xcore.xpole3.xgqx.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole3.xgqx.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole1.xgi2.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole1.xgi2.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole1.xgq2.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole1.xgq2.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole2.xgix.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole2.xgix.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.716 | sat |
+| xcore.xpole3.xgi1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole3.xgi1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 24.590 | sat |
+| xcore.xpole1.xcmi.xt | pole1_cm | 0.170 | 0.118 | +52 | +121 | 2.737 | sat |
+| xcore.xpole1.xcmq.xt | pole1_cm | 0.170 | 0.118 | +52 | +121 | 2.737 | sat |
+| xcore.xpole2.xcmi.xt | pole2_cm | 0.170 | 0.118 | +52 | +121 | 2.737 | sat |
+| xcore.xpole2.xcmq.xt | pole2_cm | 0.170 | 0.118 | +52 | +121 | 2.737 | sat |
+| xcore.xpole3.xcmi.xt | pole3_cm | 0.170 | 0.118 | +52 | +121 | 2.737 | sat |
+| xcore.xpole3.xcmq.xt | pole3_cm | 0.170 | 0.118 | +52 | +121 | 2.737 | sat |
+| xcore.xvii.xm5 | gm | 0.171 | 0.118 | +52 | +121 | 32.846 | sat |
+| xcore.xvii.xm6 | gm | 0.171 | 0.118 | +52 | +121 | 32.846 | sat |
+| xcore.xviq.xm5 | gm | 0.171 | 0.118 | +52 | +121 | 32.846 | sat |
+| xcore.xviq.xm6 | gm | 0.171 | 0.118 | +52 | +121 | 32.846 | sat |
+| xcore.xbias.xmn2 | bias | 0.198 | 0.143 | +56 | +155 | 1.957 | sat |
+| xcore.xpole1.xcmi.xta | pole1_cm | 0.261 | 0.099 | +162 | +93 | 3.706 | sat |
+| xcore.xpole1.xcmq.xta | pole1_cm | 0.261 | 0.099 | +162 | +93 | 3.706 | sat |
+| xcore.xpole3.xcmi.xta | pole3_cm | 0.261 | 0.099 | +162 | +93 | 3.707 | sat |
+| xcore.xpole3.xcmq.xta | pole3_cm | 0.261 | 0.099 | +162 | +93 | 3.707 | sat |
+| xcore.xpole2.xcmi.xta | pole2_cm | 0.261 | 0.099 | +162 | +93 | 3.707 | sat |
+| xcore.xpole2.xcmq.xta | pole2_cm | 0.261 | 0.099 | +162 | +93 | 3.707 | sat |
+| xcore.xpole1.xcmi.xma | pole1_cm | 0.309 | 0.137 | +172 | +139 | 1.898 | sat |
+| xcore.xpole1.xcmq.xma | pole1_cm | 0.309 | 0.137 | +172 | +139 | 1.898 | sat |
+| xcore.xpole3.xcmi.xma | pole3_cm | 0.309 | 0.137 | +172 | +139 | 1.896 | sat |
+| xcore.xpole3.xcmq.xma | pole3_cm | 0.309 | 0.137 | +172 | +139 | 1.896 | sat |
+| xcore.xpole2.xcmi.xma | pole2_cm | 0.309 | 0.137 | +172 | +139 | 1.896 | sat |
+| xcore.xpole2.xcmq.xma | pole2_cm | 0.309 | 0.137 | +172 | +139 | 1.896 | sat |
+| xcore.xpole2.xcmi.xmb | pole2_cm | 0.311 | 0.134 | +176 | +135 | 1.811 | sat |
+| xcore.xpole2.xcmq.xmb | pole2_cm | 0.311 | 0.134 | +176 | +135 | 1.811 | sat |
+| xcore.xpole3.xcmi.xmb | pole3_cm | 0.311 | 0.134 | +176 | +135 | 1.811 | sat |
+| xcore.xpole3.xcmq.xmb | pole3_cm | 0.311 | 0.134 | +176 | +135 | 1.811 | sat |
+| xcore.xpole1.xcmi.xmb | pole1_cm | 0.311 | 0.134 | +177 | +135 | 1.808 | sat |
+| xcore.xpole1.xcmq.xmb | pole1_cm | 0.311 | 0.134 | +177 | +135 | 1.808 | sat |
+| xcore.xbias.xmc2 | bias | 0.246 | 0.035 | +211 | -96 | 1.957 | sat |
+| xcore.xbufip.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
+| xcore.xbufin.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
+| xcore.xbufqp.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
+| xcore.xbufqn.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
+| xcore.xbias.xmbcs | bias | 0.380 | 0.118 | +262 | +121 | 5.718 | sat |
+| xcore.xbufip.xm1 | fvf | 0.418 | 0.059 | +358 | +5 | 7.611 | sat |
+| xcore.xbufin.xm1 | fvf | 0.418 | 0.059 | +358 | +5 | 7.611 | sat |
+| xcore.xbufqp.xm1 | fvf | 0.418 | 0.059 | +358 | +5 | 7.611 | sat |
+| xcore.xbufqn.xm1 | fvf | 0.418 | 0.059 | +358 | +5 | 7.611 | sat |
+| xcore.xpole1.xcmi.xnx | pole1_cm | 0.436 | 0.058 | +378 | +21 | 0.458 | sat |
+| xcore.xpole1.xcmq.xnx | pole1_cm | 0.436 | 0.058 | +378 | +21 | 0.458 | sat |
+| xcore.xpole3.xcmi.xnx | pole3_cm | 0.436 | 0.058 | +378 | +21 | 0.457 | sat |
+| xcore.xpole3.xcmq.xnx | pole3_cm | 0.436 | 0.058 | +378 | +21 | 0.457 | sat |
+| xcore.xpole2.xcmi.xnx | pole2_cm | 0.436 | 0.058 | +378 | +21 | 0.457 | sat |
+| xcore.xpole2.xcmq.xnx | pole2_cm | 0.436 | 0.058 | +378 | +21 | 0.457 | sat |
+| xcore.xbias.xmco | bias | 0.474 | 0.094 | +380 | +80 | 1.965 | sat |
+| xcore.xbias.xmcos | bias | 0.474 | 0.094 | +380 | +80 | 0.680 | sat |
+| xcore.xbufip.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
+| xcore.xbufin.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
+| xcore.xbufqp.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
+| xcore.xbufqn.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
+| xcore.xpole2.xgi1.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgi1.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgi2.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgi2.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgix.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole2.xgix.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole2.xgq1.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgq2.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgq2.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 5.464 | sat |
+| xcore.xpole2.xgqx.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole3.xgi1.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 24.590 | sat |
+| xcore.xpole3.xgi1.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 24.590 | sat |
+| xcore.xpole3.xgi2.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 16.394 | sat |
+| xcore.xpole3.xgi2.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 16.394 | sat |
+| xcore.xpole3.xgix.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole3.xgix.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole3.xgq1.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 24.590 | sat |
+| xcore.xpole3.xgq2.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 16.394 | sat |
+| xcore.xpole3.xgq2.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 16.394 | sat |
+| xcore.xpole3.xgqx.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole3.xgqx.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 43.716 | sat |
+| xcore.xpole1.xgi1.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 16.401 | sat |
+| xcore.xpole1.xgi1.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 16.401 | sat |
+| xcore.xpole1.xgi2.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 24.601 | sat |
+| xcore.xpole1.xgi2.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 24.601 | sat |
+| xcore.xpole1.xgix.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 43.736 | sat |
+| xcore.xpole1.xgix.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 43.736 | sat |
+| xcore.xpole1.xgq1.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 16.401 | sat |
+| xcore.xpole1.xgq1.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 16.401 | sat |
+| xcore.xpole1.xgq2.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 24.601 | sat |
+| xcore.xpole1.xgq2.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 24.601 | sat |
+| xcore.xpole1.xgqx.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 43.736 | sat |
+| xcore.xpole1.xgqx.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 43.736 | sat |
+| xcore.xvii.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 32.802 | sat |
+| xcore.xvii.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 32.802 | sat |
+| xcore.xviq.xm9 | gm | 0.560 | 0.074 | +486 | +21 | 32.802 | sat |
+| xcore.xviq.xm10 | gm | 0.560 | 0.074 | +486 | +21 | 32.802 | sat |
+| xcore.xvii.xm11 | gm | 0.550 | 0.038 | +511 | -63 | 32.846 | sat |
+| xcore.xvii.xm12 | gm | 0.550 | 0.038 | +511 | -63 | 32.846 | sat |
+| xcore.xviq.xm11 | gm | 0.550 | 0.038 | +511 | -63 | 32.846 | sat |
+| xcore.xviq.xm12 | gm | 0.550 | 0.038 | +511 | -63 | 32.846 | sat |
+| xcore.xpole1.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole1.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole1.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole1.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole3.xgi1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole3.xgi1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole3.xgq1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 24.590 | sat |
+| xcore.xpole1.xgi1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.392 | sat |
+| xcore.xpole1.xgi1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.392 | sat |
+| xcore.xpole1.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.711 | sat |
+| xcore.xpole1.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.711 | sat |
+| xcore.xpole1.xgq1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.392 | sat |
+| xcore.xpole1.xgq1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.392 | sat |
+| xcore.xpole1.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.711 | sat |
+| xcore.xpole1.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.711 | sat |
+| xcore.xpole3.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
+| xcore.xpole3.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
+| xcore.xpole3.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole3.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole3.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
+| xcore.xpole3.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
+| xcore.xpole3.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole3.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole2.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole2.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole2.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.716 | sat |
+| xcore.xpole2.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 5.465 | sat |
+| xcore.xpole2.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 5.465 | sat |
+| xcore.xpole2.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 5.465 | sat |
+| xcore.xpole2.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 5.465 | sat |
+| xcore.xpole2.xgi1.xm11 | gm | 0.554 | 0.038 | +516 | -63 | 5.464 | sat |
+| xcore.xpole2.xgi1.xm12 | gm | 0.554 | 0.038 | +516 | -63 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm11 | gm | 0.554 | 0.038 | +516 | -63 | 5.464 | sat |
+| xcore.xpole2.xgq1.xm12 | gm | 0.554 | 0.038 | +516 | -63 | 5.464 | sat |
+| xcore.xbias.xmfoc | bias | 0.701 | 0.131 | +570 | +127 | 2.741 | sat |
+| xcore.xbias.xmfocs | bias | 0.701 | 0.131 | +570 | +127 | 0.211 | sat |
+| xcore.xbias.xmn1 | bias | 0.837 | 0.262 | +575 | +321 | 1.946 | sat |
+| xcore.xbias.xmcm | bias | 0.831 | 0.232 | +599 | +273 | 2.951 | sat |
+| xcore.xpole2.xcmi.xna | pole2_cm | 0.665 | 0.058 | +607 | +21 | 0.473 | sat |
+| xcore.xpole2.xcmq.xna | pole2_cm | 0.665 | 0.058 | +607 | +21 | 0.473 | sat |
+| xcore.xpole3.xcmi.xna | pole3_cm | 0.665 | 0.058 | +607 | +21 | 0.473 | sat |
+| xcore.xpole3.xcmq.xna | pole3_cm | 0.665 | 0.058 | +607 | +21 | 0.473 | sat |
+| xcore.xpole1.xcmi.xna | pole1_cm | 0.666 | 0.058 | +607 | +21 | 0.473 | sat |
+| xcore.xpole1.xcmq.xna | pole1_cm | 0.666 | 0.058 | +607 | +21 | 0.473 | sat |
+| xcore.xbias.xmcd | bias | 0.703 | 0.094 | +609 | +80 | 1.220 | sat |
+| xcore.xbias.xmbf | bias | 0.738 | 0.099 | +639 | +93 | 1.950 | sat |
+| xcore.xbias.xmbt | bias | 0.766 | 0.118 | +648 | +121 | 5.913 | sat |
+| xcore.xbias.xmfot | bias | 0.934 | 0.131 | +802 | +127 | 5.491 | sat |
+| xcore.xbias.xmfots | bias | 0.934 | 0.131 | +802 | +127 | 0.422 | sat |
+| xcore.xbias.xmp1 | bias | 0.863 | 0.050 | +813 | -27 | 1.946 | sat |
+| xcore.xbufip.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
+| xcore.xbufin.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
+| xcore.xbufqp.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
+| xcore.xbufqn.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
+| xcore.xbias.xmpf | bias | 0.962 | 0.050 | +912 | -27 | 1.950 | sat |
+| xcore.xbias.xmpc | bias | 0.997 | 0.050 | +947 | -27 | 1.220 | sat |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.034 | 0.064 | +971 | +1 | 0.473 | sat |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.034 | 0.064 | +971 | +1 | 0.473 | sat |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.034 | 0.064 | +971 | +1 | 0.473 | sat |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.034 | 0.064 | +971 | +1 | 0.473 | sat |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.034 | 0.064 | +971 | +1 | 0.473 | sat |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.034 | 0.064 | +971 | +1 | 0.473 | sat |
+| xcore.xpole2.xcmi.xpc | pole2_cm | 1.116 | 0.073 | +1043 | +19 | 2.739 | sat |
+| xcore.xpole2.xcmq.xpc | pole2_cm | 1.116 | 0.073 | +1043 | +19 | 2.739 | sat |
+| xcore.xpole3.xcmi.xpc | pole3_cm | 1.116 | 0.073 | +1043 | +19 | 2.739 | sat |
+| xcore.xpole3.xcmq.xpc | pole3_cm | 1.116 | 0.073 | +1043 | +19 | 2.739 | sat |
+| xcore.xpole1.xcmi.xpc | pole1_cm | 1.116 | 0.073 | +1043 | +19 | 2.740 | sat |
+| xcore.xpole1.xcmq.xpc | pole1_cm | 1.116 | 0.073 | +1043 | +19 | 2.740 | sat |
+| xcore.xpole1.xcmi.xpb | pole1_cm | 1.127 | 0.063 | +1065 | -1 | 1.808 | sat |
+| xcore.xpole1.xcmq.xpb | pole1_cm | 1.127 | 0.063 | +1065 | -1 | 1.808 | sat |
+| xcore.xpole3.xcmi.xpb | pole3_cm | 1.127 | 0.063 | +1065 | -1 | 1.811 | sat |
+| xcore.xpole3.xcmq.xpb | pole3_cm | 1.127 | 0.063 | +1065 | -1 | 1.811 | sat |
+| xcore.xpole2.xcmi.xpb | pole2_cm | 1.127 | 0.063 | +1065 | -1 | 1.811 | sat |
+| xcore.xpole2.xcmq.xpb | pole2_cm | 1.127 | 0.063 | +1065 | -1 | 1.811 | sat |
+| xcore.xpole2.xcmi.xpa | pole2_cm | 1.130 | 0.064 | +1066 | +1 | 1.896 | sat |
+| xcore.xpole2.xcmq.xpa | pole2_cm | 1.130 | 0.064 | +1066 | +1 | 1.896 | sat |
+| xcore.xpole3.xcmi.xpa | pole3_cm | 1.130 | 0.064 | +1066 | +1 | 1.896 | sat |
+| xcore.xpole3.xcmq.xpa | pole3_cm | 1.130 | 0.064 | +1066 | +1 | 1.896 | sat |
+| xcore.xpole1.xcmi.xpa | pole1_cm | 1.130 | 0.064 | +1066 | +1 | 1.898 | sat |
+| xcore.xpole1.xcmq.xpa | pole1_cm | 1.130 | 0.064 | +1066 | +1 | 1.898 | sat |
+| xcore.xbias.xmp2 | bias | 1.118 | 0.050 | +1068 | -27 | 1.957 | sat |
+| xcore.xbufip.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
+| xcore.xbufin.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
+| xcore.xbufqp.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
+| xcore.xbufqn.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
+| xcore.xbias.xmfd | bias | 1.226 | 0.131 | +1095 | +127 | 2.645 | sat |
+| xcore.xbias.xmbc | bias | 1.173 | 0.074 | +1099 | +21 | 5.716 | sat |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.264 | 0.063 | +1201 | -1 | 0.455 | sat |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.264 | 0.063 | +1201 | -1 | 0.455 | sat |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.264 | 0.063 | +1201 | -1 | 0.455 | sat |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.264 | 0.063 | +1201 | -1 | 0.455 | sat |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.264 | 0.063 | +1201 | -1 | 0.454 | sat |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.264 | 0.063 | +1201 | -1 | 0.454 | sat |
+| xcore.xbias.xmbcf | bias | 1.554 | 0.099 | +1454 | +93 | 8.316 | sat |
+| xcore.xbias.xmpx | bias | 1.532 | 0.050 | +1482 | -27 | 2.589 | sat |
 
-## In triode or switching by intent (29)
+## In triode or switching by intent (33)
 
 | device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region | reason |
 |---|---|---:|---:|---:|---:|---:|---|---|
@@ -350,38 +350,42 @@ None.
 | xcore.xbias.xmt21n | bias | 0.000 | 0.318 | -318 | +817 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt31n | bias | 0.000 | 0.318 | -318 | +817 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmcdof | bias | 0.000 | 0.318 | -318 | +817 | 0.000 | triode | trim pull-off switch |
-| xcore.xxbi.xmn2 | xbar | 0.000 | 0.290 | -290 | +857 | 0.000 | triode | tm inverter, output at a rail |
-| xcore.xxbq.xmn2 | xbar | 0.000 | 0.290 | -290 | +857 | 0.000 | triode | tm inverter, output at a rail |
-| xcore.xbias.xmsd | bias | 0.000 | 0.261 | -261 | +318 | 0.000 | triode | start-up kick circuit, idle once the core runs |
-| xcore.xbias.xmfotn | bias | 0.000 | 0.185 | -185 | +260 | 0.000 | triode | trim transmission gate |
-| xcore.xxbi.xmp3 | xbar | 0.000 | 0.078 | -78 | +23 | 0.043 | triode | crossbar switch |
-| xcore.xxbi.xmp4 | xbar | 0.000 | 0.078 | -78 | +23 | 0.043 | triode | crossbar switch |
-| xcore.xxbq.xmp3 | xbar | 0.000 | 0.078 | -78 | +23 | 0.043 | triode | crossbar switch |
-| xcore.xxbq.xmp4 | xbar | 0.000 | 0.078 | -78 | +23 | 0.043 | triode | crossbar switch |
-| xcore.xpole1.xcmi.xr | pole1_cm | 0.255 | 0.239 | +15 | +282 | 2.989 | sat | tail-copy cascode; the netlist notes it may sit in triode at ss |
-| xcore.xpole1.xcmq.xr | pole1_cm | 0.255 | 0.239 | +15 | +282 | 2.989 | sat | tail-copy cascode; the netlist notes it may sit in triode at ss |
-| xcore.xpole3.xcmi.xr | pole3_cm | 0.255 | 0.239 | +16 | +282 | 2.989 | sat | tail-copy cascode; the netlist notes it may sit in triode at ss |
-| xcore.xpole3.xcmq.xr | pole3_cm | 0.255 | 0.239 | +16 | +282 | 2.989 | sat | tail-copy cascode; the netlist notes it may sit in triode at ss |
-| xcore.xpole2.xcmi.xr | pole2_cm | 0.255 | 0.239 | +16 | +282 | 2.989 | sat | tail-copy cascode; the netlist notes it may sit in triode at ss |
-| xcore.xpole2.xcmq.xr | pole2_cm | 0.255 | 0.239 | +16 | +282 | 2.989 | sat | tail-copy cascode; the netlist notes it may sit in triode at ss |
+| xcore.xxbi.xmn2 | xbar | 0.000 | 0.289 | -289 | +854 | 0.000 | triode | tm inverter, output at a rail |
+| xcore.xxbq.xmn2 | xbar | 0.000 | 0.289 | -289 | +854 | 0.000 | triode | tm inverter, output at a rail |
+| xcore.xbias.xmsd | bias | 0.000 | 0.262 | -262 | +321 | 0.000 | triode | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmfotn | bias | 0.000 | 0.182 | -182 | +252 | 0.000 | triode | trim transmission gate |
+| xcore.xxbi.xmp3 | xbar | 0.000 | 0.071 | -70 | +9 | 0.032 | triode | crossbar switch |
+| xcore.xxbi.xmp4 | xbar | 0.000 | 0.071 | -70 | +9 | 0.032 | triode | crossbar switch |
+| xcore.xxbq.xmp3 | xbar | 0.000 | 0.071 | -70 | +9 | 0.032 | triode | crossbar switch |
+| xcore.xxbq.xmp4 | xbar | 0.000 | 0.071 | -70 | +9 | 0.032 | triode | crossbar switch |
+| xcore.xxbi.xmn3 | xbar | 0.000 | 0.043 | -43 | -55 | 0.012 | triode | crossbar switch |
+| xcore.xxbi.xmn4 | xbar | 0.000 | 0.043 | -43 | -55 | 0.012 | triode | crossbar switch |
+| xcore.xxbq.xmn3 | xbar | 0.000 | 0.043 | -43 | -55 | 0.012 | triode | crossbar switch |
+| xcore.xxbq.xmn4 | xbar | 0.000 | 0.043 | -43 | -55 | 0.012 | triode | crossbar switch |
+| xcore.xpole1.xcmi.xr | pole1_cm | 0.265 | 0.229 | +36 | +269 | 2.737 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole1.xcmq.xr | pole1_cm | 0.265 | 0.229 | +36 | +269 | 2.737 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmi.xr | pole3_cm | 0.265 | 0.229 | +36 | +269 | 2.737 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmq.xr | pole3_cm | 0.265 | 0.229 | +36 | +269 | 2.737 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmi.xr | pole2_cm | 0.265 | 0.229 | +36 | +269 | 2.737 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmq.xr | pole2_cm | 0.265 | 0.229 | +36 | +269 | 2.737 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
 
-## Off (48)
+## Off (44)
 
 | device | cell | Vgs-Vth mV | Id nA | intent |
 |---|---|---:|---:|---|
 | xcore.xbias.xmcds | bias | -623 | 0.000 | mirror unit switched out at this code |
-| xcore.xbias.xmcdtn | bias | -1591 | 0.000 | trim transmission gate |
-| xcore.xbias.xmcdtp | bias | -2001 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcdtn | bias | -1586 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcdtp | bias | -2007 | 0.000 | trim transmission gate |
 | xcore.xbias.xmcoof | bias | -883 | 0.000 | trim pull-off switch |
-| xcore.xbias.xmcotn | bias | -15 | 0.000 | trim transmission gate |
-| xcore.xbias.xmcotp | bias | -335 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcotn | bias | -8 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcotp | bias | -341 | 0.000 | trim transmission gate |
 | xcore.xbias.xmen1p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmen2n | bias | -883 | 0.000 | enable and trim pin inverter, output at a rail |
-| xcore.xbias.xmfds | bias | -1100 | 0.000 | mirror unit switched out at this code |
-| xcore.xbias.xmfdtn | bias | -1440 | 0.000 | trim transmission gate |
-| xcore.xbias.xmfdtp | bias | -2128 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfds | bias | -1099 | 0.000 | mirror unit switched out at this code |
+| xcore.xbias.xmfdtn | bias | -1448 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfdtp | bias | -2122 | 0.000 | trim transmission gate |
 | xcore.xbias.xmfoof | bias | -896 | 0.000 | trim pull-off switch |
-| xcore.xbias.xmfotp | bias | -592 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfotp | bias | -585 | 0.000 | trim transmission gate |
 | xcore.xbias.xmoff_coarse_gate | bias | -883 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_fine_gate | bias | -896 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_kick | bias | -883 | 0.000 | hold-off switch while en is low |
@@ -391,8 +395,8 @@ None.
 | xcore.xbias.xmoff_vbf | bias | -883 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vbt | bias | -883 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vcm | bias | -883 | 0.000 | hold-off switch while en is low |
-| xcore.xbias.xmsk | bias | -1615 | 0.000 | start-up kick circuit, idle once the core runs |
-| xcore.xbias.xmsu | bias | -277 | 0.008 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsk | bias | -1617 | 0.000 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsu | bias | -260 | 0.013 | start-up kick circuit, idle once the core runs |
 | xcore.xbias.xmt01p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt02n | bias | -883 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt11p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
@@ -401,19 +405,15 @@ None.
 | xcore.xbias.xmt22n | bias | -883 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt31p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt32n | bias | -883 | 0.000 | enable and trim pin inverter, output at a rail |
-| xcore.xxbi.xmn1 | xbar | -842 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbi.xmn3 | xbar | -72 | 8.014 | crossbar switch |
-| xcore.xxbi.xmn4 | xbar | -72 | 8.014 | crossbar switch |
-| xcore.xxbi.xmn5 | xbar | -1772 | 0.000 | crossbar switch |
-| xcore.xxbi.xmn6 | xbar | -1772 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn1 | xbar | -846 | 0.000 | tm inverter, output at a rail |
+| xcore.xxbi.xmn5 | xbar | -1755 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn6 | xbar | -1755 | 0.000 | crossbar switch |
 | xcore.xxbi.xmp2 | xbar | -815 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbi.xmp5 | xbar | -1677 | 0.000 | crossbar switch |
-| xcore.xxbi.xmp6 | xbar | -1677 | 0.000 | crossbar switch |
-| xcore.xxbq.xmn1 | xbar | -842 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbq.xmn3 | xbar | -72 | 8.014 | crossbar switch |
-| xcore.xxbq.xmn4 | xbar | -72 | 8.014 | crossbar switch |
-| xcore.xxbq.xmn5 | xbar | -1772 | 0.000 | crossbar switch |
-| xcore.xxbq.xmn6 | xbar | -1772 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp5 | xbar | -1691 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp6 | xbar | -1691 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn1 | xbar | -846 | 0.000 | tm inverter, output at a rail |
+| xcore.xxbq.xmn5 | xbar | -1755 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn6 | xbar | -1755 | 0.000 | crossbar switch |
 | xcore.xxbq.xmp2 | xbar | -815 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbq.xmp5 | xbar | -1677 | 0.000 | crossbar switch |
-| xcore.xxbq.xmp6 | xbar | -1677 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp5 | xbar | -1691 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp6 | xbar | -1691 | 0.000 | crossbar switch |
