@@ -27,28 +27,34 @@ The plan was reviewed by reading, before any circuit existed (R1 to R11).
      - high
      - One CMFB amplifier per node in each pole file, driving the load gates of
        every cell on the node; the V-I cells' loads take node 1's line.
-     - stab bench, each node's single loop at codes 0 and 15 (CI). Load currents
-       of every cell under 10 mismatch samples: doc/corners.md.
+     - stab bench, each node's single loop at codes 0 and 15 (CI). ``make
+       mismatch``, 10 samples at tt (code 8) and ss (code 14): every load carries
+       0.953 to 1.045 of half its tail, and no device leaves saturation
+       (doc/optable_mismatch.md).
    * - R2: the trim span was sized at the corners' own temperatures, while the
        code is chosen at 27 C.
      - high
      - 4-bit pseudo-exponential DAC, 1.077 current ratio a code, reset code 8
        re-centred so that f0 at tt lies between -3 % and 0 % (finding F3).
-     - ac bench prints the searched code at every corner (CI); ``make gmcode``
-       (doc/gmcode_tt.md).
+     - ac bench prints the searched code at every corner (CI); ``make gmcode``:
+       Gm span 1.746 from code 0 to 15 (doc/gmcode_tt.md). The span does not
+       reach the crossings of passives against transistors (L1 below).
    * - R3: degeneration changes the trim law, so gmx/G and the passband gain drift
        with the code.
      - medium
      - Every cell is a repeat of one undegenerated unit, so Gm per unit follows one
        law at every code.
      - ``make gmcode``: Gm per unit of 3, 6, 12 and 16 unit cells equal at every
-       code. Passband shape at codes 0 and 15: doc/corners.md.
+       code. ``sim ac at tt --at code=0,15``: ripple over 0.75 to 1.25 f0 of 0.566
+       and 0.557 dB against 0.555 dB at the searched code, on the schematic
+       (doc/corners.md).
    * - R4: the IM3 budget is not closed; overdrive is lowest at ss, -40 C.
      - high
      - Remedies tried in the plan's order (doc/notes.md, In-band IM3).
      - im3 bench at every corner (CI) and at ss, 85 C (row im3_ss_hot). The row
-       misses after three recorded attempts and is pending. im3 at ss with code
-       15: doc/corners.md.
+       misses after three recorded attempts and is pending. ``sim im3 at ss
+       --at code=15`` with pole1 extracted: -25.05 dBc at -40 C and -33.48 dBc at
+       85 C, 1.6 and 1.1 dB better than the searched code 14 (doc/corners.md).
    * - R5: dividing the I-output noise by the quadrature gain is 3 dB optimistic.
      - medium
      - Referral by sqrt(\|A_I\|^2 + \|A_Q\|^2) from two AC runs.
@@ -81,8 +87,8 @@ The plan was reviewed by reading, before any circuit existed (R1 to R11).
      - medium
      - fc 0.75 MHz, one 2 MOhm sense pair per node, input-driven cascodes and
        cascoded loads.
-     - ac ripple at tt (CI); node2 bench prints the node-2 loss (CI,
-       doc/corners.md).
+     - ac ripple at tt (CI). ``sim node2 at tt,ss,ff``: node-2 loss 0.455,
+       0.444 and 0.498 uS against the 1.1 uS budget (doc/corners.md).
    * - R11: a trim search that silently ran at the wrong temperature would pass the
        held-code row untested.
      - medium
@@ -153,11 +159,14 @@ The review of the first whole filter on transistors (F1 to F6).
      - high
      - None yet: the redesign of the cell waits for the model, which gives each
        cell group's share. The row stays pending.
-     - im3 bench prints each node's IM3 as figures (doc/corners.md).
+     - im3 bench prints each node's IM3 as figures. ``sim im3 at ss``, pole1
+       extracted: -39.10, -28.80 and -23.46 dBc at nodes 1, 2 and 3, -23.43 dBc at
+       the output (doc/corners.md).
    * - F2: noise is set by the cells' noise per unit of Gm, not by the process.
      - high
      - None yet, as F1.
-     - noise bench at tt and ss, both 85 C (doc/corners.md).
+     - ``sim noise at tt,ss`` (85 C, schematic): 134.8 uVrms at tt and 134.2 at
+       ss (doc/corners.md).
    * - F3: the trim range is used up at ff: f0 before trim +29.5 % and code 0.
      - medium
      - Code 8 re-centred: 10/16 of the reference current into the coarse stage.
@@ -166,7 +175,10 @@ The review of the first whole filter on transistors (F1 to F6).
    * - F4: runs the first review still owes (R1, R3, R4, R10, crossings).
      - medium
      - The runs are made.
-     - doc/corners.md.
+     - doc/corners.md: R1, R3, R4, R10 as above; ``make crossings`` at four
+       crossings. Every block works at every crossing; f0 misses its rows at the
+       two crossings of passives against transistors (L1, L2), listed in
+       signoff/pending.
    * - F5: two documentation folders with two review tables.
      - low
      - docs/ merged into doc/; one review table (this page).
@@ -202,22 +214,26 @@ with low R and C (sslo).
      - None in this build: the spread must shrink (Gm R independent of the
        transistor corner, less bias mismatch) before the reset code is
        re-centred between ffhi and sslo. The case is listed in signoff/pending.
-     - Crossings pass (doc/corners.md).
+     - ``make crossings`` (doc/corners.md): ff devices with high R and C at 85 C,
+       1.7 V trim to code 15 at -2.75 % (pole1 extracted), pending as
+       crossing_rc_high_trim.
    * - L2: f0 at the reset code leaves +-30 % at sslo (+34.5 %, +36.1 % at -40 C,
        1.9 V) and at ff, -40 C, 1.9 V in 3 of 10 samples (+33.2 %).
      - medium
      - As L1; listed with it.
-     - Crossings pass (doc/corners.md).
+     - ``make crossings``: +32.6 % at ss devices with low R and C, -40 C, 1.7 V,
+       pending as crossing_rc_low_pretrim.
    * - L3: a load n-well drawn apart from the deep n-well's ring fails Magic's
        nwell.7 (4.5 um), which the KLayout deck does not check.
      - medium
      - The load n-well of a row and the deep n-well's ring are one n-well.
-     - signoff run signoff/pole1.toml, drc.
+     - ``signoff run signoff/pole1.toml``: drc passes in both decks (CI).
    * - L4: Magic extracts a bent res_high_po as its centre line less one width a
        U-turn, so a serpentine sized by its centre line fails LVS above 57 turns.
      - low
-     - Legs sized by Magic's rule.
-     - signoff run signoff/pole1.toml, lvs.
+     - The sense resistors are 40 straight segments of 50.2 um joined in li, so
+       no leg is bent.
+     - ``signoff run signoff/pole1.toml``: lvs matches (CI).
    * - L5: doc/layout.md called the section mirror-symmetric and the I and Q
        centroids equal within a row, and left out the bypass capacitors and the
        zero resistor.

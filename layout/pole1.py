@@ -405,7 +405,7 @@ SIDES = {-1: {"cmg": "cmg1i", "n1p": "n1ip", "n1n": "n1in", "n2p": "n2ip", "n2n"
          1: {"cmg": "cmg1q", "n1p": "n1qp", "n1n": "n1qn", "n2p": "n2qp", "n2n": "n2qn"}}
 INNER = ("s", "xn", "xp", "ln", "lp")
 Y_RES, Y_AMP, Y_ROWS = 56000, 60000, 88000
-NODE_C, LEAD_C = 37090, 67080
+NODE_C, LEAD_C = 35700, 67080
 
 
 def trunk(side, net):

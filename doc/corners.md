@@ -120,7 +120,16 @@ corners. The miss follows the trim range: at 85 C and 1.7 V f0 sits 7 % low and 
 fixed band reaches the upper skirt. The shape itself is intact, with 0.56 dB of ripple
 over 0.75 to 1.25 times its own f0.
 
-None of these cases is a row of the sign-off yet.
+After these runs the node-1 capacitor halves of pole1 were reduced from 37.09 to 35.7 um
+a side, so that the drawn section's wiring makes up the 10 pF (doc/notes.md). That
+raised f0 with pole1 extracted by about 0.6 % (tt before trim: -1.77 % against -2.40 %,
+`sim ac at tt --samples 0`). The fast crossing with high R and C then reads -2.75 % after
+trim at 27 C, still outside the row, and -6.42 % with the code held at 85 C and 1.7 V,
+inside it (`signoff sim build/crossings.toml ac --corner ff_hot_1v7_rc_high --samples 0`).
+The other crossing figures above were not run again.
+
+Both cases of passives against transistors are listed in signoff/pending with their
+reason. None of these cases is a row of the sign-off yet.
 
 ## Load currents under mismatch (R1)
 

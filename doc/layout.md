@@ -21,7 +21,7 @@ the Q amplifier mirrors the I amplifier across it. From top to bottom it holds:
 | band | height | content |
 |---|---|---|
 | lead capacitors | 138 um | the four lead capacitors (67.08 um) in a 2 x 2 common-centroid group on the axis, with the two zero resistors (l = 9 um) beside it |
-| node capacitors | 78 um | the four node-capacitor halves (37.09 um) in a 2 x 2 common-centroid group on the axis |
+| node capacitors | 78 um | the four node-capacitor halves (35.7 um) in a 2 x 2 common-centroid group on the axis |
 | gm rows | 186 um | six rows of gm units, two a cell pair: imaginary-resistor cells (16 + 16 units, rows 144 um long), cells from node 2 (9 + 9, 88 um), termination cells (6 + 6, 64 um) |
 | CMFB | 86 um | the I amplifier left of the axis and the Q amplifier right of it, each over its two 2 MOhm sense resistors and beside its two 7 um bypass capacitors |
 

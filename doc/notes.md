@@ -211,3 +211,7 @@ span 1.67 times, and the pairs' Gm follows 1/R across process only to within abo
 1 % low for the fast crossing once the extracted capacitance of pole1 is added.
 Fix: none yet. DAC outputs about 2.6 % higher with reset code 7 are estimated to hold
 the crossings at 1.7 V with 0.4 to 0.9 % to spare (doc/corners.md).
+Follow-up: the node-1 capacitor halves went from 37.09 to 35.7 um a side (0.4 pF less in
+all), so that the wiring of the drawn section makes up the difference. The section-alone
+f0 at tt reads -1.71 % extracted (signoff run signoff/pole1.toml), against -1.98 % on the
+schematic before the change.
