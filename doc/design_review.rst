@@ -1,8 +1,8 @@
 Design review
 =============
 
-Each change of architecture in cbpf was reviewed before it was built, by reviewers
-who had no part in it and who worked concrete failing cases through it. This page
+Each change of architecture in cbpf was reviewed before it was built, by reading and
+by concrete failing cases worked through it, independently of its design. This page
 keeps every finding with its severity, the fix (or the reason for none) and the run
 that shows where it stands. Runs are named as configuration, bench and corner:
 ``sim B at C`` is ``signoff sim signoff/cbpf.toml B --corner C``, ``CI`` is the whole
@@ -193,8 +193,8 @@ The re-centred code and the pole1 floorplan
 -------------------------------------------
 
 The re-centred reset code (F3) and the floorplan and matching of pole1
-(doc/layout.md) were reviewed before pole1 was drawn. The reviewer ran the ac bench
-in a copy with two more corners: ff devices with high R and C (ffhi) and ss devices
+(doc/layout.md) were reviewed before pole1 was drawn. The ac bench was run in a copy
+with two more corners: ff devices with high R and C (ffhi) and ss devices
 with low R and C (sslo).
 
 .. list-table::
