@@ -7,7 +7,8 @@ COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/com
 SPINIT = COMBINED.parent / "ngspice" / "spinit"
 RESCAP = {"low": "low", "high": "high", "nom": "typical"}
 
-# the sign-off corners, and the crossings that the specification's ranges allow
+# the sign-off corners and two headroom cases of the design aids (ss hot, ff cold);
+# the crossings that make crossings runs are listed in tools/crossings.py
 CORNERS = {
     "tt": ("tt", 27, 1.8, "nom"),
     "ss": ("ss", -40, 1.7, "high"),
