@@ -215,3 +215,15 @@ Follow-up: the node-1 capacitor halves went from 37.09 to 35.7 um a side (0.4 pF
 all), so that the wiring of the drawn section makes up the difference. The section-alone
 f0 at tt reads -1.71 % extracted (signoff run signoff/pole1.toml), against -1.98 % on the
 schematic before the change.
+
+## Planted fault of the crossed Q crossbar ends in an error
+Symptom: with the Q crossbar's V-I pair crossed (tests/faults/xbar_q_crossed.patch),
+signoff reported the fault not caught: every run of the chan bench exited with
+"response never falls -32.50 dB on the low side of its peak" (signoff run
+signoff/cbpf.toml, faults).
+Cause: the mirrored filter has no passband on the wanted side, so the trim search that
+every performance bench runs first cannot find a centre and raises, which signoff
+counts as no catch. The benches without a search (stab, startup) never see the Q path.
+Fix: none in the benches, since a search without a centre must fail. The fault stays
+in as a listed miss (signoff/pending), and the start-up fault stands as the circuit
+fault that is caught.
