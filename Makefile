@@ -28,10 +28,14 @@ datasheet:
 layout:
 	$(PYTHON) layout/pole1.py build/gds/pole1.gds doc/img/pole1_layout.png
 
-# node 2's scale tried on the model of the last sign-off run, cold and hot at ss
+# node scales and unit counts tried on the model, corrected by the noise and im3 benches
+# signoff sim exits 1 on a missed row (noise and IM3 today), so whatif checks each run's figures itself
+WHATIF_OUT ?= build/whatif
 whatif:
-	$(PYTHON) model/whatif.py "ss, -40 C=build/signoff/cbpf/spec/model/ss" \
-	  "ss, 85 C=build/signoff/cbpf/spec/model/ss_temp_85" --out doc/model_scaling.md
+	-signoff sim signoff/cbpf.toml model noise --corner tt,ss --at temp=-40,27,85 -j 3 --out $(WHATIF_OUT)/scale
+	-signoff sim signoff/cbpf.toml im3 --corner ss --at temp=-40,85 -j 2 --out $(WHATIF_OUT)/im3
+	$(PYTHON) model/whatif.py $(WHATIF_OUT)/scale $(WHATIF_OUT)/im3 --g-units 6 12 --noise-factor 1 0.72 \
+	  --out doc/model_scaling.md
 
 # quadrature AC response at tt, plotted
 demo:

@@ -104,11 +104,12 @@ XMcms cm_source vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 XRcm cm_source vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * cascode level
-* vdd - load_drain = R (2 I_u + 4 I_f) is the load unit's Vsd, 35 to 70 mV above Vdsat
-* over every corner and code. More would starve the cascode at ff, 85 C, 1.7 V, code 15,
-* where vdd - vcm is only 0.52 V. The fixed part (4 I_f) holds the margin up at code 0.
+* vdd - load_drain = R (2 I_u + 4 I_f) is the load unit's drop over its source resistor
+* and its own Vsd, which keeps 29 to 98 mV above Vdsat over the corners and codes. More
+* would starve the cascode at ss, 85 C, 1.7 V, code 15, where vdd - vcm is only 0.38 V.
+* The fixed part (4 I_f) holds the margin up at code 0.
 * Two units at 2 I_u slew the 360 cascode gates down from vdd within 7 us.
-XRbc vdd load_drain vss sky130_fd_pr__res_high_po w=0.35 l=8.8
+XRbc vdd load_drain vss sky130_fd_pr__res_high_po w=0.35 l=8.2
 XMbc vbc vbc load_drain vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbcs vbc vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbcf load_drain vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

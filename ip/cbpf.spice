@@ -15,9 +15,11 @@ Xcore inip inin inqp inqn outip outin outqp outqn vcm en tm trim0 trim1 trim2 tr
 * bias, trim DAC and common-mode level
 Xbias en trim0 trim1 trim2 trim3 vbt vbc vbf vcm vdd vss bias
 
-* input V-I cells (2G), loads on node 1's CMFB line
-Xvii inip inin viip viin cmg1i vbt vbc vdd vss gm units=12
-Xviq inqp inqn viqp viqn cmg1q vbt vbc vdd vss gm units=12
+* input V-I cells (2G x 11/12), loads on node 1's CMFB line
+* Every node swings 11/12 of the prototype's voltage: 1.5 dB less IM3 from the inner
+* cells for 0.76 dB more input-referred noise and 0.76 dB less passband gain.
+Xvii inip inin viip viin cmg1i vbt vbc vdd vss gm units=11
+Xviq inqp inqn viqp viqn cmg1q vbt vbc vdd vss gm units=11
 
 * crossbars: the I copy is tied straight so both paths see the same switches
 Xxbi viip viin n1ip n1in vss vdd vss xbar

@@ -24,11 +24,16 @@ XM12 outp inn xp xp sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m={units} mult={unit
 XM5 s vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={units} mult={units} ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 s vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={units} mult={units} ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loads on the node's cmfb line
-* At w=8 l=2 |Vdsat| is 0.23 V at 7 uA (ff, 85 C, code 15), so load, cascode
-* and a 0.1 V swing fit above vcm at 1.7 V.
-XM7 lp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m={units} mult={units} ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM8 ln cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m={units} mult={units} ad=2.32 as=2.32 pd=16.58 ps=16.58
+* loads on the node's cmfb line, degenerated
+* The load's drop from vdd is that of a plain w=8 l=2 load less 20 mV, which goes to
+* the cascode. At w=16 l=1 (the same gate area) |Vdsat| is 0.115 V at 4.6 uA (ss, 85 C)
+* against 0.19 V, and the freed volts sit on 11 kOhm in the source (gm R about 0.8):
+* the load's noise current at 2 MHz is about a fifth lower at the same margin.
+XM7 lp cmfb lsp vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m={units} mult={units} ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM8 ln cmfb lsn vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m={units} mult={units} ad=4.64 as=4.64 pd=32.58 ps=32.58
+* drawn over the load n-well, so the body is vdd
+XRL7 vdd lsp vdd sky130_fd_pr__res_high_po w=0.35 l=11 m={units} mult={units}
+XRL8 vdd lsn vdd sky130_fd_pr__res_high_po w=0.35 l=11 m={units} mult={units}
 
 * load cascodes
 * Short and wide for |Vdsat| 0.14 V at 7 uA. The gate area, and so the load

@@ -5,10 +5,10 @@
 XCI1 n2ip n2in sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 XCI2 n2in n2ip sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 
-* from node 1: +G/3 (node 2 scaled by 2/3)
-XGI1 n1ip n1in n2ip n2in cmg2i vbt vbc vdd vss gm units=2
-* from node 3: -G/3
-XGI2 n3in n3ip n2ip n2in cmg2i vbt vbc vdd vss gm units=2
+* from node 1: +G/2
+XGI1 n1ip n1in n2ip n2in cmg2i vbt vbc vdd vss gm units=3
+* from node 3: -G/2
+XGI2 n3in n3ip n2ip n2in cmg2i vbt vbc vdd vss gm units=3
 * gmx from Q
 XGIX n2qn n2qp n2ip n2in cmg2i vbt vbc vdd vss gm units=16
 
@@ -19,10 +19,10 @@ XCMI n2ip n2in cmo2i vcm vbt vbc vbf vdd vss pole2_cm
 XCQ1 n2qp n2qn sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 XCQ2 n2qn n2qp sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 
-* from node 1: +G/3 (node 2 scaled by 2/3)
-XGQ1 n1qp n1qn n2qp n2qn cmg2q vbt vbc vdd vss gm units=2
-* from node 3: -G/3
-XGQ2 n3qn n3qp n2qp n2qn cmg2q vbt vbc vdd vss gm units=2
+* from node 1: +G/2
+XGQ1 n1qp n1qn n2qp n2qn cmg2q vbt vbc vdd vss gm units=3
+* from node 3: -G/2
+XGQ2 n3qn n3qp n2qp n2qn cmg2q vbt vbc vdd vss gm units=3
 * gmx from I
 XGQX n2ip n2in n2qp n2qn cmg2q vbt vbc vdd vss gm units=16
 
@@ -59,19 +59,22 @@ XTA s vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=
 * diode loads mirrored 4:1 to the output; A is folded through an NMOS mirror
 * The 4:1 ratio sets the loop's 6.5 uS gain: lower moves the crossover
 * toward the parasitic pole of Rz, higher raises the offset of the node.
-XPA da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPA2 na da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB2 cmo db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Short diodes keep the error pair out of triode at ss, 85 C, 1.7 V under
+* mismatch, where vdd - vcm is only 0.41 V.
+XPA da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB db db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPA2 na da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB2 cmo db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNA na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNX cmo na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output: a cascoded load-unit diode over a copy of one cell half
+* output: a cascoded, degenerated load-unit diode over a copy of one cell half
 * The loads then carry exactly I_u at every trim code when the pair is
 * balanced. XR keeps the tail copy at the cells' tail voltage, and sits in
 * triode at code 15 when hot (cmo is then below vcm - Vgs); XT stays saturated.
 XR cmo vcm t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT t vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD dd cmo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD dd cmo ds vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD vdd ds vdd sky130_fd_pr__res_high_po w=0.35 l=11
 XPC cmo vbc dd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends pole2_cm

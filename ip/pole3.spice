@@ -5,8 +5,8 @@
 XCI1 n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 XCI2 n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 
-* from node 2: +3G/2 (node 2 scaled by 2/3)
-XGI1 n2ip n2in n3ip n3in cmg3i vbt vbc vdd vss gm units=9
+* from node 2: +G
+XGI1 n2ip n2in n3ip n3in cmg3i vbt vbc vdd vss gm units=6
 * load termination G
 XGI2 n3in n3ip n3ip n3in cmg3i vbt vbc vdd vss gm units=6
 * gmx from Q
@@ -19,8 +19,8 @@ XCMI n3ip n3in cmo3i vcm vbt vbc vbf vdd vss pole3_cm
 XCQ1 n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 XCQ2 n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=40.32 l=40.32
 
-* from node 2: +3G/2 (node 2 scaled by 2/3)
-XGQ1 n2qp n2qn n3qp n3qn cmg3q vbt vbc vdd vss gm units=9
+* from node 2: +G
+XGQ1 n2qp n2qn n3qp n3qn cmg3q vbt vbc vdd vss gm units=6
 * load termination G
 XGQ2 n3qn n3qp n3qp n3qn cmg3q vbt vbc vdd vss gm units=6
 * gmx from I
@@ -59,19 +59,22 @@ XTA s vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=
 * diode loads mirrored 4:1 to the output; A is folded through an NMOS mirror
 * The 4:1 ratio sets the loop's 6.5 uS gain: lower moves the crossover
 * toward the parasitic pole of Rz, higher raises the offset of the node.
-XPA da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPA2 na da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB2 cmo db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Short diodes keep the error pair out of triode at ss, 85 C, 1.7 V under
+* mismatch, where vdd - vcm is only 0.41 V.
+XPA da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB db db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPA2 na da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB2 cmo db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNA na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNX cmo na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output: a cascoded load-unit diode over a copy of one cell half
+* output: a cascoded, degenerated load-unit diode over a copy of one cell half
 * The loads then carry exactly I_u at every trim code when the pair is
 * balanced. XR keeps the tail copy at the cells' tail voltage, and sits in
 * triode at code 15 when hot (cmo is then below vcm - Vgs); XT stays saturated.
 XR cmo vcm t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT t vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD dd cmo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD dd cmo ds vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD vdd ds vdd sky130_fd_pr__res_high_po w=0.35 l=11
 XPC cmo vbc dd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends pole3_cm

@@ -24,6 +24,10 @@ sys.path.insert(0, str(ROOT))
 from tools.kit import CORNERS  # noqa: E402
 from tools.spice import Session, SpiceError  # noqa: E402
 
+# netlist folder and output file, changed by --ip and --out
+IP = ROOT / "ip"
+OUT = None
+
 PARAMS = ("vds", "vgs", "vth", "vdsat", "id")
 MOS = re.compile(r"^sky130_fd_pr__(nfet|pfet)_01v8(_lvt)?$")
 # a device under this current with its gate below threshold is off
@@ -156,9 +160,16 @@ set num_threads=1
 def session_for(corner, code, seed=None):
     """A kit session in build/optable; a seed turns the mismatch models on"""
     process, temp, vdd, res = CORNERS[corner]
-    folder = ROOT / "build" / "optable" / (f"{corner}_code{code}" + (f"_seed{seed}" if seed else ""))
-    return Session.from_kit(folder, corner, process, temp, vdd, res, mismatch=seed is not None,
-                            seed=seed or 1)
+    base = ROOT / "build" / "optable" if IP == ROOT / "ip" else IP.parent / "optable"
+    folder = base / (f"{corner}_code{code}" + (f"_seed{seed}" if seed else ""))
+    session = Session.from_kit(folder, corner, process, temp, vdd, res, mismatch=seed is not None,
+                               seed=seed or 1)
+    # another netlist folder replaces the ip/ blocks
+    if IP != ROOT / "ip":
+        session.includes = sorted(IP.glob("*.spice"))
+        if not session.includes:
+            raise SpiceError(f"no netlist in {IP}")
+    return session
 
 
 def device_names(corner, code, subckts):
@@ -392,7 +403,7 @@ def mismatch_report(results, samples):
 
 def subckts_of_ip():
     subckts, text = {}, ""
-    for path in sorted((ROOT / "ip").glob("*.spice")):
+    for path in sorted(IP.glob("*.spice")):
         try:
             subckts.update(parse_subckts(path.read_text()))
         except ValueError as error:
@@ -409,12 +420,12 @@ def single(corner, code, strict):
     values, nodes, notes = operating_point(session_for(corner, code), corner, code, names, strict)
     devices = [dict(described[name], **classify(values[name])) for name in names]
     lines, meant, flagged = report(devices, nodes, notes, corner, code)
-    out = ROOT / "doc" / f"optable_{corner}_code{code}.md"
-    out.parent.mkdir(exist_ok=True)
+    out = OUT or ROOT / "doc" / f"optable_{corner}_code{code}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     print(f"optable: {len(devices)} devices, {len(flagged)} flagged in triode; worst ten:")
     print("\n".join(HEAD + [row(d) for d in meant[:10]]))
-    print(f"optable: wrote doc/{out.name}")
+    print(f"optable: wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
 
 
 def sampled(points, samples, strict):
@@ -439,10 +450,11 @@ def sampled(points, samples, strict):
                                                 strict)[:2]))
         results.append((corner, code, (values, nodes), runs, described, units))
     lines = mismatch_report(results, samples)
-    out = ROOT / "doc" / "optable_mismatch.md"
+    out = OUT or ROOT / "doc" / "optable_mismatch.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     print("\n".join(line for line in lines if line.startswith("| xcore") and "| gm |" not in line))
-    print(f"optable: wrote doc/{out.name}")
+    print(f"optable: wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
 
 
 def main():
@@ -453,7 +465,16 @@ def main():
                         help="mismatch seeds 1..N at each corner and code, into doc/optable_mismatch.md")
     parser.add_argument("--strict", action="store_true",
                         help="fail on any fallback, even a gmin or source stepping that completed")
+    parser.add_argument("--ip", type=Path, default=ROOT / "ip",
+                        help="folder of the block netlists (default ip/)")
+    parser.add_argument("--out", type=Path,
+                        help="output file (default doc/optable_<corner>_code<code>.md or doc/optable_mismatch.md)")
     args = parser.parse_args()
+    global IP, OUT
+    IP = args.ip.resolve()
+    OUT = args.out.resolve() if args.out else None
+    if OUT and not args.samples and len(args.corner) > 1:
+        sys.exit("optable: --out takes one corner and code, or --samples")
     if len(args.corner) != len(args.code):
         sys.exit("optable: give one --code for each --corner")
     points = list(zip(args.corner, args.code))

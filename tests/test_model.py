@@ -143,7 +143,7 @@ def test_monte_carlo_needs_draws():
 
 def test_design_cells_are_the_ladder_as_planned():
     built = sorted((c.units, c.source, c.target, c.sign) for c in cbpf.design_cells(ROOT / "ip"))
-    planned = sorted((c.units, c.source, c.target, c.sign) for c in cbpf.ladder())
+    planned = sorted((c.units, c.source, c.target, c.sign) for c in cbpf.ladder(scale=(11 / 12,) * 3))
     assert built == planned
 
 

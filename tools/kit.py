@@ -15,6 +15,8 @@ CORNERS = {
     "ff": ("ff", 85, 1.9, "low"),
     "ss_hot": ("ss", 85, 1.7, "high"),
     "ff_cold": ("ff", -40, 1.7, "low"),
+    # fast corner hot at the low supply, for the PMOS stack's headroom
+    "ff_hot": ("ff", 85, 1.7, "low"),
 }
 
 
