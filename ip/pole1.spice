@@ -3,8 +3,8 @@
 
 * node 1i capacitor, two halves anti-parallel
 * The halves are 0.4 pF short of 10 pF in all, because the drawn section's wiring adds it.
-XCI1 n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=35.7 l=35.7
-XCI2 n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=35.7 l=35.7
+XCI1 n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=35.66 l=35.66
+XCI2 n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=35.66 l=35.66
 
 * source termination G
 XGI1 n1in n1ip n1ip n1in cmg1i vbt vbc vdd vss gm units=6
@@ -17,8 +17,8 @@ XGIX n1qn n1qp n1ip n1in cmg1i vbt vbc vdd vss gm units=16
 XCMI n1ip n1in cmo1i vcm vbt vbc vbf vdd vss pole1_cm
 
 * node 1q capacitor, two halves anti-parallel
-XCQ1 n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=35.7 l=35.7
-XCQ2 n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=35.7 l=35.7
+XCQ1 n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=35.66 l=35.66
+XCQ2 n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=35.66 l=35.66
 
 * source termination G
 XGQ1 n1qn n1qp n1qp n1qn cmg1q vbt vbc vdd vss gm units=6

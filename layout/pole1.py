@@ -5,6 +5,13 @@ from pathlib import Path
 import gdstk
 import matplotlib
 
+# set the drawn values, in nm; the gm unit's follow ip/gm.spice
+LOAD_W, LOAD_L = 16000, 1000    # loads XM7 and XM8
+LOAD_R = 11000                  # degeneration XRL7 and XRL8, w = 0.35
+UNITS_TERM = 6                  # each of xgi1 and xgq1
+UNITS_NODE2 = 6                 # each of xgi2 and xgq2
+UNITS_IMAG = 16                 # each of xgix and xgqx
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
@@ -22,8 +29,9 @@ LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 # set the sizes, all in nm
 SD = 290          # source/drain stripe: 60 to the gate, licon, 60 to the edge
 PITCH = 8000      # gm unit
-ROW = 31000       # vss rail to vdd rail
 TRACK = 300       # met2 bus width
+SEGMENTS = 3      # strips a load resistor; an odd count puts its ends on opposite sides
+STRIP = 1330      # strip pitch of the load resistors, six to a unit
 
 
 class Frame:
@@ -140,10 +148,9 @@ def mim(f, u, v, side):
         cuts(f, VIA3, x + 200, v + 340, x + 400, v + side - 340, 200, 1800)
 
 
-def resistor(f, u, v, segments, length):
+def resistor(f, u, v, segments, length, pitch=830):
     """res_high_po (w=0.35) as straight segments side by side, joined head to head in li into one
     series string; returns its two ends (met1 pads), both at the bottom for an even count"""
-    pitch = 830
     for k in range(segments):
         x = u + k * pitch
         f.box(POLY, x, v - 2080, x + 350, v + length + 2080)
@@ -195,7 +202,13 @@ def mim_out(f, u, v, side, top_v, bottom_v):
 # --- gm unit -------------------------------------------------------------------
 
 # place the unit's parts (y of a row drawn upright, vss rail at 0, vdd rail at ROW)
-Y_TAIL, Y_PAIR, Y_CASC, Y_LOAD = 1000, 3400, 10100, 21600
+Y_TAIL, Y_PAIR, Y_CASC, Y_CASP = 1000, 3400, 10100, 21600
+Y_LOAD = Y_CASP + 9000
+Y_DEGEN = Y_LOAD + LOAD_W + 2880
+SEGMENT = round(LOAD_R / SEGMENTS / 10) * 10
+ROW = Y_DEGEN + SEGMENT + 3000
+SN = 1210 + LOAD_L        # source stripe of the load, left half
+assert 8000 <= LOAD_W and 500 <= LOAD_L <= 2190, "the load band holds w >= 8 um, l <= 2.19 um"
 DNW = (8720, 21500)
 HOLE = (9750, 20440)
 ISLANDS = ((435, 2515), (5485, 7565))
@@ -206,7 +219,8 @@ TRACKS = {"vbt": 725, "s_a": 1500, "s_b": 2500,
           "inp_a": 4290, "inp_b": 5090, "inn_a": 5890, "inn_b": 6690,
           "outp_a": 10600, "cmfb_a": 11600, "outn_a": 12600, "xn_a": 13600, "xp_a": 14600,
           "outp_b": 15600, "cmfb_b": 16600, "outn_b": 17600, "xn_b": 18600, "xp_b": 19600,
-          "ln_a": 23100, "lp_a": 24700, "ln_b": 26300, "lp_b": 27900, "vbc": 30350}
+          "vbc": Y_CASP - 320, "ln_a": 23100, "lp_a": 24700, "ln_b": 26300, "lp_b": 27900}
+TRACKS.update({role: Y_LOAD + LOAD_W * (2 * k + 1) // 80 * 10 for k, role in enumerate(("sn_a", "sp_a", "sn_b", "sp_b"))})
 
 
 def gate_row(f, centres, v, reach):
@@ -232,18 +246,40 @@ def gm_unit(f, cell):
     f.box(M1, 1560, Y_PAIR, PITCH - 1560, Y_PAIR + 290)
     f.box(NSDM, 1435, Y_TAIL - 125, PITCH - 1435, Y_PAIR + 4705)
 
-    # draw loads and cascodes (XM10 XM8 | XM7 XM9), vdd on the centre stripe
-    _, gates = mos(f, 775, Y_LOAD, 8000, [500, 2000, 2000, 500], n=False, implant=False)
-    f.box(PSDM, 650, Y_LOAD - 125, PITCH - 650, Y_LOAD + 8125)
-    f.box(M1, 3855, Y_LOAD + 7000, 4145, ROW)
-    gate_row(f, [(2855, gates[1]), (5145, gates[2])], Y_LOAD - 320, Y_LOAD)
+    # draw the load cascodes (XM10 | XM9) and the loads (XM8 | XM7), ln and lp on the outer stripes
+    for half in (f, f.at(PITCH, 0, MIRROR)):
+        mos(half, 775, Y_CASP, 8000, [500], n=False, implant=False)
+        mos(half, 775, Y_LOAD, LOAD_W, [LOAD_L], n=False, implant=False)
+        half.box(M1, 775, Y_CASP + 7000, 1065, Y_LOAD + 1000)
+    f.box(PSDM, 650, Y_CASP - 125, PITCH - 650, Y_CASP + 8125)
+    for u0, u1 in ((650, 1480 + LOAD_L), (PITCH - 1480 - LOAD_L, PITCH - 650)):
+        f.box(PSDM, u0, Y_LOAD - 125, u1, Y_LOAD + LOAD_W + 125)
+
+    # contact the cascode gates below their band and the load gates below theirs
+    gate_row(f, [(1315, (1065, 1565)), (PITCH - 1315, (PITCH - 1565, PITCH - 1065))], Y_CASP - 320, Y_CASP)
+    for u in (2500, PITCH - 2500):
+        f.box(MCON, u - 85, Y_CASP - 405, u + 85, Y_CASP - 235)
+        f.box(M1, u - 145, Y_CASP - 495, u + 145, Y_CASP - 145)
+    gate_row(f, [(1065 + LOAD_L // 2, (1065, 1065 + LOAD_L)),
+                 (PITCH - 1065 - LOAD_L // 2, (PITCH - 1065 - LOAD_L, PITCH - 1065))], Y_LOAD - 320, Y_LOAD)
     f.box(MCON, 3915, Y_LOAD - 405, 4085, Y_LOAD - 235)
     f.box(M1, 3855, Y_LOAD - 465, 4145, Y_LOAD - 175)
-    for u, span in ((1315, gates[0]), (PITCH - 1315, gates[3])):
-        gate_row(f, [(u, span)], Y_LOAD + 8320, Y_LOAD + 8000)
-        f.box(LI, u - 165, Y_LOAD + 8235, u + 165, Y_LOAD + 8405)
-        f.box(MCON, u - 85, Y_LOAD + 8235, u + 85, Y_LOAD + 8405)
-        f.box(M1, u - 145, Y_LOAD + 8175, u + 145, Y_LOAD + 8465)
+
+    # tap the n-well between the loads, and tie the tap to the vdd rail
+    # The rail alone lies over 15 um from the cascodes (LU.3).
+    f.box(TAP, 3795, Y_LOAD + 200, 4205, Y_LOAD + LOAD_W)
+    f.box(NSDM, 3670, Y_LOAD + 75, 4330, Y_LOAD + LOAD_W + 125)
+    stripe(f, 3915, Y_LOAD + 300, 4085, Y_LOAD + LOAD_W - 100)
+    f.box(M1, 3855, Y_LOAD + 1000, 4145, ROW)
+
+    # draw the load resistors (XRL8 | XRL7) over the n-well, strips out from the axis of the unit
+    # A dummy's strips stand alone, each shorted by the dummy's plate.
+    for half in (f, f.at(PITCH, 0, MIRROR)):
+        if cell is None:
+            for k in range(SEGMENTS):
+                resistor(half.at(4000 - STRIP // 2 - k * STRIP - 175, Y_DEGEN), 0, 0, 1, SEGMENT)
+        else:
+            resistor(half.at(4000 - STRIP // 2 + 175, Y_DEGEN, MIRROR), 0, 0, SEGMENTS, SEGMENT, STRIP)
 
     for half in (f, f.at(PITCH, 0, MIRROR)):
         # draw the input-driven cascode (XM11) in its p-well island, body on source
@@ -263,25 +299,36 @@ def gm_unit(f, cell):
         poly_contact(f, 2835, TRACKS["inp_a"])
         poly_contact(f, PITCH - 2835, TRACKS["inp_a"])
         f.box(M1, 775, -300, PITCH - 775, Y_CASC + 9700)
-        f.box(M1, 775, Y_LOAD - 465, PITCH - 775, ROW)
+        f.box(M1, 775, Y_CASP - 495, PITCH - 775, ROW)
+        f.box(M1, 500, Y_DEGEN - 2000, PITCH - 500, ROW)
         return
 
+    # join each resistor to its load's source and to the vdd rail
+    for half in (f, f.at(PITCH, 0, MIRROR)):
+        bottom, top = 4000 - STRIP // 2, 4000 - STRIP // 2 - (SEGMENTS - 1) * STRIP
+        half.box(M1, SN - 145, Y_LOAD + LOAD_W - 1000, SN + 145, Y_DEGEN - 1485)
+        half.box(M1, min(SN, bottom) - 145, Y_DEGEN - 1775, max(SN, bottom) + 145, Y_DEGEN - 1485)
+        half.box(M1, top - 145, Y_DEGEN + SEGMENT + 1300, top + 145, ROW)
+
     # tap the row's buses
-    roles = ("s", "inp", "inn", "outp", "outn", "xn", "xp", "cmfb", "ln", "lp")
+    roles = ("s", "inp", "inn", "outp", "outn", "xn", "xp", "cmfb", "ln", "lp", "sn", "sp")
     t = {role: TRACKS[role + "_" + cell] for role in roles}
     t.update(vbt=TRACKS["vbt"], vbc=TRACKS["vbc"])
     for u, v in ((4000, t["vbt"]), (s, t["s"]), (920, t["outn"]), (PITCH - 920, t["outp"]),
-                 (1870, t["xn"]), (PITCH - 1870, t["xp"]), (1710, t["ln"]), (PITCH - 1710, t["lp"]),
-                 (1315, t["vbc"]), (PITCH - 1315, t["vbc"]), (4000, t["cmfb"])):
+                 (1870, t["xn"]), (PITCH - 1870, t["xp"]), (920, t["ln"]), (PITCH - 920, t["lp"]),
+                 (SN, t["sn"]), (PITCH - SN, t["sp"]), (2500, t["vbc"]), (PITCH - 2500, t["vbc"]),
+                 (4000, t["cmfb"])):
         via1(f, u, v)
     for u, role in ((2835, "inp"), (PITCH - 2835, "inn")):
         poly_contact(f, u, t[role])
         via1(f, u, t[role])
     f.box(M1, 3855, t["cmfb"] - 160, 4145, Y_LOAD - 175)
-    for u in (920, PITCH - 920):
-        f.box(M1, u - 145, Y_CASC + 9000, u + 145, Y_LOAD + 1000)
-    for u in (1315, PITCH - 1315):
-        f.box(M1, u - 145, Y_LOAD + 8175, u + 145, t["vbc"] + 160)
+
+    # step each output from the input-driven cascode's drain to the load cascode's
+    for half in (f, f.at(PITCH, 0, MIRROR)):
+        half.box(M1, 775, Y_CASC + 9000, 1065, Y_CASP - 700)
+        half.box(M1, 775, Y_CASP - 1000, 1855, Y_CASP - 700)
+        half.box(M1, 1565, Y_CASP - 1000, 1855, Y_CASP + 1000)
 
 
 def gm_row(f, cells, left, right):
@@ -302,6 +349,10 @@ def gm_row(f, cells, left, right):
         if k:
             f.box(NWELL, x - PITCH + ISLANDS[1][1], HOLE[0], x + ISLANDS[0][0], HOLE[1])
 
+    # cover the resistor band with one implant and one marker
+    f.box(PSDM, 0, Y_DEGEN - 2190, end, Y_DEGEN + SEGMENT + 2190)
+    f.box(RPM, 0, Y_DEGEN - 2280, end, Y_DEGEN + SEGMENT + 2280)
+
     # draw the rails
     tap_rail(f, left, right, 0, n=False)
     tap_rail(f, left, right, ROW, n=True)
@@ -315,19 +366,23 @@ CM_NMOS = [(0, 1000, [2000, 2000], ["da", "s", "db"], ["vcm", "cms"], True),    
            (11740, 2000, [2000, 2000], ["na", "vss", "cmo"], ["na", "na"], False),         # XNA XNX
            (17610, 2000, [2000], ["vss", "t"], ["vbt"], False),                            # XT
            (21190, 1000, [4000], ["t", "cmo"], ["vcm"], True)]                             # XR
-CM_PMOS = [(0, 4000, [1000] * 5, ["na", "vdd", "da", "vdd", "da", "vdd"], ["da"] * 5),   # XPA2 XPA
-           (7740, 4000, [1000] * 5, ["cmo", "vdd", "db", "vdd", "db", "vdd"], ["db"] * 5),  # XPB2 XPB
-           (15480, 8000, [2000, 500], ["vdd", "dd", "cmo"], ["cmo", "vbc"])]               # XPD XPC
+CM_PMOS = [(0, 8000, [500] * 5, ["na", "vdd", "da", "vdd", "da", "vdd"], ["da"] * 5),    # XPA2 XPA
+           (5240, 8000, [500] * 5, ["cmo", "vdd", "db", "vdd", "db", "vdd"], ["db"] * 5),   # XPB2 XPB
+           (10480, 8000, [1000, 1000, 500], ["dd", "ds", "dd", "cmo"], ["cmo", "cmo", "vbc"])]  # XPD XPC
 Y_CMN, Y_CMP, CM_TOP = 5500, 21100, 25700
 CM_TRACKS = {"gate_n": {"vbt": 1000, "vbf": 1800, "vcm": 2600, "cms": 3400, "na": 4200},
              "drain": {"s": 8300, "t": 9100, "da": 9900, "db": 10700, "na": 11500, "cmo": 12300},
              "gate_p": {"da": 22300, "db": 23100, "cmo": 23900, "vbc": 24700}}
 CM_JUMPERS = {"na": 28000, "da": 29000, "db": 30000, "cmo": 31000}
+CM_LOCAL = {"dd": 13100, "ds": 13900}       # short tracks of the output stage, under its strip
+CM_XRD = 15400                              # left strip of the output's source resistor
 CM_SHARED = ("vbt", "vbf", "vcm", "vbc")     # run on across the axis into the Q amplifier
 
 
 def cm_amp(f):
-    """Error pair, mirrors and output stage of one CMFB amplifier; rails at 0 and CM_TOP"""
+    """Error pair, mirrors and output stage of one CMFB amplifier; rails at 0 and CM_TOP.
+    XPD is two fingers of w=8, which LVS merges into the netlist's w=16."""
+    local = {net: [] for net in CM_LOCAL}
     for n, strips, rail in ((True, CM_NMOS, 0), (False, CM_PMOS, CM_TOP)):
         for u, w, lengths, stripes, gate_nets, *lvt in strips:
             v = Y_CMN if n else Y_CMP - w
@@ -336,10 +391,11 @@ def cm_amp(f):
             for x, net in zip(centres, stripes):
                 if net in ("vss", "vdd"):
                     f.box(M1, x - 145, min(v, rail) - 300 * n, x + 145, max(v + w, rail) + 300 * (not n))
-                elif net in CM_TRACKS["drain"]:
-                    y = CM_TRACKS["drain"][net]
+                elif net in CM_TRACKS["drain"] or net in CM_LOCAL:
+                    y = CM_TRACKS["drain"].get(net) or CM_LOCAL[net]
                     f.box(M1, x - 145, min(y - 160, v + 200), x + 145, max(y + 160, v + w - 200))
                     via1(f, x, y)
+                    local.get(net, []).append(x)
             # contact the gates, joined in li where neighbours share a net
             row_v = v - 275 if n else v + w + 320
             channel = CM_TRACKS["gate_n" if n else "gate_p"]
@@ -351,10 +407,22 @@ def cm_amp(f):
                 group = [((g0 + g1) // 2, (g0, g1)) for g0, g1 in spans[k:j + 1]]
                 gate_row(f, group, row_v, v + w // 2)
                 x, y = group[0][0], channel[gate_nets[k]]
+                # contact a short gate beside a rail stripe over the stripe before it, for met1 space
+                if spans[k][1] - spans[k][0] < 1000 and stripes[k + 1] in ("vss", "vdd"):
+                    x = centres[k]
+                    f.box(LI, x - 165, row_v - 85, group[0][0], row_v + 85)
                 f.box(MCON, x - 85, row_v - 85, x + 85, row_v + 85)
                 f.box(M1, x - 145, min(y - 160, row_v - 145), x + 145, max(y + 160, row_v + 145))
                 via1(f, x, y)
                 k = j + 1
+
+    # draw the output's source resistor (XRD) as a load unit's, lower end on ds, upper end to vdd
+    bottom, top = resistor(f, CM_XRD, CM_LOCAL["ds"] + 1630, SEGMENTS, SEGMENT, STRIP)
+    via1(f, *bottom)
+    local["ds"].append(bottom[0])
+    f.box(M1, top[0] - 145, top[1], top[0] + 145, CM_TOP)
+    for net, xs in local.items():
+        f.box(M2, min(xs) - 200, CM_LOCAL[net] - TRACK // 2, max(xs) + 200, CM_LOCAL[net] + TRACK // 2)
 
     # draw the n-well and the rails
     f.box(NWELL, -1000, 12500, 20850, CM_TOP + 400)
@@ -396,16 +464,16 @@ def plot(cell, path):
 # --- section -------------------------------------------------------------------
 
 # list the cell pairs from the top: I and Q instance, units, and the I and Q nets of inp inn outp outn
-PAIRS = [("xgix", "xgqx", 16, ("n1qn", "n1qp", "n1ip", "n1in"), ("n1ip", "n1in", "n1qp", "n1qn")),
-         ("xgi2", "xgq2", 9, ("n2in", "n2ip", "n1ip", "n1in"), ("n2qn", "n2qp", "n1qp", "n1qn")),
-         ("xgi1", "xgq1", 6, ("n1in", "n1ip", "n1ip", "n1in"), ("n1qn", "n1qp", "n1qp", "n1qn"))]
+PAIRS = [("xgix", "xgqx", UNITS_IMAG, ("n1qn", "n1qp", "n1ip", "n1in"), ("n1ip", "n1in", "n1qp", "n1qn")),
+         ("xgi2", "xgq2", UNITS_NODE2, ("n2in", "n2ip", "n1ip", "n1in"), ("n2qn", "n2qp", "n1qp", "n1qn")),
+         ("xgi1", "xgq1", UNITS_TERM, ("n1in", "n1ip", "n1ip", "n1in"), ("n1qn", "n1qp", "n1qp", "n1qn"))]
 # order the met3 trunks out from the axis; I nets on the left, Q nets on the right
 TRUNKS = ["vss", "vdd", "vbt", "vbc", "cmg", "n1p", "n1n", "n2p", "n2n"]
 SIDES = {-1: {"cmg": "cmg1i", "n1p": "n1ip", "n1n": "n1in", "n2p": "n2ip", "n2n": "n2in"},
          1: {"cmg": "cmg1q", "n1p": "n1qp", "n1n": "n1qn", "n2p": "n2qp", "n2n": "n2qn"}}
-INNER = ("s", "xn", "xp", "ln", "lp")
+INNER = ("s", "xn", "xp", "ln", "lp", "sn", "sp")
 Y_RES, Y_AMP, Y_ROWS = 56000, 60000, 88000
-NODE_C, LEAD_C = 35700, 67080
+NODE_C, LEAD_C = 35660, 67080
 
 
 def trunk(side, net):
@@ -428,7 +496,7 @@ def section(f):
             nets.update({f"{role}_{cell}": net for role, net in zip(("inp", "inn", "outp", "outn"), io)})
             nets.update({f"{role}_{cell}": f"{name}_{role}" for role in INNER})
             nets[f"cmfb_{cell}"] = SIDES[side]["cmg"]
-        straps = {f"{name}_{role}": side * (half + 2500 + 1000 * j)
+        straps = {f"{name}_{role}": side * (half + 500 + 1000 * j)
                   for name, side in ((cell_i, -1), (cell_q, 1)) for j, role in enumerate(INNER)}
         lower = [None] + [("b", "a")[j % 2] for j in range(units)] + [None]
         upper = [None] + [("a", "b")[j % 2] for j in range(units)] + [None]

@@ -103,7 +103,7 @@ from an ac run at tt):
 
 ![Quadrature response at tt](doc/img/ac_tt.png)
 
-The first section as drawn (`make layout`), 184.7 um by 511 um: the node and lead
+The first section as drawn (`make layout`), 184.7 um by 659 um: the node and lead
 capacitors at the top, the six gm rows, then the two CMFB amplifiers and their sense
 resistors. doc/layout.md describes the floorplan and its matching.
 
