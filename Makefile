@@ -34,7 +34,7 @@ WHATIF_OUT ?= build/whatif
 whatif:
 	-signoff sim signoff/cbpf.toml model noise --corner tt,ss --at temp=-40,27,85 -j 3 --out $(WHATIF_OUT)/scale
 	-signoff sim signoff/cbpf.toml im3 --corner ss --at temp=-40,85 -j 2 --out $(WHATIF_OUT)/im3
-	$(PYTHON) model/whatif.py $(WHATIF_OUT)/scale $(WHATIF_OUT)/im3 --g-units 6 12 --noise-factor 1 0.72 \
+	$(PYTHON) model/whatif.py $(WHATIF_OUT)/scale $(WHATIF_OUT)/im3 --g-units 6 12 \
 	  --out doc/model_scaling.md
 
 # quadrature AC response at tt, plotted
@@ -50,13 +50,13 @@ tables:
 gmcode:
 	$(PYTHON) sizing/gmcode.py --corner tt
 
-# Vds - Vdsat of every device at ss, -40 C, 1.7 V, code 15 (design aid)
+# Vds - Vdsat of every device at code 15: ss at -40 C and 85 C, ff at 85 C, all at 1.7 V (design aid)
 optable:
-	$(PYTHON) sizing/optable.py --corner ss --code 15
+	$(PYTHON) sizing/optable.py --corner ss ss_hot ff_hot --code 15 15 15
 
-# load currents and margins under 10 mismatch samples, at the searched codes
+# load currents and margins under 10 mismatch samples, at the searched codes (ss also at 85 C)
 mismatch:
-	$(PYTHON) sizing/optable.py --samples 10 --corner tt ss --code 8 14
+	$(PYTHON) sizing/optable.py --samples 10 --corner tt ss ss_hot --code 8 14 14
 
 # each block's shortest bench at the crossing corners, outside CI
 CROSSINGS_OUT ?= build/crossings

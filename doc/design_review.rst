@@ -343,3 +343,72 @@ in d_cosim); every trim or tm change during start-up and settling; one-cycle tri
 glitches rejected; 70,000 enabled cycles with no wrap; en 1-0-1 during start-up;
 Yosys synthesis clean with 32 flip-flops; d_cosim with one input and one output
 vector, whose multi-bit ports are most significant bit first.
+
+The quieter unit and the node scale
+-----------------------------------
+
+The gm unit with degenerated loads (w=16 l=1 PMOS over 14 kOhm of res_high_po, the
+same in the CMFB output replicas) and the node scale of 11/12 on every node were
+reviewed before they were built, on scratch copies of the netlists on the schematic,
+and on a copy of the project tree for the 11-unit V-I cells (U1 to U2, S1 to S2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - U1: at ss, 85 C, 1.7 V, code 14 (the code searched at ss, held hot), mismatch
+       samples put load cascodes of nodes 2 and 3 in triode with no signal (-17 mV
+       in one sample, +47 mV without mismatch) and the CMFB error pair to -49 mV. At
+       the signal's peaks (0.093 V a side) the cascodes sit near -46 mV even without
+       mismatch.
+     - medium
+     - The CMFB error amplifier's diodes and mirror are w=8 l=0.5, the load
+       resistor 11 kOhm instead of 14, and the cascode level 20 mV higher (XRbc
+       l=8.2). The stack's room at 1.7 V when hot is what remains (doc/notes.md).
+     - ``make mismatch`` (doc/optable_mismatch.md), ss, 85 C, 1.7 V, code 14,
+       seeds 1 to 10: 18 devices leave saturation in some sample (load cascodes
+       -13 mV worst, output buffer followers -26 mV), no error pair; the design
+       before the change had 30 (cascodes -33 mV, error pair -59 mV).
+   * - U2: node 2's loss at code 15 when hot is over the plan's 1.1 uS: 1.19 uS at
+       ss, 85 C, 1.7 V (1.27 uS before the change). At ff, 85 C, 1.7 V, code 15 with
+       low R every load cascode is in triode (-64 mV) and the loss is 5.89 uS.
+     - medium (ss), low (ff)
+     - None in this change, which lowers the loss. The trim never selects code 15
+       with ff devices and low R (codes 1 and 2), and with high R code 15 leaves
+       the cascodes +263 mV. A cascode level that follows the code belongs to the
+       re-centring of the bias.
+     - node2 bench copies at codes 14 and 15 (review run): 0.71 uS at ss, 85 C,
+       code 14 (0.78 uS before). ``make optable`` (doc/optable_ff_hot_code15.md):
+       load cascodes -61 mV at ff, 85 C, 1.7 V, code 15.
+   * - S1: f0 moves up about 0.9 %: before trim +25.48 % at ff (+24.59 % before) and
+       +29.10 % at ff, -40 C, 1.9 V; the ff search falls from code 2 to 1, and one
+       mismatch sample to code 0, the end of the range (schematic).
+     - low
+     - The node-1 capacitor halves are sized again with the redraw of pole1
+       (35.66 um), which adds the longer trunks' wiring.
+     - CI, pole1 extracted: ff trims to code 2 again, f0 before trim +23.63 % at
+       ff, every image rejection sample at ff on codes 1 to 3.
+   * - S2: the IM3 row, missed and pending, moves further off: -21.97 dBc at ss,
+       -40 C (-23.5 before) and -31.67 dBc at ss, 85 C (row im3_ss_hot, met).
+     - medium
+     - None: the noise row needs the swing at node 2, and the scale is chosen on
+       the model (doc/model_scaling.md). Recorded as IM3 attempt 5 in
+       doc/notes.md and in signoff/pending.
+     - CI, pole1 extracted: -25.3, -21.8 and -27.9 dBc at tt, ss and ff, -31.5 dBc
+       at ss, 85 C (row im3_ss_hot).
+
+Checked and found sound in this round, on the schematic: the resistors' noise in
+.noise (one w=0.35 l=14 resistor of 14.89 kOhm gives sqrt(4kTR)), and m on the kit's
+resistor; noise at ss, 85 C with the code held (107.6 uVrms); the CMFB margins at
+codes 0 and 15 (65.2 deg worst at ss, 70.2 deg at ss, 85 C); node 2's loss at the
+searched codes; the node common mode within 8 mV of vcm; the load current against half
+the tail (0.982 to 1.023 over 5 samples at ss, 85 C); the held-code f0, image
+rejection (39.8 dB worst), gain variation (0.544 dB), power (2.048 mW) and start-up.
+Not run in the review: im3 at tt and ff, noise at tt, 85 C, stab at ff, -40 C, the
+transient benches at ss and ff, tmode, the model bench, more than 5 mismatch seeds,
+a transient check of the headroom under signal, and anything extracted. CI runs every
+row with pole1 extracted.

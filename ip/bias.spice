@@ -105,7 +105,7 @@ XRcm cm_source vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * cascode level
 * vdd - load_drain = R (2 I_u + 4 I_f) is the load unit's drop over its source resistor
-* and its own Vsd, which keeps 29 to 98 mV above Vdsat over the corners and codes. More
+* and its own Vsd, which keeps about 30 to 90 mV above Vdsat over the corners and codes. More
 * would starve the cascode at ss, 85 C, 1.7 V, code 15, where vdd - vcm is only 0.38 V.
 * The fixed part (4 I_f) holds the margin up at code 0.
 * Two units at 2 I_u slew the 360 cascode gates down from vdd within 7 us.

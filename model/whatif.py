@@ -490,7 +490,7 @@ def write_doc(path, args_line, runs, corrections, today, reference_g, picks, fig
               f"{GAIN_MIN_DB:g} dB or more at tt. Of those, the pick has the least IM3 at ss, -40 C. The "
               f"candidate set holds every node scale from 1/{SCALE_SPAN} to {SCALE_SPAN} with whole counts, "
               f"and a gain at 2 MHz at tt, 27 C within {GAIN_SPAN_DB:g} dB of today's. A unit noise factor "
-              "scales the noise power of every unit, for the quieter unit whose runs do not exist yet. The "
+              "scales the noise power of every unit, for a changed unit whose runs do not exist yet. The "
               "gain is the model's, which the model bench holds within 0.5 dB of the transistors. Noise is in "
               "uVrms, IM3 in dBc and gain in dB. The units column counts the cells of both paths in today's "
               "unit, and the supply current follows it roughly.", ""]

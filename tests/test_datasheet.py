@@ -70,3 +70,18 @@ def test_within_the_limits():
     assert datasheet.within(row, ("tt", 40.05))
     assert not datasheet.within(row, ("ss", 39.49))
     assert not datasheet.within(row, None)
+
+
+def test_gain_table_reads_each_corner_and_fails_on_a_missing_or_garbled_run(tmp_path):
+    for corner, code, gain in (("tt", 8, -1.789), ("ss", 14, -1.8249), ("ff", 2, -1.7598)):
+        folder = tmp_path / "spec" / "ac" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"code = {code}\ngain_db = {gain}\n")
+    lines = datasheet.gain_table(tmp_path).splitlines()
+    assert lines[2:] == ["| tt | 8 | -1.79 |", "| ss | 14 | -1.82 |", "| ff | 2 | -1.76 |"]
+    (tmp_path / "spec" / "ac" / "ss" / "command.log").write_text("code = 14\n")
+    with pytest.raises(datasheet.DatasheetError, match="gain_db"):
+        datasheet.gain_table(tmp_path)
+    (tmp_path / "spec" / "ac" / "ss" / "command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.gain_table(tmp_path)

@@ -166,6 +166,21 @@ def trim_table(gmcode_text, f0_reset_pct, reset_code=8):
     return "\n".join(lines)
 
 
+def gain_table(run):
+    """Passband gain at 2 MHz at each corner and its searched code, from the ac bench's runs"""
+    lines = ["| corner | searched code | gain at 2 MHz (dB) |", "|---|---:|---:|"]
+    for corner in CORNERS:
+        log = run / "spec" / "ac" / corner / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"missing {log}")
+        figures = spice.parse_figures(log.read_text())
+        for name in ("code", "gain_db"):
+            if name not in figures:
+                raise DatasheetError(f"{log} prints no {name}")
+        lines.append(f"| {corner} | {figures['code']:.0f} | {figures['gain_db']:.2f} |")
+    return "\n".join(lines)
+
+
 MODEL_RUNS = (("tt", "tt", "im3", None), ("ss", "ss", "im3", None), ("ff", "ff", "im3", None),
               ("ss_temp_85*", "ss temp=85", "im3_ss_hot", "noise"))
 
@@ -337,6 +352,7 @@ def main():
         "FAULTS": faults_table(report, pole1_report),
         "MODEL": model_table(run, values),
         "SHARES": shares_table(run),
+        "GAIN": gain_table(run),
         "TRIM": trim_table((ROOT / "doc" / "gmcode_tt.md").read_text(), dict(values["f0_pretrim"])["tt"]),
         "VERDICT": f"SIGNOFF {report['verdict']}",
         "POLE1_VERDICT": f"SIGNOFF {pole1_report['verdict']}",

@@ -135,29 +135,65 @@ reason. None of these cases is a row of the sign-off yet.
 
 `make mismatch` solves the operating point of the whole filter on the kit's mismatch
 models with seeds 1 to 10 and writes doc/optable_mismatch.md (sizing/optable.py
---samples 10, at tt with code 8 and at ss, -40 C, 1.7 V with code 14, the searched
-codes on the schematic). The design aid reads the ip/ netlists, so pole1 is its
-schematic. The load ratio is the current of each PMOS load of a gm cell over half its
-tail current.
+--samples 10, at tt with code 8 and at ss, 1.7 V with code 14, the codes searched at
+those corners, at -40 C and at 85 C). The design aid reads the ip/ netlists, so pole1 is
+its schematic. The load ratio is the current of each PMOS load of a gm cell over half its
+tail current. The table is for the quieter unit with its degenerated loads and the node
+scale of 11/12.
 
 | corner, code | load ratio, least (cell, sample) | load ratio, greatest (cell, sample) | devices in triode | least margin (device, sample) | same device without mismatch |
 |---|---|---|---:|---|---|
-| tt, 8 | 0.961 (pole2 xgq1, 10) | 1.035 (pole2 xgi2, 5) | 0 | +37 mV (pole2 xgq1 load, 4) | +46 mV |
-| ss, 14 | 0.953 (pole2 xgq1, 10) | 1.045 (pole2 xgi2, 5) | 0 | +14 mV (pole1 xgq1 tail, 8) | +49 mV |
+| tt, 8 | 0.971 (pole2 xgq2, 9) | 1.029 (pole1 xgq1, 1) | 0 | +42 mV (pole3 xgq1 tail, 8) | +82 mV |
+| ss, -40 C, 14 | 0.960 (pole2 xgq2, 9) | 1.044 (pole1 xgq2, 8) | 0 | +12 mV (pole3 xgq1 tail, 8) | +49 mV |
+| ss, 85 C, 14 | 0.978 (pole2 xgq2, 9) | 1.022 (pole2 xgi2, 7) | 18 | -26 mV (output buffer follower, 3); -13 mV (pole2 xgqx load cascode, 6) | +16 mV; +60 mV |
 
-The two-unit cells of node 2 move most, by up to 4.7 %, as the review expected of the
-smallest cells, but no load, cascode or tail leaves saturation in any sample. The
-tails lose up to 35 mV of margin at ss, because the pairs' threshold mismatch moves
-their common source. The seeds are the numbers that signoff gives the 10 samples of the
+The three-unit cells of node 2 move most, by up to 4.4 %, as the review expected of the
+smallest cells. At tt and at ss, -40 C no load, cascode or tail leaves saturation in any
+sample, and the tails lose up to 37 mV of margin at ss, because the pairs' threshold
+mismatch moves their common source. When hot at 1.7 V the stack has 0.41 V above vcm
+at code 14, and two samples put the load cascodes of one node pair and the output
+buffers' followers into triode with no signal (design review U1). Before the quieter
+unit the same run at ss, 85 C counted 30 such devices, among them the CMFB error pairs
+(doc/notes.md). The seeds are the numbers that signoff gives the 10 samples of the
 image rejection row. The draws are not shown to be the same, since the benches differ.
+
+## Headroom at code 15 when hot
+
+`make optable` writes the operating point of every device at code 15 and 1.7 V, at ss
+and -40 C (doc/optable_ss_code15.md), at ss and 85 C (doc/optable_ss_hot_code15.md) and
+at ff and 85 C with low R and C (doc/optable_ff_hot_code15.md). Code 15 is the top of the
+trim range, where the tail current and so vcm are highest. Margins are Vds - Vdsat with
+no signal, in mV, worst device of each kind. The two searched cases come from the same
+aid run at codes 14 and 2 (sizing/optable.py --corner ss_hot --code 14, --corner ff_hot
+--code 2).
+
+| case | vcm (V) | load | load cascode | tail | pair | output buffer follower |
+|---|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.7 V, code 15 | 0.999 | +29 | +495 | +49 | +44 | +358 |
+| ss, 85 C, 1.7 V, code 15 | 1.318 | +57 | +24 | +98 | +57 | -7 |
+| ss, 85 C, 1.7 V, code 14 (searched) | 1.289 | +60 | +60 | +100 | +57 | +16 |
+| ff, 85 C, 1.7 V, code 15 | 1.378 | +46 | -61 | +96 | +62 | -82 |
+| ff, 85 C, 1.7 V, code 2 (searched at ff) | 1.060 | +84 | +334 | +119 | +62 | +172 |
+
+Every load, load cascode and tail is saturated at ss, 85 C, 1.7 V, code 15. With ff
+devices and low R and C at 85 C and 1.7 V, code 15 puts vcm at 1.378 V, and the load
+cascodes and the followers are in triode, as they were before the quieter unit (-52 mV
+for the cascodes). The trim does not reach that case: ff devices with low R and C search
+code 1 or 2, and with high R and C, which do search code 15, the cascodes keep +263 mV
+(design review U2).
 
 ## Passband shape at codes 0 and 15 (R3)
 
 Runs: `sim ac at tt --samples 0 --at code=0,15` (the run at 27 C, 1.8 V) and
-`sim ac at tt --samples 0` for the searched code.
+`sim ac at tt --samples 0` for the searched code. The first three rows are the quieter
+unit with every node at 11/12 (the searched code from the sign-off run), the rest the
+design before it.
 
 | code | pole1 | f0 error % | ripple 1.5 to 2.5 MHz, dB | ripple 0.75 to 1.25 f0, dB | gain at 2 MHz, dB |
 |---|---|---:|---:|---:|---:|
+| 0 (held) | extracted | -26.82 | 17.16 | 0.571 | -4.63 |
+| 8 (searched) | extracted | -1.28 | 0.480 | 0.553 | -1.84 |
+| 15 (held) | extracted | +27.71 | 4.48 | 0.548 | -2.09 |
 | 0 (held) | schematic | -26.82 | 17.20 | 0.566 | -3.81 |
 | 8 (searched) | schematic | -1.22 | 0.486 | 0.555 | -1.04 |
 | 15 (held) | schematic | +27.81 | 4.49 | 0.557 | -1.29 |
@@ -166,8 +202,8 @@ Runs: `sim ac at tt --samples 0 --at code=0,15` (the run at 27 C, 1.8 V) and
 | 15 (held) | extracted | +26.27 | 4.22 | 0.576 | -1.34 |
 
 About its own centre the passband keeps its shape across the whole trim range: the
-ripple differs by at most 0.011 dB on the schematic and 0.015 dB with pole1 extracted
-between the end codes and the searched code.
+ripple differs by at most 0.018 dB between the end codes and the searched code (0.011 dB
+on the schematic and 0.015 dB with pole1 extracted before the quieter unit).
 
 ## IM3 at ss with code 15 (R4)
 
@@ -175,20 +211,44 @@ Run: `sim im3 at ss --at code=15`, which also runs the im3_ss_hot row's 85 C.
 
 | ss, 1.7 V | pole1 | searched code 14 | code 15 (held) |
 |---|---|---:|---:|
+| -40 C, quieter unit, nodes at 11/12 | extracted | -21.82 dBc | -23.45 dBc |
+| 85 C, quieter unit, nodes at 11/12 | extracted | -31.51 dBc | -32.95 dBc |
 | -40 C | schematic | -23.45 dBc | -24.98 dBc |
 | 85 C | schematic | -32.57 dBc | -33.70 dBc |
 | -40 C | extracted | -23.43 dBc | -25.05 dBc |
 | 85 C | extracted | -32.38 dBc | -33.48 dBc |
 
-Code 15, with the least tail headroom, reads 1.1 to 1.6 dB better than the searched
-code, because its larger tail current raises the pairs' overdrive. At -40 C the tails
-keep their headroom there (doc/optable_ss_code15.md, no device flagged).
+The last four rows are the design before the quieter unit. Code 15, with the least tail
+headroom, reads 1.1 to 1.6 dB better than the searched code, because its larger tail
+current raises the pairs' overdrive. At -40 C the tails keep their headroom there
+(doc/optable_ss_code15.md, no device flagged).
 
 ## IM3 node by node
 
 The im3 bench also prints the IM3 of each ladder node's complex signal,
 v(n{k}ip) - v(n{k}in) + j (v(n{k}qp) - v(n{k}qn)), with the same tones and window as at
-the output. Run: `sim im3 at tt,ss`, which also runs the im3_ss_hot row's 85 C at both.
+the output. The model column is the model bench's IM3 of the same sign-off run and
+corner, built from that run's block runs. Run: `signoff run signoff/cbpf.toml`, pole1
+extracted, the quieter unit and every node at 11/12 of the prototype's swing.
+
+| corner | code | node 1 dBc | node 2 dBc | node 3 dBc | output dBc | model dBc |
+|---|---:|---:|---:|---:|---:|---:|
+| tt, 27 C, 1.8 V | 8 | -36.14 | -28.32 | -25.37 | -25.35 | -25.99 |
+| ss, -40 C, 1.7 V | 14 | -33.03 | -24.87 | -21.85 | -21.82 | -22.74 |
+| ff, 85 C, 1.9 V | 2 | -41.01 | -31.55 | -27.91 | -27.89 | -28.39 |
+| ss, 85 C, 1.7 V | 14 | -42.99 | -35.22 | -32.84 | -31.51 | -34.11 |
+
+With node 2 at the same swing as nodes 1 and 3, the IM3 still grows along the ladder,
+by 7.8 to 9.5 dB from node 1 to node 2 and 2.4 to 3.6 dB from node 2 to node 3, and node
+3 sets the output within 0.03 dB except at ss and 85 C, where the output buffers add
+1.3 dB. The model reads 0.5 to 0.9 dB better than the bench where node 3 sets the output
+and 2.6 dB better at ss, 85 C, because it leaves out the buffers' distortion. In the
+model each cell group alone gives (ss, -40 C): node 2's gmx pair -29.7 dBc, node 1's
+-36.8, node 3's -35.9, the V-I cells -37.9, and every other group -44 or less
+(doc/datasheet.md, Behavioural model).
+
+Before the quieter unit and with node 2 at 2/3 of its swing, `sim im3 at tt,ss` (which
+also runs the im3_ss_hot row's 85 C at both) read:
 
 | corner | pole1 | code | node 1 dBc | node 2 dBc | node 3 dBc | output dBc |
 |---|---|---:|---:|---:|---:|---:|
@@ -201,10 +261,39 @@ the output. Run: `sim im3 at tt,ss`, which also runs the im3_ss_hot row's 85 C a
 | tt, 85 C, 1.8 V | extracted | 9 | -51.54 | -39.68 | -33.42 | -33.21 |
 | ss, 85 C, 1.7 V | extracted | 14 | -47.91 | -37.68 | -34.10 | -32.38 |
 
-The IM3 grows along the ladder, by 8.5 to 12 dB from node 1 to node 2 and 3.5 to 6.6 dB
-from node 2 to node 3, and node 3 sets the output within 0.25 dB except at ss and 85 C,
-where the output buffers add 1.7 dB. At tt the extracted first section moves the
-searched code from 8 to 9, and the output reads 1.6 dB better there.
+There the IM3 grew by 8.5 to 12 dB from node 1 to node 2 and 3.5 to 6.6 dB from node 2
+to node 3, and node 3 set the output within 0.25 dB except at ss and 85 C, where the
+output buffers added 1.7 dB.
+
+## Cell groups on the model, before and after
+
+The model bench prints each cell group's share of the input noise and the IM3 that the
+group would give alone, and `make whatif` tabulates them (doc/model_scaling.md). Before
+is the design with the plain w=8 l=2 loads and node 2 at 2/3 of its swing (model bench
+runs at ss, -40 and 85 C, pole1 extracted, `signoff sim signoff/cbpf.toml model --corner
+ss`); after is the quieter unit with every node at 11/12 (`make whatif`). The groups add
+coherently in IM3, so the output's IM3 is worse than any one group's.
+
+| cell group | noise at ss, 85 C, before (%) | after (%) | IM3 alone at ss, -40 C, before (dBc) | after (dBc) | IM3 alone at ss, 85 C, before (dBc) | after (dBc) |
+|---|---:|---:|---:|---:|---:|---:|
+| input | 4.0 | 6.2 | -37.9 | -37.9 | -50.2 | -50.1 |
+| node1.from2 | 3.0 | 3.4 | -50.3 | -44.7 | -62.5 | -56.8 |
+| node1.gmx | 5.4 | 9.0 | -35.3 | -36.8 | -47.3 | -48.8 |
+| node1.termination | 2.0 | 3.4 | -43.8 | -45.3 | -55.8 | -57.3 |
+| node2.from1 | 7.1 | 7.8 | -43.3 | -44.8 | -54.7 | -56.3 |
+| node2.from3 | 7.1 | 7.8 | -42.6 | -44.0 | -54.7 | -56.0 |
+| node2.gmx | 57.0 | 41.6 | -35.3 | -29.7 | -46.9 | -41.2 |
+| node3.from2 | 4.2 | 4.5 | -50.0 | -44.6 | -61.1 | -55.7 |
+| node3.gmx | 7.4 | 11.9 | -34.2 | -35.9 | -45.9 | -47.4 |
+| node3.termination | 2.8 | 4.5 | -42.8 | -44.4 | -54.4 | -55.9 |
+
+Undoing node 2's scaling moves noise out of node 2's gmx pair (57 to 42 %) and into
+every other group, and moves IM3 the other way. Every group that reads node 2 sees its
+larger swing: node 2's gmx pair alone rises by 5.6 dB to -29.7 dBc at ss, -40 C and now
+sets the output, and the cells from node 2 into nodes 1 and 3 rise by about 5.5 dB. The
+groups that read nodes 1 and 3 fall by about 1.5 dB, since those nodes
+swing 11/12 of what they did. The quieter unit lowers every group's noise alike and
+leaves its IM3.
 
 ## Node-2 loss (R10)
 
@@ -213,15 +302,17 @@ Node 1, node 3 and node 2Q are held at v(vcm) by controlled sources, and a
 differential AC current drives node 2I. The real part of I/V at 2 MHz is the node's
 loss conductance. Run: `sim node2 at tt,ss,ff` (pole1 takes no part).
 
-| corner | loss uS | node capacitance pF |
-|---|---:|---:|
-| tt | 0.455 | 10.44 |
-| ss | 0.444 | 11.66 |
-| ff | 0.498 | 9.28 |
+| corner | loss uS, quieter unit | node capacitance pF | loss uS before it |
+|---|---:|---:|---:|
+| tt | 0.444 | 10.45 | 0.455 |
+| ss | 0.434 | 11.67 | 0.444 |
+| ff | 0.489 | 9.29 | 0.498 |
 
 The loss is well under the plan's 1.1 uS. It holds the CMFB sense pair (0.250 uS at tt,
 from a scratch copy with the sense resistors ten times longer, which left 0.229 uS) and
-the outputs of the three cells that drive node 2I (20 units, about 10 nS a unit). It
+the outputs of the three cells that drive node 2I (22 units of the quieter unit, about
+9 nS a unit, and 20 units before it). At code 15 when hot the loss is higher: the review
+of the quieter unit read 1.19 uS at ss, 85 C, 1.7 V (design review U2). It
 leaves out the gates of the cells in pole1 and pole3 that read node 2, the wire load of
 node 2 (41 fF, no loss), mismatch, and any real part that the cells' excess phase puts
 on node 2 through the gmx and ladder loops, since the nodes that close those loops are
@@ -229,15 +320,22 @@ held. The bench runs at code 8 at every corner, without a search. It has no row,
 `signoff run` does not run a bench that no row uses (it lists node2 as not run), so the
 figure comes from `sim node2` only.
 
-## Noise at tt and ss, 85 C
+## Noise over temperature
 
-Run: `sim noise at tt,ss`, with the noise row's own 85 C, on the schematic of every
-block as the specification asks.
+The noise row binds at ss and 85 C. `make whatif` runs the noise bench and the model
+bench at tt and ss at -40, 27 and 85 C with the 27 C code held (pole1 extracted), and
+the noise is below the specification's 120 uVrms at every one of them.
 
-| corner | code | input noise per pin, 1.5 to 2.5 MHz |
-|---|---:|---:|
-| tt, 85 C, 1.8 V | 8 | 134.8 uVrms |
-| ss, 85 C, 1.7 V | 14 | 134.2 uVrms |
+| corner | code | -40 C | 27 C | 85 C | model at 85 C |
+|---|---:|---:|---:|---:|---:|
+| tt, 1.8 V | 8 | 85.0 uVrms | 99.8 uVrms | 114.1 uVrms | 108.1 uVrms |
+| ss, 1.7 V | 14 | 81.8 uVrms | 96.3 uVrms | 111.4 uVrms | 104.4 uVrms |
 
-The typical corner is as noisy as the slow one, so the miss of the specification's 120
-uVrms (binding at ss and 85 C) is the design's own and not the slow corner's.
+The model reads 5 to 8 % under the bench, since it leaves out the noise of the bias,
+the CMFB amplifiers and the buffers. Node 2's gmx cells carry 42 % of the model's
+noise at ss, 85 C (57 % before the node scale moved) and each other gmx pair 9 to 12 %.
+
+Before the quieter unit, with node 2 at 2/3 of its swing, `sim noise at tt,ss` on the
+schematic of every block read 134.8 uVrms at tt, 85 C, 1.8 V (code 8) and 134.2 uVrms at
+ss, 85 C, 1.7 V (code 14), so the miss of the row then was the design's own and not the
+slow corner's.

@@ -90,6 +90,12 @@ names its corner, temperature and supply, or its mismatch sample.
 
 @SPEC@
 
+The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
+(ac bench after trim, transistors with pole1 extracted), is the gain of the ladder at
+its node scale of 11/12 less the output buffers' body effect:
+
+@GAIN@
+
 The first pole section alone, from its extracted layout (@POLE1_VERDICT@):
 
 @POLE1@

@@ -70,22 +70,22 @@ implies from the sign-off run's centre at code 8.
 
 | code | unit tail current (uA) | Gm per unit (uS) | centre at tt (MHz) |
 |---:|---:|---:|---:|
-| 0 | 1.499 | 6.093 | 1.456 |
-| 1 | 1.615 | 6.331 | 1.513 |
-| 2 | 1.740 | 6.575 | 1.571 |
-| 3 | 1.874 | 6.828 | 1.632 |
-| 4 | 2.019 | 7.091 | 1.694 |
-| 5 | 2.176 | 7.361 | 1.759 |
-| 6 | 2.344 | 7.640 | 1.826 |
-| 7 | 2.525 | 7.929 | 1.895 |
-| 8 | 2.716 | 8.222 | 1.965 |
-| 9 | 2.927 | 8.532 | 2.039 |
-| 10 | 3.153 | 8.852 | 2.115 |
-| 11 | 3.398 | 9.184 | 2.194 |
-| 12 | 3.662 | 9.530 | 2.277 |
-| 13 | 3.947 | 9.886 | 2.362 |
-| 14 | 4.252 | 10.255 | 2.450 |
-| 15 | 4.583 | 10.637 | 2.542 |
+| 0 | 1.499 | 6.093 | 1.463 |
+| 1 | 1.615 | 6.331 | 1.520 |
+| 2 | 1.740 | 6.575 | 1.579 |
+| 3 | 1.874 | 6.828 | 1.640 |
+| 4 | 2.019 | 7.091 | 1.703 |
+| 5 | 2.176 | 7.361 | 1.768 |
+| 6 | 2.344 | 7.640 | 1.835 |
+| 7 | 2.525 | 7.929 | 1.904 |
+| 8 | 2.716 | 8.222 | 1.974 |
+| 9 | 2.927 | 8.532 | 2.049 |
+| 10 | 3.153 | 8.852 | 2.126 |
+| 11 | 3.398 | 9.184 | 2.206 |
+| 12 | 3.662 | 9.530 | 2.289 |
+| 13 | 3.947 | 9.886 | 2.374 |
+| 14 | 4.252 | 10.255 | 2.463 |
+| 15 | 4.583 | 10.637 | 2.554 |
 
 ## Test mode
 
@@ -108,21 +108,21 @@ names its corner, temperature and supply, or its mismatch sample.
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 40.951 dB | 40.611 dB (ss sample 1) | met | transistors, pole1 extracted |
-| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.5865 dB | 0.5865 dB (tt) | met | transistors, pole1 extracted |
-| Centre-frequency error before trim (reset code) | -30 to 30 % | -1.77 % | 22.932 % (ff) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | -1.77 % | -1.77 % (tt temp=27 vdd=1.8) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -4.365 % | -4.422 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
-| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.933 dBc | -23.476 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
-| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 135.437 uVrms (ss temp=85) | **missed**, pending | transistors, pole1 extracted |
-| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 60.64 deg | 58.84 deg (ss) | met | transistors, pole1 extracted |
-| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 67.32 deg | 66.81 deg (ff) | met | transistors, pole1 extracted |
+| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.447 dB | 40.706 dB (ss sample 3) | met | transistors, pole1 extracted |
+| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.4803 dB | 0.4803 dB (tt) | met | transistors, pole1 extracted |
+| Centre-frequency error before trim (reset code) | -30 to 30 % | -1.276 % | 23.63 % (ff) | met | transistors, pole1 extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | -1.276 % | -1.276 % (tt temp=27 vdd=1.8) | met | transistors, pole1 extracted |
+| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -3.888 % | -3.956 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
+| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -25.349 dBc | -21.822 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
+| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 111.374 uVrms (ss temp=85) | met | transistors, pole1 extracted |
+| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 64 deg | 62.18 deg (ss) | met | transistors, pole1 extracted |
+| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 67.32 deg | 66.79 deg (ff) | met | transistors, pole1 extracted |
 | Bias start-up from zero after the supply ramp (fast and slow) and after en, worst | <= 20 us | 2.865 us | 5.178 us (ss) | met | transistors |
-| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1457 mW | 2.1457 mW (tt) | met | transistors, pole1 extracted |
-| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.217 dB | 41.234 dB (ff) | met | transistors, pole1 extracted |
-| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 44.103 dB | 44.103 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
-| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.1665 dB | 0.1913 dB (ff) | met | model, from block runs (pole1 extracted) |
-| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 40.051 dB | 39.49 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
+| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.0486 mW | 2.0486 mW (tt) | met | transistors, pole1 extracted |
+| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.217 dB | 41.191 dB (ff) | met | transistors, pole1 extracted |
+| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 44.094 dB | 44.094 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
+| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.1777 dB | 0.2015 dB (ff) | met | model, from block runs (pole1 extracted) |
+| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 40.006 dB | 39.425 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
 | Control logic: self-checking bench against its reference model, failures | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic: outputs unknown after reset, in Icarus | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic through the stock OpenROAD flow: routing DRC and antenna violations | <= 0 | 0 | 0 (tt) | met | routed netlist, OpenSTA |
@@ -130,18 +130,18 @@ names its corner, temperature and supply, or its mismatch sample.
 | Worst hold slack at the slow corner, 5% derate | >= 0 ns | 0.8709 ns | 0.8709 ns (tt) | met | routed netlist, OpenSTA |
 | Worst setup slack at the fast corner, 5% derate | >= 0 ns | 4.8117 ns | 4.8117 ns (tt) | met | routed netlist, OpenSTA |
 | Worst hold slack at the fast corner, 5% derate | >= 0 ns | 0.0979 ns | 0.0979 ns (tt) | met | routed netlist, OpenSTA |
-| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -32.511 dBc (ss temp=85) | met | transistors, pole1 extracted |
-| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0465 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
+| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -31.506 dBc (ss temp=85) | met | transistors, pole1 extracted |
+| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.088 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
 
 The first pole section alone, from its extracted layout (SIGNOFF PASS):
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -1.706 % | 22.6003 % (ff) | met | pole1 extracted alone |
+| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -1.755 % | 22.5695 % (ff) | met | pole1 extracted alone |
 
 Rows marked pending miss after three recorded attempts, and their reasons are listed
 in signoff/pending. A stretch row gates nothing. The sign-off verdict of the filter is
-SIGNOFF OPEN.
+SIGNOFF FAIL.
 
 ## Behavioural model
 
@@ -164,26 +164,26 @@ Its figures beside the transistor benches of the same sign-off run:
 
 | corner | code | centre gain, model / transistors (dB) | IM3, model / im3 bench (dBc) | input noise, model / noise bench (uVrms) | image rejection, model nominal / worst of 1000 draws (dB) |
 |---|---:|---|---|---|---|
-| tt | 8 | -0.95 / -1.11 | -27.4 / -26.9 | 113.3 / not run | 44.2 / 40.1 |
-| ss | 14 | -0.99 / -1.14 | -24.2 / -23.5 | 91.5 / not run | 43.9 / 39.5 |
-| ff | 2 | -0.91 / -1.10 | -29.8 / -29.4 | 131.6 / not run | 44.1 / 40.5 |
-| ss temp=85 | 14 | -1.89 / -1.84 | -35.6 / -32.5 | 129.6 / 135.4 | 44.3 / 41.1 |
+| tt | 8 | -1.67 / -1.85 | -26.0 / -25.3 | 94.0 / not run | 44.2 / 40.0 |
+| ss | 14 | -1.70 / -1.87 | -22.7 / -21.8 | 75.7 / not run | 43.9 / 39.4 |
+| ff | 2 | -1.65 / -1.85 | -28.4 / -27.9 | 109.9 / not run | 44.1 / 40.5 |
+| ss temp=85 | 14 | -2.55 / -2.64 | -34.1 / -31.5 | 104.4 / 111.4 | 44.4 / 41.2 |
 
 Each cell group's share of the input noise, and the IM3 it would give alone (the
 groups add coherently):
 
 | cell group | noise share tt (%) | IM3 alone tt (dBc) | noise share ss (%) | IM3 alone ss (dBc) | noise share ff (%) | IM3 alone ff (dBc) | noise share ss temp=85 (%) | IM3 alone ss temp=85 (dBc) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| input | 4.2 | -41.5 | 4.2 | -37.9 | 4.3 | -43.7 | 4.0 | -50.2 |
-| node1 from2 | 3.2 | -53.8 | 3.2 | -50.3 | 3.2 | -55.9 | 3.0 | -62.5 |
-| node1 gmx | 5.6 | -38.7 | 5.6 | -35.3 | 5.7 | -41.0 | 5.4 | -47.3 |
-| node1 termination | 2.1 | -47.2 | 2.1 | -43.8 | 2.1 | -49.5 | 2.0 | -55.8 |
-| node2 from1 | 7.1 | -46.6 | 7.1 | -43.3 | 7.2 | -48.9 | 7.1 | -54.7 |
-| node2 from3 | 7.1 | -45.9 | 7.1 | -42.6 | 7.2 | -48.0 | 7.1 | -54.7 |
-| node2 gmx | 57.1 | -38.5 | 57.1 | -35.3 | 57.2 | -40.8 | 57.0 | -46.9 |
-| node3 from2 | 3.9 | -53.3 | 3.9 | -50.0 | 3.8 | -55.8 | 4.2 | -61.1 |
-| node3 gmx | 7.0 | -37.5 | 7.0 | -34.2 | 6.8 | -39.9 | 7.4 | -45.9 |
-| node3 termination | 2.6 | -46.0 | 2.6 | -42.8 | 2.6 | -48.4 | 2.8 | -54.4 |
+| input | 6.4 | -41.5 | 6.4 | -37.9 | 6.5 | -43.6 | 6.2 | -50.1 |
+| node1 from2 | 3.5 | -48.2 | 3.5 | -44.7 | 3.5 | -50.3 | 3.4 | -56.8 |
+| node1 gmx | 9.3 | -40.3 | 9.3 | -36.8 | 9.4 | -42.6 | 9.0 | -48.8 |
+| node1 termination | 3.5 | -48.9 | 3.5 | -45.3 | 3.5 | -51.1 | 3.4 | -57.3 |
+| node2 from1 | 7.8 | -48.2 | 7.8 | -44.8 | 7.8 | -50.5 | 7.8 | -56.3 |
+| node2 from3 | 7.8 | -47.3 | 7.8 | -44.0 | 7.8 | -49.4 | 7.8 | -56.0 |
+| node2 gmx | 41.8 | -33.0 | 41.7 | -29.7 | 41.9 | -35.2 | 41.6 | -41.2 |
+| node3 from2 | 4.2 | -47.9 | 4.3 | -44.6 | 4.2 | -50.5 | 4.5 | -55.7 |
+| node3 gmx | 11.3 | -39.2 | 11.4 | -35.9 | 11.1 | -41.6 | 11.9 | -47.4 |
+| node3 termination | 4.2 | -47.7 | 4.3 | -44.4 | 4.2 | -50.1 | 4.5 | -55.9 |
 
 ## Planted faults
 
