@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/cbpf.sim.ac/spec/ac/tt
 
-.PHONY: test unit signoff datasheet whatif demo tables gmcode optable mismatch crossings layout
+.PHONY: test unit signoff datasheet whatif demo tables gmcode optable mismatch noiseshares crossings layout
 
 # unit tests of the measurement code, then every sign-off configuration and the datasheet
 test: unit signoff
@@ -57,6 +57,10 @@ optable:
 # load currents and margins under 10 mismatch samples, at the searched codes (ss also at 85 C)
 mismatch:
 	$(PYTHON) sizing/optable.py --samples 10 --corner tt ss ss_hot --code 8 14 14
+
+# each device group's share of the input noise at ss, 85 C, code 14 held (design aid)
+noiseshares:
+	$(PYTHON) sizing/noiseshares.py --corner ss_hot --code 14
 
 # each block's shortest bench at the crossing corners, outside CI
 CROSSINGS_OUT ?= build/crossings

@@ -70,6 +70,33 @@ def read_wrdata(path):
     return columns
 
 
+def read_raw(path):
+    """Real vectors of an ngspice raw file written with filetype=ascii, by name"""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing raw file {path}")
+    text = path.read_text()
+    head, found, values = text.partition("\nValues:\n")
+    counts = dict(re.findall(r"^No\. (Variables|Points): (\d+)$", head, re.M))
+    if not found or "Variables" not in counts or "Points" not in counts or "\nVariables:\n" not in head:
+        raise SpiceError(f"raw file {path} is garbled: no variable list or values")
+    if not re.search(r"^Flags: real\b", head, re.M):
+        raise SpiceError(f"raw file {path} is not real-valued")
+    size, points = int(counts["Variables"]), int(counts["Points"])
+    names = [line.split()[1] for line in head.split("\nVariables:\n", 1)[1].splitlines() if line.strip()]
+    tokens = values.split()
+    if len(names) != size or len(tokens) != points * (size + 1):
+        raise SpiceError(f"raw file {path} is garbled: {len(names)} names and {len(tokens)} values "
+                         f"for {size} variables at {points} points")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, size + 1)
+    except ValueError as error:
+        raise SpiceError(f"raw file {path} is garbled: {error}") from error
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SpiceError(f"raw file {path} is garbled: its point numbers are out of order")
+    return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
 def op_notes(text):
     """ngspice's operating-point fallback notes in a log, and whether the op stands.
 

@@ -146,6 +146,7 @@ sized. The design aids and longer sweeps are make targets, not sign-off rows:
 | `make gmcode` | Gm per unit against trim code for every cell size (doc/gmcode_tt.md) |
 | `make optable` | Vds - Vdsat of every device at code 15 and 1.7 V: ss at -40 and 85 C, ff at 85 C (doc/optable_ss_code15.md, doc/optable_ss_hot_code15.md, doc/optable_ff_hot_code15.md) |
 | `make mismatch` | load currents and margins under 10 mismatch samples at tt and at ss, -40 and 85 C (doc/optable_mismatch.md) |
+| `make noiseshares` | each device group's share of the input noise at ss, 85 C with code 14 held, from per-device .noise on the schematic (doc/noise_shares_ss_hot_code14.md) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (doc/corners.md) |
 
 Any performance bench can hold a trim code in place of its search, for example

@@ -335,6 +335,23 @@ The model reads 5 to 8 % under the bench, since it leaves out the noise of the b
 the CMFB amplifiers and the buffers. Node 2's gmx cells carry 42 % of the model's
 noise at ss, 85 C (57 % before the node scale moved) and each other gmx pair 9 to 12 %.
 
+`make noiseshares` refers each device's own .noise contribution to the input as the
+noise bench does (doc/noise_shares_ss_hot_code14.md, ss, 85 C, code 14, every block from
+its schematic). Before is the same aid run on the design with plain w=8 l=2 loads and
+node 2 at 2/3 of its swing.
+
+| device group | before, share of 133.1 uVrms | after, share of 109.7 uVrms |
+|---|---:|---:|
+| gm cell loads | 52.1 % | 17.3 % |
+| gm cell load resistors | | 28.5 % |
+| gm cell pairs | 42.3 % | 44.5 % |
+| output buffers | 5.5 % | 9.5 % |
+| every other group | under 0.1 % | under 0.1 % |
+
+In noise power the loads with their resistors fall to 60 % of what the loads gave before,
+the pairs to 71 % (through the node scale) and the whole to 68 %. The pairs of node 2's gmx cells are the largest
+devices, 4.3 to 4.9 % each.
+
 Before the quieter unit, with node 2 at 2/3 of its swing, `sim noise at tt,ss` on the
 schematic of every block read 134.8 uVrms at tt, 85 C, 1.8 V (code 8) and 134.2 uVrms at
 ss, 85 C, 1.7 V (code 14), so the miss of the row then was the design's own and not the

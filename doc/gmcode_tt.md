@@ -24,4 +24,4 @@ tt models, 27 C, vdd 1.8 V, resistors and MIM nom. One bias block (ip/bias.spice
 
 span Gm(15)/Gm(0) = 1.746; f0 step +3.69 to +3.90 %; worst spread between sizes 0.000 %
 
-Operating point found by gmin or source stepping (it completed, and the bias current, load gate and common-mode current were checked) at codes 2, 5, 8, 9.
+Operating point found by gmin or source stepping (it completed, and the bias current, load gate and common-mode current were checked) at codes 2, 8, 9.

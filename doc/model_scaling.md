@@ -18,7 +18,7 @@ The model reads noise low and IM3 at the hot corner optimistic. Each bench figur
 
 ## Limits
 
-A candidate must be predicted at most 114 uVrms of noise at ss, 85 C (5 % under the specification's 120), at most 120 uVrms at every temperature run at tt and ss, at most -30 dBc of IM3 at ss, 85 C, and a passband gain at 2 MHz of -4 dB or more at tt. Of those, the pick has the least IM3 at ss, -40 C. The candidate set holds every node scale from 1/3 to 3 with whole counts, and a gain at 2 MHz at tt, 27 C within 3 dB of today's. A unit noise factor scales the noise power of every unit, for the quieter unit whose runs do not exist yet. The gain is the model's, which the model bench holds within 0.5 dB of the transistors. Noise is in uVrms, IM3 in dBc and gain in dB. The units column counts the cells of both paths in today's unit, and the supply current follows it roughly.
+A candidate must be predicted at most 114 uVrms of noise at ss, 85 C (5 % under the specification's 120), at most 120 uVrms at every temperature run at tt and ss, at most -30 dBc of IM3 at ss, 85 C, and a passband gain at 2 MHz of -4 dB or more at tt. Of those, the pick has the least IM3 at ss, -40 C. The candidate set holds every node scale from 1/3 to 3 with whole counts, and a gain at 2 MHz at tt, 27 C within 3 dB of today's. A unit noise factor scales the noise power of every unit, for a changed unit whose runs do not exist yet. The gain is the model's, which the model bench holds within 0.5 dB of the transistors. Noise is in uVrms, IM3 in dBc and gain in dB. The units column counts the cells of both paths in today's unit, and the supply current follows it roughly.
 
 ## Unit noise factor 1
 

@@ -165,7 +165,8 @@ Attempt 5, with the node scale of IM3 attempt 5 (11/12 on every node): 107.6 uVr
 schematic. The review of the change (doc/design_review.rst, U1) took 3 kOhm of the load
 resistor and 20 mV of the load's drop back for the cascodes' headroom under mismatch, which
 left 109.7 uVrms on the schematic. The sign-off run with pole1 extracted reads 111.4 uVrms,
-and the row is met. The noise at every temperature is in doc/corners.md.
+and the row is met. The loads and their resistors now give 46 % of the noise and the pairs
+45 % (`make noiseshares`), and the noise at every temperature is in doc/corners.md.
 
 ## Load cascodes and CMFB error pair under mismatch when hot
 Symptom: at ss, 85 C, 1.7 V, code 14 (the code searched at ss, held hot) the operating
