@@ -15,14 +15,7 @@ def main():
     code, prefix = fb.trim_code(session)
 
     # gains from the I pair alone and the Q pair alone, then .noise at the I output
-    steps = f"""{fb.quadrature(+1, q_on=False)}
-ac {SWEEP}
-let gain = v(outip) - v(outin)
-wrdata gain_i.txt gain
-{fb.quadrature(+1, i_on=False)}
-ac {SWEEP}
-let gain = v(outip) - v(outin)
-wrdata gain_q.txt gain
+    steps = f"""{fb.pair_gains(SWEEP)}
 noise v(outip,outin) vsip {SWEEP}
 setplot previous
 let density = onoise_spectrum

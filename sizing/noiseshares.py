@@ -122,14 +122,7 @@ def main():
                                temp, vdd, res)
 
     # gains of the I and Q pairs, then every device's noise at the I output
-    steps = f"""{fb.quadrature(+1, q_on=False)}
-ac {SWEEP}
-let gain = v(outip) - v(outin)
-wrdata gain_i.txt gain
-{fb.quadrature(+1, i_on=False)}
-ac {SWEEP}
-let gain = v(outip) - v(outin)
-wrdata gain_q.txt gain
+    steps = f"""{fb.pair_gains(SWEEP)}
 noise v(outip,outin) vsip {SWEEP} 1
 setplot previous
 set filetype=ascii

@@ -19,7 +19,7 @@ def flat_gains(count, gain_i=1.0, gain_q=0.0):
 
 
 def test_raw_file_read_by_name():
-    vectors = spice.read_raw(CASES / "noise_components.raw")
+    vectors = spice.read_raw(CASES / "noise_components_raw.txt")
     assert list(vectors["frequency"]) == [1.4e6, 2.0e6, 2.6e6]
     assert vectors["onoise_r.xdut.xcore.xpole2.xgix.xrl7.rhead"][1] == pytest.approx(1e-8)
     assert len(vectors) == 10
@@ -27,7 +27,7 @@ def test_raw_file_read_by_name():
 
 def test_garbled_or_missing_raw_file_fails():
     with pytest.raises(spice.SpiceError, match="garbled"):
-        spice.read_raw(CASES / "noise_components_garbled.raw")
+        spice.read_raw(CASES / "noise_components_raw_garbled.txt")
     with pytest.raises(spice.SpiceError, match="missing"):
         spice.read_raw(CASES / "no_such_file.raw")
 
@@ -54,7 +54,7 @@ def test_groups_by_instance_path():
 
 
 def test_shares_of_a_known_case():
-    vectors = spice.read_raw(CASES / "noise_components.raw")
+    vectors = spice.read_raw(CASES / "noise_components_raw.txt")
     groups, devices, total = noiseshares.shares(vectors, *flat_gains(3))
     # flat densities over the 1 MHz band, gain 1: power = density^2 * 1e6
     assert total == pytest.approx((9 + 4 + 1 + 1) * 1e-16 * 1e6, rel=1e-9)
@@ -68,7 +68,7 @@ def test_shares_of_a_known_case():
 
 
 def test_shares_that_do_not_add_up_fail():
-    vectors = spice.read_raw(CASES / "noise_components.raw")
+    vectors = spice.read_raw(CASES / "noise_components_raw.txt")
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.01
     with pytest.raises(noiseshares.SharesError, match="add up"):
         noiseshares.shares(vectors, *flat_gains(3))

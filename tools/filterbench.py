@@ -62,6 +62,15 @@ def quadrature(sign, i_on=True, q_on=True):
     return "\n".join(lines)
 
 
+def pair_gains(sweep):
+    """Control steps that write the I output's gain from the I pair alone (gain_i.txt)
+    and from the Q pair alone (gain_q.txt), which refer noise to one input pin"""
+    steps = []
+    for name, drive in (("gain_i", quadrature(+1, q_on=False)), ("gain_q", quadrature(+1, i_on=False))):
+        steps += [drive, f"ac {sweep}", "let gain = v(outip) - v(outin)", f"wrdata {name}.txt gain"]
+    return "\n".join(steps)
+
+
 OUTPUTS = """let outi = v(outip) - v(outin)
 let outq = v(outqp) - v(outqn)"""
 
