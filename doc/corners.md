@@ -39,7 +39,32 @@ than build/crossings.
 | ff_hot_1v7 | ff | 85 | 1.7 | low |
 | ff_hot_1v7_rc_high | ff | 85 | 1.7 | high |
 
-With pole1 extracted (`make crossings`, the configuration holding the layout):
+With the quieter unit, every node at 11/12 and pole1 drawn again and extracted (`make
+crossings`, 30 minutes with JOBS=6 on 8 cores):
+
+| figure (row limit) | ss_cold | ss_cold_rc_low | ff_hot_1v7 | ff_hot_1v7_rc_high |
+|---|---:|---:|---:|---:|
+| start-up, worst, us (<= 20) | 5.18 | 4.03 | 2.21 | 2.98 |
+| CMFB phase margin, deg (>= 55) | 62.2 | 61.1 | 64.4 | 66.1 |
+| output buffer phase margin, deg (>= 55) | 67.5 | 64.9 | 66.7 | 68.8 |
+| test mode, tone off over on, dB (>= 30) | 43.9 | 44.4 | 44.1 | 44.6 |
+| f0 error before trim, % (+-30) | -20.96 | **+34.16** | +22.42 | -26.64 |
+| searched code | 14 | 0 | 2 | 15 |
+| f0 error after trim at 27 C, 1.8 V, % (+-2.5) | -0.15 | +0.43 | +1.02 | -2.30 |
+| f0 error with the code held, worst, % (+-7) | -3.96 | -2.18 | -1.29 | -5.99 |
+| image rejection, worst of 10 samples, dB (>= 30) | 40.7 | 40.9 | 41.9 | 42.0 |
+| gain variation 1.5 to 2.5 MHz, dB (<= 1, binding at tt) | 0.56 | 0.53 | 0.54 | **1.71** |
+| ripple over 0.75 to 1.25 f0, dB | 0.55 | 0.61 | 0.58 | 0.53 |
+
+Against the design before, every loop gains 2 to 4 degrees, the fast crossing with high R
+and C trims inside the row's 2.5 % without mismatch (-2.30 % against -2.75 %), and the slow
+crossing with low R and C sits 1.5 % further out before trim (+34.16 % against +32.61 %),
+since the unit counts of nodes 1 and 3 fell and the section's wiring grew (design review
+S1). The rows of the after-trim centre carry no mismatch samples here, so the spread of
+design review L1 was not run again. Both cases stay listed in signoff/pending.
+
+Before the quieter unit, with pole1 extracted (`make crossings`, the configuration holding
+the layout):
 
 | figure (row limit) | ss_cold | ss_cold_rc_low | ff_hot_1v7 | ff_hot_1v7_rc_high |
 |---|---:|---:|---:|---:|
