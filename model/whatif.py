@@ -340,10 +340,14 @@ def candidate_model(rebuilt, candidate, reference_g):
     return replace(model, cells=cells, unit=unit, nodes=nodes)
 
 
+def gain_db(model):
+    """Passband gain at 2 MHz of one model, as the model bench reads it"""
+    return float(20 * np.log10(abs(model.output(F_CENTRE, cbpf.quadrature(+1))[0])))
+
+
 def evaluate(model):
     """Gain at 2 MHz, IM3 and input noise of one model, as the model bench reads them"""
-    gain = 20 * np.log10(abs(model.output(F_CENTRE, cbpf.quadrature(+1))[0]))
-    return dict(gain_db=float(gain), im3_dbc=model.im3_dbc(), noise_uvrms=model.input_noise_rms() * 1e6)
+    return dict(gain_db=gain_db(model), im3_dbc=model.im3_dbc(), noise_uvrms=model.input_noise_rms() * 1e6)
 
 
 def shares(model):
@@ -618,14 +622,13 @@ def main():
     reference_g = today.g_units
     gmx_per_g = Fraction(today.gmx_units, today.g_units)
     typical = models[TYPICAL]
-    gain_today = evaluate(candidate_model(typical, today, reference_g))["gain_db"]
+    gain_today = gain_db(candidate_model(typical, today, reference_g))
     pool = candidates(args.g_units, gmx_per_g)
     if today not in pool:
         pool.append(today)
     near = []
     for candidate in pool:
-        gain = 20 * np.log10(abs(candidate_model(typical, candidate, reference_g).output(
-            F_CENTRE, cbpf.quadrature(+1))[0]))
+        gain = gain_db(candidate_model(typical, candidate, reference_g))
         if abs(gain - gain_today) <= GAIN_SPAN_DB or candidate == today:
             near.append(candidate)
     print(f"whatif: {len(near)} of {len(pool)} candidates within {GAIN_SPAN_DB:g} dB of today's gain", flush=True)
