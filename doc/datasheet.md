@@ -133,6 +133,16 @@ names its corner, temperature and supply, or its mismatch sample.
 | In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -31.506 dBc (ss temp=85) | met | transistors, pole1 extracted |
 | Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.088 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
 
+The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
+(ac bench after trim, transistors with pole1 extracted), is the gain of the ladder at
+its node scale of 11/12 less the output buffers' body effect:
+
+| corner | searched code | gain at 2 MHz (dB) |
+|---|---:|---:|
+| tt | 8 | -1.84 |
+| ss | 14 | -1.87 |
+| ff | 2 | -1.85 |
+
 The first pole section alone, from its extracted layout (SIGNOFF PASS):
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
@@ -141,7 +151,7 @@ The first pole section alone, from its extracted layout (SIGNOFF PASS):
 
 Rows marked pending miss after three recorded attempts, and their reasons are listed
 in signoff/pending. A stretch row gates nothing. The sign-off verdict of the filter is
-SIGNOFF FAIL.
+SIGNOFF OPEN.
 
 ## Behavioural model
 

@@ -349,3 +349,17 @@ and only notes it. The Icarus line died of SIGPIPE under pipefail, because head 
 the pipe while iverilog -V was still writing.
 Fix: the datasheet judges a stretch row from its values against its limit, and .ci/run
 lets iverilog -V fail inside the pipe.
+
+## CI wall time over 30 minutes (open)
+Symptom: .ci/run on a clean clone took 31.5 minutes on 8 cores (make test 1775 s,
+`signoff run signoff/cbpf.toml` 1731 s: spec 1205 s, faults 526 s), against the 30 it
+aims at. The same sign-off run of the same design read 1301 s on an earlier machine.
+Cause: the spec group ends with the tmode transient (630 s for 37 us, 20333 time points:
+the 16 MHz clock's 1 ns edges are breakpoints that cut the step about 1200 times), which
+signoff starts late because it schedules runs in the order of the locked rows. The
+faults group then waits on the node-2 coupling fault, which runs the same transient
+again (524 s). The degenerated loads add two resistors and a node to every gm unit,
+which slows every filter bench a little. Saving only the needed nodes does not help:
+the im3 deck with a save list ran 45 s against 46 s without, with the same output.
+Fix: not made yet. The node-2 fault is to be aimed at the shortest bench whose row
+it fails, which takes the fault group from about 9 minutes to the length of one ac run.
