@@ -362,4 +362,4 @@ again (524 s). The degenerated loads add two resistors and a node to every gm un
 which slows every filter bench a little. Saving only the needed nodes does not help:
 the im3 deck with a save list ran 45 s against 46 s without, with the same output.
 Fix: not made yet. The node-2 fault is to be aimed at the shortest bench whose row
-it fails, which takes the fault group from about 9 minutes to the length of one ac run.
+it fails; the fault group would then wait on that bench instead of the tmode transient.
