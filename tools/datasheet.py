@@ -170,13 +170,10 @@ def gain_table(run):
     """Passband gain at 2 MHz at each corner and its searched code, from the ac bench's runs"""
     lines = ["| corner | searched code | gain at 2 MHz (dB) |", "|---|---:|---:|"]
     for corner in CORNERS:
-        log = run / "spec" / "ac" / corner / "command.log"
-        if not log.is_file():
-            raise DatasheetError(f"missing {log}")
-        figures = spice.parse_figures(log.read_text())
+        figures = bench_figures(run, "ac", corner)
         for name in ("code", "gain_db"):
             if name not in figures:
-                raise DatasheetError(f"{log} prints no {name}")
+                raise DatasheetError(f"the ac run {corner} in {run} prints no {name}")
         lines.append(f"| {corner} | {figures['code']:.0f} | {figures['gain_db']:.2f} |")
     return "\n".join(lines)
 
@@ -185,10 +182,11 @@ MODEL_RUNS = (("tt", "tt", "im3", None), ("ss", "ss", "im3", None), ("ff", "ff",
               ("ss_temp_85*", "ss temp=85", "im3_ss_hot", "noise"))
 
 
-def model_figures(run, pattern):
-    folders = sorted((run / "spec" / "model").glob(pattern))
+def bench_figures(run, bench, pattern):
+    """Figures that the first run of a bench whose folder matches pattern printed"""
+    folders = sorted((run / "spec" / bench).glob(pattern))
     if not folders:
-        raise DatasheetError(f"no model run {pattern} in {run}")
+        raise DatasheetError(f"no {bench} run {pattern} in {run}")
     log = folders[0] / "command.log"
     if not log.is_file():
         raise DatasheetError(f"missing {log}")
@@ -201,7 +199,7 @@ def model_table(run, values):
              "input noise, model / noise bench (uVrms) | image rejection, model nominal / worst of 1000 draws (dB) |",
              "|---|---:|---|---|---|---|"]
     for pattern, where, im3_row, noise_row in MODEL_RUNS:
-        figures = model_figures(run, pattern)
+        figures = bench_figures(run, "model", pattern)
         bench_im3 = dict(values.get(im3_row, [])).get(where)
         noise = dict(values.get(noise_row, [])).get(where) if noise_row else None
         noise_text = f"{figures['vn_in_uvrms']:.1f} / {noise:.1f}" if noise is not None else f"{figures['vn_in_uvrms']:.1f} / not run"
@@ -213,7 +211,7 @@ def model_table(run, values):
 
 def shares_table(run):
     """Each cell group's share of the input noise and its IM3 alone, at each model run"""
-    runs = [(where, model_figures(run, pattern)) for pattern, where, _, _ in MODEL_RUNS]
+    runs = [(where, bench_figures(run, "model", pattern)) for pattern, where, _, _ in MODEL_RUNS]
     groups = sorted({name[len("noise_"):-len("_pct")] for name in runs[0][1]
                      if name.startswith("noise_") and name.endswith("_pct")})
     if not groups:
