@@ -1,65 +1,92 @@
 # cbpf: complex bandpass channel filter
-PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the project's Python packages live in build/venv; ngspice, signoff and the kit come from the machine
+VENV := build/venv
+VENV_STAMP := $(VENV)/installed
+PY_PACKAGES := numpy pytest matplotlib gdstk
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+# signoff's command benches run python3 from PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+GDS := build/gds/pole1.gds
+CONFIGS := $(filter-out %.limits.toml %.parts.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/cbpf.sim.ac/spec/ac/tt
+# cores for the demo's runs; empty leaves it to signoff
+DEMO_JOBS ?=
 
-.PHONY: test unit signoff datasheet whatif demo tables gmcode optable mismatch noiseshares crossings layout
+.PHONY: test unit signoff datasheet whatif demo tables gmcode optable mismatch noiseshares crossings layout venv
+
+# Python environment, built once
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q $(PY_PACKAGES)
+	echo "$(PY_PACKAGES)" > $@
 
 # unit tests of the measurement code, then every sign-off configuration and the datasheet
 test: unit signoff
 	$(MAKE) datasheet
 
-unit:
+unit: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so that one fills the cores that another's long
+# transients leave idle; each log is printed whole when all have ended.
 signoff: layout
-	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config; status=$$?; \
-	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  ( start=$$(date +%s); signoff run $$config > $$log 2>&1; status=$$?; \
+	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" >> $$log; \
+	    exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # datasheet tables and plots, and the README's results, from the last sign-off run
-datasheet:
+datasheet: $(VENV_STAMP)
 	$(PYTHON) tools/datasheet.py
 
-# pole1 drawn by its gdstk script, with a picture for the docs
-layout:
-	$(PYTHON) layout/pole1.py build/gds/pole1.gds doc/img/pole1_layout.png
+# pole1 drawn by its gdstk script, with a picture for the docs; the GDS alone is drawn where missing
+layout: $(VENV_STAMP)
+	$(PYTHON) layout/pole1.py $(GDS) doc/img/pole1_layout.png
+
+$(GDS): layout/pole1.py $(VENV_STAMP)
+	$(PYTHON) layout/pole1.py $(GDS) build/gds/pole1_layout.png
 
 # node scales and unit counts tried on the model, corrected by the noise and im3 benches
 # signoff sim exits 1 on a missed row (noise and IM3 today), so whatif checks each run's figures itself
 WHATIF_OUT ?= build/whatif
-whatif:
+whatif: $(VENV_STAMP) $(GDS)
 	-signoff sim signoff/cbpf.toml model noise --corner tt,ss --at temp=-40,27,85 -j 3 --out $(WHATIF_OUT)/scale
 	-signoff sim signoff/cbpf.toml im3 --corner ss --at temp=-40,85 -j 2 --out $(WHATIF_OUT)/im3
 	$(PYTHON) model/whatif.py $(WHATIF_OUT)/scale $(WHATIF_OUT)/im3 --g-units 6 12 \
 	  --out doc/model_scaling.md
 
-# quadrature AC response at tt, plotted
-demo:
-	signoff sim signoff/cbpf.toml ac --corner tt
+# quadrature AC response at tt, plotted (no mismatch samples: the plot shows the nominal run)
+demo: $(VENV_STAMP) $(GDS)
+	signoff sim signoff/cbpf.toml ac --corner tt --samples 0 $(if $(DEMO_JOBS),-j $(DEMO_JOBS))
 	$(PYTHON) tools/plot_ac.py $(DEMO_RUN) doc/img/ac_tt.png
 
 # gm/ID tables of the kit's devices
-tables:
+tables: $(VENV_STAMP)
 	$(PYTHON) sizing/gmid.py
 
 # Gm per unit against trim code, every cell size (design aid)
-gmcode:
+gmcode: $(VENV_STAMP)
 	$(PYTHON) sizing/gmcode.py --corner tt
 
 # Vds - Vdsat of every device at code 15: ss at -40 C and 85 C, ff at 85 C, all at 1.7 V (design aid)
-optable:
+optable: $(VENV_STAMP)
 	$(PYTHON) sizing/optable.py --corner ss ss_hot ff_hot --code 15 15 15
 
 # load currents and margins under 10 mismatch samples, at the searched codes (ss also at 85 C)
-mismatch:
+mismatch: $(VENV_STAMP)
 	$(PYTHON) sizing/optable.py --samples 10 --corner tt ss ss_hot --code 8 14 14
 
 # each device group's share of the input noise at ss, 85 C, code 14 held (design aid)
-noiseshares:
+noiseshares: $(VENV_STAMP)
 	$(PYTHON) sizing/noiseshares.py --corner ss_hot --code 14
 
 # each block's shortest bench at the crossing corners, outside CI

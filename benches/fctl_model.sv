@@ -4,7 +4,7 @@
 module fctl_model #(
     parameter int START_CYCLES = 320,
     parameter int SETTLE_CYCLES = 128,
-    parameter logic [3:0] RESET_CODE = 4'd8
+    parameter logic [3:0] RESET_CODE = 4'd6
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -171,7 +171,7 @@ module fctl_tb;
     rst_n  = 1'bx;
     en_i   = 1'b0;
     tm_i   = 1'b0;
-    trim_i = 4'd8;
+    trim_i = 4'd6;
     #2 rst_n = 1'b0;
     repeat (6) begin
       advance(1);

@@ -244,12 +244,14 @@ def section_deck(code, section):
     def drawn(k):
         return [f"let l{k}{p} = -(i(va{k}{p}p) - i(va{k}{p}n)) / 2" for p in cbpf.PATHS]
 
+    # own drives also read the current that the section draws at each held neighbour
+    held = [f"l{k}{p}" for k in neighbours for p in cbpf.PATHS]
     steps = ["op"]
     for path in cbpf.PATHS:
         steps += [f"alter @iii[acmag] = {1 if path == 'i' else 0}",
                   f"alter @iiq[acmag] = {1 if path == 'q' else 0}",
-                  BLOCK_SWEEP, *own_nodes,
-                  f"wrdata section{own}_{path}.txt vi vq"]
+                  BLOCK_SWEEP, *own_nodes, *[line for k in neighbours for line in drawn(k)],
+                  f"wrdata section{own}_{path}.txt vi vq {' '.join(held)}"]
     steps += ["alter @iii[acmag] = 0", "alter @iiq[acmag] = 0"]
     for k in neighbours:
         for path in cbpf.PATHS:
@@ -264,22 +266,41 @@ def pair_matrix(by_path, first, second, n):
                      [by_path[0][second][n], by_path[1][second][n]]])
 
 
+def section_data(session, name, columns):
+    data = session.data(name)
+    missing = [c for c in columns if c not in data]
+    if missing:
+        raise measure.MeasureError(f"{name} lacks {', '.join(missing)}: run the model bench again")
+    return data
+
+
 def measure_section(session, code, section, simulate=True):
-    """The section's own 2x2 self admittance, and for each neighbour node the 2x2
-    admittance it draws there and the own-node response to it, over the block sweep"""
+    """The section's 2x2 admittance blocks over the block sweep: its own nodes' self
+    admittance, and for each neighbour node k the block into k from k (own nodes
+    held), into k from the own nodes, and into the own nodes from k.
+
+    A neighbour drive leaves the own nodes free, so the current drawn at k holds
+    the path through the own nodes' response R as well: Y_kk = drawn - Y_ko R. With
+    nodes 1 and 3 held, node 2 alone resonates near f0 and R reaches about 16.
+    """
     if simulate:
         session.run(f"model_section{section}", section_deck(code, section), op_must_stand=True)
-    own = [session.data(f"section{section}_{p}.txt") for p in cbpf.PATHS]
+    others = [k for k in SECTION_NODES[section] if k != section]
+    held = ["vi", "vq"] + [f"l{k}{p}" for k in others for p in cbpf.PATHS]
+    own = [section_data(session, f"section{section}_{p}.txt", held) for p in cbpf.PATHS]
     freqs = own[0]["frequency"]
-    admittance = np.array([np.linalg.inv(pair_matrix(own, "vi", "vq", n)) for n in range(len(freqs))])
+    points = range(len(freqs))
+    admittance = np.array([np.linalg.inv(pair_matrix(own, "vi", "vq", n)) for n in points])
     neighbours = {}
-    for k in SECTION_NODES[section]:
-        if k == section:
-            continue
-        driven = [session.data(f"section{section}_from{k}{p}.txt") for p in cbpf.PATHS]
-        loading = np.array([pair_matrix(driven, f"l{k}i", f"l{k}q", n) for n in range(len(freqs))])
-        response = np.array([pair_matrix(driven, "vi", "vq", n) for n in range(len(freqs))])
-        neighbours[k] = (loading, response)
+    for k in others:
+        driven = [section_data(session, f"section{section}_from{k}{p}.txt", ["vi", "vq", f"l{k}i", f"l{k}q"])
+                  for p in cbpf.PATHS]
+        drawn = np.array([pair_matrix(driven, f"l{k}i", f"l{k}q", n) for n in points])
+        response = np.array([pair_matrix(driven, "vi", "vq", n) for n in points])
+        into_k = np.array([pair_matrix(own, f"l{k}i", f"l{k}q", n) @ admittance[n] for n in points])
+        self_k = drawn - into_k @ response
+        from_k = -admittance @ response
+        neighbours[k] = (self_k, into_k, from_k)
     return freqs, admittance, neighbours
 
 
@@ -288,36 +309,44 @@ def own_cells(cells, section):
 
 
 def node_parameters(unit, cells, section, freqs, admittance, neighbours):
-    """Capacitance and loss of the nodes beyond what the section's own cells account for.
+    """What the section's blocks hold beyond its own cells' gm, gout and cin.
 
-    Returns the section's own nodes, the capacitance it adds to each neighbour's
-    nodes, and the measured over modelled magnitude of its gmx and coupling cells.
+    Returns the section's own nodes (capacitance and loss), the capacitance and
+    loss it adds to each neighbour's nodes, the residual admittance g + j w c
+    between two different nodes (its cells' transfer phase and reverse feedthrough,
+    the drawn wiring), and the measured over modelled magnitude of its gmx and
+    coupling cells.
     """
     bare = cbpf.Filter(own_cells(cells, section), unit,
                        {(k, p): cbpf.Node(0.0) for k in cbpf.NODES for p in cbpf.PATHS})
     models = [bare.matrices(2 * np.pi * f)[0] for f in freqs]
-    nodes, extra, ratio = {}, {}, {}
+
+    def residual(blocks, rows, cols, a, b):
+        return fit_admittance(freqs, [y[a, b] - m[bare.index(rows[a]), bare.index(cols[b])]
+                                      for y, m in zip(blocks, models)])
+
+    own = [(section, p) for p in cbpf.PATHS]
+    nodes, extra, couplings, ratio = {}, {}, {}, {}
     for j, path in enumerate(cbpf.PATHS):
-        key = (section, path)
-        k = bare.index(key)
-        other = bare.index((section, cbpf.PATHS[1 - j]))
-        residual = [y[j, j] - m[k, k] for y, m in zip(admittance, models)]
-        loss, cap = fit_admittance(freqs, residual)
-        nodes[key] = cbpf.Node(cap, loss)
+        loss, cap = residual(admittance, own, own, j, j)
+        nodes[own[j]] = cbpf.Node(cap, loss)
+        couplings[(own[j], own[1 - j])] = residual(admittance, own, own, j, 1 - j)
+        k, other = bare.index(own[j]), bare.index(own[1 - j])
         measured = np.mean([abs(y[j, 1 - j]) for y in admittance])
         ratio[f"node{section}{path}_gmx"] = measured / np.mean([abs(m[k, other]) for m in models])
-    for neighbour, (loading, response) in neighbours.items():
+    for neighbour, (self_k, into_k, from_k) in neighbours.items():
+        near = [(neighbour, p) for p in cbpf.PATHS]
         for j, path in enumerate(cbpf.PATHS):
-            key = (neighbour, path)
-            n = bare.index(key)
-            residual = [y[j, j] - m[n, n] for y, m in zip(loading, models)]
-            _, cap = fit_admittance(freqs, residual)
-            extra[key] = cap
+            extra[near[j]] = residual(self_k, near, near, j, j)
+            couplings[(near[j], near[1 - j])] = residual(self_k, near, near, j, 1 - j)
+            for i in range(2):
+                couplings[(near[j], own[i])] = residual(into_k, near, own, j, i)
+                couplings[(own[j], near[i])] = residual(from_k, own, near, j, i)
             # current into the own node per volt on the neighbour
-            coupling = [abs((y @ r)[j, j]) for y, r in zip(admittance, response)]
-            modelled = [abs(m[bare.index((section, path)), n]) for m in models]
+            coupling = [abs(y[j, j]) for y in from_k]
+            modelled = [abs(m[bare.index(own[j]), bare.index(near[j])]) for m in models]
             ratio[f"node{section}{path}_from{neighbour}"] = np.mean(coupling) / np.mean(modelled)
-    return nodes, extra, ratio
+    return nodes, extra, couplings, ratio
 
 
 def wire_caps(text):
@@ -368,24 +397,31 @@ def build_model(session, code, cells, simulate=True):
     sigma_unit, sigma_sizes, sigma_cap = measure_mismatch(session, code, simulate=simulate)
     unit = cbpf.Unit(gm=measured["gm"], delay=measured["delay"], gout=measured["gout"],
                      cin=measured["cin"], k3=measured["k3"], noise=measured["noise"], sigma=sigma_unit)
-    nodes, extra, ratios = {}, {}, {}
+    nodes, extra, couplings, ratios = {}, {}, {}, {}
     for section in (1, 2, 3):
-        found, loads, ratio = node_parameters(unit, cells, section,
-                                              *measure_section(session, code, section, simulate=simulate))
+        found, loads, between, ratio = node_parameters(unit, cells, section,
+                                                       *measure_section(session, code, section, simulate=simulate))
         nodes.update(found)
         ratios.update(ratio)
-        for key, cap in loads.items():
-            extra[key] = extra.get(key, 0.0) + cap
+        for key, (loss, cap) in loads.items():
+            before = extra.get(key, (0.0, 0.0))
+            extra[key] = (before[0] + loss, before[1] + cap)
+        # two sections can both join the same pair of nodes
+        for key, (g, c) in between.items():
+            before = couplings.get(key, (0.0, 0.0))
+            couplings[key] = (before[0] + g, before[1] + c)
 
     # the input stage on node 1, the buffers on node 3, the top level's wires everywhere
     wires = wire_caps((ROOT / "ip" / "cbpf.spice").read_text())
-    for path in cbpf.PATHS:
-        extra[(1, path)] += measured["stage_cap"]
-        extra[(3, path)] += measured["buffer_cap"]
     stage_loss = measured["stage_loss"] - units_vi * unit.gout
-    nodes = {key: cbpf.Node(node.cap + extra[key] + wires[key], node.loss + (stage_loss if key[0] == 1 else 0.0))
+    for path in cbpf.PATHS:
+        loss, cap = extra[(1, path)]
+        extra[(1, path)] = (loss + stage_loss, cap + measured["stage_cap"])
+        loss, cap = extra[(3, path)]
+        extra[(3, path)] = (loss, cap + measured["buffer_cap"])
+    nodes = {key: cbpf.Node(node.cap + extra[key][1] + wires[key], node.loss + extra[key][0])
              for key, node in nodes.items()}
-    model = cbpf.Filter(cells, unit, nodes, buffer_gain=measured["buffer"])
+    model = cbpf.Filter(cells, unit, nodes, buffer_gain=measured["buffer"], couplings=couplings)
     return model, measured, sigma_sizes, sigma_cap, ratios, stage_loss
 
 

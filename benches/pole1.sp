@@ -1,20 +1,20 @@
 pole1 bench: pole frequency of the first section alone, quadrature AC into node 2
-* The section on the bias block at code 8, its CMFB lines closed as in cbpf. Node 2
-* is driven in quadrature from the vcm pin through 1 kOhm. Node 1 carries what loads
+* The section on the bias block at the reset code 6, its CMFB lines closed as in cbpf.
+* Node 2 is driven in quadrature from the vcm pin through 1 kOhm. Node 1 carries what loads
 * it in the filter: the V-I cells through the crossbars, the next section's input
 * cells and the route to it.
 .include ip/bias.spice
 .include ip/gm.spice
 .include ip/xbar.spice
 
-* supply, en and trim code 8 through 1 kOhm
+* supply, en and trim code 6 through 1 kOhm
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-Vtrim3 trim3_s 0 {vdd}
-Rtrim3 trim3_s trim3 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
+Vtrim21 trim21_s 0 {vdd}
+Rtrim2 trim21_s trim2 1k
+Rtrim1 trim21_s trim1 1k
+Rtrim3 trim3 0 1k
 Rtrim0 trim0 0 1k
 Xbias en trim0 trim1 trim2 trim3 vbt vbc vbf vcm vdd 0 bias
 

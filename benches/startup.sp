@@ -8,11 +8,11 @@ Vsup vdd 0 PWL(0 {up*vdd} {tramp} {vdd})
 Ven en_drive 0 PWL(0 {up*vdd} {ten-edge} {enfrac*vdd} {ten} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
 Ren en_drive en 1k
 
-* trim at code 8: trim3 held high with the supply, the rest low
+* trim at code 6: trim2 and trim1 held high with the supply, the rest low
 Vtrim_high trim_high 0 PWL(0 {up*vdd} {tramp} {vdd})
-Rt3 trim_high t3 1k
-Rt2 0 t2 1k
-Rt1 0 t1 1k
+Rt3 0 t3 1k
+Rt2 trim_high t2 1k
+Rt1 trim_high t1 1k
 Rt0 0 t0 1k
 
 Xbias en t0 t1 t2 t3 vbt vbc vbf vcm vdd 0 bias

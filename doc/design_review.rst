@@ -412,3 +412,70 @@ Not run in the review: im3 at tt and ff, noise at tt, 85 C, stab at ff, -40 C, t
 transient benches at ss and ff, tmode, the model bench, more than 5 mismatch seeds,
 a transient check of the headroom under signal, and anything extracted. CI runs every
 row with pole1 extracted.
+
+The bias law at the crossings
+-----------------------------
+
+The reference resistor widened to w=1.41 (so that the kit's poly CD no longer moves
+Gm with the transistor corner), the ref_gate_p mirror units enlarged for matching and
+the reset code moved from 8 to 6 were reviewed before they were built, on a copy of
+the project tree with pole1 extracted, through a configuration that adds the four
+crossings of doc/corners.md and ss, -40 C, 1.9 V with high R and C to signoff/cbpf.toml
+(V1 to V3). The copy had the mirror units at w=8 l=4; the built design has w=6 l=3
+after V1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - V1: start-up slows to 17.18 us at ss (5.18 us before), 16.94 to 17.51 us over
+       10 mismatch samples, and 19.12 us at ss with code 0 on the pins (5.40 us
+       before), which ss devices with low R and C search, so an en 1-0-1 in service
+       runs there. ref_gate_p slews for 6 us instead of 1.5, and the kick holds the
+       core at about 30 % of its current until vcm rises.
+     - medium
+     - Mirror units w=6 l=3 (2.25 times the area of w=4 l=2): sigma of Gm at a
+       fixed code 1.8 % against 1.6 % at w=8 l=4. A wider kick switch (16.97 us)
+       and a stronger kick sense device (22 to 40 us) were tried and not kept
+       (doc/notes.md).
+     - ``sim startup at ss`` 12.61 us at the reset code; the same with code 0 on
+       the pins 14.42 us at ss and 13.17 us at ss devices with low R and C
+       (copies); CI, row startup.
+   * - V2: the datasheet's trim table scaled every code from code 8, so with the
+       reset code at 6 each centre at tt would read 7.1 % low (1.740 against
+       1.873 MHz at code 6).
+     - low
+     - tools/datasheet.py takes the reset code from tools/filterbench.py;
+       ``make gmcode`` is run again on the new bias.
+     - tests/test_datasheet.py::test_trim_table_scales_the_reset_centre at reset
+       codes 8 and 6; doc/gmcode_tt.md.
+   * - V3: ``make optable`` stops at ff, 85 C, 1.7 V, code 15 with "the bias is not
+       running": vcm reads 1.437 V (1.378 V before), above the aid's guard of
+       vdd - 0.3 V. With the guard relaxed, 50 devices are in triode there (44
+       before), the load cascodes at -126 mV (-61 before).
+     - low
+     - The guard accepts vcm up to vdd - 0.1 V. The case is out of reach of the
+       trim: ff devices with low R and C search code 0 (vcm 1.075 V, no device in
+       triode), and with high R and C codes 14 and 15 keep +25 mV or more.
+     - ``sizing/optable.py --corner ff_hot --code 0`` and the crossing ff, 85 C,
+       1.7 V with high R and C at codes 14 and 15 (review runs).
+
+Checked and found sound in this round (copy with w=8 l=4 mirrors, reset code 6, no
+mismatch unless named): the held-code worst at tt -1.84 %, ss -4.41 % (85 C, 1.7 V;
+-3.96 % before), ff -3.76 %, ss with low R and C -2.54 %, ff with high R and C at 85 C,
+1.7 V -5.02 % (-5.99 % before), and -5.21 % with 10 mismatch samples; f0 before trim
+-6.36 % at tt, -27.37 % at ss, +20.67 % at ff, +24.06 % and +25.32 % (1.9 V) at ss
+with low R and C (+34.16 % before), -28.40 % at ff with high R and C; after trim at 27 C
+every one of 10 samples at both crossings inside +-2.5 % (worst +1.93 % at code 0 and
++1.73 % at code 15), with a spread of f0 at a fixed code of 1.0 to 1.4 % one sigma on
+the whole filter (design review L1 put it at 1.94 %); every bias device saturated at ss,
+-40 C, 1.7 V, codes 14 and 15 (XMn2 +55 mV); vcm 1.282 V and nothing in triode at ss,
+85 C, 1.7 V, code 14, the output followers at -2 mV at code 15 (-7 mV before); CMFB
+margin 61.1 deg and output buffer 64.9 deg worst over six corners; power 2.13 mW at tt;
+the control logic's bench and reset test with reset code 6. Not run in the review: the
+held-code and before-trim rows with samples at tt, ss and ff, im3, noise, tmode, the model
+bench and node2.

@@ -35,12 +35,16 @@ XMn2 ref_casc ref_gate_n ref_rtop vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 mult=4
 * 1.9 % of I_ref per 0.2 V). Wide, short, body on source (own p-well) for a low Vgs:
 * XMn2 keeps 55 mV over Vdsat at ss -40 C 1.7 V, the cascode 67 mV at ff 85 C 1.7 V.
 XMc2 ref_gate_p ref_gate_n ref_casc ref_casc sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W/L 32 in all: Vsg 1.12 V at ss -40 C, 1.7 V, so the cascoded branch fits under it;
-* short units keep the gate area (and the start-up time) small
-XMp1 ref_gate_n ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp2 ref_gate_p ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 3.1 uA at tt, gm R of XMn1 0.82 (66 kOhm); ref_rtop is the reference monitor
-XRref ref_rtop vss vss sky130_fd_pr__res_high_po w=0.35 l=65.0
+* W/L 32 in all: Vsg 1.12 V at ss -40 C, 1.7 V, so the cascoded branch fits under it.
+* Units of w=6 l=3 because these mirrors set most of the bias mismatch: Gm at a fixed
+* code has a sigma of 1.8 % against 2.3 % at w=4 l=2. w=8 l=4 gave 1.6 %, but its gate
+* area slowed start-up at ss, code 0 to 19 us.
+XMp1 ref_gate_n ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 mult=16 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMp2 ref_gate_p ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 mult=16 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3.2 uA at tt, gm R of XMn1 0.82 (65 kOhm); ref_rtop is the reference monitor.
+* Wide, because the kit widens res_high_po with the transistor corner's poly CD
+* (+-11 nm): at w=0.35 that moved R, and so every Gm, by 3.4 % between ss and ff.
+XRref ref_rtop vss vss sky130_fd_pr__res_high_po w=1.41 l=278.5
 
 * start up the core
 * kick is pulled high while vcm is low, which turns XMsk on and forces current
@@ -52,12 +56,13 @@ XMsd kick ref_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29
 XMsk ref_gate_p kick ref_gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * copy I_ref (units as XMp2)
-* 10/16 I_ref feeds the coarse stage, so code 8 gives I_u = 10/11 I_ref: f0 at tt
-* sits 1.2 % under 2 MHz and the codes searched at ss and ff stay off the range ends
-XMpc coarse_gate ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpf vbf ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10/16 I_ref feeds the coarse stage. The reset code 6 puts f0 at tt about 7 % under
+* 2 MHz, midway in the window that the crossings of passives against transistors
+* leave for f0 before trim, and the trim range from 27 C still reaches both of them.
+XMpc coarse_gate ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 mult=10 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMpf vbf ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 mult=16 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 21/16 I_ref sets the fixed part of the common-mode offset
-XMpx cm_source ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 mult=21 m=21 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpx cm_source ref_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 mult=21 m=21 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * sink unit reference, I_f = I_ref
 XMbf vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

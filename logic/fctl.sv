@@ -6,7 +6,7 @@ module fctl #(
     parameter int unsigned START_CYCLES = 320,
     // filter settling after a trim or test-mode change: 8 us at 16 MHz
     parameter int unsigned SETTLE_CYCLES = 128,
-    parameter logic [3:0] RESET_CODE = 4'd8
+    parameter logic [3:0] RESET_CODE = 4'd6
 ) (
     input  logic       clk,
     input  logic       rst_n,

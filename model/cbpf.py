@@ -74,7 +74,10 @@ class Filter:
     For every node k and path p, with V the differential node voltages,
 
         (j w C_kp + g_kp + sum gout) V_kp = sum over cells on kp of sign Gm(w) V_source
+                                         - sum over other nodes m of (g + j w c)_kp,m V_m
 
+    where (g + j w c)_kp,m is what the block runs find between two nodes beyond the
+    cells' Gm(w): their reverse feedthrough, transfer phase in place, and wiring.
     The cells that join the I and Q node of one section (gmx) turn each node's
     capacitor into C - j gmx / w, which shifts the lowpass ladder to +f0 = gmx / (2 pi C).
     With I and Q alike this is the complex state-space of complex_state_space().
@@ -84,11 +87,17 @@ class Filter:
     nodes: dict
     buffer_gain: complex = 1.0
     order: list = field(default_factory=lambda: [(k, p) for k in NODES for p in PATHS])
+    couplings: dict = field(default_factory=dict)
 
     def __post_init__(self):
         missing = [key for key in self.order if key not in self.nodes]
         if missing:
             raise ModelError(f"no capacitance for nodes {missing}")
+        for (target, source), value in self.couplings.items():
+            if target not in self.order or source not in self.order or target == source:
+                raise ModelError(f"coupling {target} <- {source} does not join two nodes")
+            if len(value) != 2 or not all(np.isfinite(v) for v in value):
+                raise ModelError(f"coupling {target} <- {source}: {value} is not (g, c)")
         if not self.cells:
             raise ModelError("a filter needs cells")
         for cell in self.cells:
@@ -113,6 +122,8 @@ class Filter:
         for key, node in self.nodes.items():
             k = self.index(key)
             y[k, k] += 1j * omega * node.cap * (1 + cap_errors.get(key, 0.0)) + node.loss
+        for (target, source), (g, c) in self.couplings.items():
+            y[self.index(target), self.index(source)] += g + 1j * omega * c
         for cell in self.cells:
             row = self.index(cell.target)
             y[row, row] += cell.units * self.unit.gout
@@ -149,8 +160,11 @@ class Filter:
         """A, B of dV/dt = A V + B u for V = V_I + j V_Q, with I and Q alike.
 
         Each I cell must have a Q twin of equal units; the gmx pair enters as
-        +j gmx on the diagonal. Gm is taken at DC (no delay).
+        +j gmx on the diagonal. Gm is taken at DC (no delay); the form holds no
+        couplings between nodes.
         """
+        if self.couplings:
+            raise ModelError("complex form of a model with couplings between nodes")
         caps = np.array([self.nodes[(k, "i")].cap for k in NODES])
         if any(self.nodes[(k, "q")].cap != self.nodes[(k, "i")].cap for k in NODES):
             raise ModelError("complex form needs equal I and Q capacitors")

@@ -207,7 +207,8 @@ def operating_point(session, corner, code, names, strict=False):
             raise SpiceError(f"no value printed for {key}")
         nodes[key] = float(match.group(1))
     _, _, vdd, _ = CORNERS[corner]
-    if not (0.5 < nodes["vcm"] < vdd - 0.3 and nodes["idd"] > 100e-6):
+    # a vcm near the rail still runs the bias (ff, 85 C, 1.7 V, code 15 puts it 0.26 V under)
+    if not (0.5 < nodes["vcm"] < vdd - 0.1 and nodes["idd"] > 100e-6):
         raise SpiceError(f"the bias is not running (vcm {nodes['vcm']:.3f} V, "
                          f"supply {nodes['idd'] * 1e6:.1f} uA)")
     return values, nodes, list(session.notes)

@@ -51,18 +51,23 @@ def test_template_fields_must_be_known():
 
 
 def test_trim_table_scales_the_reset_centre():
-    text = (datasheet.ROOT / "doc" / "gmcode_tt.md").read_text()
-    table = datasheet.trim_table(text, -2.0)
+    text = (CASES / "gmcode_tt_table.md").read_text()
+    table = datasheet.trim_table(text, -2.0, 8)
     lines = table.splitlines()
     assert lines[2 + 8].endswith("| 1.960 |")
     code15 = float(lines[2 + 15].split("|")[4])
     assert code15 == pytest.approx(1.96 * 10.637 / 8.222, abs=1e-3)
+    # another reset code scales every centre from that code's Gm
+    table = datasheet.trim_table(text, -2.0, 6)
+    assert table.splitlines()[2 + 6].endswith("| 1.960 |")
+    code8 = float(table.splitlines()[2 + 8].split("|")[4])
+    assert code8 == pytest.approx(1.96 * 8.222 / 7.640, abs=1e-3)
 
 
 def test_trim_table_needs_every_code():
-    text = (datasheet.ROOT / "doc" / "gmcode_tt.md").read_text()
+    text = (CASES / "gmcode_tt_table.md").read_text()
     with pytest.raises(datasheet.DatasheetError, match="codes"):
-        datasheet.trim_table(text.replace("| 12 |", "| x12 |"), 0.0)
+        datasheet.trim_table(text.replace("| 12 |", "| x12 |"), 0.0, 6)
 
 
 def test_within_the_limits():
@@ -85,3 +90,29 @@ def test_gain_table_reads_each_corner_and_fails_on_a_missing_or_garbled_run(tmp_
     (tmp_path / "spec" / "ac" / "ss" / "command.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.gain_table(tmp_path)
+
+
+FLOW_ROWS = [{"name": f"{kind}_{corner}", "figure": f"flow.{kind}_slack_{corner}_ns", "min": 0, "unit": "ns",
+              "about": f"{kind} {corner}"} for corner in ("slow", "fast") for kind in ("setup", "hold")]
+
+
+def test_flow_rows_name_the_flows_corner_and_others_keep_theirs():
+    rows = FLOW_ROWS + [{"name": "power", "figure": "chan.power_mw", "max": 2.4, "unit": "mW", "about": "power"}]
+    values = {"setup_slow": [("tt", 4.3934)], "hold_slow": [("tt", 0.8709)],
+              "setup_fast": [("tt", 4.8117)], "hold_fast": [("tt", 0.0979)], "power": [("tt", 2.0486)]}
+    report = {"checks": {"spec": {"items": [{"name": row["name"], "status": "pass"} for row in rows]}}}
+    lines = datasheet.spec_table(rows, values, report).splitlines()[2:]
+    assert [line.split(" | ")[3] for line in lines] == [
+        "4.3934 ns (slow)", "0.8709 ns (slow)", "4.8117 ns (fast)", "0.0979 ns (fast)", "2.0486 mW (tt)"]
+    # the typical column keeps no place
+    assert lines[0].split(" | ")[2] == "4.3934 ns"
+
+
+def test_flow_corner_only_from_a_flow_figure_and_only_at_tt():
+    assert datasheet.where_text({"name": "r", "figure": "ac.slow_fast_pct"}, "ss") == "ss"
+    assert datasheet.where_text({"name": "r", "figure": "flow.violations"}, "tt") == "tt"
+    assert datasheet.where_text({"name": "r", "figure": "flow.setup_slowest_ns"}, "tt") == "tt"
+    assert datasheet.where_text(FLOW_ROWS[1], "tt") == "slow"
+    assert datasheet.where_text(FLOW_ROWS[2], "tt") == "fast"
+    with pytest.raises(datasheet.DatasheetError, match="not at tt"):
+        datasheet.where_text(FLOW_ROWS[0], "ss")

@@ -254,3 +254,132 @@ def test_whatif_needs_a_model_run(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n")
     with pytest.raises(cbpf.ModelError, match="code"):
         whatif.model_from_run(tmp_path)
+
+
+# couplings between nodes, and the section blocks they come from
+
+def test_an_i_q_coupling_acts_as_gmx():
+    model = cbpf.ideal()
+    gmx = 16 * model.unit.gm
+    delta = 0.01 * gmx
+    couplings = {((k, "i"), (k, "q")): (delta, 0.0) for k in cbpf.NODES}
+    couplings.update({((k, "q"), (k, "i")): (-delta, 0.0) for k in cbpf.NODES})
+    coupled = replace(model, couplings=couplings)
+    faster = replace(model, cells=[replace(c, units=c.units * 1.01) if c.group.endswith("gmx") else c
+                                   for c in model.cells])
+    freqs = np.linspace(1e6, 3e6, 9)
+    assert np.allclose(coupled.response(freqs), faster.response(freqs), rtol=1e-12)
+    # the same couplings with the signs swapped turn the other way
+    slower = replace(model, cells=[replace(c, units=c.units * 0.99) if c.group.endswith("gmx") else c
+                                   for c in model.cells])
+    swapped = replace(model, couplings={key: (-g, c) for key, (g, c) in coupled.couplings.items()})
+    assert np.allclose(swapped.response(freqs), slower.response(freqs), rtol=1e-12)
+    assert not np.allclose(swapped.response(freqs), faster.response(freqs), rtol=1e-3)
+
+
+def test_a_coupling_must_join_two_known_nodes():
+    model = cbpf.ideal()
+    for couplings in ({((1, "i"), (1, "i")): (1e-6, 0.0)}, {((4, "i"), (1, "q")): (1e-6, 0.0)},
+                      {((1, "i"), (1, "q")): (np.nan, 0.0)}, {((1, "i"), (1, "q")): (1e-6,)}):
+        with pytest.raises(cbpf.ModelError, match="coupling"):
+            replace(model, couplings=couplings)
+    with pytest.raises(cbpf.ModelError, match="couplings"):
+        replace(model, couplings={((1, "i"), (1, "q")): (1e-6, 0.0)}).complex_state_space()
+
+
+def write_complex(path, freqs, columns):
+    names = ["frequency"] + [n for n in columns for _ in (0, 1)]
+    lines = [" ".join(names)]
+    for j, f in enumerate(freqs):
+        values = [f] + [x for n in columns for x in (columns[n][j].real, columns[n][j].imag)]
+        lines.append(" ".join(f"{v:.17e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def section_records(folder, freqs, y_oo, y_ok, y_ko, y_kk, section=1, neighbour=2):
+    """The files a section deck writes for blocks Y (own o, neighbour k), each 2x2 at every point"""
+    own = {p: {n: [] for n in ("vi", "vq", f"l{neighbour}i", f"l{neighbour}q")} for p in cbpf.PATHS}
+    driven = {p: {n: [] for n in ("vi", "vq", f"l{neighbour}i", f"l{neighbour}q")} for p in cbpf.PATHS}
+    for n in range(len(freqs)):
+        z = np.linalg.inv(y_oo[n])
+        for j, p in enumerate(cbpf.PATHS):
+            v_own = z[:, j]
+            drawn = y_ko[n] @ v_own
+            for name, value in zip(own[p], (*v_own, *drawn)):
+                own[p][name].append(value)
+            v_k = np.eye(2)[:, j]
+            v_own = -z @ y_ok[n] @ v_k
+            drawn = y_kk[n] @ v_k + y_ko[n] @ v_own
+            for name, value in zip(driven[p], (*v_own, *drawn)):
+                driven[p][name].append(value)
+    for p in cbpf.PATHS:
+        write_complex(folder / f"section{section}_{p}.txt", freqs, {k: np.array(v) for k, v in own[p].items()})
+        write_complex(folder / f"section{section}_from{neighbour}{p}.txt", freqs,
+                      {k: np.array(v) for k, v in driven[p].items()})
+
+
+def test_section_blocks_with_the_own_nodes_held(tmp_path):
+    bench = load_bench()
+    freqs = np.linspace(1e6, 3e6, 5)
+    w = 2 * np.pi * freqs[:, None, None]
+    # a lossless I/Q resonator at 2 MHz, so that the own nodes answer a neighbour drive strongly
+    y_oo = 1j * w * 10e-12 * np.eye(2) + 2 * np.pi * 2.001e6 * 10e-12 * np.array([[0, 1], [-1, 0]])
+    y_ok = np.broadcast_to(np.array([[50e-6, 1e-7], [-1e-7, 50e-6]]), y_oo.shape)
+    y_ko = 1j * w * np.array([[3e-15, 0.5e-15], [0, 3e-15]])
+    y_kk = 1j * w * np.array([[90e-15, 0], [0, 80e-15]]) + 2e-9
+    section_records(tmp_path, freqs, y_oo, y_ok, y_ko, y_kk)
+    session = bench.spice.Session(tmp_path, "", [], 27, 1.8, "tt")
+    found, admittance, neighbours = bench.measure_section(session, 8, 1, simulate=False)
+    self_k, into_k, from_k = neighbours[2]
+    assert np.allclose(admittance, y_oo, rtol=1e-9)
+    assert np.allclose(self_k, y_kk, rtol=1e-6, atol=1e-14)
+    assert np.allclose(into_k, y_ko, rtol=1e-6, atol=1e-16)
+    assert np.allclose(from_k, y_ok, rtol=1e-9)
+    # what the neighbour drive alone reads is far off at the resonance
+    drawn = bench.spice.read_wrdata(tmp_path / "section1_from2i.txt")["l2i"]
+    assert abs(drawn[2] - y_kk[2, 0, 0]) > abs(y_kk[2, 0, 0])
+
+
+def test_section_records_without_the_held_currents_fail(tmp_path):
+    bench = load_bench()
+    freqs = np.linspace(1e6, 3e6, 5)
+    blocks = np.broadcast_to(np.eye(2) * (1 + 1j) * 1e-5, (5, 2, 2))
+    section_records(tmp_path, freqs, blocks, blocks, blocks, blocks)
+    text = (tmp_path / "section1_q.txt").read_text().splitlines()
+    (tmp_path / "section1_q.txt").write_text("\n".join(" ".join(line.split()[:5]) for line in text) + "\n")
+    session = bench.spice.Session(tmp_path, "", [], 27, 1.8, "tt")
+    with pytest.raises(bench.measure.MeasureError, match="l2i"):
+        bench.measure_section(session, 8, 1, simulate=False)
+
+
+def test_node_parameters_return_what_the_cells_do_not_account_for():
+    bench = load_bench()
+    cells = cbpf.design_cells(ROOT / "ip")
+    unit = cbpf.Unit(gm=8.2e-6, delay=0.85e-9, gout=8.8e-9, cin=14.4e-15)
+    bare = cbpf.Filter(bench.own_cells(cells, 2), unit, {(k, p): cbpf.Node(0.0) for k in cbpf.NODES for p in cbpf.PATHS})
+    freqs = np.linspace(1e6, 3e6, 11)
+    own = [bare.index((2, p)) for p in cbpf.PATHS]
+    near = [bare.index((1, p)) for p in cbpf.PATHS]
+    blocks = {name: [] for name in ("own", "self", "into", "from")}
+    for f in freqs:
+        w = 2 * np.pi * f
+        m = bare.matrices(w)[0]
+        blocks["own"].append(m[np.ix_(own, own)] + np.diag([0.25e-6 + 1j * w * 10.2e-12] * 2)
+                             + 1j * w * np.array([[0, 23e-15], [-23e-15, 0]]))
+        blocks["self"].append(m[np.ix_(near, near)] + 1j * w * np.diag([4e-15, 5e-15]))
+        blocks["into"].append(1j * w * np.diag([2e-15, 2e-15]))
+        blocks["from"].append(m[np.ix_(own, near)] + np.diag([0.1e-6, 0.1e-6]))
+    blocks = {name: np.array(value) for name, value in blocks.items()}
+    neighbours = {1: (blocks["self"], blocks["into"], blocks["from"]),
+                  3: (blocks["self"] * 0 + np.array([bare.matrices(2 * np.pi * f)[0][4:6, 4:6] for f in freqs]),
+                      blocks["into"] * 0, np.array([bare.matrices(2 * np.pi * f)[0][2:4, 4:6] for f in freqs]))}
+    nodes, extra, couplings, _ = bench.node_parameters(unit, cells, 2, freqs, blocks["own"], neighbours)
+    assert nodes[(2, "i")].cap == pytest.approx(10.2e-12, rel=1e-9)
+    assert nodes[(2, "q")].loss == pytest.approx(0.25e-6, rel=1e-9)
+    assert couplings[((2, "i"), (2, "q"))][1] == pytest.approx(23e-15, rel=1e-6)
+    assert couplings[((2, "q"), (2, "i"))][1] == pytest.approx(-23e-15, rel=1e-6)
+    assert extra[(1, "i")][1] == pytest.approx(4e-15, rel=1e-6)
+    assert extra[(1, "q")][1] == pytest.approx(5e-15, rel=1e-6)
+    assert couplings[((1, "i"), (2, "i"))][1] == pytest.approx(2e-15, rel=1e-6)
+    assert couplings[((2, "q"), (1, "q"))][0] == pytest.approx(0.1e-6, rel=1e-6)
+    assert abs(couplings[((2, "i"), (3, "i"))][0]) < 1e-15

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools import spice  # noqa: E402
+from tools import filterbench, spice  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 VIEWS = {
@@ -89,12 +89,27 @@ def limit_text(row):
     return f">= {low:g}{unit}" if low is not None else f"<= {high:g}{unit}"
 
 
+# a flow figure names the flow's own corner; its row runs at the sign-off corner tt only
+FLOW_CORNER = re.compile(r"_(slow|fast)(?:_|$)")
+
+
+def where_text(row, where):
+    """Where a value was found: for a flow figure, the flow's corner that its name gives"""
+    bench, _, figure = row["figure"].partition(".")
+    corner = FLOW_CORNER.search(figure) if bench == "flow" else None
+    if corner is None:
+        return where
+    if where != "tt":
+        raise DatasheetError(f"row {row['name']}: a flow figure found at {where!r}, not at tt alone")
+    return corner.group(1)
+
+
 def value_text(row, entry, where=True):
     if entry is None:
         return "not judged here"
     unit = f" {row['unit']}" if row.get("unit") else ""
     text = f"{entry[1]:g}{unit}"
-    return f"{text} ({entry[0]})" if where else text
+    return f"{text} ({where_text(row, entry[0])})" if where else text
 
 
 def status_of(report, name):
@@ -146,7 +161,7 @@ def faults_table(*reports):
     return "\n".join(lines)
 
 
-def trim_table(gmcode_text, f0_reset_pct, reset_code=8):
+def trim_table(gmcode_text, f0_reset_pct, reset_code):
     """Code, unit current, Gm per unit and the centre it implies, from the gmcode table"""
     table = {}
     for line in gmcode_text.splitlines():
@@ -351,7 +366,8 @@ def main():
         "MODEL": model_table(run, values),
         "SHARES": shares_table(run),
         "GAIN": gain_table(run),
-        "TRIM": trim_table((ROOT / "doc" / "gmcode_tt.md").read_text(), dict(values["f0_pretrim"])["tt"]),
+        "TRIM": trim_table((ROOT / "doc" / "gmcode_tt.md").read_text(), dict(values["f0_pretrim"])["tt"],
+                           filterbench.RESET_CODE),
         "VERDICT": f"SIGNOFF {report['verdict']}",
         "POLE1_VERDICT": f"SIGNOFF {pole1_report['verdict']}",
     }

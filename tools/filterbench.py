@@ -6,7 +6,7 @@ import numpy as np
 from tools import measure
 
 F_CENTRE = 2.0e6
-RESET_CODE = 8
+RESET_CODE = 6
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 # linear sweep over every centre frequency the trim range can give
@@ -209,3 +209,60 @@ def transient_outputs(name, step, stop):
     return f"""tran {step} {stop} 0 {step}
 {OUTPUTS}
 wrdata {name}.txt outi outq"""
+
+
+# channel benches: the whole filter from the supply ramp at the reset code, a
+# wanted quadrature tone and then the image tone 10 dB larger
+SUPPLY_RAMP = 1e-6
+CHANNEL_WANTED = 0.05
+CHANNEL_IMAGE = CHANNEL_WANTED * 10 ** (10 / 20)
+# a window ends this long before its tone's gate, where I and Q stop a quarter period apart
+GATE_GUARD = 1e-6
+
+
+def ramp_pins(code_switch=None):
+    """pins() with supply, en and the reset code rising together from 0 V.
+
+    code_switch, if given, is (t, code): the trim pins step to code at t.
+    """
+    ramp = f"PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})"
+    trims = []
+    for k, reset_bit in enumerate(bits(RESET_CODE)):
+        source = f"PWL(0 0 {SUPPLY_RAMP:g} {{vdd*{reset_bit}}}"
+        if code_switch is not None:
+            t_switch, code = code_switch
+            source += f" {t_switch:g} {{vdd*{reset_bit}}} {t_switch + 1e-9:g} {{vdd*{bits(code)[k]}}}"
+        trims.append(source + ")")
+    return pins(RESET_CODE, en=ramp, supply=ramp, trims=trims)
+
+
+def channel_tones(t_wanted, t_image, t_stop=None):
+    """Wanted tone at +F_CENTRE from t_wanted to t_image, then the image tone at
+    -F_CENTRE from t_image to t_stop (None: to the end of the run)"""
+    return tone_inputs([(F_CENTRE, CHANNEL_WANTED, +1, t_wanted, t_image),
+                        (F_CENTRE, CHANNEL_IMAGE, -1, t_image, t_stop)])
+
+
+def window_before(t_gate, length):
+    """Window of the given length that ends GATE_GUARD before a tone's gate"""
+    return t_gate - GATE_GUARD - length, t_gate - GATE_GUARD
+
+
+def channel_irr_db(t, z, wanted_window, image_window):
+    """Wanted over image at the output I + jQ, each over its own input, in dB.
+
+    The wanted figure is the +F_CENTRE bin in the wanted tone's window; the image
+    figure takes both bins in the image tone's window, its own at -F_CENTRE and
+    its mirror at +F_CENTRE.
+    """
+    if not wanted_window[1] <= image_window[0]:
+        raise measure.MeasureError(f"wanted window {wanted_window} does not end before "
+                                   f"the image window {image_window}")
+    wanted = abs(measure.tone(t, z, F_CENTRE, *wanted_window)) / CHANNEL_WANTED
+    mirror = measure.tone(t, z, F_CENTRE, *image_window)
+    leak = measure.tone(t, z, -F_CENTRE, *image_window)
+    image = (abs(mirror) ** 2 + abs(leak) ** 2) ** 0.5 / CHANNEL_IMAGE
+    if not wanted > 0 or not image > 0:
+        raise measure.MeasureError(f"channel: wanted {wanted:g} and image {image:g} over their inputs, "
+                                   "a tone is missing from the output")
+    return float(db(wanted / image))

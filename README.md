@@ -45,10 +45,10 @@ common-mode feedback loop per node.
 |---|---|---|
 | inip, inin, inqp, inqn | in | I and Q inputs, biased at v(vcm) by the driving stage, up to 200 mV peak differential |
 | outip, outin, outqp, outqn | out | I and Q outputs, about 0.6 V below vcm, 1 pF load each |
-| vcm | out | internal common-mode level (1.03 V at tt, code 8); the driving stage follows it |
+| vcm | out | internal common-mode level (1.01 V at tt, code 6); the driving stage follows it |
 | en | in | 1 = on; a rising edge restarts the bias |
 | tm | in | 1 = test mode: the Q input polarity is swapped |
-| trim0..trim3 | in | centre-frequency trim code, trim3 the MSB; code 8 after reset |
+| trim0..trim3 | in | centre-frequency trim code, trim3 the MSB; code 6 after reset |
 | vdd, vss | supply | 1.8 V nominal |
 
 ## Results
@@ -112,21 +112,24 @@ resistors. doc/layout.md describes the floorplan and its matching.
 ![pole1 layout](doc/img/pole1_layout.png)
 
 Open items, each with its reason, are listed in signoff/pending and printed by every
-sign-off run: the IM3 row (six recorded attempts and an analysis of what it would take
-in doc/notes.md), one planted circuit fault whose run ends in an error instead of a
-failed figure, and two crossings of passives against transistors where the centre
-frequency misses its rows (doc/corners.md).
+sign-off run: the IM3 row, which is unmet and recorded as out of reach at 2.4 mW (three
+attempt records in doc/attempts, and the design notes in doc/notes.md), and the model's
+stretch row of image rejection under mismatch, which gates nothing.
 
 ## Set-up
 
 You need ngspice 45 with its Icarus Verilog bridge (ivlng), Icarus Verilog, Magic,
 netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, the
-SKY130 kit at $PDK_ROOT (sky130A, sky130_fd_sc_hd), Python 3 with numpy, matplotlib,
-pytest and gdstk, and `signoff`, the sign-off command of this workplace. The last line of a `signoff run` is its verdict, and only SIGNOFF
+SKY130 kit at $PDK_ROOT (sky130A, sky130_fd_sc_hd), make, Python 3 with venv and pip, and
+`signoff`, the sign-off command of this workplace. These come from the machine. The
+commands below build the rest of what they need on a fresh clone: the Python environment
+build/venv (numpy, matplotlib, pytest and gdstk from PyPI, made once by `make venv`) and
+pole1's layout. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list,
 signoff/pending.
 
-Run the main job, the quadrature AC response at tt plotted to doc/img/ac_tt.png:
+Run the main job, the quadrature AC response at tt (no mismatch samples) plotted to
+doc/img/ac_tt.png:
 
     make demo
 
@@ -151,8 +154,8 @@ sized. The design aids and longer sweeps are make targets, not sign-off rows:
 
 Any performance bench can hold a trim code in place of its search, for example
 `signoff sim signoff/cbpf.toml ac --corner tt --at code=15`. Its figures are then
-printed as held_NAME, which no row reads. .ci/run installs what the tests use and runs
-`make test` with an empty HOME.
+printed as held_NAME, which no row reads. .ci/run installs make and python3-venv, then
+runs `make test` and `make demo` with an empty HOME, printing the wall time of each.
 
 ## Verification
 
@@ -168,15 +171,22 @@ high R and C) and ff (85 C, 1.9 V, low R and C):
 | stab | Middlebrook double injection in each node's CMFB loop and each output buffer's loop, trim codes 0 and 15 |
 | startup | bias from a 0 V supply (1 us and 100 us ramps), en step, en 1-0-1; last exit from the 5 % band of a known conducting state |
 | chan | whole filter from the supply ramp at the reset code: wanted tone, then the image tone 10 dB larger; supply power at the searched code |
+| reset | whole filter from the supply ramp at the reset code with no search (18 us): wanted tone, then the image tone 10 dB larger; a short bench for the planted faults |
 | tmode | one +2 MHz tone, test mode off then on, the tm edge from fctl running in d_cosim |
 | model | the behavioural model (model/cbpf.py) built from block runs at the run's corner and searched code, against the transistors' centre gain; its Monte Carlo image rejection, IM3, noise and each cell group's share |
 | ctrl | the control logic (logic/fctl.sv) in Icarus: a self-checking testbench against a reference model, and a reset test that counts unknown outputs |
 | flow | the control logic through the stock OpenROAD flow on sky130hd: routing and antenna violations, setup and hold slack at the slow and fast corners with a 5 % derate |
-| node2 | pole2 alone, a differential AC current into node 2 I: its loss conductance (run by `signoff sim` only, as no row reads it) |
+| node2 | pole2 alone, a differential AC current into node 2 I: its loss conductance, the worse of trim codes 0 and 15 |
 
 Every bench of the filter simulates pole1 extracted from its layout (capacitance only).
 signoff/pole1.toml (kind analog) judges the drawn section alone: DRC, LVS, extraction
 and its bench pole1, the section's pole frequency on the real bias block.
+signoff/crossings.toml runs the ac bench at the crossings of passives against
+transistors, where the centre frequency has the least room: ss devices with low R and C
+at -40 C (1.7 and 1.9 V) and ff devices with high R and C at 85 C, 1.7 V. Its rows hold
+f0 before trim, after trim at 27 C and with the code held to the specification's limits,
+the last two on 10 mismatch samples. The blocks and the ac bench that both
+configurations use are in signoff/filter.parts.toml.
 
 Every performance bench searches the trim code at 27 C and 1.8 V (binary search, in
 separate ngspice runs of the same seed, which draw the same mismatch sample), prints the

@@ -21,7 +21,7 @@ control logic's RTL and routed netlist.
 |---|---|---|
 | inip, inin, inqp, inqn | in | I and Q inputs, biased at v(vcm) by the driving stage, up to 200 mV peak differential |
 | outip, outin, outqp, outqn | out | I and Q outputs, about 0.6 V below vcm, for 1 pF a pin |
-| vcm | out | common-mode level for the driving stage (1.03 V at tt, code 8) |
+| vcm | out | common-mode level for the driving stage (1.01 V at tt, code 6) |
 | en | in | 1 = on; a rising edge restarts the bias |
 | tm | in | 1 = test mode: the Q input polarity is swapped |
 | trim0..trim3 | in | centre-frequency trim code, trim3 the most significant bit |
@@ -34,7 +34,7 @@ The control pins are normally driven by fctl (logic/fctl.sv) from the system clo
 | clk | in | system clock, 16 MHz |
 | rst_n | in | asynchronous reset, active low; outputs take their reset values at its falling edge |
 | en_i, tm_i, trim_i[3:0] | in | asynchronous requests, each through a two-flop synchroniser |
-| en_o, tm_o, trim_o[3:0] | out | to the filter's en, tm and trim pins; reset values 0, 0 and code 8 |
+| en_o, tm_o, trim_o[3:0] | out | to the filter's en, tm and trim pins; reset values 0, 0 and code 6 |
 | ready_o | out | 1 when the bias has started and the last change has settled |
 
 ## Operating conditions
@@ -61,11 +61,11 @@ taken from the outputs while ready_o is low are not specified.
 ## Trim
 
 The centre frequency is set by a 4-bit code that scales the tail current of every
-cell. Code 8 is the reset code. In production, you search the code at 27 C and 1.8 V
+cell. Code 6 is the reset code. In production, you search the code at 27 C and 1.8 V
 (a binary search of four or five steps converges) and store it, and the filter then
 holds the centre within the specification's limits over temperature and supply. The
 table gives the Gm per unit (`make gmcode`, tt, 27 C) and the centre frequency that it
-implies from the sign-off run's centre at code 8.
+implies from the sign-off run's centre at code 6.
 
 @TRIM@
 

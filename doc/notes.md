@@ -282,8 +282,8 @@ Cause: f0 follows 1/(RC) of the poly reference and the MIM capacitors, whose cor
 span 1.67 times, and the pairs' Gm follows 1/R across process only to within about
 3.4 % either way. Together they fill the +-30 % window, and the trim range sits about
 1 % low for the fast crossing once the extracted capacitance of pole1 is added.
-Fix: none yet. DAC outputs about 2.6 % higher with reset code 7 are estimated to hold
-the crossings at 1.7 V with 0.4 to 0.9 % to spare (doc/corners.md).
+Fix: see "Reference resistor followed the transistor corner" below. DAC outputs about
+2.6 % higher with reset code 7 were estimated first to hold the crossings at 1.7 V.
 Follow-up: the node-1 capacitor halves went from 37.09 to 35.7 um a side (0.4 pF less in
 all), so that the wiring of the drawn section makes up the difference. The section-alone
 f0 at tt reads -1.71 % extracted (signoff run signoff/pole1.toml), against -1.98 % on the
@@ -298,9 +298,11 @@ signoff/cbpf.toml, faults).
 Cause: the mirrored filter has no passband on the wanted side, so the trim search that
 every performance bench runs first cannot find a centre and raises, which signoff
 counts as no catch. The benches without a search (stab, startup) never see the Q path.
-Fix: none in the benches, since a search without a centre must fail. The fault stays
-in as a listed miss (signoff/pending), and the start-up fault stands as the circuit
-fault that is caught.
+Fix: a search without a centre still fails its bench. The reset bench (benches/reset.py)
+runs the whole filter from the supply ramp at the reset code with no search, wanted tone
+then image tone, and its row channel_reset (at least 30 dB at tt) reads -75.3 dB with the
+fault (`signoff sim signoff/cbpf.toml reset --corner tt` in a patched copy), so the fault
+is caught there.
 
 ## Model centre frequency above the transistors'
 Symptom: the first model built from block runs put f0 at -0.41 % at tt, code 8,
@@ -311,7 +313,24 @@ that a section hangs on its neighbours (its cells' gates and, for pole1, their d
 wiring) and the input stage's crossbar on node 1 (155 fF) were missing.
 Fix: each section's deck also drives its neighbours' nodes and reads the current they
 draw, and the unit deck measures the V-I cell through its crossbar and the buffer's
-input. The model then reads -1.40 %; the rest is not found yet.
+input. The model then read -1.40 %.
+Follow-up: f0 read -0.95 % on the model against -1.28 % on transistors at tt, code 8
+(`signoff sim signoff/cbpf.toml model --corner tt --samples 0`), both band edges about
+6.5 kHz high.
+Cause: the model took only the diagonal of each section's measured admittance and a
+magnitude ratio for the rest, and every cell between nodes was the unit's Gm from one
+schematic cell with its outputs held. The section runs show more: node 1's gmx pair in the
+drawn pole1 is 0.16 % weaker with less phase lag, pole1's cells reading node 2 add 40 fF in
+phase, and each 16-unit gmx pair carries 23.5 fF of reverse feedthrough. Fitted back one
+at a time, these moved f0 by -0.16, -0.13, -0.03 and -0.04 points. The load a section
+hangs on a neighbour was also read with the section's own nodes free, where node 2 alone
+resonates at 2 MHz.
+Fix: the own-drive runs also read the current drawn at each held neighbour, so the
+neighbour's load is taken with the own nodes held, and every residual admittance between
+two nodes, fitted as g + jwc, enters the model as a coupling. f0 reads -1.36 % against
+-1.28 %, and the centre gain differs by 0.009 dB. Composing the measured blocks with no
+fit gives the same -0.09 points, so what is left lies in the block runs themselves and is
+not found.
 
 ## Routing DRC count after extraction
 Symptom: flow/report.tcl counted about 276 shorts and spacing errors on a routed fctl
@@ -350,16 +369,41 @@ the pipe while iverilog -V was still writing.
 Fix: the datasheet judges a stretch row from its values against its limit, and .ci/run
 lets iverilog -V fail inside the pipe.
 
-## CI wall time over 30 minutes (open)
+## CI wall time over 30 minutes
 Symptom: .ci/run on a clean clone took 31.5 minutes on 8 cores (make test 1775 s,
 `signoff run signoff/cbpf.toml` 1731 s: spec 1205 s, faults 526 s), against the 30 it
-aims at. The same sign-off run of the same design read 1301 s on an earlier machine.
-Cause: the spec group ends with the tmode transient (630 s for 37 us, 20333 time points:
+aims at.
+Cause: the spec group ended with the tmode transient (630 s for 37 us, 20333 time points:
 the 16 MHz clock's 1 ns edges are breakpoints that cut the step about 1200 times), which
-signoff starts late because it schedules runs in the order of the locked rows. The
-faults group then waits on the node-2 coupling fault, which runs the same transient
-again (524 s). The degenerated loads add two resistors and a node to every gm unit,
-which slows every filter bench a little. Saving only the needed nodes does not help:
-the im3 deck with a save list ran 45 s against 46 s without, with the same output.
-Fix: not made yet. The node-2 fault is to be aimed at the shortest bench whose row
-it fails; the fault group would then wait on that bench instead of the tmode transient.
+signoff started late because it schedules runs in the order of the locked rows. The
+faults group then waited on the node-2 coupling fault, which ran the same transient again
+(524 s). Saving only the needed nodes does not help: the im3 deck with a save list ran
+45 s against 46 s without, with the same output.
+Fix: the locked rows now list the transients first. Both circuit faults of the filter
+fail the reset bench's row at tt (about 150 s a run against 630 s for tmode); the
+node-2 coupling fault reads 28.65 dB there before the bias change.
+
+## Reference resistor followed the transistor corner
+Symptom: at 27 C and 1.8 V with nominal R and C, Gm per unit at code 8 read +3.2 % at ss
+and -3.3 % against tt, so f0 before trim spanned 1.83 between the crossings of passives
+against transistors, against the 1.86 that +-30 % allows (a 6-unit cell on the bias
+block, op and ac, every block a schematic).
+Cause: not the core's density. With the core at the pairs' length (lvt w=1 l=4) the spread
+stayed +2.9 / -2.9 % and the held-code drift grew, and gm(pair)/gm(core) read the same at
+tt, ss and ff within 0.02 %. The kit widens res_high_po with the transistor corner's poly
+CD (rbody_dw follows sw_polycd, +-5.5 nm a side), which at w=0.35 moved the reference
+resistor by -3.3 % at ss and +3.5 % at ff, and Gm = k/R followed it.
+Fix: the reference resistor is w=1.41 (l=278.5), so the poly CD moves it +-0.8 %; the
+core is unchanged. The ref_gate_p mirror units went from w=4 l=2 to w=6 l=3, which took
+the sigma of Gm at a fixed code from 2.3 to 1.8 % (24 seeds), and the reset code moved to
+6, where f0 before trim at tt sits 6.4 % low, between the two crossings.
+
+## Start-up with the larger mirror
+Symptom: with the ref_gate_p mirror units at w=8 l=4 (four times the area, sigma 1.6 %),
+start-up read 17.2 us at ss and 19.1 us at ss with code 0, against 5.2 and 5.4 us before
+(`signoff sim signoff/cbpf.toml startup --corner ss` in a copy, design review V1).
+Cause: ref_gate_p slews for about 6 us instead of 1.5, the kick holds the core at about
+30 % of its current meanwhile, and it lets go only when vcm rises, which waits for the
+fine stage's gate to slew at that current. A four times wider kick switch gave 16.97 us,
+and a stronger kick sense device (XMsd) held the core off longer (22 to 40 us).
+Fix: units of w=6 l=3: 12.6 us at ss at the reset code and 14.4 us at code 0.
