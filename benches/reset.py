@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import filterbench as fb, measure, spice  # noqa: E402
 
 # wanted tone on once the supply is up. At tt the bias starts and the outputs
-# appear by about 5 us; the wanted gain is within 0.01 dB of its final value from
-# 8 us, and the image bins within 3 us of the image gate.
+# appear by about 6 us; the wanted tone's 2 us window moves 0.11 dB from 8 to 9 us,
+# and the image bins settle within 3 us of the image gate.
 T_WANTED = fb.SUPPLY_RAMP
 T_IMAGE = 12e-6
 T_END = 18e-6

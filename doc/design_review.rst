@@ -37,8 +37,9 @@ The plan was reviewed by reading, before any circuit existed (R1 to R11).
      - 4-bit pseudo-exponential DAC, 1.077 current ratio a code, reset code 8
        re-centred so that f0 at tt lies between -3 % and 0 % (finding F3).
      - ac bench prints the searched code at every corner (CI); ``make gmcode``:
-       Gm span 1.746 from code 0 to 15 (doc/gmcode_tt.md). The span does not
-       reach the crossings of passives against transistors (L1 below).
+       Gm span 1.744 from code 0 to 15 (doc/gmcode_tt.md). With the reference
+       resistor widened and the reset code at 6 the span reaches the crossings
+       of passives against transistors (V1 to V3 below; signoff/crossings.toml).
    * - R3: degeneration changes the trim law, so gmx/G and the passband gain drift
        with the code.
      - medium
@@ -75,8 +76,9 @@ The plan was reviewed by reading, before any circuit existed (R1 to R11).
      - high
      - Wanted and image tones one after the other, the image tone 10 dB larger,
        each output normalised to its own input.
-     - chan bench at every corner (CI). The planted fault xbar_q_crossed is a
-       listed miss: the trim search errors before chan measures (signoff/pending).
+     - chan bench at every corner (CI). The planted fault xbar_q_crossed fails
+       the reset bench's row channel_reset (-75.3 dB at tt), since the trim search
+       of every other performance bench errors on it.
    * - R9: the start-up figure is undefined on a slow ramp.
      - medium
      - Last exit from the 5 % band of a known conducting state, floored at 0; a
@@ -87,8 +89,9 @@ The plan was reviewed by reading, before any circuit existed (R1 to R11).
      - medium
      - fc 0.75 MHz, one 2 MOhm sense pair per node, input-driven cascodes and
        cascoded loads.
-     - ac ripple at tt (CI). ``sim node2 at tt,ss,ff``: node-2 loss 0.455,
-       0.444 and 0.498 uS against the 1.1 uS budget (doc/corners.md).
+     - ac ripple at tt (CI). Row node2_loss at every corner (CI), the worse of
+       codes 0 and 15 against the 1.1 uS budget: 0.536, 0.524 and 0.712 uS at tt,
+       ss and ff before the bias change (``sim node2 at tt,ss,ff``).
    * - R11: a trim search that silently ran at the wrong temperature would pass the
        held-code row untested.
      - medium
@@ -219,18 +222,18 @@ with low R and C (sslo).
        The transistor corner moves Gm R by about 6 %, and the bias mismatch gives
        f0 a sigma of 1.94 % at a fixed code.
      - high
-     - None in this build: the spread must shrink (Gm R independent of the
-       transistor corner, less bias mismatch) before the reset code is
-       re-centred between ffhi and sslo. The case is listed in signoff/pending.
-     - ``make crossings`` (doc/corners.md): ff devices with high R and C at 85 C,
-       1.7 V trim to code 15 at -2.75 % (pole1 extracted), pending as
-       crossing_rc_high_trim.
+     - The reference resistor is w=1.41, so the poly CD of the transistor
+       corner no longer moves Gm (the process part was the resistor, not the
+       core's density; doc/notes.md), the mirror units are larger for matching,
+       and the reset code is 6 (review V1 to V3).
+     - CI, signoff/crossings.toml: after trim at 27 C every one of 10 samples at
+       both crossings inside +-2.5 %, and with the code held inside +-7 %.
    * - L2: f0 at the reset code leaves +-30 % at sslo (+34.5 %, +36.1 % at -40 C,
        1.9 V) and at ff, -40 C, 1.9 V in 3 of 10 samples (+33.2 %).
      - medium
-     - As L1; listed with it.
-     - ``make crossings``: +32.6 % at ss devices with low R and C, -40 C, 1.7 V,
-       pending as crossing_rc_low_pretrim.
+     - As L1.
+     - CI, signoff/crossings.toml, row crossing_f0_pretrim at ss devices with
+       low R and C (1.7 and 1.9 V) and ff devices with high R and C.
    * - L3: a load n-well drawn apart from the deep n-well's ring fails Magic's
        nwell.7 (4.5 um), which the KLayout deck does not check.
      - medium

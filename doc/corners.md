@@ -39,8 +39,35 @@ than build/crossings.
 | ff_hot_1v7 | ff | 85 | 1.7 | low |
 | ff_hot_1v7_rc_high | ff | 85 | 1.7 | high |
 
-With the quieter unit, every node at 11/12 and pole1 drawn again and extracted (`make
-crossings`, 30 minutes with JOBS=6 on 8 cores):
+With the reference resistor widened to w=1.41, the ref_gate_p mirror units at w=6 l=3 and
+the reset code at 6 (the built design; the four crossings of `make crossings` run side by
+side with two jobs each, 24 minutes on 8 cores, pole1 extracted):
+
+| figure (row limit) | ss_cold | ss_cold_rc_low | ff_hot_1v7 | ff_hot_1v7_rc_high |
+|---|---:|---:|---:|---:|
+| start-up, worst, us (<= 20) | 12.58 | 11.46 | 3.13 | 4.21 |
+| CMFB phase margin, deg (>= 55) | 62.1 | 61.1 | 65.7 | 67.6 |
+| output buffer phase margin, deg (>= 55) | 67.5 | 64.9 | 67.1 | 69.0 |
+| test mode, tone off over on, dB (>= 30) | 43.9 | 44.4 | 44.4 | 44.5 |
+| f0 error before trim, % (+-30) | -27.44 | +23.88 | +19.76 | -28.39 |
+| searched code | 14 | 0 | 0 | 14 |
+| f0 error after trim at 27 C, 1.8 V, % (+-2.5) | -0.80 | -0.02 | -1.52 | -1.45 |
+| f0 error with the code held, worst, % (+-7) | -4.46 | -2.58 | -3.87 | -5.01 |
+| image rejection, worst of 10 samples, dB (>= 30) | 40.7 | 40.9 | 41.9 | 42.0 |
+| gain variation 1.5 to 2.5 MHz, dB (<= 1, binding at tt) | 0.53 | 0.58 | 0.76 | **1.36** |
+| ripple over 0.75 to 1.25 f0, dB | 0.55 | 0.61 | 0.58 | 0.52 |
+
+Both crossings of passives against transistors now hold the centre-frequency rows: the
+slow one reads +23.9 % before trim (+34.2 % before the change), the fast one -28.4 %
+(-26.6 %), and the fast one trims to code 14 instead of the end of the range. The
+crossings with their mismatch samples are rows of their own in signoff/crossings.toml, run
+by CI (doc/datasheet.md). Start-up is slower at the slow corners, because the larger
+mirror units load ref_gate_p (design review V1). The gain variation at the fast crossing
+with high R and C follows its held f0 (-5.0 % at 85 C, 1.7 V); the row binds at tt only,
+and the shape about its own centre is intact (0.52 dB).
+
+Before the change, with the quieter unit, every node at 11/12 and pole1 drawn again and
+extracted (`make crossings`, 30 minutes with JOBS=6 on 8 cores):
 
 | figure (row limit) | ss_cold | ss_cold_rc_low | ff_hot_1v7 | ff_hot_1v7_rc_high |
 |---|---:|---:|---:|---:|
@@ -153,8 +180,9 @@ trim at 27 C, still outside the row, and -6.42 % with the code held at 85 C and 
 inside it (`signoff sim build/crossings.toml ac --corner ff_hot_1v7_rc_high --samples 0`).
 The other crossing figures above were not run again.
 
-Both cases of passives against transistors are listed in signoff/pending with their
-reason. None of these cases is a row of the sign-off yet.
+These two cases were the reason for the change of the bias above. The process part of
+the spread was the reference resistor's width, which the kit moves with the transistor
+corner's poly CD (doc/notes.md), not the core's density.
 
 ## Load currents under mismatch (R1)
 
@@ -322,28 +350,28 @@ leaves its IM3.
 
 ## Node-2 loss (R10)
 
-The node2 bench (benches/node2.sp) holds pole2 alone on the real bias block at code 8.
-Node 1, node 3 and node 2Q are held at v(vcm) by controlled sources, and a
-differential AC current drives node 2I. The real part of I/V at 2 MHz is the node's
-loss conductance. Run: `sim node2 at tt,ss,ff` (pole1 takes no part).
+The node2 bench (benches/node2.sp) holds pole2 alone on the real bias block, at code 0
+and then at code 15 in one run. Node 1, node 3 and node 2Q are held at v(vcm) by
+controlled sources, and a differential AC current drives node 2I. The real part of I/V
+at 2 MHz is the node's loss conductance, and node2_loss_us is the worse code. Its row
+node2_loss holds the plan's budget of 1.1 uS at every corner. Run: `sim node2 at
+tt,ss,ff` before the bias change (pole1 takes no part); the sign-off run's figures are in
+doc/datasheet.md.
 
-| corner | loss uS, quieter unit | node capacitance pF | loss uS before it |
+| corner | loss at code 0, uS | loss at code 15, uS | node capacitance pF |
 |---|---:|---:|---:|
-| tt | 0.444 | 10.45 | 0.455 |
-| ss | 0.434 | 11.67 | 0.444 |
-| ff | 0.489 | 9.29 | 0.498 |
+| tt | 0.374 | 0.536 | 10.45 |
+| ss | 0.359 | 0.524 | 11.67 |
+| ff | 0.412 | 0.712 | 9.30 |
 
-The loss is well under the plan's 1.1 uS. It holds the CMFB sense pair (0.250 uS at tt,
-from a scratch copy with the sense resistors ten times longer, which left 0.229 uS) and
-the outputs of the three cells that drive node 2I (22 units of the quieter unit, about
-9 nS a unit, and 20 units before it). At code 15 when hot the loss is higher: the review
-of the quieter unit read 1.19 uS at ss, 85 C, 1.7 V (design review U2). It
-leaves out the gates of the cells in pole1 and pole3 that read node 2, the wire load of
-node 2 (41 fF, no loss), mismatch, and any real part that the cells' excess phase puts
-on node 2 through the gmx and ladder loops, since the nodes that close those loops are
-held. The bench runs at code 8 at every corner, without a search. It has no row, and
-`signoff run` does not run a bench that no row uses (it lists node2 as not run), so the
-figure comes from `sim node2` only.
+The loss holds the CMFB sense pair (0.250 uS at tt, from a scratch copy with the sense
+resistors ten times longer, which left 0.229 uS) and the outputs of the three cells that
+drive node 2I. When hot at 1.7 V and code 15 the loss is higher: the review of the quieter
+unit read 1.19 uS at ss, 85 C, 1.7 V (design review U2), a case no sign-off corner
+reaches. The bench leaves out the gates of the cells in pole1 and pole3 that read node 2,
+the wire load of node 2 (41 fF, no loss), mismatch, and any real part that the cells'
+excess phase puts on node 2 through the gmx and ladder loops, since the nodes that close
+those loops are held.
 
 ## Noise over temperature
 
