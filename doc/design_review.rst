@@ -90,8 +90,9 @@ The plan was reviewed by reading, before any circuit existed (R1 to R11).
      - fc 0.75 MHz, one 2 MOhm sense pair per node, input-driven cascodes and
        cascoded loads.
      - ac ripple at tt (CI). Row node2_loss at every corner (CI), the worse of
-       codes 0 and 15 against the 1.1 uS budget: 0.536, 0.524 and 0.712 uS at tt,
-       ss and ff before the bias change (``sim node2 at tt,ss,ff``).
+       codes 0 and 15 against the 1.1 uS budget: 0.533 and 0.525 uS at tt and ss,
+       1.825 uS at ff, code 15 (0.412 uS at code 0, which ff searches), listed in
+       signoff/pending (doc/corners.md).
    * - R11: a trim search that silently ran at the wrong temperature would pass the
        held-code row untested.
      - medium

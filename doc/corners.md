@@ -354,15 +354,20 @@ The node2 bench (benches/node2.sp) holds pole2 alone on the real bias block, at 
 and then at code 15 in one run. Node 1, node 3 and node 2Q are held at v(vcm) by
 controlled sources, and a differential AC current drives node 2I. The real part of I/V
 at 2 MHz is the node's loss conductance, and node2_loss_us is the worse code. Its row
-node2_loss holds the plan's budget of 1.1 uS at every corner. Run: `sim node2 at
-tt,ss,ff` before the bias change (pole1 takes no part); the sign-off run's figures are in
-doc/datasheet.md.
+node2_loss holds it to the plan's budget of 1.1 uS at every corner. Runs: `sim node2 at
+tt,ss,ff` before the bias change and the sign-off run (.ci/run) after it (pole1 takes no
+part).
 
-| corner | loss at code 0, uS | loss at code 15, uS | node capacitance pF |
-|---|---:|---:|---:|
-| tt | 0.374 | 0.536 | 10.45 |
-| ss | 0.359 | 0.524 | 11.67 |
-| ff | 0.412 | 0.712 | 9.30 |
+| corner | code 0, before, uS | code 15, before, uS | code 0, uS | code 15, uS | node capacitance pF |
+|---|---:|---:|---:|---:|---:|
+| tt | 0.374 | 0.536 | 0.373 | 0.533 | 10.45 |
+| ss | 0.359 | 0.524 | 0.360 | 0.525 | 11.67 |
+| ff | 0.412 | 0.712 | 0.412 | **1.825** | 9.39 |
+
+The row misses at ff, code 15 and is listed in signoff/pending. The reference resistor no
+longer reads 3.5 % high with ff devices, so code 15 there carries more current and puts
+vcm near 1.46 V, and the load cascodes of the cells on node 2 lose their room. The trim
+does not reach that case at ff, which searches code 0.
 
 The loss holds the CMFB sense pair (0.250 uS at tt, from a scratch copy with the sense
 resistors ten times longer, which left 0.229 uS) and the outputs of the three cells that

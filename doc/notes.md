@@ -379,9 +379,17 @@ signoff started late because it schedules runs in the order of the locked rows. 
 faults group then waited on the node-2 coupling fault, which ran the same transient again
 (524 s). Saving only the needed nodes does not help: the im3 deck with a save list ran
 45 s against 46 s without, with the same output.
-Fix: the locked rows now list the transients first. Both circuit faults of the filter
-fail the reset bench's row at tt (about 150 s a run against 630 s for tmode); the
-node-2 coupling fault reads 28.65 dB there before the bias change.
+Fix, in part: the locked rows now list the transients first, and both circuit faults of
+the filter fail the reset bench's row at tt (the faults group took 158 s against 526 s;
+the node-2 coupling fault reads 28.76 dB there with the reset code at 6).
+Still open: with the crossings configuration (43 ac runs with pole1 extracted) .ci/run took
+2406 s on 8 cores, the configurations side by side (cbpf 2376 s, crossings 1257 s, pole1
+109 s), against the 30 minutes it aims at. The runs of the rows in signoff/cbpf.toml itself
+(im3 at ss, 85 C, the model at ss, 85 C, reset, node2) start only after every locked row's
+run, so im3 at ss, 85 C ends the spec group 430 s after it starts. The ac bench's runs
+(91 in all, about 65 s each alone, two thirds of it the trim search) are most of the
+work; the light extraction of pole1 is the planned cut (ac at tt 63 s extracted against
+11 s on the schematic).
 
 ## Reference resistor followed the transistor corner
 Symptom: at 27 C and 1.8 V with nominal R and C, Gm per unit at code 8 read +3.2 % at ss
