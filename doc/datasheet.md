@@ -22,7 +22,7 @@ control logic's RTL and routed netlist.
 |---|---|---|
 | inip, inin, inqp, inqn | in | I and Q inputs, biased at v(vcm) by the driving stage, up to 200 mV peak differential |
 | outip, outin, outqp, outqn | out | I and Q outputs, about 0.6 V below vcm, for 1 pF a pin |
-| vcm | out | common-mode level for the driving stage (1.03 V at tt, code 8) |
+| vcm | out | common-mode level for the driving stage (1.01 V at tt, code 6) |
 | en | in | 1 = on; a rising edge restarts the bias |
 | tm | in | 1 = test mode: the Q input polarity is swapped |
 | trim0..trim3 | in | centre-frequency trim code, trim3 the most significant bit |
@@ -35,7 +35,7 @@ The control pins are normally driven by fctl (logic/fctl.sv) from the system clo
 | clk | in | system clock, 16 MHz |
 | rst_n | in | asynchronous reset, active low; outputs take their reset values at its falling edge |
 | en_i, tm_i, trim_i[3:0] | in | asynchronous requests, each through a two-flop synchroniser |
-| en_o, tm_o, trim_o[3:0] | out | to the filter's en, tm and trim pins; reset values 0, 0 and code 8 |
+| en_o, tm_o, trim_o[3:0] | out | to the filter's en, tm and trim pins; reset values 0, 0 and code 6 |
 | ready_o | out | 1 when the bias has started and the last change has settled |
 
 ## Operating conditions
@@ -62,30 +62,30 @@ taken from the outputs while ready_o is low are not specified.
 ## Trim
 
 The centre frequency is set by a 4-bit code that scales the tail current of every
-cell. Code 8 is the reset code. In production, you search the code at 27 C and 1.8 V
+cell. Code 6 is the reset code. In production, you search the code at 27 C and 1.8 V
 (a binary search of four or five steps converges) and store it, and the filter then
 holds the centre within the specification's limits over temperature and supply. The
 table gives the Gm per unit (`make gmcode`, tt, 27 C) and the centre frequency that it
-implies from the sign-off run's centre at code 8.
+implies from the sign-off run's centre at code 6.
 
 | code | unit tail current (uA) | Gm per unit (uS) | centre at tt (MHz) |
 |---:|---:|---:|---:|
-| 0 | 1.499 | 6.093 | 1.463 |
-| 1 | 1.615 | 6.331 | 1.520 |
-| 2 | 1.740 | 6.575 | 1.579 |
-| 3 | 1.874 | 6.828 | 1.640 |
-| 4 | 2.019 | 7.091 | 1.703 |
-| 5 | 2.176 | 7.361 | 1.768 |
-| 6 | 2.344 | 7.640 | 1.835 |
-| 7 | 2.525 | 7.929 | 1.904 |
-| 8 | 2.716 | 8.222 | 1.974 |
-| 9 | 2.927 | 8.532 | 2.049 |
-| 10 | 3.153 | 8.852 | 2.126 |
-| 11 | 3.398 | 9.184 | 2.206 |
-| 12 | 3.662 | 9.530 | 2.289 |
-| 13 | 3.947 | 9.886 | 2.374 |
-| 14 | 4.252 | 10.255 | 2.463 |
-| 15 | 4.583 | 10.637 | 2.554 |
+| 0 | 1.561 | 6.223 | 1.494 |
+| 1 | 1.682 | 6.464 | 1.552 |
+| 2 | 1.811 | 6.713 | 1.612 |
+| 3 | 1.951 | 6.971 | 1.674 |
+| 4 | 2.103 | 7.238 | 1.738 |
+| 5 | 2.265 | 7.513 | 1.804 |
+| 6 | 2.440 | 7.797 | 1.872 |
+| 7 | 2.629 | 8.092 | 1.943 |
+| 8 | 2.829 | 8.391 | 2.015 |
+| 9 | 3.048 | 8.707 | 2.091 |
+| 10 | 3.284 | 9.033 | 2.169 |
+| 11 | 3.539 | 9.372 | 2.251 |
+| 12 | 3.814 | 9.724 | 2.335 |
+| 13 | 4.111 | 10.087 | 2.422 |
+| 14 | 4.429 | 10.462 | 2.512 |
+| 15 | 4.774 | 10.851 | 2.606 |
 
 ## Test mode
 
@@ -108,30 +108,32 @@ names its corner, temperature and supply, or its mismatch sample.
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.447 dB | 40.706 dB (ss sample 3) | met | transistors, pole1 extracted |
-| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.4803 dB | 0.4803 dB (tt) | met | transistors, pole1 extracted |
-| Centre-frequency error before trim (reset code) | -30 to 30 % | -1.276 % | 23.63 % (ff) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | -1.276 % | -1.276 % (tt temp=27 vdd=1.8) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -3.888 % | -3.956 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
-| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -25.349 dBc | -21.822 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
-| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 111.374 uVrms (ss temp=85) | met | transistors, pole1 extracted |
-| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 64 deg | 62.18 deg (ss) | met | transistors, pole1 extracted |
-| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 67.32 deg | 66.79 deg (ff) | met | transistors, pole1 extracted |
-| Bias start-up from zero after the supply ramp (fast and slow) and after en, worst | <= 20 us | 2.865 us | 5.178 us (ss) | met | transistors |
-| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.0486 mW | 2.0486 mW (tt) | met | transistors, pole1 extracted |
-| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.217 dB | 41.191 dB (ff) | met | transistors, pole1 extracted |
-| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 44.094 dB | 44.094 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
-| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.1777 dB | 0.2015 dB (ff) | met | model, from block runs (pole1 extracted) |
-| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 40.006 dB | 39.425 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
+| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 43.812 dB | 43.812 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
+| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.999 dB | 41.523 dB (ff) | met | transistors, pole1 extracted |
+| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1333 mW | 2.1333 mW (tt) | met | transistors, pole1 extracted |
+| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.252 dBc | -21.638 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
+| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 111.766 uVrms (ss temp=85) | met | transistors, pole1 extracted |
+| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 64.62 deg | 62.07 deg (ss) | met | transistors, pole1 extracted |
+| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 67.49 deg | 67.11 deg (ff) | met | transistors, pole1 extracted |
+| Bias start-up from zero after the supply ramp (fast and slow) and after en, worst | <= 20 us | 4.551 us | 12.583 us (ss) | met | transistors |
+| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.414 dB | 40.703 dB (ss sample 3) | met | transistors, pole1 extracted |
+| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.5978 dB | 0.5978 dB (tt) | met | transistors, pole1 extracted |
+| Centre-frequency error before trim (reset code) | -30 to 30 % | -6.38 % | -27.44 % (ss) | met | transistors, pole1 extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | 0.751 % | -1.518 % (ff temp=27 vdd=1.8) | met | transistors, pole1 extracted |
+| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -1.908 % | -4.456 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
+| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.0057 dB | 0.0218 dB (ss) | met | model, from block runs (pole1 extracted) |
+| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 39.972 dB | 39.186 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
 | Control logic: self-checking bench against its reference model, failures | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic: outputs unknown after reset, in Icarus | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic through the stock OpenROAD flow: routing DRC and antenna violations | <= 0 | 0 | 0 (tt) | met | routed netlist, OpenSTA |
-| Worst setup slack at the slow corner, 5% derate | >= 0 ns | 4.3934 ns | 4.3934 ns (tt) | met | routed netlist, OpenSTA |
-| Worst hold slack at the slow corner, 5% derate | >= 0 ns | 0.8709 ns | 0.8709 ns (tt) | met | routed netlist, OpenSTA |
-| Worst setup slack at the fast corner, 5% derate | >= 0 ns | 4.8117 ns | 4.8117 ns (tt) | met | routed netlist, OpenSTA |
-| Worst hold slack at the fast corner, 5% derate | >= 0 ns | 0.0979 ns | 0.0979 ns (tt) | met | routed netlist, OpenSTA |
-| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -31.506 dBc (ss temp=85) | met | transistors, pole1 extracted |
-| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.088 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
+| Worst setup slack at the slow corner, 5% derate | >= 0 ns | 4.3934 ns | 4.3934 ns (slow) | met | routed netlist, OpenSTA |
+| Worst hold slack at the slow corner, 5% derate | >= 0 ns | 0.9795 ns | 0.9795 ns (slow) | met | routed netlist, OpenSTA |
+| Worst setup slack at the fast corner, 5% derate | >= 0 ns | 4.8117 ns | 4.8117 ns (fast) | met | routed netlist, OpenSTA |
+| Worst hold slack at the fast corner, 5% derate | >= 0 ns | 0.1152 ns | 0.1152 ns (fast) | met | routed netlist, OpenSTA |
+| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -31.459 dBc (ss temp=85) | met | transistors, pole1 extracted |
+| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0478 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
+| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.989 dB | 44.989 dB (tt) | met | reset |
+| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.533463 uS | 1.82531 uS (ff) | **missed**, pending | node2 |
 
 The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
 (ac bench after trim, transistors with pole1 extracted), is the gain of the ladder at
@@ -139,15 +141,15 @@ its node scale of 11/12 less the output buffers' body effect:
 
 | corner | searched code | gain at 2 MHz (dB) |
 |---|---:|---:|
-| tt | 8 | -1.84 |
+| tt | 8 | -1.85 |
 | ss | 14 | -1.87 |
-| ff | 2 | -1.85 |
+| ff | 0 | -1.82 |
 
 The first pole section alone, from its extracted layout (SIGNOFF PASS):
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -1.755 % | 22.5695 % (ff) | met | pole1 extracted alone |
+| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.814 % | -27.604 % (ss) | met | pole1 extracted alone |
 
 Rows marked pending miss after three recorded attempts, and their reasons are listed
 in signoff/pending. A stretch row gates nothing. The sign-off verdict of the filter is
@@ -174,26 +176,26 @@ Its figures beside the transistor benches of the same sign-off run:
 
 | corner | code | centre gain, model / transistors (dB) | IM3, model / im3 bench (dBc) | input noise, model / noise bench (uVrms) | image rejection, model nominal / worst of 1000 draws (dB) |
 |---|---:|---|---|---|---|
-| tt | 8 | -1.67 / -1.85 | -26.0 / -25.3 | 94.0 / not run | 44.2 / 40.0 |
-| ss | 14 | -1.70 / -1.87 | -22.7 / -21.8 | 75.7 / not run | 43.9 / 39.4 |
-| ff | 2 | -1.65 / -1.85 | -28.4 / -27.9 | 109.9 / not run | 44.1 / 40.5 |
-| ss temp=85 | 14 | -2.55 / -2.64 | -34.1 / -31.5 | 104.4 / 111.4 | 44.4 / 41.2 |
+| tt | 8 | -1.84 / -1.84 | -27.1 / -26.3 | 94.3 / not run | 43.5 / 40.0 |
+| ss | 14 | -1.85 / -1.88 | -22.8 / -21.6 | 76.8 / not run | 43.6 / 39.2 |
+| ff | 0 | -1.84 / -1.84 | -27.6 / -26.6 | 113.6 / not run | 43.9 / 40.1 |
+| ss temp=85 | 14 | -2.58 / -2.53 | -34.1 / -31.5 | 106.4 / 111.8 | 44.1 / 40.9 |
 
 Each cell group's share of the input noise, and the IM3 it would give alone (the
 groups add coherently):
 
 | cell group | noise share tt (%) | IM3 alone tt (dBc) | noise share ss (%) | IM3 alone ss (dBc) | noise share ff (%) | IM3 alone ff (dBc) | noise share ss temp=85 (%) | IM3 alone ss temp=85 (dBc) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| input | 6.4 | -41.5 | 6.4 | -37.9 | 6.5 | -43.6 | 6.2 | -50.1 |
-| node1 from2 | 3.5 | -48.2 | 3.5 | -44.7 | 3.5 | -50.3 | 3.4 | -56.8 |
-| node1 gmx | 9.3 | -40.3 | 9.3 | -36.8 | 9.4 | -42.6 | 9.0 | -48.8 |
-| node1 termination | 3.5 | -48.9 | 3.5 | -45.3 | 3.5 | -51.1 | 3.4 | -57.3 |
-| node2 from1 | 7.8 | -48.2 | 7.8 | -44.8 | 7.8 | -50.5 | 7.8 | -56.3 |
-| node2 from3 | 7.8 | -47.3 | 7.8 | -44.0 | 7.8 | -49.4 | 7.8 | -56.0 |
-| node2 gmx | 41.8 | -33.0 | 41.7 | -29.7 | 41.9 | -35.2 | 41.6 | -41.2 |
-| node3 from2 | 4.2 | -47.9 | 4.3 | -44.6 | 4.2 | -50.5 | 4.5 | -55.7 |
-| node3 gmx | 11.3 | -39.2 | 11.4 | -35.9 | 11.1 | -41.6 | 11.9 | -47.4 |
-| node3 termination | 4.2 | -47.7 | 4.3 | -44.4 | 4.2 | -50.1 | 4.5 | -55.9 |
+| input | 6.3 | -42.0 | 6.2 | -37.9 | 6.2 | -43.2 | 6.0 | -50.1 |
+| node1 from2 | 3.4 | -49.1 | 3.4 | -45.0 | 3.4 | -50.1 | 3.2 | -57.1 |
+| node1 gmx | 9.1 | -41.1 | 9.1 | -36.9 | 9.0 | -42.1 | 8.7 | -49.0 |
+| node1 termination | 3.4 | -49.6 | 3.4 | -45.4 | 3.4 | -50.6 | 3.2 | -57.5 |
+| node2 from1 | 7.9 | -49.0 | 7.9 | -44.7 | 7.9 | -49.7 | 7.8 | -56.2 |
+| node2 from3 | 7.9 | -48.3 | 7.9 | -44.2 | 7.9 | -49.0 | 7.8 | -56.3 |
+| node2 gmx | 42.1 | -33.9 | 41.9 | -29.8 | 42.1 | -34.6 | 41.8 | -41.3 |
+| node3 from2 | 4.3 | -48.9 | 4.3 | -44.6 | 4.3 | -49.5 | 4.6 | -55.6 |
+| node3 gmx | 11.4 | -40.3 | 11.5 | -36.0 | 11.5 | -40.9 | 12.2 | -47.4 |
+| node3 termination | 4.3 | -48.8 | 4.3 | -44.5 | 4.3 | -49.4 | 4.6 | -56.0 |
 
 ## Planted faults
 
@@ -204,8 +206,8 @@ sign-off run, which must see the named check fail.
 |---|---|---|---|
 | bias_startup_gate | cbpf | spec:startup | caught |
 | fctl_trim_unagreed | cbpf | spec:ctrl_bench | caught |
-| pole2_from1_q_short | cbpf | spec:test_mode | caught |
-| xbar_q_crossed | cbpf | spec:channel | **not caught**, pending |
+| pole2_from1_q_short | cbpf | spec:channel_reset | caught |
+| xbar_q_crossed | cbpf | spec:channel_reset | caught |
 | pole1_gmx_q_crossed | pole1 | lvs | caught |
 
 ## Quadrature response
