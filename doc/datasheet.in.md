@@ -100,6 +100,14 @@ The first pole section alone, from its extracted layout (@POLE1_VERDICT@):
 
 @POLE1@
 
+The centre frequency at the crossings of passives against transistors
+(signoff/crossings.toml, @CROSSINGS_VERDICT@): ss devices with low R and C at -40 C and
+1.7 V (ss_cold_rc_low) and 1.9 V (ss_cold_rc_low_1v9), and ff devices with high R and C
+at 85 C and 1.7 V (ff_hot_1v7_rc_high). These runs have no tt corner, so their typical
+column reads "not judged here".
+
+@CROSSINGS@
+
 Rows marked pending miss after three recorded attempts, and their reasons are listed
 in signoff/pending. A stretch row gates nothing. The sign-off verdict of the filter is
 @VERDICT@.

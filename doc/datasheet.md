@@ -132,8 +132,8 @@ names its corner, temperature and supply, or its mismatch sample.
 | Worst hold slack at the fast corner, 5% derate | >= 0 ns | 0.1152 ns | 0.1152 ns (fast) | met | routed netlist, OpenSTA |
 | In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -31.459 dBc (ss temp=85) | met | transistors, pole1 extracted |
 | Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0478 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
-| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.989 dB | 44.989 dB (tt) | met | reset |
-| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.533463 uS | 1.82531 uS (ff) | **missed**, pending | node2 |
+| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.989 dB | 44.989 dB (tt) | met | transistors, pole1 extracted |
+| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.533463 uS | 1.82531 uS (ff) | **missed**, pending | transistors, pole2 and the bias alone |
 
 The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
 (ac bench after trim, transistors with pole1 extracted), is the gain of the ladder at
@@ -150,6 +150,18 @@ The first pole section alone, from its extracted layout (SIGNOFF PASS):
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
 | Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.814 % | -27.604 % (ss) | met | pole1 extracted alone |
+
+The centre frequency at the crossings of passives against transistors
+(signoff/crossings.toml, SIGNOFF PASS): ss devices with low R and C at -40 C and
+1.7 V (ss_cold_rc_low) and 1.9 V (ss_cold_rc_low_1v9), and ff devices with high R and C
+at 85 C and 1.7 V (ff_hot_1v7_rc_high). These runs have no tt corner, so their typical
+column reads "not judged here".
+
+| row | limit | typical (tt) | worst (where) | status | simulated on |
+|---|---|---|---|---|---|
+| Centre-frequency error before trim (reset code), at the crossings | -30 to 30 % | not judged here | -28.385 % (ff_hot_1v7_rc_high) | met | transistors, pole1 extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V, at the crossings, mismatch | -2.5 to 2.5 % | not judged here | 2.072 % (ss_cold_rc_low temp=27 vdd=1.8 sample 9) | met | transistors, pole1 extracted |
+| Centre-frequency error with the 27 C code held, at the crossing's own temperature and supply, mismatch | -7 to 7 % | not judged here | -5.468 % (ff_hot_1v7_rc_high sample 1) | met | transistors, pole1 extracted |
 
 Rows marked pending miss after three recorded attempts, and their reasons are listed
 in signoff/pending. A stretch row gates nothing. The sign-off verdict of the filter is
