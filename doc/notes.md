@@ -415,3 +415,13 @@ Cause: ref_gate_p slews for about 6 us instead of 1.5, the kick holds the core a
 fine stage's gate to slew at that current. A four times wider kick switch gave 16.97 us,
 and a stronger kick sense device (XMsd) held the core off longer (22 to 40 us).
 Fix: units of w=6 l=3: 12.6 us at ss at the reset code and 14.4 us at code 0.
+
+## Node-2 loss at ff, code 15 (open)
+Symptom: the row node2_loss read 1.83 uS at ff (85 C, 1.9 V, low R and C) at code 15,
+against the plan's 1.1 uS, in the clean-clone sign-off run; 0.71 uS before the bias
+change, and 0.41 uS at code 0, the code that ff searches.
+Cause: with the wide reference resistor, R no longer reads 3.5 % high with ff devices,
+so code 15 there carries more current and puts vcm near 1.46 V; the load cascodes of the
+cells on node 2 lose their room and their output conductance rises (design review U2, V3).
+Fix: none yet; the case is listed in signoff/pending. The mend is the PMOS stack's room
+at the top codes when hot.
