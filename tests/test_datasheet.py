@@ -92,6 +92,32 @@ def test_gain_table_reads_each_corner_and_fails_on_a_missing_or_garbled_run(tmp_
         datasheet.gain_table(tmp_path)
 
 
+def test_held_gain_table_reads_every_condition_and_fails_on_a_missing_or_mixed_run(tmp_path):
+    conditions = datasheet.HELD
+    ripple = {"tt": [0.48, 0.61, 0.52, 1.02, 0.77], "ss": [0.55, 0.50, 0.53, 0.71, 0.66],
+              "ff": [0.66, 0.80, 0.75, 0.58, 0.49]}
+    codes = {"tt": 6, "ss": 14, "ff": 2}
+    for corner, values in ripple.items():
+        for (temp, vdd), value in zip(conditions, values):
+            folder = tmp_path / "spec" / "ac" / f"{corner}_temp_{temp}_vdd_{vdd}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"code = {codes[corner]}\nripple_db = {value}\n")
+    lines = datasheet.held_gain_table(tmp_path).splitlines()
+    assert lines[2] == "| tt | 6 | 0.48 | 0.61 | 0.52 | 1.02 | 0.77 | 1.02 |"
+    # the worst is the largest wherever it sits
+    assert lines[4] == "| ff | 2 | 0.66 | 0.80 | 0.75 | 0.58 | 0.49 | 0.80 |"
+    mixed = tmp_path / "spec" / "ac" / "ss_temp_85_vdd_1.9" / "command.log"
+    mixed.write_text("code = 13\nripple_db = 0.66\n")
+    with pytest.raises(datasheet.DatasheetError, match="different codes"):
+        datasheet.held_gain_table(tmp_path)
+    mixed.write_text("code = 14\n")
+    with pytest.raises(datasheet.DatasheetError, match="ripple_db"):
+        datasheet.held_gain_table(tmp_path)
+    mixed.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.held_gain_table(tmp_path)
+
+
 FLOW_ROWS = [{"name": f"{kind}_{corner}", "figure": f"flow.{kind}_slack_{corner}_ns", "min": 0, "unit": "ns",
               "about": f"{kind} {corner}"} for corner in ("slow", "fast") for kind in ("setup", "hold")]
 

@@ -245,7 +245,7 @@ def test_planted_coupling_fault_moves_the_model(tmp_path):
 
 
 def test_whatif_needs_a_model_run(tmp_path):
-    spec = importlib.util.spec_from_file_location("whatif", ROOT / "model" / "whatif.py")
+    spec = importlib.util.spec_from_file_location("whatif", ROOT / "sizing" / "whatif.py")
     whatif = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(whatif)
     with pytest.raises(cbpf.ModelError, match="missing"):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_whatif():
-    spec = importlib.util.spec_from_file_location("whatif", ROOT / "model" / "whatif.py")
+    spec = importlib.util.spec_from_file_location("whatif", ROOT / "sizing" / "whatif.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -194,6 +194,32 @@ def gain_table(run):
     return "\n".join(lines)
 
 
+# the held-code row's conditions, with the 27 C run that searched the code first
+HELD = (("27", "1.8"), ("-40", "1.7"), ("-40", "1.9"), ("85", "1.7"), ("85", "1.9"))
+
+
+def held_gain_table(run):
+    """Gain variation over 1.5 to 2.5 MHz with the 27 C code held, each corner and condition,
+    from the ac bench's nominal runs of the f0 rows (no mismatch)"""
+    head = " | ".join(f"{t} C, {v} V" for t, v in HELD)
+    lines = [f"| corner | code | {head} | worst |", "|---|---:|" + "---:|" * (len(HELD) + 1)]
+    for corner in CORNERS:
+        cells, codes = [], set()
+        for temp, vdd in HELD:
+            folder = f"{corner}_temp_{temp}_vdd_{vdd}"
+            figures = bench_figures(run, "ac", folder)
+            for name in ("code", "ripple_db"):
+                if name not in figures:
+                    raise DatasheetError(f"the ac run {folder} in {run} prints no {name}")
+            codes.add(figures["code"])
+            cells.append(figures["ripple_db"])
+        if len(codes) != 1:
+            raise DatasheetError(f"the ac runs at {corner} hold different codes: {sorted(codes)}")
+        lines.append(f"| {corner} | {codes.pop():.0f} | " + " | ".join(f"{c:.2f}" for c in cells)
+                     + f" | {max(cells):.2f} |")
+    return "\n".join(lines)
+
+
 MODEL_RUNS = (("tt", "tt", "im3", None), ("ss", "ss", "im3", None), ("ff", "ff", "im3", None),
               ("ss_temp_85*", "ss temp=85", "im3_ss_hot", "noise"))
 
@@ -372,6 +398,7 @@ def main():
         "MODEL": model_table(run, values),
         "SHARES": shares_table(run),
         "GAIN": gain_table(run),
+        "HELD_GAIN": held_gain_table(run),
         "TRIM": trim_table((ROOT / "doc" / "gmcode_tt.md").read_text(), dict(values["f0_pretrim"])["tt"],
                            filterbench.RESET_CODE),
         "VERDICT": f"SIGNOFF {report['verdict']}",

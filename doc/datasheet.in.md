@@ -96,6 +96,13 @@ its node scale of 11/12 less the output buffers' body effect:
 
 @GAIN@
 
+The gain variation across 1.5 to 2.5 MHz (dB) with the code searched at 27 C and 1.8 V
+held, at each corner and condition of the held-code row (ac bench, transistors with
+pole1 extracted, no mismatch). The specification binds it at typical after trim, 27 C;
+the other columns show how far the band's shape moves as f0 drifts with the code held:
+
+@HELD_GAIN@
+
 The first pole section alone, from its extracted layout (@POLE1_VERDICT@):
 
 @POLE1@
