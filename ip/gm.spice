@@ -27,13 +27,19 @@ XM6 s vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={units} mult={units} ad=0.58
 * loads on the node's cmfb line, degenerated
 * The load's drop from vdd is that of a plain w=8 l=2 load less 20 mV, which goes to
 * the cascode. At w=16 l=1 (the same gate area) |Vdsat| is 0.115 V at 4.6 uA (ss, 85 C)
-* against 0.19 V, and the freed volts sit on 11 kOhm in the source (gm R about 0.8):
+* against 0.19 V, and the freed volts sit on 11.9 kOhm in the source (gm R about 0.8):
 * the load's noise current at 2 MHz is about a fifth lower at the same margin.
 XM7 lp cmfb lsp vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m={units} mult={units} ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM8 ln cmfb lsn vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m={units} mult={units} ad=4.64 as=4.64 pd=32.58 ps=32.58
-* drawn over the load n-well, so the body is vdd
-XRL7 vdd lsp vdd sky130_fd_pr__res_high_po w=0.35 l=11 m={units} mult={units}
-XRL8 vdd lsn vdd sky130_fd_pr__res_high_po w=0.35 l=11 m={units} mult={units}
+* 11.9 kOhm, drawn as three strips in series over the load n-well (body vdd): three
+* keep the unit's row short and put the ends on opposite sides. Each strip adds about
+* 0.96 kOhm of heads to its body, so 3.02 um strips give the 11.9 kOhm of one l=11.
+XRL7a vdd rl7a vdd sky130_fd_pr__res_high_po w=0.35 l=3.02 m={units} mult={units}
+XRL7b rl7a rl7b vdd sky130_fd_pr__res_high_po w=0.35 l=3.02 m={units} mult={units}
+XRL7c rl7b lsp vdd sky130_fd_pr__res_high_po w=0.35 l=3.02 m={units} mult={units}
+XRL8a vdd rl8a vdd sky130_fd_pr__res_high_po w=0.35 l=3.02 m={units} mult={units}
+XRL8b rl8a rl8b vdd sky130_fd_pr__res_high_po w=0.35 l=3.02 m={units} mult={units}
+XRL8c rl8b lsn vdd sky130_fd_pr__res_high_po w=0.35 l=3.02 m={units} mult={units}
 
 * load cascodes
 * Short and wide for |Vdsat| 0.14 V at 7 uA. The gate area, and so the load

@@ -27,7 +27,7 @@ SUM_TOL = 1e-3
 CELL = r"\.x(?:g[iq][12x]|vi[iq])\."
 GROUPS = [
     ("gm cell loads", CELL + r"xm[78]$"),
-    ("gm cell load resistors", CELL + r"xrl[78]$"),
+    ("gm cell load resistors", CELL + r"xrl[78][abc]$"),  # three strips each
     ("gm cell load cascodes", CELL + r"xm(?:9|10)$"),
     ("gm cell input-driven cascodes", CELL + r"xm1[12]$"),
     ("gm cell pairs", CELL + r"xm[12]$"),

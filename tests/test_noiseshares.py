@@ -21,7 +21,7 @@ def flat_gains(count, gain_i=1.0, gain_q=0.0):
 def test_raw_file_read_by_name():
     vectors = spice.read_raw(CASES / "noise_components_raw.txt")
     assert list(vectors["frequency"]) == [1.4e6, 2.0e6, 2.6e6]
-    assert vectors["onoise_r.xdut.xcore.xpole2.xgix.xrl7.rhead"][1] == pytest.approx(1e-8)
+    assert vectors["onoise_r.xdut.xcore.xpole2.xgix.xrl7b.rhead"][1] == pytest.approx(1e-8)
     assert len(vectors) == 10
 
 
@@ -35,9 +35,9 @@ def test_garbled_or_missing_raw_file_fails():
 def test_device_of_takes_totals_and_leaves_parts():
     assert noiseshares.device_of("onoise.m.x.xgix.xm1.msky130_fd_pr__nfet_01v8_lvt") == "x.xgix.xm1"
     assert noiseshares.device_of("onoise.m.x.xgix.xm1.msky130_fd_pr__nfet_01v8_lvt.id") is None
-    assert noiseshares.device_of("onoise_r.x.xgix.xrl7.rbody") == "x.xgix.xrl7"
-    assert noiseshares.device_of("onoise_r.x.xgix.xrl7.rhead") == "x.xgix.xrl7"
-    assert noiseshares.device_of("onoise_r.x.xgix.xrl7.rbody_thermal") is None
+    assert noiseshares.device_of("onoise_r.x.xgix.xrl7b.rbody") == "x.xgix.xrl7b"
+    assert noiseshares.device_of("onoise_r.x.xgix.xrl7b.rhead") == "x.xgix.xrl7b"
+    assert noiseshares.device_of("onoise_r.x.xgix.xrl7b.rbody_thermal") is None
     assert noiseshares.device_of("onoise_rtm") == "rtm"
     assert noiseshares.device_of("onoise_rtm_1overf") is None
     assert noiseshares.device_of("onoise_spectrum") is None
@@ -47,7 +47,9 @@ def test_groups_by_instance_path():
     group = noiseshares.group_of
     assert group("xdut.xcore.xpole2.xgix.xm1") == "gm cell pairs"
     assert group("xdut.xcore.xpole2.xgix.xm11") == "gm cell input-driven cascodes"
-    assert group("xdut.xcore.xvii.xrl8") == "gm cell load resistors"
+    assert group("xdut.xcore.xvii.xrl8c") == "gm cell load resistors"
+    assert group("xdut.xcore.xpole3.xgq2.xrl7a") == "gm cell load resistors"
+    assert group("xdut.xcore.xvii.xrl8") == "other"
     assert group("xdut.xcore.xpole1.xcmi.xpd") == "CMFB amplifiers"
     assert group("xdut.xcore.xbufqn.xm1") == "output buffers"
     assert group("xdut.xcore.xnew.xm1") == "other"
