@@ -48,24 +48,40 @@ signoff: layout
 datasheet: $(VENV_STAMP)
 	$(PYTHON) tools/datasheet.py
 
-# pole1 drawn by its gdstk script, with a picture for the docs; the GDS alone is drawn where missing
+# pole1 drawn by its gdstk script, with a picture for the docs; the GDS alone is drawn where missing.
+# Then the netlist the filter benches simulate (the cell's extracted key): Magic's extraction
+# with the parallel units merged. Magic's comes from a copy of the configuration without that
+# key, since with it signoff extract writes the light netlist back. A layout that does not match
+# its schematic is still drawn (signoff's lvs judges it) and gets no light netlist.
+LIGHT := build/light/pole1.spice
+define light_netlist
+	rm -f $(LIGHT)
+	mkdir -p build/light
+	sed '/^extracted *=/d' signoff/pole1.toml > build/light/pole1.toml
+	if signoff extract build/light/pole1.toml pole1 --out build/light/extract --to build/light/magic; then \
+	  $(PYTHON) tools/lightnet.py build/light/magic/pole1.spice $(LIGHT); \
+	else echo "no $(LIGHT): signoff extract refused the layout"; fi
+endef
+
 layout: $(VENV_STAMP)
 	$(PYTHON) layout/pole1.py $(GDS) doc/img/pole1_layout.png
+	$(light_netlist)
 
-$(GDS): layout/pole1.py $(VENV_STAMP)
+$(GDS) $(LIGHT) &: layout/pole1.py layout/section.py tools/lightnet.py $(VENV_STAMP)
 	$(PYTHON) layout/pole1.py $(GDS) build/gds/pole1_layout.png
+	$(light_netlist)
 
 # node scales and unit counts tried on the model, corrected by the noise and im3 benches
 # signoff sim exits 1 on a missed row (noise and IM3 today), so whatif checks each run's figures itself
 WHATIF_OUT ?= build/whatif
-whatif: $(VENV_STAMP) $(GDS)
+whatif: $(VENV_STAMP) $(LIGHT)
 	-signoff sim signoff/cbpf.toml model noise --corner tt,ss --at temp=-40,27,85 -j 3 --out $(WHATIF_OUT)/scale
 	-signoff sim signoff/cbpf.toml im3 --corner ss --at temp=-40,85 -j 2 --out $(WHATIF_OUT)/im3
-	$(PYTHON) model/whatif.py $(WHATIF_OUT)/scale $(WHATIF_OUT)/im3 --g-units 6 12 \
+	$(PYTHON) sizing/whatif.py $(WHATIF_OUT)/scale $(WHATIF_OUT)/im3 --g-units 6 12 \
 	  --out doc/model_scaling.md
 
 # quadrature AC response at tt, plotted (no mismatch samples: the plot shows the nominal run)
-demo: $(VENV_STAMP) $(GDS)
+demo: $(VENV_STAMP) $(LIGHT)
 	signoff sim signoff/cbpf.toml ac --corner tt --samples 0 $(if $(DEMO_JOBS),-j $(DEMO_JOBS))
 	$(PYTHON) tools/plot_ac.py $(DEMO_RUN) doc/img/ac_tt.png
 
@@ -81,9 +97,10 @@ gmcode: $(VENV_STAMP)
 optable: $(VENV_STAMP)
 	$(PYTHON) sizing/optable.py --corner ss ss_hot ff_hot --code 15 15 15
 
-# load currents and margins under 10 mismatch samples, at the searched codes (ss also at 85 C)
+# load currents and margins under 10 mismatch samples, each sample at its own searched code
+# (27 C, 1.8 V, then held): tt, ss at -40 C, and ss and ff at 85 C and 1.7 V
 mismatch: $(VENV_STAMP)
-	$(PYTHON) sizing/optable.py --samples 10 --corner tt ss ss_hot --code 8 14 14
+	$(PYTHON) sizing/optable.py --samples 10 --corner tt ss ss_hot ff_hot --code searched searched searched searched
 
 # each device group's share of the input noise at ss, 85 C, code 14 held (design aid)
 noiseshares: $(VENV_STAMP)

@@ -37,7 +37,9 @@ common-mode feedback loop per node.
 | ip/xbar.spice | four transmission gates and their drivers |
 | ip/fvf.spice | flipped voltage follower output buffer; its loop is brought out on two ports (fbo, fbi) |
 | ip/cbpf.spice | top level with wire loads; cbpf_core brings the feedback loops out for the stability bench |
-| layout/pole1.py | the drawn first pole section (gdstk) |
+| layout/section.py | the drawing of a pole section from its description (gdstk) |
+| layout/pole1.py | the first pole section's description: cells, units, nets, capacitors, resistor strips |
+| tools/lightnet.py | the light netlist of a drawn section: Magic's extraction with the parallel units of a device merged |
 
 ## Pins
 
@@ -147,7 +149,9 @@ run` on every configuration in signoff/, each printing its wall time):
 
     make test
 
-`make layout` draws pole1 into build/gds/pole1.gds and doc/img/pole1_layout.png.
+`make layout` draws pole1 into build/gds/pole1.gds and doc/img/pole1_layout.png, then
+writes the netlist that the filter's benches simulate, build/light/pole1.spice: Magic's
+extraction with the parallel units of each device merged (doc/layout.md).
 `make tables` regenerates the gm/ID tables in sizing/tables, from which the devices are
 sized. The design aids and longer sweeps are make targets, not sign-off rows:
 
@@ -157,7 +161,7 @@ sized. The design aids and longer sweeps are make targets, not sign-off rows:
 | `make whatif` | node scales and unit counts tried on the model of fresh model, noise and im3 bench runs, with the noise and IM3 limits corrected by the benches (doc/model_scaling.md) |
 | `make gmcode` | Gm per unit against trim code for every cell size (doc/gmcode_tt.md) |
 | `make optable` | Vds - Vdsat of every device at code 15 and 1.7 V: ss at -40 and 85 C, ff at 85 C (doc/optable_ss_code15.md, doc/optable_ss_hot_code15.md, doc/optable_ff_hot_code15.md) |
-| `make mismatch` | load currents and margins under 10 mismatch samples at tt and at ss, -40 and 85 C (doc/optable_mismatch.md) |
+| `make mismatch` | load currents and margins under 10 mismatch samples, each at its own searched code, at tt, ss at -40 C and ss and ff at 85 C, 1.7 V (doc/optable_mismatch.md) |
 | `make noiseshares` | each device group's share of the input noise at ss, 85 C with code 14 held, from per-device .noise on the schematic (doc/noise_shares_ss_hot_code14.md) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (doc/corners.md) |
 
@@ -187,7 +191,8 @@ high R and C) and ff (85 C, 1.9 V, low R and C):
 | flow | the control logic through the stock OpenROAD flow on sky130hd: routing and antenna violations, setup and hold slack at the slow and fast corners with a 5 % derate |
 | node2 | pole2 alone, a differential AC current into node 2 I: its loss conductance, the worse of trim codes 0 and 15 |
 
-Every bench of the filter simulates pole1 extracted from its layout (capacitance only).
+Every bench of the filter simulates pole1 extracted from its layout (capacitance only),
+through the light netlist that `make layout` writes (the cell's `extracted` key).
 signoff/pole1.toml (kind analog) judges the drawn section alone: DRC, LVS, extraction
 and its bench pole1, the section's pole frequency on the real bias block.
 signoff/crossings.toml runs the ac bench at the crossings of passives against

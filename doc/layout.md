@@ -1,59 +1,101 @@
 # pole1 layout
 
-The first pole section (ip/pole1.spice) is drawn by layout/pole1.py, a short gdstk
-script, and `make layout` writes build/gds/pole1.gds and doc/img/pole1_layout.png.
-The drawing follows the netlist exactly: 56 gm units (the I and Q copies of the
-source-termination cell, 6 units each, of the cell from node 2, 6 units each, and of
-the imaginary-resistor cell, 16 units each), the two node capacitors of two halves
+The first pole section (ip/pole1.spice) is drawn by a short gdstk script in two
+files: layout/section.py draws a pole section from its description, and
+layout/pole1.py holds pole1's description (`layout/pole1.py GDS PNG`). `make layout`
+writes build/gds/pole1.gds and doc/img/pole1_layout.png. The drawing follows the
+netlist exactly: 56 gm units (the I and Q copies of the source-termination cell,
+6 units each, of the cell from node 2, 6 units each, and of the imaginary-resistor
+cell, 16 units each), the two node capacitors of two halves
 each, and the two common-mode feedback amplifiers with their sense resistors, lead
 capacitors, bypass capacitors and zero resistors. Every device is drawn at the
 netlist's w and l, and the units that the netlist multiplies with m are wired in
 parallel, so LVS merges them into one device each.
 
-The load's w and l, the length of its degeneration resistor and the unit counts of
-the three cells are set once, at the top of the script, in nm:
+The values are set once, in nm: those of the gm unit, which every section shares, at
+the top of layout/section.py, and those of the section in its description:
 
-| value | drawn now | netlist |
-|---|---|---|
-| LOAD_W, LOAD_L | 16000, 1000 | w and l of XM7 and XM8 in ip/gm.spice |
-| LOAD_R | 11000 | l of XRL7 and XRL8 (w = 0.35) |
-| UNITS_TERM, UNITS_NODE2, UNITS_IMAG | 6, 6, 16 | units of XGI1 and XGQ1, XGI2 and XGQ2, XGIX and XGQX in ip/pole1.spice |
+| value | drawn now | where | netlist |
+|---|---|---|---|
+| LOAD_W, LOAD_L | 16000, 1000 | layout/section.py | w and l of XM7 and XM8 in ip/gm.spice |
+| LOAD_STRIP | 3020 | layout/section.py | each of the three strips of XRL7 and XRL8 in ip/gm.spice, and of XRD in ip/pole1.spice (w = 0.35) |
+| SENSE_STRIP | 49250 | layout/pole1.py | each of the forty strips of XRS1 and XRS2 (w = 0.35) |
+| ZERO_STRIP | 9000 | layout/pole1.py | XRZ, one strip (w = 0.35) |
+| units of the pairs | 16, 6, 6 | layout/pole1.py | units of XGIX and XGQX, XGI2 and XGQ2, XGI1 and XGQ1 in ip/pole1.spice |
 
 The drawing takes a load of w from 8 um up and l up to 2.19 um; the script stops
 with a message outside that range. When you change a value, change the netlist to
 match and run the sign-off of signoff/pole1.toml again. The source resistor of each
-CMFB amplifier's output replica (XRD) takes its segments from LOAD_R, but the replica
-itself (XPD, two fingers of w = 8, l = 1) is drawn apart from LOAD_W and LOAD_L.
+CMFB amplifier's output replica (XRD) is drawn from LOAD_STRIP like a load resistor,
+but the replica itself (XPD, two fingers of w = 8, l = 1) is drawn apart from LOAD_W
+and LOAD_L.
+
+## A section's description
+
+What sets one pole section apart from the next is its description, a `Section` of
+layout/section.py; everything else (the gm unit, the rows, the CMFB amplifier, the
+capacitor groups, the trunks, the guard ring) is drawn by the same functions. A
+description holds:
+
+| field | pole1 | what it sets |
+|---|---|---|
+| name | pole1 | the GDS cell, named as the subcircuit |
+| pairs | xgix/xgqx 16, xgi2/xgq2 6, xgi1/xgq1 6 | the cell pairs from the top: I and Q instance, units, and the I and Q nets of inp, inn, outp, outn |
+| node | n1ip n1in, n1qp n1qn | the section's own node: the node and lead capacitors and the CMFB sense sit on it |
+| trunks | vss vdd vbt vbc cmg1i n1ip n1in n2ip n2in, and the Q nets | the met3 trunks out from the axis, I side and Q side; the guard ring follows their count |
+| cmg, cmo | cmg1i cmg1q, cmo1i cmo1q | the CMFB gate lines of the cells, and the CMFB outputs |
+| node_c | 35660 | side of each node-capacitor half |
+| lead_c | 67080 | side of each lead capacitor |
+| sense, zero | SENSE_STRIP, ZERO_STRIP | the strip of the sense resistors (forty each) and of the zero resistor |
+
+pole2 and pole3 are each a file like layout/pole1.py that holds one such
+description and calls `main`, so nothing is copied. From ip/pole2.spice: the pairs
+xgix/xgqx (16 units) from n2qn n2qp and n2ip n2in, xgi2/xgq2 (3) from n3in n3ip and
+n3qn n3qp, xgi1/xgq1 (3) from n1ip n1in and n1qp n1qn, all onto node 2; node n2; the
+trunks vss vdd vbt vbc cmg2i n2ip n2in n1ip n1in n3ip n3in (eleven a side, so the ring
+grows by 2 um a side); cmg2i/q, cmo2i/q; node_c = 40320, lead_c = 59160. From
+ip/pole3.spice: xgix/xgqx (16) from n3qn n3qp and n3ip n3in, xgi2/xgq2 (6) from n3in
+n3ip and n3qn n3qp (the load termination, drawn like pole1's source termination),
+xgi1/xgq1 (6) from n2ip n2in and n2qp n2qn, all onto node 3; node n3; the trunks
+with n3 and n2 (nine a side); cmg3i/q, cmo3i/q; node_c = 40320, lead_c = 59160. Both
+keep pole1's sense and zero strips.
+
+The split from the single script of the first drawing left the GDS unchanged:
+KLayout's XOR, `strmxor build/layout_desc/pole1_before.gds build/layout_desc/pole1_step1.gds`
+(the single script's GDS against that of layout/section.py with the first drawing's
+strips, 3.67 and 50.2 um), reads "No differences found", and the planted fault
+tests/faults/pole1_gmx_q_crossed.patch, applied to either, draws the same GDS too.
 
 ![pole1 layout](img/pole1_layout.png)
 
 ## Floorplan
 
-The section measures 184.7 um by 659.0 um inside its p+ guard ring. It is built about
-a vertical axis: the capacitor groups sit on it, every gm row is centred on it, and
-the Q amplifier mirrors the I amplifier across it. From top to bottom it holds:
+The section measures 184.7 um by 654.2 um with its p+ guard ring (120 800 um2), 4.9 um
+less high than with the first drawing's strips of 3.67 and 50.2 um (659.0 um). It is
+built about a vertical axis: the capacitor groups sit on it, every gm row is centred
+on it, and the Q amplifier mirrors the I amplifier across it. From top to bottom it holds:
 
 | band | height | content |
 |---|---|---|
 | lead capacitors | 138 um | the four lead capacitors (67.08 um) in a 2 x 2 common-centroid group on the axis, with the two zero resistors (l = 9 um) beside it |
 | node capacitors | 78 um | the four node-capacitor halves (35.66 um) in a 2 x 2 common-centroid group on the axis |
-| gm rows | 337 um | six rows of gm units, two a cell pair: imaginary-resistor cells (16 + 16 units, rows 144 um long), cells from node 2 (6 + 6, 64 um), termination cells (6 + 6, 64 um) |
-| CMFB | 86 um | the I amplifier left of the axis and the Q amplifier right of it, each over its two 2 MOhm sense resistors and beside its two 7 um bypass capacitors |
+| gm rows | 333 um | six rows of gm units, two a cell pair: imaginary-resistor cells (16 + 16 units, rows 144 um long), cells from node 2 (6 + 6, 64 um), termination cells (6 + 6, 64 um) |
+| CMFB | 85 um | the I amplifier left of the axis and the Q amplifier right of it, each over its two 2 MOhm sense resistors and beside its two 7 um bypass capacitors |
 
 Each amplifier holds its n-channel devices in one row and its p-channel devices in
 one n-well above it, all of w = 8 um: XPA2 with the four fingers of XPA on one
 diffusion, XPB2 with XPB on the next (l = 0.5), then the two fingers of XPD (l = 1)
-with XPC (l = 0.5), and beside them XRD, three strips of a third of 11 um like a load
+with XPC (l = 0.5), and beside them XRD, three strips of 3.02 um like a load
 resistor's. A short gate beside a vdd stripe has its contact moved over the stripe
 before it, since the met1 of both does not fit between the stripes.
 
 Every gm unit is one column, 8 um wide, drawn by one function, so a changed unit is a
-local edit. A row is 56.15 um from its vss rail to its vdd rail, and grows with the
-load's w and the resistor's length. A column holds, from top to bottom:
+local edit. A row is 55.50 um from its vss rail to its vdd rail, and grows with the
+load's w and the resistor's strip. A column holds, from top to bottom:
 
 | part | devices | well |
 |---|---|---|
-| load resistors | XRL8 on the left, XRL7 on the right (res_high_po w=0.35, l=11), each three strips of 3.67 um at a pitch of 1.33 um, joined head to head in li | n-well band of the row, tied to vdd |
+| load resistors | XRL8 on the left, XRL7 on the right (res_high_po w=0.35), each three strips of 3.02 um at a pitch of 1.33 um, joined head to head in li | n-well band of the row, tied to vdd |
 | loads | XM8 and XM7 (pfet w=16, l=1), one diffusion each, the sources sn and sp on the inner stripes, an n+ tap between them | n-well band |
 | load cascodes | XM10 and XM9 (pfet w=8, l=0.5), one diffusion each, ln and lp on the outer stripes | n-well band, one polygon with the deep n-well's ring |
 | input-driven cascodes | XM11 and XM12 (lvt w=10, l=0.35), each in its own p-well island with its own tap, body tied to its source | deep n-well band of the row; the islands are separated by n-well strips tied to vdd |
@@ -116,8 +158,9 @@ counts met4 over the capm as wiring to the bottom plate besides the capacitor it
 solid plates put 0.70 pF across each node pair in the extracted netlist, against
 0.34 pF with stripes.
 
-The extraction adds 0.35 pF across each node pair, counting coupling to common-mode
-nets a quarter, and the I and Q pairs differ by 3 fF. Counting the coupling to the
+On the first drawing (load strips of 3.67 um, rows 0.65 um higher), the extraction
+added 0.35 pF across each node pair, counting coupling to common-mode
+nets a quarter, and the I and Q pairs differed by 3 fF. Counting the coupling to the
 other node's two sides a quarter as well, as the wanted sideband sees it, the wiring
 comes to 392 fF on node 1I and 395 fF on node 1Q, 11 to 12 fF more than the 31 um
 rows drew (381 and 384 fF): the longer n1p and n1n trunks couple 12 fF more, and the
@@ -125,19 +168,22 @@ rest nets out. The node-capacitor halves are therefore 35.66 um, 6 fF less each
 than 35.7 um, so that MIM and wiring on node 1 add up to what they did before,
 within 1 fF.
 
-The extraction lowers the section's pole frequency against the schematic by 2.9 to
+The extraction lowers the section's pole frequency against the schematic by 2.8 to
 5.5 points of 2 MHz:
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | +2.2 % | -1.8 % |
-| ss | -18.2 % | -21.1 % |
-| ff | +28.0 % | +22.6 % |
+| tt | -3.1 % | -6.9 % |
+| ss | -24.9 % | -27.7 % |
+| ff | +25.1 % | +19.6 % |
 
-These are f0_err_pct of bench pole1 (`signoff sim signoff/pole1.toml pole1 --corner C`,
-with `--schematic` for the first column, and the extracted column from
-`signoff run signoff/pole1.toml`). At tt the schematic with halves of 37.09 um, the
-size that the wiring of the first drawing stood for, reads -1.8 % as well.
+These are f0_err_pct of bench pole1, with the strips of 3.02 and 49.25 um in the
+netlist and the drawing: the schematic column from
+`signoff sim signoff/pole1.toml pole1 --corner tt,ss,ff --schematic --out build/layout_desc/sch`,
+the extracted column from `signoff run signoff/pole1.toml`. The first drawing read
+-6.8, -27.6 and +19.7 % on its own netlist (single resistors of l = 11 and 2008 um),
+whose schematic read -3.1, -24.9 and +25.0 %, so the new strips move the pole by
+about 0.1 point.
 
 ## Guard rings and wells
 
@@ -157,12 +203,102 @@ terminal is vdd.
 
 ## Resistors
 
-The 2 MOhm sense resistors are res_high_po of w = 0.35 um, each drawn as 40 straight
-segments of 50.2 um side by side at a pitch of 0.83 um, joined head to head in li.
-Magic extracts each segment's length as its poly-resistor marker, so no segment is
-bent and LVS merges the 40 in series to l = 2008 um exactly. The zero resistors are
-single segments of 9 um.
+Every resistor is res_high_po of w = 0.35 um, drawn as straight strips side by side
+and joined head to head in li. Magic extracts each strip's length as its
+poly-resistor marker, so no strip is bent. LVS does not compare the resistance, and
+each strip carries a head resistance of about 963 Ohm besides its body, so a
+resistor drawn as n strips reads n - 1 heads more than one strip of the same total
+length. The strips are therefore set to what the sizing needs, and the netlists
+(ip/gm.spice, ip/pole1.spice) hold the same strips:
 
-Each load resistor is three straight segments of a third of its length, rounded to
-10 nm, so its two ends lie on opposite sides of the band: the lower end joins the
-load's source, the upper end the vdd rail.
+| resistor | sizing (one strip) | drawn | reads | strips of l / n would read |
+|---|---|---|---|---|
+| XRL7, XRL8, XRD | l = 11: 11.91 kOhm | 3 strips of 3.02 um (LOAD_STRIP) | 11.90 kOhm | 3 of 3.67 um: 13.84 kOhm |
+| XRS1, XRS2 | l = 2008: 1.999 MOhm | 40 strips of 49.25 um (SENSE_STRIP) | 1.999 MOhm | 40 of 50.2 um: 2.036 MOhm |
+| XRZ | l = 9: about 10 kOhm | 1 strip of 9 um (ZERO_STRIP) | 9.92 kOhm | |
+
+The readings are at tt, 27 C, on the kit's model. All three strip lengths lie on the
+5 nm grid. The sense strips stand at a pitch of 0.83 um, forty to a block beside the
+amplifier with both ends at its foot; the CMFB band follows their length. Each load
+resistor's three strips stand at a pitch of 1.33 um, so its two ends lie on opposite
+sides of the band: the lower end joins the load's source, the upper end the vdd rail.
+The row follows the strip's length, so the 3.02 um strips make each row 0.65 um lower
+than strips of 3.67 um.
+
+## Light netlist
+
+The filter's benches simulate pole1 from its own netlist, build/light/pole1.spice, which
+signoff takes through the cell's `extracted` key (signoff/pole1.toml and
+signoff/filter.parts.toml); signoff checks on every run that it matches the schematic
+and holds at least half of Magic's capacitance. `make layout` (and the file rule that
+`make demo` and `make whatif` use) writes it after drawing: `signoff extract` on a copy
+of signoff/pole1.toml without the `extracted` key gives Magic's netlist in
+build/light/magic/pole1.spice (with the key, `signoff extract` hands back the light
+netlist itself), and tools/lightnet.py turns that into the light one. A layout that
+does not match its schematic is still drawn, for signoff's lvs to judge, and gets no
+light netlist; a filter bench then fails on the missing file.
+
+Magic keeps every drawn MOS unit apart, and ngspice pays for each kit MOS instance in
+subcircuit expansion (`rusage all` on the ac bench's deck at tt with Magic's netlist:
+7.9 s of expansion and 3.2 s of parsing against 4.8 s of analysis; a test deck of 500
+kit MOS instances took 3.8 s to expand, one of 500 resistor strips 0.1 s). The writer
+changes only that:
+
+- MOS units of one device (same model, w, l, gate and body, and the same pair of drain
+  and source nets in either order) become one instance with m and mult equal to their
+  count, as the schematic has them, so the mismatch draw is the schematic's. ad, as,
+  pd and ps are per-unit values oriented to the merged instance's drain and source, so
+  each net's total junction area and perimeter is Magic's.
+- Shorted dummies (every terminal on one net) are dropped, and so is a resistor with
+  every terminal on one net: they carry nothing.
+- Resistor strips stay as drawn, each its own instance, and so do the MIM capacitors.
+- Every wiring capacitor stays; parallel ones on one node pair would be summed.
+- The subckt line, port order and net names are Magic's. A line, device or parameter
+  that it does not know stops it with an error (tests/test_lightnet.py).
+
+| | Magic's netlist | light netlist |
+|---|---|---|
+| MOS | 722 units (120 shorted dummies) | 80 instances carrying the 602 working units |
+| res_high_po_0p35 | 576 strips (72 shorted) | 504 strips |
+| MIM capacitors | 12 | 12 |
+| wiring capacitors | 2654 on 2654 node pairs | 2654, each pair's value unchanged |
+| circuit equations, one ac search deck at tt | 6451 | 3169 (schematic 2331) |
+
+**Speed.** `signoff sim signoff/cbpf.toml ac --corner tt --samples 0`, once with pole1
+light and once with --schematic, one after the other on one machine (8 cores, other runs
+on it): 29.8 s against 14.9 s, 2.0 times. The target was 1.5 times, and it is missed:
+about 10 s of the 29.8 is signoff's own extraction and match of the drawn cell at the
+start of the run (Magic reads and extracts 110,500 shapes, 94,000 of them contact cuts:
+9.5 s from the flattened GDS to its netlist, by the run's file times), which the schematic run does not pay
+and which `signoff run` pays once for all its benches. The ngspice decks after it took
+about 18.5 s against 14.9 s, 1.25 times. Magic's netlist took 54 s for the same bench
+before the light netlist (5 times), and a deck of it 13 s against 3.9 s light. The rest
+of the decks' difference is part of the drawn cell, and the writer keeps it: 838 more
+circuit equations than the schematic (the internal node of each resistor strip's model
+and the joints between strips) and the wiring capacitors (3900 of 20162 non-zero matrix
+entries and over two fifths of the fill-in; without them a test deck ran 0.9 s faster).
+Saving only the outputs (`.save`) changed nothing (7.2 s against 7.3 s a deck). The miss
+is listed in signoff/pending.
+
+**Fidelity.** The ac, im3, stab and noise benches at --samples 0 at tt, ss and ff on the
+light netlist, against the same on Magic's (a copy of the configuration whose pole1 cell
+has no `extracted` key), on the layout with 3.02 um load strips and the schematic of that
+moment (output buffer without its level shift): runs fid_light and fid_magic, `signoff
+sim ... ac im3 stab noise --corner tt,ss,ff --samples 0 -j 2`, 9.0 and 31.6 minutes. All
+189 figures that the four benches print agree in every printed digit, at every corner and
+temperature point. Merging is exact: m units in one instance are the same equations as m
+units apart, and junction areas add. ss is -40 C and 1.7 V, ff 85 C and 1.9 V; the noise
+bench runs at 85 C.
+
+| figure | bound | tt, light / Magic's | ss, light / Magic's | ff, light / Magic's |
+|---|---|---|---|---|
+| ac f0_pre_pct (%) | 0.1 points | -6.357 / -6.357 | -27.425 / -27.425 | 20.726 / 20.726 |
+| ac irr_db (dB) | 0.1 dB | 43.517 / 43.517 | 43.665 / 43.665 | 43.934 / 43.934 |
+| ac ripple_db (dB) | 0.1 dB | 0.6012 / 0.6012 | 0.5385 / 0.5385 | 0.6015 / 0.6015 |
+| im3 im3_dbc (dBc) | 0.5 dB | -26.258 / -26.258 | -21.611 / -21.611 | -26.598 / -26.598 |
+| stab cmfb_pm_deg (deg) | 1 deg | 65.46 / 65.46 | 62.96 / 62.96 | 66.71 / 66.71 |
+| stab fvf_pm_deg (deg) | 1 deg | 67.48 / 67.48 | 67.5 / 67.5 | 67.09 / 67.09 |
+| noise vn_in_uvrms at 85 C (uVrms) | 1 % | 112.71 / 112.71 | 111.87 / 111.87 | 116.94 / 116.94 |
+
+The same comparison on the layout with 3.67 um load strips, before the strips were
+shortened, gave the same result: all 69 figures then printed were identical.
