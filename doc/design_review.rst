@@ -483,3 +483,139 @@ margin 61.1 deg and output buffer 64.9 deg worst over six corners; power 2.13 mW
 the control logic's bench and reset test with reset code 6. Not run in the review: the
 held-code and before-trim rows with samples at tt, ss and ff, im3, noise, tmode, the model
 bench and node2.
+
+The output buffer's shunt device
+--------------------------------
+
+The shunt device XM2 of the output buffer (ip/fvf.spice) lengthened from l=1 to l=2,
+so that the follower XM1 stays saturated at ss, 85 C, 1.7 V in every mismatch sample
+at its own searched code, was reviewed before it was built, on copies of the netlists
+on the schematic (W1 to W3). The study before it (``sizing/optable.py --samples 10
+--code searched``, now ``make mismatch``) found that only the four followers leave
+saturation there once each sample holds its own code (-6 mV worst); the 18 devices of
+the earlier table came from holding code 14 on samples that search code 13. The review
+drove the whole filter with the im3 bench's two tones (1.9 and 2.1 MHz, 100 mV peak
+differential each) and read every buffer device's Vds - Vdsat over the beat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - W1: with the tones at ss, 85 C, 1.7 V, node 3 swings about +-92 mV and fbo
+       only 15 to 20 mV, so the follower loses about 80 mV of Vds at the top of the
+       beat: -54 mV at l=1 with no mismatch, -77 mV in sample 9; -9 and -33 mV with
+       l=2. The margins of the saturation table are quiet ones.
+     - medium
+     - l=2 took 45 mV of the dip away and improved the buffers' own IM3 there from
+       -40.1 to -49.4 dBc, but the follower's room with signal needs more than
+       fbo's level can give (W2). Built next: a level shift between fbi and XM2's
+       gate, reviewed before it was built (X1 to X5 below); XM2 back at l=1.
+     - Review runs, transient of the whole filter with the im3 tones, codes 14 and
+       13 (sample 9), schematic; ``make mismatch`` (quiet, every sample +42 mV or
+       more with l=2).
+   * - W2: with the tones at ff, -40 C, out swings to 0.156 V, and l=2 raises XM2's
+       Vdsat from 0.118 to 0.16 V: XM2 dips to -6 mV at 1.7 V and -3 mV at 1.9 V
+       with no mismatch, -43 mV in sample 6, where l=1 kept +39 and +8 mV. The sum
+       of the two signal margins (XM1 at ss hot and XM2 at ff cold) is -15 mV at l=1
+       and at l=2, so no length of XM2 saturates both.
+     - low
+     - The level shift lifts fbo without touching out, so XM2 returned to l=1
+       (Vdsat 0.118 V): +41 mV over the beat at ff, -40 C, 1.7 V, +14 mV in sample
+       6, +44 mV at 1.9 V; the follower +63 mV at ss, 85 C, +42 mV in sample 9.
+     - Review runs at ff, -40 C, 1.7 and 1.9 V, codes 0, samples 0 and 6; the
+       same cases with the level shift (study runs of X1 to X5).
+   * - W3: IM3 at ff, -40 C, 1.7 V reads -11.8 dBc (-12.3 dBc at 1.9 V), with node 1
+       already at -15.8 dBc: about 10 dB worse than the -21.6 dBc carried at ss,
+       -40 C. Halving the tones gains 14.1 dB, so the cells compress; the figure does
+       not follow the supply. Not a corner of the im3 row, but inside the
+       specification's range. Not caused by the change (-11.79 against -11.79 dBc).
+     - high
+     - None: the im3 row is carried as out of reach; this case is added to its
+       record in signoff/pending and doc/notes.md.
+     - ``signoff sim signoff/cbpf.toml im3 --corner ff --at temp=-40 --at vdd=1.7
+       --schematic --samples 0`` (review run).
+
+Checked and found sound in this round (schematic, no mismatch unless named): im3 at ss,
+85 C, 1.7 V -32.63 dBc with l=2 against -31.70 dBc at l=1 (the bench script on the
+same netlist, only XM2 changed); buffer gain at ss, 85 C 0.850 against 0.789; buffer
+phase margin 74.4 deg at ss, 85 C, 69.3 deg at ff, -40 C and 73.0 deg at ff, 85 C
+(69.6, 64.5 and 67.1 at l=1); start-up from a 0 V supply at ss, 85 C and ff, -40 C,
+every output and fbo at its operating point within 13.2 us; the output's common-mode
+level 0.606 V at ss, 85 C (0.599 V) and 0.234 V at ff, -40 C (unchanged). Not run in the
+review: im3 with the change at tt, ss, -40 C and ff, 85 C, 1.9 V or with pole1
+extracted; signal margins for other samples than 9 and 6; noise (the study's 110.02
+against 110.14 uVrms at ss, 85 C was taken as given); the buffer's phase margin under
+mismatch or with signal; the CMFB margin; start-up after a slow ramp or en 1-0-1; the
+chan, tmode, ac and model benches. Those benches run with the change in CI.
+
+The output buffer's level shift
+-------------------------------
+
+A level shift inside each output buffer's loop (ip/fvf.spice), answering W1 and W2:
+three res_high_po strips of 10 um (29 kOhm at tt) from fbi to XM2's gate, bypassed by a
+0.39 pF MIM, with a sink XMs that copies XMr on vbf, so fbo sits I_ref R above Vgs(XM2)
+(123 mV at ss, 85 C; 83 mV at ff, -40 C); XM2 back at l=1, XMpb from 8 to 10 units so
+the follower keeps its current, XC from 24 to 26 um a side. The study before it put every
+buffer device in saturation over the im3 tones' beat in the five cases of W1 and W2, and
+at the quiet point in every sample at its own code at ss and ff, 85 C and -40 C. It was
+reviewed before it was built, on two copies of the project tree with pole1 extracted,
+one with the change (X1 to X5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - X1: the noise row at ss, 85 C reads 114.52 uVrms with the change against
+       111.72 uVrms: the sink's channel noise on the strips reaches XM2's gate, and
+       its gate is on vbf with no filter. Half the row's margin is gone.
+     - medium
+     - Kept: the row holds with 5.5 uVrms to spare. A filter on the sink's gate (as
+       XMpb's has) was not tried.
+     - ``sim noise at ss --at temp=85`` on both copies; CI, row noise.
+   * - X2: the buffer loop's phase margin at ff, -40 C falls from 69.3 to 66.5 deg
+       with 1 pF, and at 2 pF a pin from 57.0 to 53.7 deg, under the row's 55 deg; the
+       load at which it reaches 55 deg falls from about 2.27 to 1.89 pF a pin. Neither
+       the specification nor the plan gives a spread for the next stage's load.
+     - low
+     - The datasheet states 1.9 pF a pin as the load up to which the buffer keeps 55
+       deg.
+     - Review runs of the buffer loops at ff, -40 C with 1 and 2 pF; CI, row stab
+       (1 pF).
+   * - X3: a 2 uA load-current step rings 2.9 % (0.7 % before) and settles to 0.5 %
+       in 289 ns (238 ns), from the strips' pole-zero pair near 13 MHz.
+     - low
+     - Kept: well damped, and far above the 2 MHz channel.
+     - Review run, load step at ff, -40 C, 1 pF.
+   * - X4: the bypass capacitor was written XCb fbi g2, which puts the MIM's top
+       plate on fbi and its bottom-plate parasitic on g2, against its stated reason.
+     - low
+     - Written XCb g2 fbi: the bottom plate on fbi, which XC already loads (0.3 deg
+       between the two).
+     - Review run of the buffer loop with 10 fF on g2 at ff, -40 C.
+   * - X5: with the tones at 1.9 V the follower's margin at ss, 85 C is 14 mV smaller
+       than at 1.7 V (+49 mV, +28 mV in sample 9); XM2 at ff, -40 C, sample 6 keeps
+       +17 mV.
+     - low
+     - None needed: every buffer device stays saturated.
+     - Review runs with the tones at 1.9 V, samples 0, 6 and 9.
+
+Checked and found sound in this round (pole1 extracted, no mismatch unless named): the
+buffer loops' phase margin over 10 mismatch samples, four loops and codes 0 and 15 at ff,
+-40 C, 1 pF, 66.04 deg worst (68.66 before), and 66.6 deg or more at the other corners and
+crossings tried; start-up after the supply ramp and en 1-0-1 with en low for 1 and 20 us
+at ss, 85 C and ff, -40 C, each buffer back at the same operating point (the sink pulls fbo
+to 0.137 V while en is low, and it recovers within the bias's own settling); im3 at tt
+-26.256 dBc (-26.252), ss -21.605 (-21.603), ff -26.607 (-26.599), ss, 85 C -32.813 dBc
+(-32.441); power 2.1556 mW against 2.1323 mW (chan bench at tt) with the channel's image
+rejection 44.994 dB in both. Not run in the review: a resistive load; the tones at ff,
+85 C and ss, -40 C; samples other than 6 and 9 with the tones; noise with mismatch; the
+ac, tmode, model, reset, node2, startup and stab benches through signoff; layout. Those
+benches run with the change in CI.

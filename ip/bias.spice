@@ -33,7 +33,8 @@ XMn1 ref_gate_n ref_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 a
 XMn2 ref_casc ref_gate_n ref_rtop vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode on XMn2, gate at Vgs of XMn1: XMn2's drain no longer follows vdd (its gds set
 * 1.9 % of I_ref per 0.2 V). Wide, short, body on source (own p-well) for a low Vgs:
-* XMn2 keeps 55 mV over Vdsat at ss -40 C 1.7 V, the cascode 67 mV at ff 85 C 1.7 V.
+* XMn2 keeps 55 mV over Vdsat at ss -40 C 1.7 V; the cascode keeps 20 mV at ff 85 C 1.7 V
+* (9 mV in the worst of 10 mismatch samples at their own codes, make mismatch).
 XMc2 ref_gate_p ref_gate_n ref_casc ref_casc sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * W/L 32 in all: Vsg 1.12 V at ss -40 C, 1.7 V, so the cascoded branch fits under it.
 * Units of w=6 l=3 because these mirrors set most of the bias mismatch: Gm at a fixed

@@ -87,3 +87,41 @@ def test_worst_point_takes_the_least_margin_in_either_order(order):
     assert seed == 2 and worst["margin"] == pytest.approx(0.02)
     with pytest.raises(SpiceError):
         optable.worst_point([(1, {})], DEVICE)
+
+
+def test_code_argument_takes_a_code_or_the_searched_word():
+    assert optable.code_arg("0") == 0 and optable.code_arg("15") == 15
+    assert optable.code_arg("Searched") == optable.SEARCHED
+    for bad in ("16", "-1", "7.5", "", "search"):
+        with pytest.raises(optable.argparse.ArgumentTypeError):
+            optable.code_arg(bad)
+
+
+def test_codes_line_names_each_samples_own_code():
+    runs = [(1, {}, {}, 9), (2, {}, {}, 12)]
+    line = optable.codes_line(optable.SEARCHED, 10, runs)
+    assert "10 without mismatch" in line and "9 (sample 1)" in line and "12 (sample 2)" in line
+    assert optable.codes_line(14, 14, [(1, {}, {})]) == "Code 14 in every run."
+    with pytest.raises(SpiceError):
+        optable.codes_line(optable.SEARCHED, 10, [(1, {}, {})])
+    with pytest.raises(SpiceError):
+        optable.codes_line(optable.SEARCHED, None, runs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_searched_report_gives_the_worst_samples_own_code(order):
+    devices, nominal = gm_cell({"xm5": 6e-6, "xm6": 6e-6, "xm7": 6e-6, "xm8": -6e-6})
+    devices = {name: dict(d, intent="", label="") for name, d in devices.items()}
+
+    def values(vds):
+        return {name: {"vds": vds, "vgs": 0.8, "vth": 0.6, "vdsat": 0.15, "id": v["id"]}
+                for name, v in nominal.items()}
+    nodes = {"idd": 1e-3, "vcm": 1.2}
+    runs = [(1, values(0.30), nodes, 14), (2, values(0.10), nodes, 13), (3, values(0.25), nodes, 14)][::order]
+    results = [("ss_hot", optable.SEARCHED, (values(0.3), nodes, 14), runs, devices, {})]
+    lines = optable.mismatch_report(results, 3)
+    assert any("14 without mismatch" in line and "13 (sample 2)" in line for line in lines)
+    rows = [line for line in lines if line.startswith("| xcore.xpole2.xgi1.xm5 ")]
+    assert rows == ["| xcore.xpole2.xgi1.xm5 | gm | -50 | 2 | 13 | 0.100 | 0.150 | 6.000 | +150 |"]
+    assert any(line.startswith("Devices meant to be saturated that reach triode in a sample: 4.")
+               for line in lines)

@@ -188,27 +188,39 @@ corner's poly CD (doc/notes.md), not the core's density.
 
 `make mismatch` solves the operating point of the whole filter on the kit's mismatch
 models with seeds 1 to 10 and writes doc/optable_mismatch.md (sizing/optable.py
---samples 10, at tt with code 8 and at ss, 1.7 V with code 14, the codes searched at
-those corners, at -40 C and at 85 C). The design aid reads the ip/ netlists, so pole1 is
-its schematic. The load ratio is the current of each PMOS load of a gm cell over half its
-tail current. The table is for the quieter unit with its degenerated loads and the node
-scale of 11/12.
+--samples 10 --code searched). Each sample, and the run without mismatch, holds its own
+searched code: the aid runs the project's trim search (tools/filterbench.py) at 27 C and
+1.8 V on the sample's own draw, then holds the code at the corner, as the product does.
+The codes agree with the ac bench's samples in all 22 runs compared (ss and ff, 85 C,
+1.7 V), so the seeds are the draws that signoff gives its 10 samples. The corners are
+tt, ss at -40 C and 1.7 V, and ss and ff at 85 C and 1.7 V. The design aid reads the ip/
+netlists, so pole1 is its schematic. The load ratio is the current of each PMOS load of a
+gm cell over half its tail current. Margins are Vds - Vdsat with no signal.
 
-| corner, code | load ratio, least (cell, sample) | load ratio, greatest (cell, sample) | devices in triode | least margin (device, sample) | same device without mismatch |
+| corner (codes searched) | load ratio, least (cell, sample) | load ratio, greatest (cell, sample) | devices in triode | least margin (device, sample, code) | same device without mismatch |
 |---|---|---|---:|---|---|
-| tt, 8 | 0.971 (pole2 xgq2, 9) | 1.029 (pole1 xgq1, 1) | 0 | +42 mV (pole3 xgq1 tail, 8) | +82 mV |
-| ss, -40 C, 14 | 0.960 (pole2 xgq2, 9) | 1.044 (pole1 xgq2, 8) | 0 | +12 mV (pole3 xgq1 tail, 8) | +49 mV |
-| ss, 85 C, 14 | 0.978 (pole2 xgq2, 9) | 1.022 (pole2 xgi2, 7) | 18 | -26 mV (output buffer follower, 3); -13 mV (pole2 xgqx load cascode, 6) | +16 mV; +60 mV |
+| tt (7, 8) | 0.972 (pole2 xgi1, 10) | 1.032 (pole2 xgi2, 6) | 0 | +48 mV (pole3 xgq2 pair, 4, 7) | +55 mV |
+| ss, -40 C, 1.7 V (13, 14) | 0.969 (pole2 xgq1, 6) | 1.041 (pole1 xgq1, 4) | 0 | +13 mV (pole1 xgq1 tail, 4, 14) | +48 mV |
+| ss, 85 C, 1.7 V (13, 14) | 0.981 (pole2 xgi1, 10) | 1.023 (pole2 xgi1, 1) | 0 | +28 mV (pole1 xgix load cascode, 3, 14) | +70 mV |
+| ff, 85 C, 1.7 V (0, 1) | 0.973 (pole2 xgi1, 10) | 1.031 (pole2 xgi2, 6) | 0 | +9 mV (bias cascode XMc2, 9, 0) | +20 mV |
 
-The three-unit cells of node 2 move most, by up to 4.4 %, as the review expected of the
-smallest cells. At tt and at ss, -40 C no load, cascode or tail leaves saturation in any
-sample, and the tails lose up to 37 mV of margin at ss, because the pairs' threshold
-mismatch moves their common source. When hot at 1.7 V the stack has 0.41 V above vcm
-at code 14, and two samples put the load cascodes of one node pair and the output
-buffers' followers into triode with no signal (design review U1). Before the quieter
-unit the same run at ss, 85 C counted 30 such devices, among them the CMFB error pairs
-(doc/notes.md). The seeds are the numbers that signoff gives the 10 samples of the
-image rejection row. The draws are not shown to be the same, since the benches differ.
+Every device meant to be saturated is saturated in every sample at every one of the
+four corners. The output buffers, with their level shift, at ss, 85 C, 1.7 V: follower
+XM1 +118 mV (sample 9, code 13; +143 mV without mismatch), shunt XM2 +386 mV, the shift's
+sink XMs +549 mV; at ff, 85 C, 1.7 V follower +283 mV, shunt +230 mV. The load ratios stay within 3.2 % of 1 but for pole1's xgq1 at ss,
+-40 C (1.041, sample 4), and the three-unit cells of node 2 hold most of the extremes, as
+the review expected of the smallest cells; the tails lose up to 35 mV of margin at ss,
+-40 C, because the pairs' threshold mismatch moves their common source.
+
+Before this table the aid held code 14 on every sample at ss, and counted 18 devices in
+triode at 85 C (load cascodes -13 mV, followers -26 mV): samples 5, 6 and 9 search code
+13, and at its own code sample 6 keeps its cascodes saturated. With each sample's own
+code only the four followers were left (-6 mV worst). A longer shunt (l=2) saturated them
+at the quiet point but not over the im3 tones' beat, and moved the dip onto the shunt at
+ff, -40 C; the buffer now has a level shift into its shunt's gate (doc/notes.md, design
+review W1 to W3 and X1 to X5). These margins are quiet ones; with the tones the review
+runs put the follower at +63 mV at ss, 85 C (+42 mV in sample 9) and the shunt at +41 mV
+at ff, -40 C (+14 mV in sample 6).
 
 ## Headroom at code 15 when hot
 
@@ -216,24 +228,25 @@ image rejection row. The draws are not shown to be the same, since the benches d
 and -40 C (doc/optable_ss_code15.md), at ss and 85 C (doc/optable_ss_hot_code15.md) and
 at ff and 85 C with low R and C (doc/optable_ff_hot_code15.md). Code 15 is the top of the
 trim range, where the tail current and so vcm are highest. Margins are Vds - Vdsat with
-no signal, in mV, worst device of each kind. The two searched cases come from the same
-aid run at codes 14 and 2 (sizing/optable.py --corner ss_hot --code 14, --corner ff_hot
---code 2).
+no signal, in mV, worst device of each kind, on the schematic with the buffer's level
+shift. The two searched cases come from the same aid at the codes those corners search
+(sizing/optable.py --corner ss_hot --code 14, --corner ff_hot --code 0).
 
-| case | vcm (V) | load | load cascode | tail | pair | output buffer follower |
-|---|---:|---:|---:|---:|---:|---:|
-| ss, -40 C, 1.7 V, code 15 | 0.999 | +29 | +495 | +49 | +44 | +358 |
-| ss, 85 C, 1.7 V, code 15 | 1.318 | +57 | +24 | +98 | +57 | -7 |
-| ss, 85 C, 1.7 V, code 14 (searched) | 1.289 | +60 | +60 | +100 | +57 | +16 |
-| ff, 85 C, 1.7 V, code 15 | 1.378 | +46 | -61 | +96 | +62 | -82 |
-| ff, 85 C, 1.7 V, code 2 (searched at ff) | 1.060 | +84 | +334 | +119 | +62 | +172 |
+| case | vcm (V) | load | load cascode | tail | pair | output buffer follower | output buffer shunt | devices in triode |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.7 V, code 15 | 0.996 | +29 | +499 | +48 | +44 | +427 | +235 | 0 |
+| ss, 85 C, 1.7 V, code 15 | 1.311 | +57 | +34 | +96 | +57 | +120 | +461 | 0 |
+| ss, 85 C, 1.7 V, code 14 (searched) | 1.282 | +59 | +70 | +97 | +57 | +143 | +438 | 0 |
+| ff, 85 C, 1.7 V, code 15 | 1.436 | +25 | -125 | +92 | +63 | +44 | +531 | 46 |
+| ff, 85 C, 1.7 V, code 0 (searched at ff) | 1.075 | +101 | +307 | +142 | +66 | +325 | +256 | 0 |
 
-Every load, load cascode and tail is saturated at ss, 85 C, 1.7 V, code 15. With ff
-devices and low R and C at 85 C and 1.7 V, code 15 puts vcm at 1.378 V, and the load
-cascodes and the followers are in triode, as they were before the quieter unit (-52 mV
-for the cascodes). The trim does not reach that case: ff devices with low R and C search
-code 1 or 2, and with high R and C, which do search code 15, the cascodes keep +263 mV
-(design review U2).
+Every device is saturated at ss, 85 C, 1.7 V up to code 15. With ff devices and low R
+and C at 85 C and 1.7 V, code 15 puts vcm at 1.436 V, and the load cascodes of the gm
+cells are in triode (46 devices; before the bias change of the crossings vcm was 1.378 V there
+and the cascodes -61 mV). The trim does not reach that case: ff devices with low R and C
+search code 0 or 1 (the 10-sample table above), and with high R and C, which do search
+code 15, the cascodes keep +25 mV or more (design review U2, V3). The same case sets the
+node-2 loss at ff, 85 C, 1.9 V, code 15 (signoff/pending).
 
 ## Passband shape at codes 0 and 15 (R3)
 

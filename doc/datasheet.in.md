@@ -45,7 +45,7 @@ The control pins are normally driven by fctl (logic/fctl.sv) from the system clo
 | temperature | -40 to 85 C |
 | input common mode | v(vcm) |
 | input level | up to 200 mV peak differential envelope, from 1 kOhm |
-| output load | 1 pF a pin |
+| output load | 1 pF a pin, as signed off; the output buffers keep 55 deg of phase margin up to about 1.9 pF a pin (ff, -40 C, design review X2) |
 | clock of fctl | 16 MHz |
 
 ## Operation

@@ -425,3 +425,67 @@ so code 15 there carries more current and puts vcm near 1.46 V; the load cascode
 cells on node 2 lose their room and their output conductance rises (design review U2, V3).
 Fix: none yet; the case is listed in signoff/pending. The mend is the PMOS stack's room
 at the top codes when hot.
+
+## pole1 layout: drawn loads 16 % above the schematic
+Symptom: Magic's netlist of pole1 gave every load resistor as three res_high_po strips
+of 3.67 um, which read 13.84 kOhm at tt, 27 C against 11.91 kOhm for the schematic's one
+l=11 (one ngspice op of each on the kit); LVS passed, since it does not compare resistor
+bodies.
+Cause: each strip adds its two heads, about 0.96 kOhm a strip besides the body (three
+strips of 3.02 um read 11.90 kOhm; forty sense strips of 50.2 um 2.036 MOhm against
+1.999 MOhm for one l=2008).
+Fix: the drawing gives the sizing's resistance and the schematic gives the strips as
+drawn: loads and the CMFB replicas' XRD as three strips of 3.02 um, each sense resistor
+as forty strips of 49.25 um (ip/gm.spice, ip/pole*.spice, layout/pole1.py). On the
+schematic f0 before trim at tt moved from -5.107 to -5.068 %, noise at tt, 85 C from
+113.52 to 113.58 uVrms (`sim ac at tt --schematic`, `sim noise at tt --schematic`,
+before and after).
+
+## Light netlist: signoff extract hands back the cell's own netlist
+Symptom: once pole1's cell had the `extracted` key, `signoff extract signoff/pole1.toml
+pole1` wrote the light netlist back into build/extracted/pole1.spice instead of Magic's,
+so the writer would have merged its own output.
+Cause: signoff extract writes the netlist that the cell is simulated from.
+Fix: make layout takes Magic's netlist from a copy of signoff/pole1.toml without the key
+(build/light/pole1.toml), and tools/lightnet.py refuses a netlist whose MOS already carry
+m (tests/test_lightnet.py).
+
+## Light netlist: the layout fault's build stopped
+Symptom: the planted layout fault of signoff/pole1.toml (build = "make layout") counted as
+not caught, because its build failed: signoff extract refuses a layout that does not match
+its schematic.
+Fix: make layout draws the refused layout, writes no light netlist and succeeds, so
+signoff's lvs judges it; a filter bench then fails loudly on the missing netlist.
+
+## Saturation table held one code on every sample
+Symptom: `make mismatch` counted 18 devices in triode at ss, 85 C, 1.7 V (load cascodes
+-13 mV, output followers -26 mV).
+Cause: it held code 14 on all ten samples, but samples 5, 6 and 9 search code 13; at its
+own code sample 6 keeps its load cascodes saturated.
+Fix: sizing/optable.py --code searched runs the trim search on each sample's own draw
+(the same codes as the ac bench's samples in all 22 runs compared); make mismatch uses it.
+
+## Output followers at ss, 85 C, 1.7 V
+Symptom: with each sample at its own code, the four output followers (XM1 of ip/fvf.spice)
+read -6, -5 and -1 mV under Vdsat at ss, 85 C, 1.7 V (+21 mV with no mismatch).
+Cause: the follower's Vds is Vgs(XM2) + Vgs(XM1) - v(in); hot, both Vgs are lowest while
+vcm is highest (1.26 to 1.29 V at codes 13 and 14). The shunt XM2 had 379 mV to spare.
+First fix: XM2 at l=2 (w=4): the follower kept +42 mV in the worst sample and XM2 +47 mV
+at ff, -40 C at the quiet point, but with the im3 tones both dipped over the beat (XM1
+-9 mV at ss, 85 C; XM2 -6 mV at ff, -40 C), and their two margins summed to -15 mV for
+any length of XM2 (design review W1, W2).
+Fix: a level shift from fbi to XM2's gate (three 10 um strips carrying a copy of the
+reference current, bypassed by 0.39 pF), XM2 back at l=1, XMpb 10 units: fbo rises 123 mV
+at ss, 85 C, and over the beat the follower keeps +63 mV there (+42 mV in sample 9) and
+XM2 +41 mV at ff, -40 C (+14 mV in sample 6). Costs: 2.8 uVrms of input noise at ss,
+85 C, 23 uW, and the load for 55 deg of buffer margin falls to 1.9 pF a pin (design
+review X1 to X5).
+
+## IM3 at ff, -40 C (open)
+Symptom: the im3 bench at ff, -40 C, 1.7 V reads -11.8 dBc (-12.3 dBc at 1.9 V) on the
+schematic, node 1 already at -15.8 dBc, against -21.6 dBc carried at ss, -40 C (design
+review W3).
+Cause: the cells compress at the full tone level (halving the tones gains 14.1 dB); the
+figure does not follow the supply, so headroom is not it. Not traced further.
+Fix: none; the im3 row is carried as out of reach, and this case is added to its entry
+in signoff/pending.

@@ -3,378 +3,384 @@
 
 ff models, 85 C, vdd 1.7 V, resistors and MIM low; en high, tm low, trim pins at code 15 through 1 kOhm, inputs at vcm through 1 kOhm, outputs loaded with 1 pF. Values from ngspice's BSIM4 operating point of each flattened device (PMOS type-corrected); margin = |Vds| - Vdsat, Id summed over m. Off = under 10 nA with the gate below threshold.
 
-Supply current 2772.4 uA; vcm 1.378 V, vbt 0.771 V, vbc 0.408 V, vbf 0.717 V.
+Supply current 3074.0 uA; vcm 1.436 V, vbt 0.784 V, vbc 0.367 V, vbf 0.729 V.
 
 Operating point: found by ngspice's fallback (Note: Starting dynamic gmin stepping; Note: Dynamic gmin stepping completed).
 
-## Flagged: in triode but meant to be saturated (44)
+## Flagged: in triode but meant to be saturated (46)
 
 | device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region | netlist note |
 |---|---|---:|---:|---:|---:|---:|---|---|
-| xcore.xbufip.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode | follower |
-| xcore.xbufin.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode | follower |
-| xcore.xbufqp.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode | follower |
-| xcore.xbufqn.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode | follower |
-| xcore.xpole2.xgi1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgi1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgi2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgi2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgix.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode | load cascodes |
-| xcore.xpole2.xgix.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode | load cascodes |
-| xcore.xpole2.xgq1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgq1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgq2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgq2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode | load cascodes |
-| xcore.xpole2.xgqx.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode | load cascodes |
-| xcore.xpole2.xgqx.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode | load cascodes |
-| xcore.xpole3.xgi1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgi1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgi2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgi2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgix.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode | load cascodes |
-| xcore.xpole3.xgix.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode | load cascodes |
-| xcore.xpole3.xgq1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgq1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgq2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgq2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode | load cascodes |
-| xcore.xpole3.xgqx.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode | load cascodes |
-| xcore.xpole3.xgqx.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode | load cascodes |
-| xcore.xpole1.xgi1.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgi1.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgi2.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgi2.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgix.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode | load cascodes |
-| xcore.xpole1.xgix.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode | load cascodes |
-| xcore.xpole1.xgq1.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgq1.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgq2.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgq2.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode | load cascodes |
-| xcore.xpole1.xgqx.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode | load cascodes |
-| xcore.xpole1.xgqx.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode | load cascodes |
-| xcore.xvii.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode | load cascodes |
-| xcore.xvii.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode | load cascodes |
-| xcore.xviq.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode | load cascodes |
-| xcore.xviq.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode | load cascodes |
+| xcore.xpole2.xgi1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgi1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgi2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgi2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgix.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode | load cascodes |
+| xcore.xpole2.xgix.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode | load cascodes |
+| xcore.xpole2.xgq1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgq1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgq2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgq2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode | load cascodes |
+| xcore.xpole2.xgqx.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode | load cascodes |
+| xcore.xpole2.xgqx.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode | load cascodes |
+| xcore.xpole3.xgi1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgi1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgi2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgi2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgix.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode | load cascodes |
+| xcore.xpole3.xgix.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode | load cascodes |
+| xcore.xpole3.xgq1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgq1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgq2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgq2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode | load cascodes |
+| xcore.xpole3.xgqx.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode | load cascodes |
+| xcore.xpole3.xgqx.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode | load cascodes |
+| xcore.xpole1.xgi1.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgi1.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgi2.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgi2.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgix.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode | load cascodes |
+| xcore.xpole1.xgix.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode | load cascodes |
+| xcore.xpole1.xgq1.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgq1.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgq2.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgq2.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode | load cascodes |
+| xcore.xpole1.xgqx.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode | load cascodes |
+| xcore.xpole1.xgqx.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode | load cascodes |
+| xcore.xvii.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode | load cascodes |
+| xcore.xvii.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode | load cascodes |
+| xcore.xviq.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode | load cascodes |
+| xcore.xviq.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode | load cascodes |
+| xcore.xpole1.xcmi.xma | pole1_cm | 0.282 | 0.312 | -30 | +341 | 5.692 | triode | error pair, vcm on A, sensed level on B; two fixed sink units, 3 uA a side |
+| xcore.xpole1.xcmq.xma | pole1_cm | 0.282 | 0.312 | -30 | +341 | 5.692 | triode | error pair, vcm on A, sensed level on B; two fixed sink units, 3 uA a side |
+| xcore.xpole3.xcmi.xma | pole3_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode | error pair, vcm on A, sensed level on B; two fixed sink units, 3 uA a side |
+| xcore.xpole3.xcmq.xma | pole3_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode | error pair, vcm on A, sensed level on B; two fixed sink units, 3 uA a side |
+| xcore.xpole2.xcmi.xma | pole2_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode | error pair, vcm on A, sensed level on B; two fixed sink units, 3 uA a side |
+| xcore.xpole2.xcmq.xma | pole2_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode | error pair, vcm on A, sensed level on B; two fixed sink units, 3 uA a side |
 
-## Devices meant to be saturated, worst margin first (315)
+## Devices meant to be saturated, worst margin first (319)
 
 | device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region |
 |---|---|---:|---:|---:|---:|---:|---|
-| xcore.xbufip.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode |
-| xcore.xbufin.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode |
-| xcore.xbufqp.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode |
-| xcore.xbufqn.xm1 | fvf | 0.064 | 0.146 | -82 | +125 | 18.860 | triode |
-| xcore.xpole2.xgi1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgi1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgi2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgi2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgix.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode |
-| xcore.xpole2.xgix.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode |
-| xcore.xpole2.xgq1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgq1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgq2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgq2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 20.892 | triode |
-| xcore.xpole2.xgqx.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode |
-| xcore.xpole2.xgqx.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.423 | triode |
-| xcore.xpole3.xgi1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgi1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgi2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgi2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgix.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode |
-| xcore.xpole3.xgix.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode |
-| xcore.xpole3.xgq1.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgq1.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgq2.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgq2.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 41.784 | triode |
-| xcore.xpole3.xgqx.xm9 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode |
-| xcore.xpole3.xgqx.xm10 | gm | 0.088 | 0.149 | -61 | +93 | 111.425 | triode |
-| xcore.xpole1.xgi1.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgi1.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgi2.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgi2.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgix.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode |
-| xcore.xpole1.xgix.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode |
-| xcore.xpole1.xgq1.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgq1.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgq2.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgq2.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 41.820 | triode |
-| xcore.xpole1.xgqx.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode |
-| xcore.xpole1.xgqx.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 111.520 | triode |
-| xcore.xvii.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode |
-| xcore.xvii.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode |
-| xcore.xviq.xm9 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode |
-| xcore.xviq.xm10 | gm | 0.089 | 0.149 | -60 | +93 | 76.670 | triode |
-| xcore.xpole1.xcmi.xma | pole1_cm | 0.314 | 0.288 | +26 | +309 | 4.957 | sat |
-| xcore.xpole1.xcmq.xma | pole1_cm | 0.314 | 0.288 | +26 | +309 | 4.957 | sat |
-| xcore.xpole3.xcmi.xma | pole3_cm | 0.313 | 0.288 | +26 | +308 | 4.946 | sat |
-| xcore.xpole3.xcmq.xma | pole3_cm | 0.313 | 0.288 | +26 | +308 | 4.946 | sat |
-| xcore.xpole2.xcmi.xma | pole2_cm | 0.313 | 0.288 | +26 | +308 | 4.945 | sat |
-| xcore.xpole2.xcmq.xma | pole2_cm | 0.313 | 0.288 | +26 | +308 | 4.945 | sat |
-| xcore.xpole2.xgi1.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgi1.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgi2.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgi2.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgix.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 111.423 | sat |
-| xcore.xpole2.xgix.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 111.423 | sat |
-| xcore.xpole2.xgq1.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgq1.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 20.892 | sat |
-| xcore.xpole2.xgqx.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 111.423 | sat |
-| xcore.xpole2.xgqx.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 111.423 | sat |
-| xcore.xpole3.xgi1.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgi1.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgi2.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgi2.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgix.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 111.425 | sat |
-| xcore.xpole3.xgix.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 111.425 | sat |
-| xcore.xpole3.xgq1.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgq1.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgq2.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgq2.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.784 | sat |
-| xcore.xpole3.xgqx.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 111.425 | sat |
-| xcore.xpole3.xgqx.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 111.425 | sat |
-| xcore.xpole1.xgi1.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgi1.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgi2.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgi2.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgix.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 111.520 | sat |
-| xcore.xpole1.xgix.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 111.520 | sat |
-| xcore.xpole1.xgq1.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgq1.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgq2.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgq2.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 41.820 | sat |
-| xcore.xpole1.xgqx.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 111.520 | sat |
-| xcore.xpole1.xgqx.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 111.520 | sat |
-| xcore.xvii.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 76.670 | sat |
-| xcore.xvii.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 76.670 | sat |
-| xcore.xviq.xm7 | gm | 0.178 | 0.132 | +46 | +73 | 76.670 | sat |
-| xcore.xviq.xm8 | gm | 0.178 | 0.132 | +46 | +73 | 76.670 | sat |
-| xcore.xpole2.xcmi.xmb | pole2_cm | 0.321 | 0.273 | +47 | +288 | 4.422 | sat |
-| xcore.xpole2.xcmq.xmb | pole2_cm | 0.321 | 0.273 | +47 | +288 | 4.422 | sat |
-| xcore.xpole3.xcmi.xmb | pole3_cm | 0.321 | 0.273 | +47 | +288 | 4.422 | sat |
-| xcore.xpole3.xcmq.xmb | pole3_cm | 0.321 | 0.273 | +47 | +288 | 4.422 | sat |
-| xcore.xpole1.xcmi.xt | pole1_cm | 0.292 | 0.244 | +48 | +290 | 6.862 | sat |
-| xcore.xpole1.xcmq.xt | pole1_cm | 0.292 | 0.244 | +48 | +290 | 6.862 | sat |
-| xcore.xpole3.xcmi.xt | pole3_cm | 0.292 | 0.244 | +48 | +290 | 6.862 | sat |
-| xcore.xpole3.xcmq.xt | pole3_cm | 0.292 | 0.244 | +48 | +290 | 6.862 | sat |
-| xcore.xpole2.xcmi.xt | pole2_cm | 0.292 | 0.244 | +48 | +290 | 6.862 | sat |
-| xcore.xpole2.xcmq.xt | pole2_cm | 0.292 | 0.244 | +48 | +290 | 6.862 | sat |
-| xcore.xpole1.xcmi.xmb | pole1_cm | 0.321 | 0.273 | +48 | +288 | 4.411 | sat |
-| xcore.xpole1.xcmq.xmb | pole1_cm | 0.321 | 0.273 | +48 | +288 | 4.411 | sat |
-| xcore.xpole1.xgi1.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.778 | sat |
-| xcore.xpole1.xgi1.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.778 | sat |
-| xcore.xpole1.xgix.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 111.408 | sat |
-| xcore.xpole1.xgix.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 111.408 | sat |
-| xcore.xpole1.xgq1.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.778 | sat |
-| xcore.xpole1.xgq1.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.778 | sat |
-| xcore.xpole1.xgqx.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 111.408 | sat |
-| xcore.xpole1.xgqx.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 111.408 | sat |
-| xcore.xpole2.xgi1.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 20.889 | sat |
-| xcore.xpole2.xgi1.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 20.889 | sat |
-| xcore.xpole2.xgq1.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 20.889 | sat |
-| xcore.xpole2.xgq1.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 20.889 | sat |
-| xcore.xpole1.xgi2.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole1.xgi2.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole1.xgq2.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole1.xgq2.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole3.xgi2.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.784 | sat |
-| xcore.xpole3.xgi2.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.784 | sat |
-| xcore.xpole3.xgix.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xpole3.xgix.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xpole3.xgq2.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.784 | sat |
-| xcore.xpole3.xgq2.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.784 | sat |
-| xcore.xpole3.xgqx.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xpole3.xgqx.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xpole2.xgi2.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 20.892 | sat |
-| xcore.xpole2.xgi2.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 20.892 | sat |
-| xcore.xpole3.xgi1.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole3.xgi1.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole3.xgq1.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole3.xgq1.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 41.785 | sat |
-| xcore.xpole2.xgix.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xpole2.xgix.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xpole2.xgqx.xm1 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xpole2.xgqx.xm2 | gm | 0.559 | 0.497 | +62 | +569 | 111.425 | sat |
-| xcore.xvii.xm1 | gm | 0.563 | 0.499 | +64 | +570 | 76.859 | sat |
-| xcore.xvii.xm2 | gm | 0.563 | 0.499 | +64 | +570 | 76.859 | sat |
-| xcore.xviq.xm1 | gm | 0.563 | 0.499 | +64 | +570 | 76.859 | sat |
-| xcore.xviq.xm2 | gm | 0.563 | 0.499 | +64 | +570 | 76.859 | sat |
-| xcore.xbias.xmc2 | bias | 0.129 | 0.059 | +70 | -54 | 4.724 | sat |
-| xcore.xpole1.xcmi.xpd | pole1_cm | 0.202 | 0.132 | +71 | +73 | 7.000 | sat |
-| xcore.xpole1.xcmq.xpd | pole1_cm | 0.202 | 0.132 | +71 | +73 | 7.000 | sat |
-| xcore.xpole3.xcmi.xpd | pole3_cm | 0.203 | 0.132 | +71 | +73 | 6.995 | sat |
-| xcore.xpole3.xcmq.xpd | pole3_cm | 0.203 | 0.132 | +71 | +73 | 6.995 | sat |
-| xcore.xpole2.xcmi.xpd | pole2_cm | 0.203 | 0.132 | +71 | +73 | 6.995 | sat |
-| xcore.xpole2.xcmq.xpd | pole2_cm | 0.203 | 0.132 | +71 | +73 | 6.995 | sat |
-| xcore.xbias.xmn2 | bias | 0.366 | 0.294 | +72 | +325 | 4.724 | sat |
-| xcore.xbias.xmfoc | bias | 0.322 | 0.249 | +73 | +257 | 6.638 | sat |
-| xcore.xbias.xmfocs | bias | 0.322 | 0.249 | +73 | +257 | 0.511 | sat |
-| xcore.xbias.xmcms | bias | 0.358 | 0.263 | +95 | +304 | 3.756 | sat |
-| xcore.xpole1.xgi1.xm5 | gm | 0.340 | 0.244 | +96 | +290 | 41.778 | sat |
-| xcore.xpole1.xgi1.xm6 | gm | 0.340 | 0.244 | +96 | +290 | 41.778 | sat |
-| xcore.xpole1.xgix.xm5 | gm | 0.340 | 0.244 | +96 | +290 | 111.408 | sat |
-| xcore.xpole1.xgix.xm6 | gm | 0.340 | 0.244 | +96 | +290 | 111.408 | sat |
-| xcore.xpole1.xgq1.xm5 | gm | 0.340 | 0.244 | +96 | +290 | 41.778 | sat |
-| xcore.xpole1.xgq1.xm6 | gm | 0.340 | 0.244 | +96 | +290 | 41.778 | sat |
-| xcore.xpole1.xgqx.xm5 | gm | 0.340 | 0.244 | +96 | +290 | 111.408 | sat |
-| xcore.xpole1.xgqx.xm6 | gm | 0.340 | 0.244 | +96 | +290 | 111.408 | sat |
-| xcore.xpole2.xgi1.xm5 | gm | 0.340 | 0.244 | +96 | +290 | 20.889 | sat |
-| xcore.xpole2.xgi1.xm6 | gm | 0.340 | 0.244 | +96 | +290 | 20.889 | sat |
-| xcore.xpole2.xgq1.xm5 | gm | 0.340 | 0.244 | +96 | +290 | 20.889 | sat |
-| xcore.xpole2.xgq1.xm6 | gm | 0.340 | 0.244 | +96 | +290 | 20.889 | sat |
-| xcore.xpole2.xgi2.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 20.892 | sat |
-| xcore.xpole2.xgi2.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 20.892 | sat |
-| xcore.xpole3.xgi2.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 41.784 | sat |
-| xcore.xpole3.xgi2.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 41.784 | sat |
-| xcore.xpole3.xgix.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole3.xgix.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole3.xgq2.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 41.784 | sat |
-| xcore.xpole3.xgq2.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 41.784 | sat |
-| xcore.xpole3.xgqx.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole3.xgqx.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole1.xgi2.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xpole1.xgi2.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xpole1.xgq2.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xpole1.xgq2.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xpole2.xgix.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole2.xgix.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole2.xgqx.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole2.xgqx.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 111.425 | sat |
-| xcore.xpole3.xgi1.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xpole3.xgi1.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xpole3.xgq1.xm5 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xpole3.xgq1.xm6 | gm | 0.341 | 0.244 | +97 | +290 | 41.785 | sat |
-| xcore.xvii.xm5 | gm | 0.358 | 0.244 | +114 | +290 | 76.859 | sat |
-| xcore.xvii.xm6 | gm | 0.358 | 0.244 | +114 | +290 | 76.859 | sat |
-| xcore.xviq.xm5 | gm | 0.358 | 0.244 | +114 | +290 | 76.859 | sat |
-| xcore.xviq.xm6 | gm | 0.358 | 0.244 | +114 | +290 | 76.859 | sat |
-| xcore.xbias.xmbcs | bias | 0.407 | 0.244 | +163 | +290 | 14.080 | sat |
-| xcore.xvii.xm11 | gm | 0.435 | 0.070 | +365 | -0 | 76.859 | sat |
-| xcore.xvii.xm12 | gm | 0.435 | 0.070 | +365 | -0 | 76.859 | sat |
-| xcore.xviq.xm11 | gm | 0.435 | 0.070 | +365 | -0 | 76.859 | sat |
-| xcore.xviq.xm12 | gm | 0.435 | 0.070 | +365 | -0 | 76.859 | sat |
-| xcore.xpole1.xcmi.xta | pole1_cm | 0.567 | 0.203 | +365 | +237 | 9.368 | sat |
-| xcore.xpole1.xcmq.xta | pole1_cm | 0.567 | 0.203 | +365 | +237 | 9.368 | sat |
-| xcore.xpole3.xcmi.xta | pole3_cm | 0.568 | 0.203 | +365 | +237 | 9.368 | sat |
-| xcore.xpole3.xcmq.xta | pole3_cm | 0.568 | 0.203 | +365 | +237 | 9.368 | sat |
-| xcore.xpole2.xcmi.xta | pole2_cm | 0.568 | 0.203 | +365 | +237 | 9.368 | sat |
-| xcore.xpole2.xcmq.xta | pole2_cm | 0.568 | 0.203 | +365 | +237 | 9.368 | sat |
-| xcore.xpole1.xgi2.xm11 | gm | 0.455 | 0.070 | +384 | -1 | 41.785 | sat |
-| xcore.xpole1.xgi2.xm12 | gm | 0.455 | 0.070 | +384 | -1 | 41.785 | sat |
-| xcore.xpole1.xgq2.xm11 | gm | 0.455 | 0.070 | +384 | -1 | 41.785 | sat |
-| xcore.xpole1.xgq2.xm12 | gm | 0.455 | 0.070 | +384 | -1 | 41.785 | sat |
-| xcore.xpole3.xgi1.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 41.785 | sat |
-| xcore.xpole3.xgi1.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 41.785 | sat |
-| xcore.xpole3.xgq1.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 41.785 | sat |
-| xcore.xpole3.xgq1.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 41.785 | sat |
-| xcore.xpole1.xgi1.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 41.778 | sat |
-| xcore.xpole1.xgi1.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 41.778 | sat |
-| xcore.xpole1.xgix.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 111.408 | sat |
-| xcore.xpole1.xgix.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 111.408 | sat |
-| xcore.xpole1.xgq1.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 41.778 | sat |
-| xcore.xpole1.xgq1.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 41.778 | sat |
-| xcore.xpole1.xgqx.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 111.408 | sat |
-| xcore.xpole1.xgqx.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 111.408 | sat |
-| xcore.xpole3.xgi2.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 41.784 | sat |
-| xcore.xpole3.xgi2.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 41.784 | sat |
-| xcore.xpole3.xgix.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole3.xgix.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole3.xgq2.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 41.784 | sat |
-| xcore.xpole3.xgq2.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 41.784 | sat |
-| xcore.xpole3.xgqx.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole3.xgqx.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole2.xgix.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole2.xgix.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole2.xgqx.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole2.xgqx.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 111.425 | sat |
-| xcore.xpole2.xgi2.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 20.892 | sat |
-| xcore.xpole2.xgi2.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm11 | gm | 0.455 | 0.070 | +385 | -1 | 20.892 | sat |
-| xcore.xpole2.xgq2.xm12 | gm | 0.455 | 0.070 | +385 | -1 | 20.892 | sat |
-| xcore.xpole2.xgi1.xm11 | gm | 0.456 | 0.070 | +386 | -1 | 20.889 | sat |
-| xcore.xpole2.xgi1.xm12 | gm | 0.456 | 0.070 | +386 | -1 | 20.889 | sat |
-| xcore.xpole2.xgq1.xm11 | gm | 0.456 | 0.070 | +386 | -1 | 20.889 | sat |
-| xcore.xpole2.xgq1.xm12 | gm | 0.456 | 0.070 | +386 | -1 | 20.889 | sat |
-| xcore.xbias.xmco | bias | 0.584 | 0.178 | +407 | +193 | 4.801 | sat |
-| xcore.xbias.xmcos | bias | 0.584 | 0.178 | +407 | +193 | 1.662 | sat |
-| xcore.xbias.xmn1 | bias | 1.035 | 0.562 | +474 | +668 | 4.696 | sat |
-| xcore.xbias.xmcd | bias | 0.654 | 0.178 | +476 | +193 | 2.958 | sat |
-| xcore.xbufip.xm2 | fvf | 0.676 | 0.197 | +479 | +213 | 18.860 | sat |
-| xcore.xbufin.xm2 | fvf | 0.676 | 0.197 | +479 | +213 | 18.860 | sat |
-| xcore.xbufqp.xm2 | fvf | 0.676 | 0.197 | +479 | +213 | 18.860 | sat |
-| xcore.xbufqn.xm2 | fvf | 0.676 | 0.197 | +479 | +213 | 18.860 | sat |
-| xcore.xpole1.xcmi.xnx | pole1_cm | 0.600 | 0.118 | +481 | +123 | 1.277 | sat |
-| xcore.xpole1.xcmq.xnx | pole1_cm | 0.600 | 0.118 | +481 | +123 | 1.277 | sat |
-| xcore.xpole3.xcmi.xnx | pole3_cm | 0.600 | 0.118 | +482 | +123 | 1.274 | sat |
-| xcore.xpole3.xcmq.xnx | pole3_cm | 0.600 | 0.118 | +482 | +123 | 1.274 | sat |
-| xcore.xpole2.xcmi.xnx | pole2_cm | 0.600 | 0.118 | +482 | +123 | 1.274 | sat |
-| xcore.xpole2.xcmq.xnx | pole2_cm | 0.600 | 0.118 | +482 | +123 | 1.274 | sat |
-| xcore.xpole2.xcmi.xna | pole2_cm | 0.604 | 0.118 | +485 | +123 | 1.274 | sat |
-| xcore.xpole2.xcmq.xna | pole2_cm | 0.604 | 0.118 | +485 | +123 | 1.274 | sat |
-| xcore.xpole3.xcmi.xna | pole3_cm | 0.604 | 0.118 | +485 | +123 | 1.274 | sat |
-| xcore.xpole3.xcmq.xna | pole3_cm | 0.604 | 0.118 | +485 | +123 | 1.274 | sat |
-| xcore.xpole1.xcmi.xna | pole1_cm | 0.604 | 0.118 | +485 | +123 | 1.277 | sat |
-| xcore.xpole1.xcmq.xna | pole1_cm | 0.604 | 0.118 | +485 | +123 | 1.277 | sat |
-| xcore.xbufip.xmr | fvf | 0.693 | 0.203 | +491 | +237 | 4.721 | sat |
-| xcore.xbufin.xmr | fvf | 0.693 | 0.203 | +491 | +237 | 4.721 | sat |
-| xcore.xbufqp.xmr | fvf | 0.693 | 0.203 | +491 | +237 | 4.721 | sat |
-| xcore.xbufqn.xmr | fvf | 0.693 | 0.203 | +491 | +237 | 4.721 | sat |
-| xcore.xbias.xmbf | bias | 0.717 | 0.203 | +515 | +237 | 4.728 | sat |
-| xcore.xbias.xmcm | bias | 1.019 | 0.499 | +520 | +570 | 7.149 | sat |
-| xcore.xbias.xmbt | bias | 0.770 | 0.244 | +526 | +290 | 14.456 | sat |
-| xcore.xbias.xmp1 | bias | 0.664 | 0.087 | +577 | -8 | 4.696 | sat |
-| xcore.xbias.xmfot | bias | 0.929 | 0.249 | +680 | +257 | 13.424 | sat |
-| xcore.xbias.xmfots | bias | 0.929 | 0.249 | +680 | +257 | 1.033 | sat |
-| xcore.xpole2.xcmi.xpc | pole2_cm | 0.821 | 0.131 | +690 | +65 | 6.995 | sat |
-| xcore.xpole2.xcmq.xpc | pole2_cm | 0.821 | 0.131 | +690 | +65 | 6.995 | sat |
-| xcore.xpole3.xcmi.xpc | pole3_cm | 0.821 | 0.131 | +690 | +65 | 6.995 | sat |
-| xcore.xpole3.xcmq.xpc | pole3_cm | 0.821 | 0.131 | +690 | +65 | 6.995 | sat |
-| xcore.xpole1.xcmi.xpc | pole1_cm | 0.821 | 0.131 | +690 | +65 | 7.001 | sat |
-| xcore.xpole1.xcmq.xpc | pole1_cm | 0.821 | 0.131 | +690 | +65 | 7.001 | sat |
-| xcore.xpole1.xcmi.xpb | pole1_cm | 0.810 | 0.073 | +737 | -68 | 4.411 | sat |
-| xcore.xpole1.xcmq.xpb | pole1_cm | 0.810 | 0.073 | +737 | -68 | 4.411 | sat |
-| xcore.xpole3.xcmi.xpb | pole3_cm | 0.810 | 0.074 | +737 | -68 | 4.422 | sat |
-| xcore.xpole3.xcmq.xpb | pole3_cm | 0.810 | 0.074 | +737 | -68 | 4.422 | sat |
-| xcore.xpole2.xcmi.xpb | pole2_cm | 0.810 | 0.074 | +737 | -68 | 4.422 | sat |
-| xcore.xpole2.xcmq.xpb | pole2_cm | 0.810 | 0.074 | +737 | -68 | 4.422 | sat |
-| xcore.xpole2.xcmi.xpa | pole2_cm | 0.818 | 0.075 | +742 | -60 | 4.945 | sat |
-| xcore.xpole2.xcmq.xpa | pole2_cm | 0.818 | 0.075 | +742 | -60 | 4.945 | sat |
-| xcore.xpole3.xcmi.xpa | pole3_cm | 0.818 | 0.075 | +742 | -60 | 4.946 | sat |
-| xcore.xpole3.xcmq.xpa | pole3_cm | 0.818 | 0.075 | +742 | -60 | 4.946 | sat |
-| xcore.xpole1.xcmi.xpa | pole1_cm | 0.818 | 0.075 | +742 | -60 | 4.957 | sat |
-| xcore.xpole1.xcmq.xpa | pole1_cm | 0.818 | 0.075 | +742 | -60 | 4.957 | sat |
-| xcore.xbufip.xmpb | fvf | 0.959 | 0.146 | +812 | +94 | 18.860 | sat |
-| xcore.xbufin.xmpb | fvf | 0.959 | 0.146 | +812 | +94 | 18.860 | sat |
-| xcore.xbufqp.xmpb | fvf | 0.959 | 0.146 | +812 | +94 | 18.860 | sat |
-| xcore.xbufqn.xmpb | fvf | 0.959 | 0.146 | +812 | +94 | 18.860 | sat |
-| xcore.xbias.xmp2 | bias | 0.922 | 0.087 | +835 | -8 | 4.722 | sat |
-| xcore.xbufip.xmpr | fvf | 1.006 | 0.146 | +860 | +94 | 4.721 | sat |
-| xcore.xbufin.xmpr | fvf | 1.006 | 0.146 | +860 | +94 | 4.721 | sat |
-| xcore.xbufqp.xmpr | fvf | 1.006 | 0.146 | +860 | +94 | 4.721 | sat |
-| xcore.xbufqn.xmpr | fvf | 1.006 | 0.146 | +860 | +94 | 4.721 | sat |
-| xcore.xbias.xmfd | bias | 1.115 | 0.249 | +867 | +257 | 6.458 | sat |
-| xcore.xbias.xmbc | bias | 1.013 | 0.131 | +882 | +65 | 14.078 | sat |
-| xcore.xbias.xmpf | bias | 0.983 | 0.087 | +896 | -8 | 4.728 | sat |
-| xcore.xbias.xmpc | bias | 1.046 | 0.087 | +959 | -8 | 2.958 | sat |
-| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.096 | 0.076 | +1020 | -59 | 1.277 | sat |
-| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.096 | 0.076 | +1020 | -59 | 1.277 | sat |
-| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.096 | 0.076 | +1021 | -59 | 1.274 | sat |
-| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.096 | 0.076 | +1021 | -59 | 1.274 | sat |
-| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.096 | 0.076 | +1021 | -59 | 1.274 | sat |
-| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.096 | 0.076 | +1021 | -59 | 1.274 | sat |
-| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.100 | 0.074 | +1026 | -67 | 1.141 | sat |
-| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.100 | 0.074 | +1026 | -67 | 1.141 | sat |
-| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.100 | 0.074 | +1026 | -67 | 1.141 | sat |
-| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.100 | 0.074 | +1026 | -67 | 1.141 | sat |
-| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.100 | 0.074 | +1026 | -67 | 1.138 | sat |
-| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.100 | 0.074 | +1026 | -67 | 1.138 | sat |
-| xcore.xbias.xmbcf | bias | 1.420 | 0.203 | +1218 | +237 | 19.556 | sat |
-| xcore.xbias.xmpx | bias | 1.342 | 0.087 | +1255 | -8 | 6.242 | sat |
+| xcore.xpole2.xgi1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgi1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgi2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgi2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgix.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode |
+| xcore.xpole2.xgix.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode |
+| xcore.xpole2.xgq1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgq1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgq2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgq2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 23.002 | triode |
+| xcore.xpole2.xgqx.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode |
+| xcore.xpole2.xgqx.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.680 | triode |
+| xcore.xpole3.xgi1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgi1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgi2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgi2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgix.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode |
+| xcore.xpole3.xgix.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode |
+| xcore.xpole3.xgq1.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgq1.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgq2.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgq2.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 46.007 | triode |
+| xcore.xpole3.xgqx.xm9 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode |
+| xcore.xpole3.xgqx.xm10 | gm | 0.058 | 0.184 | -125 | +144 | 122.684 | triode |
+| xcore.xpole1.xgi1.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgi1.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgi2.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgi2.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgix.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode |
+| xcore.xpole1.xgix.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode |
+| xcore.xpole1.xgq1.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgq1.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgq2.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgq2.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 46.082 | triode |
+| xcore.xpole1.xgqx.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode |
+| xcore.xpole1.xgqx.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 122.885 | triode |
+| xcore.xvii.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode |
+| xcore.xvii.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode |
+| xcore.xviq.xm9 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode |
+| xcore.xviq.xm10 | gm | 0.059 | 0.183 | -124 | +142 | 84.485 | triode |
+| xcore.xpole1.xcmi.xma | pole1_cm | 0.282 | 0.312 | -30 | +341 | 5.692 | triode |
+| xcore.xpole1.xcmq.xma | pole1_cm | 0.282 | 0.312 | -30 | +341 | 5.692 | triode |
+| xcore.xpole3.xcmi.xma | pole3_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode |
+| xcore.xpole3.xcmq.xma | pole3_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode |
+| xcore.xpole2.xcmi.xma | pole2_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode |
+| xcore.xpole2.xcmq.xma | pole2_cm | 0.282 | 0.312 | -30 | +341 | 5.671 | triode |
+| xcore.xbias.xmfoc | bias | 0.264 | 0.260 | +4 | +271 | 7.160 | sat |
+| xcore.xbias.xmfocs | bias | 0.264 | 0.260 | +4 | +271 | 0.551 | sat |
+| xcore.xpole2.xcmi.xmb | pole2_cm | 0.295 | 0.283 | +12 | +300 | 4.668 | sat |
+| xcore.xpole2.xcmq.xmb | pole2_cm | 0.295 | 0.283 | +12 | +300 | 4.668 | sat |
+| xcore.xpole3.xcmi.xmb | pole3_cm | 0.295 | 0.283 | +12 | +300 | 4.668 | sat |
+| xcore.xpole3.xcmq.xmb | pole3_cm | 0.295 | 0.283 | +12 | +300 | 4.668 | sat |
+| xcore.xpole1.xcmi.xmb | pole1_cm | 0.296 | 0.282 | +14 | +299 | 4.646 | sat |
+| xcore.xpole1.xcmq.xmb | pole1_cm | 0.296 | 0.282 | +14 | +299 | 4.646 | sat |
+| xcore.xbias.xmc2 | bias | 0.080 | 0.060 | +20 | -45 | 5.213 | sat |
+| xcore.xpole2.xgi1.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgi1.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgi2.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgi2.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgix.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 122.680 | sat |
+| xcore.xpole2.xgix.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 122.680 | sat |
+| xcore.xpole2.xgq1.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgq1.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgq2.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgq2.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 23.002 | sat |
+| xcore.xpole2.xgqx.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 122.680 | sat |
+| xcore.xpole2.xgqx.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 122.680 | sat |
+| xcore.xpole3.xgi1.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgi1.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgi2.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgi2.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgix.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 122.684 | sat |
+| xcore.xpole3.xgix.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 122.684 | sat |
+| xcore.xpole3.xgq1.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgq1.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgq2.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgq2.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 46.007 | sat |
+| xcore.xpole3.xgqx.xm7 | gm | 0.163 | 0.138 | +25 | +82 | 122.684 | sat |
+| xcore.xpole3.xgqx.xm8 | gm | 0.163 | 0.138 | +25 | +82 | 122.684 | sat |
+| xcore.xpole1.xgi1.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgi1.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgi2.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgi2.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgix.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 122.885 | sat |
+| xcore.xpole1.xgix.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 122.885 | sat |
+| xcore.xpole1.xgq1.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgq1.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgq2.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgq2.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 46.082 | sat |
+| xcore.xpole1.xgqx.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 122.885 | sat |
+| xcore.xpole1.xgqx.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 122.885 | sat |
+| xcore.xvii.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 84.485 | sat |
+| xcore.xvii.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 84.485 | sat |
+| xcore.xviq.xm7 | gm | 0.164 | 0.138 | +26 | +83 | 84.485 | sat |
+| xcore.xviq.xm8 | gm | 0.164 | 0.138 | +26 | +83 | 84.485 | sat |
+| xcore.xpole1.xcmi.xt | pole1_cm | 0.286 | 0.255 | +32 | +303 | 7.509 | sat |
+| xcore.xpole1.xcmq.xt | pole1_cm | 0.286 | 0.255 | +32 | +303 | 7.509 | sat |
+| xcore.xpole3.xcmi.xt | pole3_cm | 0.286 | 0.255 | +32 | +303 | 7.509 | sat |
+| xcore.xpole3.xcmq.xt | pole3_cm | 0.286 | 0.255 | +32 | +303 | 7.509 | sat |
+| xcore.xpole2.xcmi.xt | pole2_cm | 0.286 | 0.255 | +32 | +303 | 7.509 | sat |
+| xcore.xpole2.xcmq.xt | pole2_cm | 0.286 | 0.255 | +32 | +303 | 7.509 | sat |
+| xcore.xbufip.xm1 | fvf | 0.170 | 0.127 | +44 | +96 | 20.608 | sat |
+| xcore.xbufin.xm1 | fvf | 0.170 | 0.127 | +44 | +96 | 20.608 | sat |
+| xcore.xbufqp.xm1 | fvf | 0.170 | 0.127 | +44 | +96 | 20.608 | sat |
+| xcore.xbufqn.xm1 | fvf | 0.170 | 0.127 | +44 | +96 | 20.608 | sat |
+| xcore.xpole1.xgi1.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 45.993 | sat |
+| xcore.xpole1.xgi1.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 45.993 | sat |
+| xcore.xpole1.xgix.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 122.647 | sat |
+| xcore.xpole1.xgix.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 122.647 | sat |
+| xcore.xpole1.xgq1.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 45.993 | sat |
+| xcore.xpole1.xgq1.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 45.993 | sat |
+| xcore.xpole1.xgqx.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 122.647 | sat |
+| xcore.xpole1.xgqx.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 122.647 | sat |
+| xcore.xpole2.xgi1.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 22.996 | sat |
+| xcore.xpole2.xgi1.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 22.996 | sat |
+| xcore.xpole2.xgq1.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 22.996 | sat |
+| xcore.xpole2.xgq1.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 22.996 | sat |
+| xcore.xpole1.xgi2.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole1.xgi2.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole1.xgq2.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole1.xgq2.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgi2.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgi2.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgix.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 122.684 | sat |
+| xcore.xpole3.xgix.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 122.684 | sat |
+| xcore.xpole3.xgq2.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgq2.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgqx.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 122.684 | sat |
+| xcore.xpole3.xgqx.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 122.684 | sat |
+| xcore.xpole2.xgi2.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 23.003 | sat |
+| xcore.xpole2.xgi2.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 23.003 | sat |
+| xcore.xpole2.xgq2.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 23.003 | sat |
+| xcore.xpole2.xgq2.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 23.003 | sat |
+| xcore.xpole3.xgi1.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgi1.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgq1.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole3.xgq1.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 46.007 | sat |
+| xcore.xpole2.xgix.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 122.685 | sat |
+| xcore.xpole2.xgix.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 122.685 | sat |
+| xcore.xpole2.xgqx.xm1 | gm | 0.585 | 0.522 | +63 | +598 | 122.685 | sat |
+| xcore.xpole2.xgqx.xm2 | gm | 0.585 | 0.522 | +63 | +598 | 122.685 | sat |
+| xcore.xvii.xm1 | gm | 0.591 | 0.525 | +66 | +600 | 84.888 | sat |
+| xcore.xvii.xm2 | gm | 0.591 | 0.525 | +66 | +600 | 84.888 | sat |
+| xcore.xviq.xm1 | gm | 0.591 | 0.525 | +66 | +600 | 84.888 | sat |
+| xcore.xviq.xm2 | gm | 0.591 | 0.525 | +66 | +600 | 84.888 | sat |
+| xcore.xbias.xmn2 | bias | 0.377 | 0.309 | +68 | +342 | 5.213 | sat |
+| xcore.xpole1.xcmi.xpd | pole1_cm | 0.220 | 0.137 | +83 | +81 | 7.768 | sat |
+| xcore.xpole1.xcmq.xpd | pole1_cm | 0.220 | 0.137 | +83 | +81 | 7.768 | sat |
+| xcore.xpole3.xcmi.xpd | pole3_cm | 0.220 | 0.137 | +84 | +81 | 7.757 | sat |
+| xcore.xpole3.xcmq.xpd | pole3_cm | 0.220 | 0.137 | +84 | +81 | 7.757 | sat |
+| xcore.xpole2.xcmi.xpd | pole2_cm | 0.220 | 0.137 | +84 | +81 | 7.757 | sat |
+| xcore.xpole2.xcmq.xpd | pole2_cm | 0.220 | 0.137 | +84 | +81 | 7.757 | sat |
+| xcore.xpole1.xgi1.xm5 | gm | 0.346 | 0.255 | +92 | +303 | 45.993 | sat |
+| xcore.xpole1.xgi1.xm6 | gm | 0.346 | 0.255 | +92 | +303 | 45.993 | sat |
+| xcore.xpole1.xgix.xm5 | gm | 0.346 | 0.255 | +92 | +303 | 122.647 | sat |
+| xcore.xpole1.xgix.xm6 | gm | 0.346 | 0.255 | +92 | +303 | 122.647 | sat |
+| xcore.xpole1.xgq1.xm5 | gm | 0.346 | 0.255 | +92 | +303 | 45.993 | sat |
+| xcore.xpole1.xgq1.xm6 | gm | 0.346 | 0.255 | +92 | +303 | 45.993 | sat |
+| xcore.xpole1.xgqx.xm5 | gm | 0.346 | 0.255 | +92 | +303 | 122.647 | sat |
+| xcore.xpole1.xgqx.xm6 | gm | 0.346 | 0.255 | +92 | +303 | 122.647 | sat |
+| xcore.xpole2.xgi1.xm5 | gm | 0.346 | 0.255 | +92 | +303 | 22.996 | sat |
+| xcore.xpole2.xgi1.xm6 | gm | 0.346 | 0.255 | +92 | +303 | 22.996 | sat |
+| xcore.xpole2.xgq1.xm5 | gm | 0.346 | 0.255 | +92 | +303 | 22.996 | sat |
+| xcore.xpole2.xgq1.xm6 | gm | 0.346 | 0.255 | +92 | +303 | 22.996 | sat |
+| xcore.xpole2.xgi2.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 23.003 | sat |
+| xcore.xpole2.xgi2.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 23.003 | sat |
+| xcore.xpole2.xgq2.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 23.003 | sat |
+| xcore.xpole2.xgq2.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 23.003 | sat |
+| xcore.xpole3.xgi2.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole3.xgi2.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole3.xgix.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 122.684 | sat |
+| xcore.xpole3.xgix.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 122.684 | sat |
+| xcore.xpole3.xgq2.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole3.xgq2.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole3.xgqx.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 122.684 | sat |
+| xcore.xpole3.xgqx.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 122.684 | sat |
+| xcore.xpole1.xgi2.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole1.xgi2.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole1.xgq2.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole1.xgq2.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole2.xgix.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 122.685 | sat |
+| xcore.xpole2.xgix.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 122.685 | sat |
+| xcore.xpole2.xgqx.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 122.685 | sat |
+| xcore.xpole2.xgqx.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 122.685 | sat |
+| xcore.xpole3.xgi1.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole3.xgi1.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole3.xgq1.xm5 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xpole3.xgq1.xm6 | gm | 0.348 | 0.255 | +93 | +303 | 46.007 | sat |
+| xcore.xbias.xmbcs | bias | 0.366 | 0.255 | +112 | +303 | 15.394 | sat |
+| xcore.xbias.xmcms | bias | 0.388 | 0.274 | +113 | +318 | 4.135 | sat |
+| xcore.xvii.xm5 | gm | 0.381 | 0.255 | +127 | +303 | 84.887 | sat |
+| xcore.xvii.xm6 | gm | 0.381 | 0.255 | +127 | +303 | 84.887 | sat |
+| xcore.xviq.xm5 | gm | 0.381 | 0.255 | +127 | +303 | 84.887 | sat |
+| xcore.xviq.xm6 | gm | 0.381 | 0.255 | +127 | +303 | 84.887 | sat |
+| xcore.xvii.xm11 | gm | 0.419 | 0.072 | +347 | +5 | 84.887 | sat |
+| xcore.xvii.xm12 | gm | 0.419 | 0.072 | +347 | +5 | 84.887 | sat |
+| xcore.xviq.xm11 | gm | 0.419 | 0.072 | +347 | +5 | 84.887 | sat |
+| xcore.xviq.xm12 | gm | 0.419 | 0.072 | +347 | +5 | 84.887 | sat |
+| xcore.xpole1.xcmi.xta | pole1_cm | 0.589 | 0.211 | +378 | +248 | 10.339 | sat |
+| xcore.xpole1.xcmq.xta | pole1_cm | 0.589 | 0.211 | +378 | +248 | 10.339 | sat |
+| xcore.xpole3.xcmi.xta | pole3_cm | 0.590 | 0.211 | +379 | +248 | 10.339 | sat |
+| xcore.xpole3.xcmq.xta | pole3_cm | 0.590 | 0.211 | +379 | +248 | 10.339 | sat |
+| xcore.xpole2.xcmi.xta | pole2_cm | 0.590 | 0.211 | +379 | +248 | 10.339 | sat |
+| xcore.xpole2.xcmq.xta | pole2_cm | 0.590 | 0.211 | +379 | +248 | 10.339 | sat |
+| xcore.xbias.xmco | bias | 0.570 | 0.185 | +385 | +203 | 5.290 | sat |
+| xcore.xbias.xmcos | bias | 0.570 | 0.185 | +385 | +203 | 1.831 | sat |
+| xcore.xpole1.xgi2.xm11 | gm | 0.459 | 0.072 | +387 | +4 | 46.007 | sat |
+| xcore.xpole1.xgi2.xm12 | gm | 0.459 | 0.072 | +387 | +4 | 46.007 | sat |
+| xcore.xpole1.xgq2.xm11 | gm | 0.459 | 0.072 | +387 | +4 | 46.007 | sat |
+| xcore.xpole1.xgq2.xm12 | gm | 0.459 | 0.072 | +387 | +4 | 46.007 | sat |
+| xcore.xpole3.xgi1.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole3.xgi1.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole3.xgq1.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole3.xgq1.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole1.xgi1.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 45.993 | sat |
+| xcore.xpole1.xgi1.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 45.993 | sat |
+| xcore.xpole1.xgix.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 122.647 | sat |
+| xcore.xpole1.xgix.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 122.647 | sat |
+| xcore.xpole1.xgq1.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 45.993 | sat |
+| xcore.xpole1.xgq1.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 45.993 | sat |
+| xcore.xpole1.xgqx.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 122.647 | sat |
+| xcore.xpole1.xgqx.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 122.647 | sat |
+| xcore.xpole3.xgi2.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole3.xgi2.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole3.xgix.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 122.684 | sat |
+| xcore.xpole3.xgix.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 122.684 | sat |
+| xcore.xpole3.xgq2.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole3.xgq2.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 46.007 | sat |
+| xcore.xpole3.xgqx.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 122.684 | sat |
+| xcore.xpole3.xgqx.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 122.684 | sat |
+| xcore.xpole2.xgix.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 122.685 | sat |
+| xcore.xpole2.xgix.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 122.685 | sat |
+| xcore.xpole2.xgqx.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 122.685 | sat |
+| xcore.xpole2.xgqx.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 122.685 | sat |
+| xcore.xpole2.xgi2.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 23.003 | sat |
+| xcore.xpole2.xgi2.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 23.003 | sat |
+| xcore.xpole2.xgq2.xm11 | gm | 0.460 | 0.072 | +389 | +4 | 23.003 | sat |
+| xcore.xpole2.xgq2.xm12 | gm | 0.460 | 0.072 | +389 | +4 | 23.003 | sat |
+| xcore.xpole2.xgi1.xm11 | gm | 0.462 | 0.072 | +390 | +4 | 22.996 | sat |
+| xcore.xpole2.xgi1.xm12 | gm | 0.462 | 0.072 | +390 | +4 | 22.996 | sat |
+| xcore.xpole2.xgq1.xm11 | gm | 0.462 | 0.072 | +390 | +4 | 22.996 | sat |
+| xcore.xpole2.xgq1.xm12 | gm | 0.462 | 0.072 | +390 | +4 | 22.996 | sat |
+| xcore.xpole1.xcmi.xnx | pole1_cm | 0.581 | 0.125 | +456 | +133 | 1.460 | sat |
+| xcore.xpole1.xcmq.xnx | pole1_cm | 0.581 | 0.125 | +456 | +133 | 1.460 | sat |
+| xcore.xpole3.xcmi.xnx | pole3_cm | 0.581 | 0.125 | +457 | +132 | 1.454 | sat |
+| xcore.xpole3.xcmq.xnx | pole3_cm | 0.581 | 0.125 | +457 | +132 | 1.454 | sat |
+| xcore.xpole2.xcmi.xnx | pole2_cm | 0.581 | 0.125 | +457 | +132 | 1.454 | sat |
+| xcore.xpole2.xcmq.xnx | pole2_cm | 0.581 | 0.125 | +457 | +132 | 1.454 | sat |
+| xcore.xbufip.xmr | fvf | 0.684 | 0.211 | +473 | +248 | 5.200 | sat |
+| xcore.xbufin.xmr | fvf | 0.684 | 0.211 | +473 | +248 | 5.200 | sat |
+| xcore.xbufqp.xmr | fvf | 0.684 | 0.211 | +473 | +248 | 5.200 | sat |
+| xcore.xbufqn.xmr | fvf | 0.684 | 0.211 | +473 | +248 | 5.200 | sat |
+| xcore.xbias.xmcd | bias | 0.664 | 0.185 | +478 | +203 | 3.260 | sat |
+| xcore.xbias.xmn1 | bias | 1.071 | 0.592 | +479 | +703 | 5.190 | sat |
+| xcore.xpole2.xcmi.xna | pole2_cm | 0.613 | 0.125 | +488 | +132 | 1.458 | sat |
+| xcore.xpole2.xcmq.xna | pole2_cm | 0.613 | 0.125 | +488 | +132 | 1.458 | sat |
+| xcore.xpole3.xcmi.xna | pole3_cm | 0.613 | 0.125 | +488 | +132 | 1.458 | sat |
+| xcore.xpole3.xcmq.xna | pole3_cm | 0.613 | 0.125 | +488 | +132 | 1.458 | sat |
+| xcore.xpole1.xcmi.xna | pole1_cm | 0.613 | 0.125 | +489 | +133 | 1.463 | sat |
+| xcore.xpole1.xcmq.xna | pole1_cm | 0.613 | 0.125 | +489 | +133 | 1.463 | sat |
+| xcore.xbias.xmbf | bias | 0.728 | 0.211 | +517 | +248 | 5.213 | sat |
+| xcore.xbias.xmcm | bias | 1.047 | 0.520 | +528 | +592 | 7.711 | sat |
+| xcore.xbias.xmbt | bias | 0.784 | 0.255 | +529 | +303 | 15.926 | sat |
+| xcore.xbufip.xm2 | fvf | 0.735 | 0.204 | +531 | +222 | 20.608 | sat |
+| xcore.xbufin.xm2 | fvf | 0.735 | 0.204 | +531 | +222 | 20.608 | sat |
+| xcore.xbufqp.xm2 | fvf | 0.735 | 0.204 | +531 | +222 | 20.608 | sat |
+| xcore.xbufqn.xm2 | fvf | 0.735 | 0.204 | +531 | +222 | 20.608 | sat |
+| xcore.xbufip.xms | fvf | 0.750 | 0.211 | +539 | +248 | 5.219 | sat |
+| xcore.xbufin.xms | fvf | 0.750 | 0.211 | +539 | +248 | 5.219 | sat |
+| xcore.xbufqp.xms | fvf | 0.750 | 0.211 | +539 | +248 | 5.219 | sat |
+| xcore.xbufqn.xms | fvf | 0.750 | 0.211 | +539 | +248 | 5.219 | sat |
+| xcore.xbias.xmp1 | bias | 0.628 | 0.088 | +541 | -3 | 5.190 | sat |
+| xcore.xbufip.xmpb | fvf | 0.794 | 0.152 | +641 | +102 | 25.827 | sat |
+| xcore.xbufin.xmpb | fvf | 0.794 | 0.152 | +641 | +102 | 25.827 | sat |
+| xcore.xbufqp.xmpb | fvf | 0.794 | 0.152 | +641 | +102 | 25.827 | sat |
+| xcore.xbufqn.xmpb | fvf | 0.794 | 0.152 | +641 | +102 | 25.827 | sat |
+| xcore.xbias.xmfot | bias | 0.915 | 0.260 | +655 | +271 | 14.788 | sat |
+| xcore.xbias.xmfots | bias | 0.915 | 0.260 | +655 | +271 | 1.137 | sat |
+| xcore.xpole2.xcmi.xpc | pole2_cm | 0.814 | 0.137 | +677 | +73 | 7.757 | sat |
+| xcore.xpole2.xcmq.xpc | pole2_cm | 0.814 | 0.137 | +677 | +73 | 7.757 | sat |
+| xcore.xpole3.xcmi.xpc | pole3_cm | 0.814 | 0.137 | +677 | +73 | 7.757 | sat |
+| xcore.xpole3.xcmq.xpc | pole3_cm | 0.814 | 0.137 | +677 | +73 | 7.757 | sat |
+| xcore.xpole1.xcmi.xpc | pole1_cm | 0.814 | 0.137 | +677 | +74 | 7.768 | sat |
+| xcore.xpole1.xcmq.xpc | pole1_cm | 0.814 | 0.137 | +677 | +74 | 7.768 | sat |
+| xcore.xpole1.xcmi.xpb | pole1_cm | 0.814 | 0.074 | +739 | -64 | 4.646 | sat |
+| xcore.xpole1.xcmq.xpb | pole1_cm | 0.814 | 0.074 | +739 | -64 | 4.646 | sat |
+| xcore.xpole3.xcmi.xpb | pole3_cm | 0.814 | 0.074 | +739 | -64 | 4.668 | sat |
+| xcore.xpole3.xcmq.xpb | pole3_cm | 0.814 | 0.074 | +739 | -64 | 4.668 | sat |
+| xcore.xpole2.xcmi.xpb | pole2_cm | 0.814 | 0.074 | +739 | -64 | 4.668 | sat |
+| xcore.xpole2.xcmq.xpb | pole2_cm | 0.814 | 0.074 | +739 | -64 | 4.668 | sat |
+| xcore.xpole2.xcmi.xpa | pole2_cm | 0.827 | 0.078 | +749 | -51 | 5.671 | sat |
+| xcore.xpole2.xcmq.xpa | pole2_cm | 0.827 | 0.078 | +749 | -51 | 5.671 | sat |
+| xcore.xpole3.xcmi.xpa | pole3_cm | 0.827 | 0.078 | +749 | -51 | 5.671 | sat |
+| xcore.xpole3.xcmq.xpa | pole3_cm | 0.827 | 0.078 | +749 | -51 | 5.671 | sat |
+| xcore.xpole1.xcmi.xpa | pole1_cm | 0.827 | 0.078 | +749 | -51 | 5.692 | sat |
+| xcore.xpole1.xcmq.xpa | pole1_cm | 0.827 | 0.078 | +749 | -51 | 5.692 | sat |
+| xcore.xbias.xmp2 | bias | 0.944 | 0.088 | +856 | -3 | 5.211 | sat |
+| xcore.xbufip.xmpr | fvf | 1.015 | 0.152 | +863 | +102 | 5.200 | sat |
+| xcore.xbufin.xmpr | fvf | 1.015 | 0.152 | +863 | +102 | 5.200 | sat |
+| xcore.xbufqp.xmpr | fvf | 1.015 | 0.152 | +863 | +102 | 5.200 | sat |
+| xcore.xbufqn.xmpr | fvf | 1.015 | 0.152 | +863 | +102 | 5.200 | sat |
+| xcore.xbias.xmfd | bias | 1.130 | 0.260 | +870 | +271 | 7.116 | sat |
+| xcore.xbias.xmpf | bias | 0.971 | 0.088 | +884 | -3 | 5.213 | sat |
+| xcore.xbias.xmbc | bias | 1.026 | 0.136 | +891 | +72 | 15.392 | sat |
+| xcore.xbias.xmpc | bias | 1.036 | 0.088 | +948 | -3 | 3.260 | sat |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.087 | 0.078 | +1008 | -50 | 1.463 | sat |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.087 | 0.078 | +1008 | -50 | 1.463 | sat |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.087 | 0.078 | +1009 | -50 | 1.458 | sat |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.087 | 0.078 | +1009 | -50 | 1.458 | sat |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.087 | 0.078 | +1009 | -50 | 1.458 | sat |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.087 | 0.078 | +1009 | -50 | 1.458 | sat |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.119 | 0.075 | +1044 | -63 | 1.206 | sat |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.119 | 0.075 | +1044 | -63 | 1.206 | sat |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.119 | 0.075 | +1044 | -63 | 1.206 | sat |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.119 | 0.075 | +1044 | -63 | 1.206 | sat |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.119 | 0.075 | +1044 | -63 | 1.201 | sat |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.119 | 0.075 | +1044 | -63 | 1.201 | sat |
+| xcore.xbias.xmbcf | bias | 1.393 | 0.211 | +1182 | +248 | 21.506 | sat |
+| xcore.xbias.xmpx | bias | 1.312 | 0.088 | +1224 | -3 | 6.864 | sat |
 
 ## In triode or switching by intent (37)
 
@@ -384,16 +390,16 @@ Operating point: found by ngspice's fallback (Note: Starting dynamic gmin steppi
 | xcore.xbias.xmfdof | bias | 0.000 | 0.850 | -850 | +1181 | 0.002 | triode | trim pull-off switch |
 | xcore.xbias.xmt02p | bias | 0.000 | 0.768 | -768 | +1166 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt12p | bias | 0.000 | 0.768 | -768 | +1166 | 0.000 | triode | enable and trim pin inverter, output at a rail |
-| xcore.xbias.xmt22p | bias | 0.000 | 0.768 | -768 | +1166 | 0.000 | triode | enable and trim pin inverter, output at a rail |
-| xcore.xbias.xmen2p | bias | 0.000 | 0.768 | -768 | +1166 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt32p | bias | 0.000 | 0.768 | -768 | +1166 | 0.000 | triode | enable and trim pin inverter, output at a rail |
+| xcore.xbias.xmen2p | bias | 0.000 | 0.768 | -768 | +1166 | 0.000 | triode | enable and trim pin inverter, output at a rail |
+| xcore.xbias.xmt22p | bias | 0.000 | 0.768 | -768 | +1166 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xxbi.xmp1 | xbar | 0.000 | 0.679 | -679 | +1113 | 0.000 | triode | tm inverter, output at a rail |
 | xcore.xxbq.xmp1 | xbar | 0.000 | 0.679 | -679 | +1113 | 0.000 | triode | tm inverter, output at a rail |
-| xcore.xbias.xmsd | bias | 0.000 | 0.562 | -562 | +668 | 0.000 | triode | start-up kick circuit, idle once the core runs |
-| xcore.xxbi.xmp3 | xbar | 0.000 | 0.497 | -497 | +752 | 0.189 | triode | crossbar switch |
-| xcore.xxbi.xmp4 | xbar | 0.000 | 0.497 | -497 | +752 | 0.189 | triode | crossbar switch |
-| xcore.xxbq.xmp3 | xbar | 0.000 | 0.497 | -497 | +752 | 0.189 | triode | crossbar switch |
-| xcore.xxbq.xmp4 | xbar | 0.000 | 0.497 | -497 | +752 | 0.189 | triode | crossbar switch |
+| xcore.xbias.xmsd | bias | 0.000 | 0.593 | -593 | +704 | 0.000 | triode | start-up kick circuit, idle once the core runs |
+| xcore.xxbi.xmp3 | xbar | 0.000 | 0.513 | -513 | +788 | 0.403 | triode | crossbar switch |
+| xcore.xxbi.xmp4 | xbar | 0.000 | 0.513 | -513 | +788 | 0.403 | triode | crossbar switch |
+| xcore.xxbq.xmp3 | xbar | 0.000 | 0.513 | -513 | +788 | 0.403 | triode | crossbar switch |
+| xcore.xxbq.xmp4 | xbar | 0.000 | 0.513 | -513 | +788 | 0.403 | triode | crossbar switch |
 | xcore.xbias.xmcdof | bias | 0.000 | 0.419 | -419 | +1012 | 0.000 | triode | trim pull-off switch |
 | xcore.xbias.xmen1n | bias | 0.000 | 0.419 | -419 | +1012 | 0.022 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt01n | bias | 0.000 | 0.419 | -419 | +1012 | 0.022 | triode | enable and trim pin inverter, output at a rail |
@@ -402,14 +408,14 @@ Operating point: found by ngspice's fallback (Note: Starting dynamic gmin steppi
 | xcore.xbias.xmt31n | bias | 0.000 | 0.419 | -419 | +1012 | 0.022 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xxbi.xmn2 | xbar | 0.000 | 0.384 | -384 | +997 | 0.054 | triode | tm inverter, output at a rail |
 | xcore.xxbq.xmn2 | xbar | 0.000 | 0.384 | -384 | +997 | 0.054 | triode | tm inverter, output at a rail |
-| xcore.xpole1.xcmi.xr | pole1_cm | 0.307 | 0.561 | -254 | +648 | 6.862 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole1.xcmq.xr | pole1_cm | 0.307 | 0.561 | -254 | +648 | 6.862 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole3.xcmi.xr | pole3_cm | 0.307 | 0.561 | -254 | +648 | 6.862 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole3.xcmq.xr | pole3_cm | 0.307 | 0.561 | -254 | +648 | 6.862 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole2.xcmi.xr | pole2_cm | 0.307 | 0.561 | -254 | +648 | 6.862 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole2.xcmq.xr | pole2_cm | 0.307 | 0.561 | -254 | +648 | 6.862 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xbias.xmfotn | bias | 0.000 | 0.238 | -238 | +329 | 0.002 | triode | trim transmission gate |
-| xcore.xbias.xmcotn | bias | 0.000 | 0.207 | -207 | +251 | 0.000 | triode | trim transmission gate |
+| xcore.xpole1.xcmi.xr | pole1_cm | 0.293 | 0.616 | -322 | +713 | 7.509 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole1.xcmq.xr | pole1_cm | 0.293 | 0.616 | -322 | +713 | 7.509 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmi.xr | pole3_cm | 0.293 | 0.615 | -322 | +713 | 7.509 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmq.xr | pole3_cm | 0.293 | 0.615 | -322 | +713 | 7.509 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmi.xr | pole2_cm | 0.293 | 0.615 | -322 | +713 | 7.509 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmq.xr | pole2_cm | 0.293 | 0.615 | -322 | +713 | 7.509 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xbias.xmfotn | bias | 0.000 | 0.244 | -244 | +346 | 0.002 | triode | trim transmission gate |
+| xcore.xbias.xmcotn | bias | 0.000 | 0.202 | -202 | +240 | 0.000 | triode | trim transmission gate |
 | xcore.xbias.xmen1p | bias | 1.700 | 0.059 | +1641 | -260 | 0.022 | sat | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt01p | bias | 1.700 | 0.059 | +1641 | -260 | 0.022 | sat | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt11p | bias | 1.700 | 0.059 | +1641 | -260 | 0.022 | sat | enable and trim pin inverter, output at a rail |
@@ -423,42 +429,42 @@ Operating point: found by ngspice's fallback (Note: Starting dynamic gmin steppi
 | device | cell | Vgs-Vth mV | Id nA | intent |
 |---|---|---:|---:|---|
 | xcore.xbias.xmcds | bias | -461 | 0.008 | mirror unit switched out at this code |
-| xcore.xbias.xmcdtn | bias | -1342 | 0.003 | trim transmission gate |
-| xcore.xbias.xmcdtp | bias | -1681 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcdtn | bias | -1352 | 0.003 | trim transmission gate |
+| xcore.xbias.xmcdtp | bias | -1670 | 0.000 | trim transmission gate |
 | xcore.xbias.xmcoof | bias | -688 | 0.003 | trim pull-off switch |
-| xcore.xbias.xmcotp | bias | -20 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcotp | bias | -9 | 0.000 | trim transmission gate |
 | xcore.xbias.xmen2n | bias | -688 | 0.010 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmfds | bias | -859 | 0.000 | mirror unit switched out at this code |
-| xcore.xbias.xmfdtn | bias | -1371 | 0.000 | trim transmission gate |
-| xcore.xbias.xmfdtp | bias | -1580 | 1.646 | trim transmission gate |
-| xcore.xbias.xmfoof | bias | -465 | 1.647 | trim pull-off switch |
-| xcore.xbias.xmfotp | bias | -96 | 0.020 | trim transmission gate |
+| xcore.xbias.xmfdtn | bias | -1354 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfdtp | bias | -1594 | 1.670 | trim transmission gate |
+| xcore.xbias.xmfoof | bias | -464 | 1.671 | trim pull-off switch |
+| xcore.xbias.xmfotp | bias | -111 | 0.016 | trim transmission gate |
 | xcore.xbias.xmoff_coarse_gate | bias | -688 | 0.003 | hold-off switch while en is low |
-| xcore.xbias.xmoff_fine_gate | bias | -465 | 1.647 | hold-off switch while en is low |
+| xcore.xbias.xmoff_fine_gate | bias | -464 | 1.671 | hold-off switch while en is low |
 | xcore.xbias.xmoff_kick | bias | -688 | 0.000 | hold-off switch while en is low |
-| xcore.xbias.xmoff_ref_gate_n | bias | -688 | 0.005 | hold-off switch while en is low |
-| xcore.xbias.xmoff_ref_gate_p | bias | -474 | 1.352 | hold-off switch while en is low |
-| xcore.xbias.xmoff_vbc | bias | -456 | 1.959 | hold-off switch while en is low |
+| xcore.xbias.xmoff_ref_gate_n | bias | -688 | 0.006 | hold-off switch while en is low |
+| xcore.xbias.xmoff_ref_gate_p | bias | -473 | 1.384 | hold-off switch while en is low |
+| xcore.xbias.xmoff_vbc | bias | -454 | 2.038 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vbf | bias | -688 | 0.004 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vbt | bias | -688 | 0.004 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vcm | bias | -688 | 0.008 | hold-off switch while en is low |
-| xcore.xbias.xmsk | bias | -1699 | 0.000 | start-up kick circuit, idle once the core runs |
-| xcore.xbias.xmsu | bias | -496 | 0.001 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsk | bias | -1730 | 0.000 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsu | bias | -555 | 0.000 | start-up kick circuit, idle once the core runs |
 | xcore.xbias.xmt02n | bias | -688 | 0.010 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt12n | bias | -688 | 0.010 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt22n | bias | -688 | 0.010 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt32n | bias | -688 | 0.010 | enable and trim pin inverter, output at a rail |
 | xcore.xxbi.xmn1 | xbar | -702 | 0.035 | tm inverter, output at a rail |
-| xcore.xxbi.xmn3 | xbar | -312 | 0.008 | crossbar switch |
-| xcore.xxbi.xmn4 | xbar | -312 | 0.008 | crossbar switch |
-| xcore.xxbi.xmn5 | xbar | -2012 | 0.000 | crossbar switch |
-| xcore.xxbi.xmn6 | xbar | -2012 | 0.000 | crossbar switch |
-| xcore.xxbi.xmp5 | xbar | -948 | 0.000 | crossbar switch |
-| xcore.xxbi.xmp6 | xbar | -948 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn3 | xbar | -352 | 0.006 | crossbar switch |
+| xcore.xxbi.xmn4 | xbar | -352 | 0.006 | crossbar switch |
+| xcore.xxbi.xmn5 | xbar | -2052 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn6 | xbar | -2052 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp5 | xbar | -911 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp6 | xbar | -911 | 0.000 | crossbar switch |
 | xcore.xxbq.xmn1 | xbar | -702 | 0.035 | tm inverter, output at a rail |
-| xcore.xxbq.xmn3 | xbar | -312 | 0.008 | crossbar switch |
-| xcore.xxbq.xmn4 | xbar | -312 | 0.008 | crossbar switch |
-| xcore.xxbq.xmn5 | xbar | -2012 | 0.000 | crossbar switch |
-| xcore.xxbq.xmn6 | xbar | -2012 | 0.000 | crossbar switch |
-| xcore.xxbq.xmp5 | xbar | -948 | 0.000 | crossbar switch |
-| xcore.xxbq.xmp6 | xbar | -948 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn3 | xbar | -352 | 0.006 | crossbar switch |
+| xcore.xxbq.xmn4 | xbar | -352 | 0.006 | crossbar switch |
+| xcore.xxbq.xmn5 | xbar | -2052 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn6 | xbar | -2052 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp5 | xbar | -911 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp6 | xbar | -911 | 0.000 | crossbar switch |

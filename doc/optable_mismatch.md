@@ -3,1038 +3,1420 @@
 
 The operating point of the whole filter (the bench of sizing/optable.py) is solved on the kit's mismatch models with seeds 1 to 10, and once without mismatch. The load ratio of a gm cell is the current of each of its two PMOS loads over half its tail current, so 1.000 means that the cell's own tail feeds its loads exactly; the outputs take the difference from the other cells on the node. Margin = |Vds| - Vdsat; a device in triode by intent (switches, inverters) is left out, as in the single table.
 
-## tt: tt models, 27 C, 1.8 V, resistors and MIM nom, code 8
+## tt: tt models, 27 C, 1.8 V, resistors and MIM nom, code searched
 
-Supply current 1116.4, 1103.8, 1159.4, 1115.6, 1179.1, 1192.2, 1149.8, 1078.0, 1217.3, 1170.5 uA over the samples (1138.4 uA without mismatch).
+Each run holds its own searched code (27 C, 1.8 V, same draw): 7 without mismatch; 7 (sample 1), 8 (sample 2), 7 (sample 3), 7 (sample 4), 7 (sample 5), 7 (sample 6), 7 (sample 7), 8 (sample 8), 7 (sample 9), 7 (sample 10).
+
+Supply current 1118.9, 1180.4, 1142.1, 1109.3, 1161.5, 1157.2, 1135.5, 1149.0, 1164.7, 1126.4 uA over the samples (1124.0 uA without mismatch); vcm 1.027, 1.041, 1.038, 1.016, 1.031, 1.037, 1.023, 1.026, 1.040, 1.035 V (1.029 V).
 
 | gm cell | units | ratio, no mismatch | least ratio | sample | greatest ratio | sample |
 |---|---:|---:|---:|---:|---:|---:|
-| xcore.xpole1.xgi1 | 6 | 1.000 | 0.977 | 2 | 1.013 | 10 |
-| xcore.xpole1.xgi2 | 6 | 1.000 | 0.978 | 5 | 1.016 | 9 |
-| xcore.xpole1.xgix | 16 | 1.000 | 0.991 | 10 | 1.012 | 2 |
-| xcore.xpole1.xgq1 | 6 | 1.000 | 0.984 | 7 | 1.029 | 1 |
-| xcore.xpole1.xgq2 | 6 | 1.000 | 0.982 | 1 | 1.027 | 8 |
-| xcore.xpole1.xgqx | 16 | 1.000 | 0.985 | 2 | 1.008 | 5 |
-| xcore.xpole2.xgi1 | 3 | 1.000 | 0.981 | 2 | 1.018 | 9 |
-| xcore.xpole2.xgi2 | 3 | 1.000 | 0.977 | 3 | 1.028 | 7 |
-| xcore.xpole2.xgix | 16 | 1.000 | 0.992 | 6 | 1.007 | 1 |
-| xcore.xpole2.xgq1 | 3 | 1.000 | 0.974 | 8 | 1.018 | 4 |
-| xcore.xpole2.xgq2 | 3 | 1.000 | 0.971 | 9 | 1.028 | 5 |
-| xcore.xpole2.xgqx | 16 | 1.000 | 0.992 | 5 | 1.009 | 10 |
-| xcore.xpole3.xgi1 | 6 | 1.000 | 0.976 | 4 | 1.020 | 3 |
-| xcore.xpole3.xgi2 | 6 | 1.000 | 0.984 | 5 | 1.019 | 2 |
-| xcore.xpole3.xgix | 16 | 1.000 | 0.991 | 9 | 1.008 | 4 |
-| xcore.xpole3.xgq1 | 6 | 1.000 | 0.983 | 6 | 1.012 | 3 |
-| xcore.xpole3.xgq2 | 6 | 1.000 | 0.986 | 2 | 1.012 | 8 |
-| xcore.xpole3.xgqx | 16 | 1.000 | 0.993 | 3 | 1.007 | 2 |
-| xcore.xvii | 11 | 1.000 | 0.995 | 2 | 1.013 | 10 |
-| xcore.xviq | 11 | 1.000 | 0.989 | 8 | 1.008 | 9 |
+| xcore.xpole1.xgi1 | 6 | 1.000 | 0.989 | 4 | 1.022 | 6 |
+| xcore.xpole1.xgi2 | 6 | 1.000 | 0.981 | 7 | 1.008 | 10 |
+| xcore.xpole1.xgix | 16 | 1.000 | 0.991 | 6 | 1.009 | 4 |
+| xcore.xpole1.xgq1 | 6 | 1.000 | 0.990 | 7 | 1.020 | 4 |
+| xcore.xpole1.xgq2 | 6 | 1.000 | 0.985 | 3 | 1.011 | 2 |
+| xcore.xpole1.xgqx | 16 | 1.000 | 0.987 | 4 | 1.006 | 7 |
+| xcore.xpole2.xgi1 | 3 | 1.000 | 0.972 | 10 | 1.029 | 1 |
+| xcore.xpole2.xgi2 | 3 | 1.000 | 0.979 | 3 | 1.032 | 6 |
+| xcore.xpole2.xgix | 16 | 1.000 | 0.992 | 1 | 1.007 | 10 |
+| xcore.xpole2.xgq1 | 3 | 1.000 | 0.976 | 6 | 1.023 | 4 |
+| xcore.xpole2.xgq2 | 3 | 1.000 | 0.982 | 8 | 1.025 | 9 |
+| xcore.xpole2.xgqx | 16 | 1.000 | 0.992 | 3 | 1.005 | 8 |
+| xcore.xpole3.xgi1 | 6 | 1.000 | 0.985 | 1 | 1.009 | 10 |
+| xcore.xpole3.xgi2 | 6 | 1.000 | 0.979 | 4 | 1.015 | 1 |
+| xcore.xpole3.xgix | 16 | 1.000 | 0.995 | 1 | 1.009 | 4 |
+| xcore.xpole3.xgq1 | 6 | 1.000 | 0.987 | 7 | 1.020 | 10 |
+| xcore.xpole3.xgq2 | 6 | 1.000 | 0.989 | 1 | 1.014 | 9 |
+| xcore.xpole3.xgqx | 16 | 1.000 | 0.991 | 6 | 1.007 | 1 |
+| xcore.xvii | 11 | 1.000 | 0.989 | 4 | 1.012 | 5 |
+| xcore.xviq | 11 | 1.000 | 0.992 | 7 | 1.011 | 10 |
 
 Devices meant to be saturated that reach triode in a sample: 0.
 
-| device | cell | worst margin mV | sample | Vds V | Vdsat V | Id uA | no mismatch mV |
-|---|---|---:|---:|---:|---:|---:|---:|
-| xcore.xpole3.xgq1.xm5 | gm | +42 | 8 | 0.182 | 0.140 | 15.192 | +82 |
-| xcore.xpole3.xgq1.xm6 | gm | +42 | 8 | 0.182 | 0.140 | 15.143 | +82 |
-| xcore.xpole2.xgix.xm5 | gm | +43 | 8 | 0.183 | 0.140 | 40.448 | +82 |
-| xcore.xpole2.xgix.xm6 | gm | +44 | 8 | 0.183 | 0.140 | 40.393 | +82 |
-| xcore.xpole2.xgq2.xm6 | gm | +47 | 4 | 0.190 | 0.143 | 8.056 | +82 |
-| xcore.xpole2.xgq2.xm5 | gm | +47 | 4 | 0.190 | 0.143 | 8.039 | +82 |
-| xcore.xpole3.xgq2.xm5 | gm | +47 | 4 | 0.189 | 0.143 | 15.969 | +82 |
-| xcore.xpole3.xgq2.xm6 | gm | +47 | 4 | 0.189 | 0.143 | 15.951 | +82 |
-| xcore.xpole1.xgq2.xm6 | gm | +47 | 8 | 0.186 | 0.139 | 14.915 | +82 |
-| xcore.xpole1.xgq2.xm5 | gm | +47 | 8 | 0.186 | 0.139 | 14.903 | +82 |
-| xcore.xpole1.xgq2.xm1 | gm | +47 | 8 | 0.312 | 0.265 | 15.071 | +54 |
-| xcore.xpole2.xgix.xm2 | gm | +47 | 8 | 0.312 | 0.265 | 40.220 | +54 |
-| xcore.xpole2.xgq2.xm2 | gm | +47 | 4 | 0.322 | 0.274 | 8.127 | +54 |
-| xcore.xpole2.xgi1.xm8 | gm | +47 | 10 | 0.133 | 0.085 | 8.461 | +56 |
-| xcore.xpole2.xgi1.xm7 | gm | +47 | 4 | 0.131 | 0.084 | 8.083 | +56 |
-| xcore.xpole2.xgq2.xm1 | gm | +48 | 4 | 0.319 | 0.272 | 7.968 | +54 |
-| xcore.xpole1.xgi1.xm1 | gm | +48 | 7 | 0.324 | 0.276 | 16.438 | +54 |
-| xcore.xpole3.xgq1.xm2 | gm | +48 | 4 | 0.321 | 0.273 | 16.090 | +54 |
-| xcore.xpole1.xgi1.xm7 | gm | +48 | 10 | 0.133 | 0.085 | 16.897 | +56 |
-| xcore.xpole1.xgqx.xm6 | gm | +48 | 7 | 0.193 | 0.145 | 44.336 | +82 |
-| xcore.xpole1.xgq1.xm8 | gm | +48 | 10 | 0.133 | 0.085 | 16.751 | +56 |
-| xcore.xpole3.xgi2.xm2 | gm | +48 | 7 | 0.326 | 0.278 | 16.768 | +54 |
-| xcore.xpole3.xgix.xm5 | gm | +48 | 4 | 0.191 | 0.143 | 42.698 | +82 |
-| xcore.xpole1.xgq2.xm8 | gm | +48 | 10 | 0.133 | 0.085 | 16.917 | +56 |
-| xcore.xpole3.xgq1.xm1 | gm | +48 | 4 | 0.320 | 0.272 | 15.927 | +54 |
-| xcore.xpole3.xgi2.xm5 | gm | +48 | 7 | 0.193 | 0.145 | 16.679 | +82 |
-| xcore.xpole3.xgix.xm2 | gm | +48 | 4 | 0.320 | 0.272 | 42.640 | +54 |
-| xcore.xpole3.xgq2.xm2 | gm | +48 | 4 | 0.320 | 0.272 | 15.960 | +54 |
-| xcore.xpole2.xgq1.xm1 | gm | +48 | 2 | 0.319 | 0.271 | 7.885 | +54 |
-| xcore.xpole1.xgqx.xm7 | gm | +48 | 10 | 0.133 | 0.085 | 44.857 | +56 |
-| xcore.xpole1.xgi1.xm5 | gm | +49 | 7 | 0.193 | 0.145 | 16.524 | +82 |
-| xcore.xpole1.xgi1.xm2 | gm | +49 | 7 | 0.325 | 0.276 | 16.506 | +54 |
-| xcore.xpole1.xgi2.xm2 | gm | +49 | 8 | 0.316 | 0.267 | 15.349 | +54 |
-| xcore.xpole3.xgix.xm6 | gm | +49 | 4 | 0.191 | 0.142 | 42.342 | +82 |
-| xcore.xpole2.xgi1.xm2 | gm | +49 | 4 | 0.323 | 0.274 | 8.084 | +54 |
-| xcore.xpole3.xgi1.xm8 | gm | +49 | 10 | 0.134 | 0.085 | 16.870 | +56 |
-| xcore.xpole3.xgix.xm7 | gm | +49 | 10 | 0.134 | 0.085 | 44.948 | +56 |
-| xcore.xpole1.xgq2.xm2 | gm | +49 | 5 | 0.326 | 0.277 | 16.622 | +54 |
-| xcore.xpole1.xgi1.xm6 | gm | +49 | 7 | 0.193 | 0.144 | 16.420 | +82 |
-| xcore.xpole2.xgi2.xm7 | gm | +49 | 10 | 0.134 | 0.085 | 8.337 | +56 |
-| xcore.xpole2.xgi1.xm1 | gm | +49 | 7 | 0.324 | 0.275 | 8.146 | +54 |
-| xcore.xpole2.xgi2.xm1 | gm | +49 | 6 | 0.329 | 0.280 | 8.493 | +54 |
-| xcore.xpole3.xgix.xm1 | gm | +49 | 4 | 0.320 | 0.271 | 42.400 | +54 |
-| xcore.xpole2.xgq2.xm8 | gm | +49 | 10 | 0.134 | 0.085 | 8.513 | +56 |
-| xcore.xpole1.xgi2.xm8 | gm | +49 | 10 | 0.134 | 0.085 | 16.810 | +56 |
-| xcore.xpole3.xgqx.xm2 | gm | +49 | 4 | 0.322 | 0.273 | 42.844 | +54 |
-| xcore.xpole3.xgi2.xm6 | gm | +49 | 7 | 0.193 | 0.144 | 16.458 | +82 |
-| xcore.xpole1.xgqx.xm5 | gm | +49 | 7 | 0.193 | 0.144 | 43.528 | +82 |
-| xcore.xpole3.xgq2.xm1 | gm | +49 | 4 | 0.321 | 0.272 | 15.960 | +54 |
-| xcore.xpole1.xgq1.xm7 | gm | +49 | 4 | 0.133 | 0.084 | 16.044 | +56 |
-| xcore.xpole3.xgqx.xm8 | gm | +49 | 10 | 0.134 | 0.085 | 44.879 | +56 |
-| xcore.xpole2.xgq1.xm8 | gm | +49 | 10 | 0.134 | 0.085 | 8.411 | +56 |
-| xcore.xpole3.xcmq.xpd | pole3_cm | +49 | 4 | 0.133 | 0.084 | 2.713 | +58 |
-| xcore.xpole3.xgi1.xm2 | gm | +50 | 8 | 0.314 | 0.265 | 15.081 | +54 |
-| xcore.xpole3.xgi2.xm1 | gm | +50 | 6 | 0.329 | 0.280 | 16.927 | +54 |
-| xcore.xpole3.xgq1.xm8 | gm | +50 | 10 | 0.134 | 0.085 | 16.730 | +56 |
-| xcore.xpole2.xgi2.xm8 | gm | +50 | 4 | 0.133 | 0.084 | 8.089 | +56 |
-| xcore.xpole1.xgqx.xm8 | gm | +50 | 10 | 0.135 | 0.085 | 44.939 | +56 |
-| xcore.xvii.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 30.841 | +56 |
-| xcore.xpole1.xgq2.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 16.848 | +56 |
-| xcore.xpole3.xgqx.xm1 | gm | +50 | 7 | 0.325 | 0.275 | 43.642 | +54 |
-| xcore.xpole3.xgi1.xm1 | gm | +50 | 8 | 0.315 | 0.266 | 15.159 | +54 |
-| xcore.xpole3.xgix.xm8 | gm | +50 | 10 | 0.135 | 0.085 | 44.892 | +56 |
-| xcore.xpole3.xgi2.xm8 | gm | +50 | 10 | 0.135 | 0.085 | 16.932 | +56 |
-| xcore.xpole2.xgi2.xm2 | gm | +50 | 8 | 0.317 | 0.267 | 7.656 | +54 |
-| xcore.xpole1.xgq1.xm2 | gm | +50 | 2 | 0.322 | 0.272 | 15.917 | +54 |
-| xcore.xpole3.xgq1.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 16.720 | +56 |
-| xcore.xpole2.xgi1.xm5 | gm | +50 | 7 | 0.194 | 0.144 | 8.207 | +82 |
-| xcore.xpole3.xgqx.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 44.437 | +56 |
-| xcore.xvii.xm8 | gm | +50 | 10 | 0.135 | 0.085 | 31.046 | +56 |
-| xcore.xpole2.xgq1.xm7 | gm | +50 | 4 | 0.134 | 0.084 | 8.129 | +56 |
-| xcore.xpole2.xgix.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 44.922 | +56 |
-| xcore.xpole1.xgix.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 44.702 | +56 |
-| xcore.xviq.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 30.783 | +56 |
-| xcore.xviq.xm8 | gm | +50 | 10 | 0.135 | 0.085 | 30.816 | +56 |
-| xcore.xpole2.xgix.xm1 | gm | +50 | 8 | 0.316 | 0.266 | 40.621 | +54 |
-| xcore.xpole2.xgqx.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 44.739 | +56 |
-| xcore.xpole2.xgq1.xm2 | gm | +50 | 2 | 0.319 | 0.269 | 7.759 | +54 |
-| xcore.xpole2.xgq2.xm7 | gm | +50 | 10 | 0.135 | 0.085 | 8.303 | +56 |
-| xcore.xpole2.xgqx.xm8 | gm | +50 | 4 | 0.134 | 0.084 | 42.950 | +56 |
-| xcore.xpole3.xgi1.xm7 | gm | +50 | 4 | 0.134 | 0.084 | 16.108 | +56 |
-| xcore.xpole1.xgqx.xm1 | gm | +51 | 7 | 0.327 | 0.277 | 44.259 | +54 |
-| xcore.xpole2.xgqx.xm2 | gm | +51 | 6 | 0.333 | 0.282 | 45.823 | +54 |
-| xcore.xpole1.xgi2.xm7 | gm | +51 | 4 | 0.134 | 0.084 | 16.204 | +56 |
-| xcore.xpole1.xgq1.xm1 | gm | +51 | 2 | 0.319 | 0.269 | 15.523 | +54 |
-| xcore.xpole1.xgi2.xm1 | gm | +51 | 9 | 0.334 | 0.283 | 17.342 | +54 |
-| xcore.xpole2.xgi1.xm6 | gm | +51 | 7 | 0.194 | 0.143 | 8.100 | +82 |
-| xcore.xpole2.xgqx.xm1 | gm | +51 | 8 | 0.316 | 0.265 | 40.317 | +54 |
-| xcore.xpole1.xgqx.xm2 | gm | +51 | 7 | 0.326 | 0.275 | 43.605 | +54 |
-| xcore.xpole2.xgix.xm8 | gm | +51 | 10 | 0.136 | 0.085 | 44.726 | +56 |
-| xcore.xpole1.xgix.xm8 | gm | +51 | 10 | 0.136 | 0.085 | 44.650 | +56 |
-| xcore.xviq.xm2 | gm | +51 | 7 | 0.330 | 0.279 | 30.693 | +54 |
-| xcore.xpole1.xgi1.xm8 | gm | +51 | 4 | 0.135 | 0.084 | 16.242 | +56 |
-| xcore.xvii.xm1 | gm | +51 | 4 | 0.325 | 0.274 | 29.650 | +54 |
-| xcore.xpole3.xgq2.xm7 | gm | +51 | 4 | 0.134 | 0.083 | 15.952 | +56 |
-| xcore.xpole2.xcmq.xpd | pole2_cm | +51 | 10 | 0.136 | 0.085 | 2.776 | +58 |
-| xcore.xpole3.xcmi.xpd | pole3_cm | +51 | 4 | 0.136 | 0.084 | 2.744 | +58 |
-| xcore.xpole3.xgqx.xm6 | gm | +51 | 7 | 0.196 | 0.144 | 43.871 | +82 |
-| xcore.xpole3.xgq2.xm8 | gm | +51 | 4 | 0.135 | 0.083 | 15.923 | +56 |
-| xcore.xpole1.xcmq.xpd | pole1_cm | +51 | 4 | 0.135 | 0.083 | 2.667 | +58 |
-| xcore.xpole2.xgi2.xm5 | gm | +52 | 7 | 0.196 | 0.144 | 8.194 | +82 |
-| xcore.xviq.xm1 | gm | +52 | 5 | 0.333 | 0.282 | 31.407 | +54 |
-| xcore.xpole3.xgi2.xm7 | gm | +52 | 4 | 0.135 | 0.083 | 15.986 | +56 |
-| xcore.xpole3.xgqx.xm5 | gm | +52 | 7 | 0.196 | 0.144 | 43.392 | +82 |
-| xcore.xpole2.xcmi.xpd | pole2_cm | +52 | 4 | 0.136 | 0.083 | 2.672 | +58 |
-| xcore.xpole1.xgix.xm2 | gm | +52 | 1 | 0.324 | 0.272 | 42.409 | +54 |
-| xcore.xvii.xm2 | gm | +53 | 1 | 0.326 | 0.273 | 29.444 | +54 |
-| xcore.xpole2.xgi2.xm6 | gm | +53 | 7 | 0.196 | 0.143 | 8.050 | +82 |
-| xcore.xpole1.xgix.xm1 | gm | +53 | 2 | 0.320 | 0.267 | 40.815 | +54 |
-| xcore.xpole1.xcmi.xpd | pole1_cm | +54 | 7 | 0.140 | 0.085 | 2.859 | +58 |
-| xcore.xpole1.xgi2.xm6 | gm | +56 | 8 | 0.196 | 0.141 | 15.489 | +82 |
-| xcore.xpole1.xgi2.xm5 | gm | +57 | 8 | 0.196 | 0.139 | 15.134 | +82 |
-| xcore.xbias.xmcms | bias | +57 | 4 | 0.212 | 0.155 | 1.523 | +64 |
-| xcore.xpole2.xgqx.xm6 | gm | +58 | 8 | 0.197 | 0.140 | 40.708 | +82 |
-| xcore.xpole3.xgi1.xm5 | gm | +58 | 9 | 0.207 | 0.149 | 17.765 | +82 |
-| xcore.xpole1.xgq1.xm5 | gm | +58 | 2 | 0.200 | 0.142 | 15.848 | +82 |
-| xcore.xpole2.xgq1.xm6 | gm | +58 | 2 | 0.199 | 0.141 | 7.826 | +82 |
-| xcore.xpole2.xgq1.xm5 | gm | +58 | 2 | 0.199 | 0.141 | 7.818 | +82 |
-| xcore.xpole2.xgqx.xm5 | gm | +58 | 8 | 0.197 | 0.139 | 40.220 | +82 |
-| xcore.xpole1.xgq1.xm6 | gm | +59 | 2 | 0.200 | 0.141 | 15.592 | +82 |
-| xcore.xpole3.xgi1.xm6 | gm | +60 | 8 | 0.199 | 0.140 | 15.256 | +82 |
-| xcore.xpole1.xgix.xm5 | gm | +60 | 2 | 0.200 | 0.140 | 41.256 | +82 |
-| xcore.xpole1.xgix.xm6 | gm | +60 | 2 | 0.200 | 0.140 | 41.169 | +82 |
-| xcore.xpole3.xcmi.xt | pole3_cm | +65 | 4 | 0.209 | 0.144 | 2.756 | +83 |
-| xcore.xbias.xmn2 | bias | +66 | 2 | 0.278 | 0.211 | 3.074 | +69 |
-| xcore.xvii.xm6 | gm | +66 | 4 | 0.209 | 0.143 | 29.615 | +80 |
-| xcore.xvii.xm5 | gm | +67 | 4 | 0.209 | 0.143 | 29.599 | +80 |
-| xcore.xpole1.xcmi.xt | pole1_cm | +67 | 2 | 0.212 | 0.145 | 2.798 | +83 |
-| xcore.xviq.xm5 | gm | +68 | 4 | 0.211 | 0.143 | 29.756 | +80 |
-| xcore.xviq.xm6 | gm | +68 | 4 | 0.211 | 0.142 | 29.356 | +80 |
-| xcore.xpole1.xcmq.xt | pole1_cm | +69 | 4 | 0.213 | 0.144 | 2.741 | +83 |
-| xcore.xpole2.xcmi.xt | pole2_cm | +69 | 4 | 0.213 | 0.143 | 2.730 | +83 |
-| xcore.xpole2.xcmq.xt | pole2_cm | +70 | 4 | 0.212 | 0.142 | 2.645 | +83 |
-| xcore.xpole3.xcmq.xt | pole3_cm | +72 | 4 | 0.215 | 0.143 | 2.724 | +83 |
-| xcore.xpole2.xcmq.xta | pole2_cm | +110 | 8 | 0.259 | 0.150 | 6.112 | +148 |
-| xcore.xpole3.xcmi.xta | pole3_cm | +116 | 8 | 0.266 | 0.150 | 6.128 | +148 |
-| xcore.xpole3.xcmq.xta | pole3_cm | +118 | 8 | 0.268 | 0.150 | 6.105 | +148 |
-| xcore.xpole2.xcmi.xta | pole2_cm | +118 | 8 | 0.268 | 0.149 | 6.084 | +148 |
-| xcore.xpole1.xcmi.xta | pole1_cm | +121 | 8 | 0.272 | 0.151 | 6.260 | +148 |
-| xcore.xpole1.xcmq.xta | pole1_cm | +130 | 8 | 0.279 | 0.149 | 6.101 | +148 |
-| xcore.xbufip.xm2 | fvf | +210 | 8 | 0.359 | 0.149 | 13.055 | +253 |
-| xcore.xbufqp.xm2 | fvf | +213 | 4 | 0.359 | 0.147 | 12.582 | +253 |
-| xcore.xbufip.xm1 | fvf | +213 | 3 | 0.301 | 0.088 | 12.316 | +252 |
-| xcore.xbufin.xm2 | fvf | +215 | 8 | 0.363 | 0.148 | 12.903 | +253 |
-| xcore.xbufin.xm1 | fvf | +219 | 3 | 0.308 | 0.089 | 12.718 | +252 |
-| xcore.xbufqn.xm2 | fvf | +220 | 8 | 0.367 | 0.147 | 12.683 | +253 |
-| xcore.xbufqn.xm1 | fvf | +223 | 10 | 0.314 | 0.091 | 13.453 | +252 |
-| xcore.xbufqp.xm1 | fvf | +225 | 10 | 0.315 | 0.090 | 13.339 | +252 |
-| xcore.xbias.xmc2 | bias | +239 | 9 | 0.286 | 0.047 | 3.306 | +256 |
-| xcore.xpole2.xcmq.xmb | pole2_cm | +334 | 6 | 0.544 | 0.211 | 3.448 | +383 |
-| xcore.xpole1.xcmi.xmb | pole1_cm | +340 | 9 | 0.550 | 0.210 | 3.448 | +383 |
-| xcore.xpole3.xcmq.xmb | pole3_cm | +345 | 10 | 0.554 | 0.210 | 3.433 | +383 |
-| xcore.xpole3.xcmi.xmb | pole3_cm | +346 | 3 | 0.559 | 0.212 | 3.543 | +383 |
-| xcore.xpole2.xcmi.xmb | pole2_cm | +347 | 5 | 0.560 | 0.213 | 3.567 | +383 |
-| xcore.xpole1.xcmq.xmb | pole1_cm | +349 | 9 | 0.559 | 0.209 | 3.422 | +383 |
-| xcore.xpole2.xcmi.xma | pole2_cm | +357 | 9 | 0.572 | 0.215 | 3.650 | +385 |
-| xcore.xpole2.xcmq.xma | pole2_cm | +358 | 9 | 0.563 | 0.205 | 3.285 | +385 |
-| xcore.xpole3.xcmi.xma | pole3_cm | +364 | 9 | 0.570 | 0.206 | 3.325 | +385 |
-| xcore.xpole1.xgqx.xm11 | gm | +366 | 2 | 0.416 | 0.050 | 42.418 | +427 |
-| xcore.xpole3.xcmq.xma | pole3_cm | +366 | 9 | 0.563 | 0.197 | 2.973 | +385 |
-| xcore.xpole1.xgqx.xm12 | gm | +366 | 2 | 0.416 | 0.050 | 42.658 | +427 |
-| xcore.xpole1.xcmi.xma | pole1_cm | +368 | 9 | 0.563 | 0.195 | 2.901 | +385 |
-| xcore.xpole1.xcmq.xma | pole1_cm | +369 | 9 | 0.567 | 0.198 | 3.027 | +385 |
-| xcore.xpole3.xgq1.xm11 | gm | +370 | 6 | 0.421 | 0.050 | 17.349 | +427 |
-| xcore.xpole3.xgq1.xm12 | gm | +371 | 6 | 0.421 | 0.050 | 17.342 | +427 |
-| xcore.xpole1.xgi2.xm12 | gm | +371 | 5 | 0.422 | 0.050 | 17.287 | +427 |
-| xcore.xpole2.xgqx.xm12 | gm | +373 | 5 | 0.423 | 0.050 | 45.607 | +427 |
-| xcore.xpole2.xgq1.xm12 | gm | +374 | 8 | 0.423 | 0.049 | 7.713 | +427 |
-| xcore.xpole1.xgix.xm11 | gm | +375 | 7 | 0.425 | 0.050 | 44.387 | +427 |
-| xcore.xpole1.xgix.xm12 | gm | +375 | 7 | 0.425 | 0.050 | 44.285 | +427 |
-| xcore.xpole2.xgix.xm12 | gm | +375 | 6 | 0.426 | 0.050 | 46.081 | +427 |
-| xcore.xpole1.xgi2.xm11 | gm | +375 | 5 | 0.426 | 0.050 | 17.071 | +427 |
-| xcore.xpole2.xgix.xm11 | gm | +377 | 6 | 0.427 | 0.050 | 46.151 | +427 |
-| xcore.xpole2.xgqx.xm11 | gm | +377 | 5 | 0.428 | 0.050 | 45.923 | +427 |
-| xcore.xpole1.xgq2.xm12 | gm | +379 | 6 | 0.430 | 0.050 | 17.144 | +427 |
-| xcore.xpole2.xgi1.xm11 | gm | +379 | 9 | 0.430 | 0.050 | 8.685 | +427 |
-| xcore.xpole2.xgq1.xm11 | gm | +380 | 8 | 0.430 | 0.050 | 7.831 | +427 |
-| xcore.xpole2.xgi1.xm12 | gm | +381 | 9 | 0.431 | 0.050 | 8.636 | +427 |
-| xcore.xpole1.xgq2.xm11 | gm | +381 | 6 | 0.432 | 0.050 | 17.540 | +427 |
-| xcore.xpole3.xgi1.xm11 | gm | +382 | 5 | 0.432 | 0.050 | 17.089 | +427 |
-| xcore.xpole3.xgi1.xm12 | gm | +386 | 5 | 0.436 | 0.050 | 17.042 | +427 |
-| xcore.xpole2.xgi2.xm11 | gm | +390 | 3 | 0.440 | 0.050 | 8.399 | +427 |
-| xcore.xpole2.xgi2.xm12 | gm | +391 | 3 | 0.441 | 0.050 | 8.428 | +427 |
-| xcore.xpole3.xgix.xm11 | gm | +392 | 7 | 0.442 | 0.050 | 44.041 | +427 |
-| xcore.xpole3.xgix.xm12 | gm | +393 | 7 | 0.443 | 0.050 | 43.977 | +427 |
-| xcore.xvii.xm12 | gm | +396 | 7 | 0.446 | 0.050 | 30.346 | +429 |
-| xcore.xvii.xm11 | gm | +397 | 7 | 0.447 | 0.050 | 30.497 | +429 |
-| xcore.xpole3.xgqx.xm12 | gm | +398 | 3 | 0.448 | 0.050 | 44.613 | +427 |
-| xcore.xpole2.xgq2.xm11 | gm | +399 | 8 | 0.449 | 0.049 | 7.707 | +427 |
-| xcore.xpole3.xgqx.xm11 | gm | +400 | 3 | 0.450 | 0.050 | 44.492 | +427 |
-| xcore.xpole2.xgq2.xm12 | gm | +400 | 8 | 0.449 | 0.049 | 7.559 | +427 |
-| xcore.xviq.xm11 | gm | +401 | 2 | 0.450 | 0.050 | 28.970 | +429 |
-| xcore.xviq.xm12 | gm | +404 | 2 | 0.453 | 0.050 | 28.855 | +429 |
-| xcore.xbias.xmbcs | bias | +421 | 9 | 0.568 | 0.147 | 6.059 | +442 |
-| xcore.xpole3.xgi2.xm12 | gm | +422 | 8 | 0.471 | 0.049 | 15.331 | +427 |
-| xcore.xpole3.xgi2.xm11 | gm | +423 | 8 | 0.473 | 0.049 | 15.161 | +427 |
-| xcore.xpole1.xgq1.xm11 | gm | +424 | 3 | 0.473 | 0.050 | 16.288 | +427 |
-| xcore.xpole3.xgq2.xm12 | gm | +424 | 8 | 0.474 | 0.049 | 15.438 | +427 |
-| xcore.xpole3.xgq2.xm11 | gm | +425 | 8 | 0.474 | 0.049 | 15.187 | +427 |
-| xcore.xpole1.xgq1.xm12 | gm | +425 | 2 | 0.475 | 0.050 | 15.917 | +427 |
-| xcore.xpole1.xgi1.xm12 | gm | +425 | 8 | 0.475 | 0.049 | 15.229 | +427 |
-| xcore.xpole1.xgi1.xm11 | gm | +426 | 4 | 0.476 | 0.050 | 16.166 | +427 |
-| xcore.xpole2.xgqx.xm10 | gm | +448 | 6 | 0.535 | 0.087 | 45.576 | +510 |
-| xcore.xpole2.xgq1.xm10 | gm | +449 | 6 | 0.536 | 0.087 | 8.595 | +510 |
-| xcore.xpole2.xgq2.xm9 | gm | +450 | 6 | 0.538 | 0.087 | 8.583 | +510 |
-| xcore.xpole2.xgqx.xm9 | gm | +450 | 6 | 0.538 | 0.087 | 45.816 | +510 |
-| xcore.xpole2.xgq1.xm9 | gm | +451 | 6 | 0.538 | 0.087 | 8.593 | +510 |
-| xcore.xpole2.xgq2.xm10 | gm | +451 | 6 | 0.538 | 0.087 | 8.491 | +510 |
-| xcore.xpole1.xgi2.xm10 | gm | +455 | 9 | 0.543 | 0.088 | 17.606 | +510 |
-| xcore.xvii.xm10 | gm | +456 | 9 | 0.544 | 0.088 | 32.064 | +510 |
-| xcore.xpole1.xgi1.xm9 | gm | +457 | 9 | 0.545 | 0.088 | 17.449 | +510 |
-| xcore.xpole1.xgi2.xm9 | gm | +457 | 9 | 0.544 | 0.088 | 17.356 | +510 |
-| xcore.xpole1.xgix.xm10 | gm | +457 | 9 | 0.545 | 0.088 | 46.755 | +510 |
-| xcore.xpole1.xgi1.xm10 | gm | +458 | 9 | 0.546 | 0.088 | 17.448 | +510 |
-| xcore.xpole1.xgix.xm9 | gm | +458 | 9 | 0.546 | 0.088 | 46.441 | +510 |
-| xcore.xvii.xm9 | gm | +458 | 9 | 0.546 | 0.088 | 31.956 | +510 |
-| xcore.xpole3.xgq2.xm9 | gm | +463 | 9 | 0.551 | 0.088 | 17.328 | +510 |
-| xcore.xpole3.xgqx.xm9 | gm | +464 | 9 | 0.552 | 0.088 | 46.335 | +510 |
-| xcore.xpole3.xgi1.xm10 | gm | +464 | 3 | 0.551 | 0.087 | 16.763 | +510 |
-| xcore.xpole3.xgi2.xm9 | gm | +465 | 3 | 0.551 | 0.086 | 16.560 | +510 |
-| xcore.xpole3.xgix.xm9 | gm | +465 | 3 | 0.551 | 0.086 | 43.927 | +510 |
-| xcore.xpole3.xgqx.xm10 | gm | +465 | 9 | 0.553 | 0.088 | 46.498 | +510 |
-| xcore.xpole3.xgq1.xm9 | gm | +466 | 9 | 0.554 | 0.088 | 17.365 | +510 |
-| xcore.xpole3.xgix.xm10 | gm | +466 | 3 | 0.552 | 0.086 | 44.305 | +510 |
-| xcore.xpole3.xgi2.xm10 | gm | +466 | 3 | 0.552 | 0.086 | 16.598 | +510 |
-| xcore.xpole3.xgq2.xm10 | gm | +466 | 9 | 0.554 | 0.088 | 17.503 | +510 |
-| xcore.xpole3.xgi1.xm9 | gm | +466 | 3 | 0.552 | 0.086 | 16.478 | +510 |
-| xcore.xpole3.xgq1.xm10 | gm | +466 | 9 | 0.554 | 0.088 | 17.427 | +510 |
-| xcore.xviq.xm10 | gm | +467 | 9 | 0.555 | 0.088 | 31.985 | +510 |
-| xcore.xpole1.xgq2.xm10 | gm | +468 | 9 | 0.555 | 0.088 | 17.501 | +510 |
-| xcore.xpole1.xgqx.xm10 | gm | +468 | 9 | 0.556 | 0.088 | 46.829 | +510 |
-| xcore.xpole2.xgix.xm9 | gm | +468 | 5 | 0.555 | 0.087 | 44.645 | +510 |
-| xcore.xpole2.xgix.xm10 | gm | +469 | 5 | 0.555 | 0.087 | 44.798 | +510 |
-| xcore.xpole2.xgi2.xm9 | gm | +469 | 5 | 0.555 | 0.087 | 8.403 | +510 |
-| xcore.xpole2.xgi1.xm9 | gm | +469 | 5 | 0.555 | 0.087 | 8.355 | +510 |
-| xcore.xpole2.xgi2.xm10 | gm | +469 | 5 | 0.556 | 0.087 | 8.379 | +510 |
-| xcore.xpole2.xgi1.xm10 | gm | +469 | 5 | 0.556 | 0.087 | 8.441 | +510 |
-| xcore.xpole1.xgq1.xm9 | gm | +469 | 9 | 0.557 | 0.088 | 17.546 | +510 |
-| xcore.xpole1.xgq1.xm10 | gm | +469 | 9 | 0.557 | 0.088 | 17.559 | +510 |
-| xcore.xpole1.xgq2.xm9 | gm | +470 | 9 | 0.558 | 0.088 | 17.566 | +510 |
-| xcore.xviq.xm9 | gm | +471 | 9 | 0.559 | 0.088 | 32.082 | +510 |
-| xcore.xpole1.xgqx.xm9 | gm | +472 | 9 | 0.560 | 0.088 | 46.762 | +510 |
-| xcore.xbias.xmn1 | bias | +519 | 8 | 0.909 | 0.390 | 2.978 | +522 |
-| xcore.xbias.xmcm | bias | +526 | 8 | 0.794 | 0.269 | 2.678 | +531 |
-| xcore.xpole1.xcmq.xna | pole1_cm | +534 | 2 | 0.617 | 0.083 | 0.719 | +540 |
-| xcore.xpole1.xcmi.xna | pole1_cm | +535 | 2 | 0.616 | 0.081 | 0.663 | +540 |
-| xcore.xpole2.xcmi.xna | pole2_cm | +535 | 1 | 0.619 | 0.084 | 0.738 | +540 |
-| xcore.xpole3.xcmq.xna | pole3_cm | +535 | 5 | 0.620 | 0.085 | 0.760 | +540 |
-| xcore.xbias.xmcd | bias | +536 | 2 | 0.669 | 0.133 | 1.918 | +537 |
-| xcore.xpole3.xcmi.xna | pole3_cm | +537 | 3 | 0.620 | 0.083 | 0.712 | +540 |
-| xcore.xpole2.xcmq.xna | pole2_cm | +537 | 3 | 0.621 | 0.084 | 0.728 | +540 |
-| xcore.xbias.xmco | bias | +545 | 9 | 0.683 | 0.137 | 3.354 | +553 |
-| xcore.xbufqn.xmr | fvf | +561 | 9 | 0.715 | 0.154 | 3.406 | +575 |
-| xcore.xbufin.xmr | fvf | +566 | 9 | 0.718 | 0.152 | 3.305 | +575 |
-| xcore.xbufqp.xmr | fvf | +567 | 9 | 0.717 | 0.150 | 3.220 | +575 |
-| xcore.xbias.xmbf | bias | +568 | 7 | 0.716 | 0.148 | 3.117 | +571 |
-| xcore.xbias.xmbt | bias | +568 | 8 | 0.707 | 0.139 | 5.395 | +569 |
-| xcore.xbufip.xmr | fvf | +568 | 6 | 0.719 | 0.151 | 3.282 | +575 |
-| xcore.xbias.xmfoc | bias | +588 | 9 | 0.747 | 0.159 | 3.017 | +615 |
-| xcore.xpole2.xcmq.xnx | pole2_cm | +618 | 9 | 0.710 | 0.092 | 0.943 | +631 |
-| xcore.xpole3.xcmq.xnx | pole3_cm | +620 | 9 | 0.710 | 0.090 | 0.890 | +631 |
-| xcore.xpole3.xcmi.xnx | pole3_cm | +620 | 9 | 0.709 | 0.088 | 0.856 | +631 |
-| xcore.xpole1.xcmq.xnx | pole1_cm | +621 | 10 | 0.713 | 0.092 | 0.948 | +631 |
-| xcore.xpole2.xcmi.xnx | pole2_cm | +622 | 9 | 0.709 | 0.088 | 0.839 | +631 |
-| xcore.xpole1.xcmi.xnx | pole1_cm | +623 | 5 | 0.712 | 0.089 | 0.874 | +631 |
-| xcore.xbias.xmp1 | bias | +789 | 9 | 0.859 | 0.070 | 3.366 | +808 |
-| xcore.xpole2.xcmi.xpc | pole2_cm | +813 | 6 | 0.900 | 0.087 | 2.852 | +824 |
-| xcore.xpole2.xcmq.xpc | pole2_cm | +814 | 9 | 0.901 | 0.087 | 2.885 | +824 |
-| xcore.xpole3.xcmi.xpc | pole3_cm | +816 | 8 | 0.900 | 0.083 | 2.548 | +824 |
-| xcore.xpole1.xcmq.xpc | pole1_cm | +817 | 5 | 0.903 | 0.085 | 2.724 | +824 |
-| xcore.xpole3.xcmq.xpc | pole3_cm | +818 | 2 | 0.902 | 0.084 | 2.615 | +824 |
-| xcore.xpole1.xcmi.xpc | pole1_cm | +819 | 5 | 0.906 | 0.086 | 2.817 | +824 |
-| xcore.xpole1.xcmi.xpb | pole1_cm | +851 | 7 | 0.908 | 0.057 | 2.399 | +861 |
-| xcore.xpole3.xcmi.xpb | pole3_cm | +851 | 7 | 0.908 | 0.057 | 2.460 | +861 |
-| xcore.xpole3.xcmq.xpb | pole3_cm | +854 | 4 | 0.911 | 0.057 | 2.523 | +861 |
-| xcore.xpole2.xcmi.xpa | pole2_cm | +854 | 4 | 0.912 | 0.058 | 2.570 | +861 |
-| xcore.xpole3.xcmq.xpa | pole3_cm | +854 | 2 | 0.911 | 0.057 | 2.524 | +861 |
-| xcore.xpole1.xcmq.xpa | pole1_cm | +854 | 7 | 0.913 | 0.059 | 2.758 | +861 |
-| xcore.xpole1.xcmq.xpb | pole1_cm | +855 | 2 | 0.914 | 0.058 | 2.753 | +861 |
-| xcore.xpole1.xcmi.xpa | pole1_cm | +856 | 2 | 0.913 | 0.058 | 2.621 | +861 |
-| xcore.xpole2.xcmq.xpa | pole2_cm | +856 | 6 | 0.914 | 0.058 | 2.633 | +861 |
-| xcore.xpole2.xcmq.xpb | pole2_cm | +856 | 8 | 0.914 | 0.058 | 2.668 | +861 |
-| xcore.xpole3.xcmi.xpa | pole3_cm | +857 | 2 | 0.916 | 0.059 | 2.848 | +861 |
-| xcore.xpole2.xcmi.xpb | pole2_cm | +858 | 9 | 0.916 | 0.059 | 2.781 | +861 |
-| xcore.xbias.xmfot | bias | +924 | 9 | 1.082 | 0.158 | 6.017 | +933 |
-| xcore.xbufqp.xmpb | fvf | +934 | 3 | 1.050 | 0.117 | 13.510 | +947 |
-| xcore.xbufqn.xmpb | fvf | +934 | 9 | 1.052 | 0.118 | 13.952 | +947 |
-| xcore.xbufin.xmpb | fvf | +936 | 9 | 1.052 | 0.116 | 13.480 | +947 |
-| xcore.xbias.xmp2 | bias | +938 | 4 | 1.006 | 0.068 | 3.017 | +941 |
-| xcore.xbufip.xmpb | fvf | +939 | 10 | 1.054 | 0.115 | 13.150 | +947 |
-| xcore.xbias.xmbc | bias | +952 | 8 | 1.037 | 0.085 | 5.489 | +956 |
-| xcore.xbias.xmfd | bias | +955 | 8 | 1.107 | 0.151 | 2.599 | +958 |
-| xcore.xbias.xmfds | bias | +956 | 1 | 1.111 | 0.155 | 0.441 | +958 |
-| xcore.xbufqn.xmpr | fvf | +958 | 4 | 1.068 | 0.109 | 2.853 | +963 |
-| xcore.xbufin.xmpr | fvf | +959 | 4 | 1.069 | 0.110 | 2.887 | +963 |
-| xcore.xbufqp.xmpr | fvf | +960 | 7 | 1.072 | 0.112 | 3.076 | +963 |
-| xcore.xbufip.xmpr | fvf | +961 | 9 | 1.075 | 0.114 | 3.200 | +963 |
-| xcore.xbias.xmpf | bias | +1006 | 9 | 1.075 | 0.070 | 3.352 | +1012 |
-| xcore.xpole1.xcmq.xpb2 | pole1_cm | +1016 | 8 | 1.077 | 0.061 | 0.838 | +1024 |
-| xcore.xpole1.xcmi.xpb2 | pole1_cm | +1016 | 8 | 1.078 | 0.062 | 0.880 | +1024 |
-| xcore.xpole2.xcmi.xpb2 | pole2_cm | +1017 | 8 | 1.076 | 0.060 | 0.759 | +1024 |
-| xcore.xpole2.xcmq.xpb2 | pole2_cm | +1017 | 8 | 1.077 | 0.059 | 0.748 | +1024 |
-| xcore.xpole3.xcmq.xpb2 | pole3_cm | +1019 | 2 | 1.080 | 0.061 | 0.843 | +1024 |
-| xcore.xpole3.xcmi.xpb2 | pole3_cm | +1019 | 8 | 1.077 | 0.058 | 0.691 | +1024 |
-| xcore.xbias.xmpc | bias | +1055 | 9 | 1.124 | 0.069 | 2.063 | +1060 |
-| xcore.xpole1.xcmq.xpa2 | pole1_cm | +1105 | 10 | 1.166 | 0.062 | 0.893 | +1115 |
-| xcore.xpole1.xcmi.xpa2 | pole1_cm | +1105 | 5 | 1.167 | 0.061 | 0.880 | +1115 |
-| xcore.xpole2.xcmq.xpa2 | pole2_cm | +1106 | 9 | 1.167 | 0.061 | 0.872 | +1115 |
-| xcore.xpole2.xcmi.xpa2 | pole2_cm | +1106 | 9 | 1.167 | 0.061 | 0.845 | +1115 |
-| xcore.xpole3.xcmi.xpa2 | pole3_cm | +1107 | 9 | 1.168 | 0.061 | 0.867 | +1115 |
-| xcore.xpole3.xcmq.xpa2 | pole3_cm | +1108 | 9 | 1.169 | 0.061 | 0.844 | +1115 |
-| xcore.xbias.xmbcf | bias | +1466 | 9 | 1.619 | 0.153 | 14.062 | +1478 |
-| xcore.xbias.xmpx | bias | +1498 | 9 | 1.568 | 0.069 | 4.375 | +1510 |
+| device | cell | worst margin mV | sample | code | Vds V | Vdsat V | Id uA | no mismatch mV |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| xcore.xpole3.xgq2.xm1 | gm | +48 | 4 | 7 | 0.319 | 0.271 | 15.814 | +55 |
+| xcore.xpole2.xgq1.xm1 | gm | +49 | 3 | 7 | 0.322 | 0.273 | 8.003 | +55 |
+| xcore.xpole1.xgq1.xm1 | gm | +49 | 4 | 7 | 0.318 | 0.269 | 15.593 | +55 |
+| xcore.xpole1.xgq1.xm2 | gm | +49 | 1 | 7 | 0.320 | 0.271 | 15.747 | +55 |
+| xcore.xpole1.xgq1.xm6 | gm | +50 | 4 | 7 | 0.191 | 0.141 | 15.630 | +88 |
+| xcore.xpole1.xgix.xm5 | gm | +50 | 4 | 7 | 0.191 | 0.141 | 41.473 | +88 |
+| xcore.xpole1.xgix.xm1 | gm | +50 | 2 | 8 | 0.326 | 0.276 | 43.794 | +55 |
+| xcore.xpole1.xgix.xm6 | gm | +50 | 4 | 7 | 0.191 | 0.141 | 41.344 | +88 |
+| xcore.xpole1.xgq1.xm5 | gm | +50 | 4 | 7 | 0.191 | 0.141 | 15.454 | +88 |
+| xcore.xpole3.xgq2.xm2 | gm | +50 | 4 | 7 | 0.319 | 0.269 | 15.515 | +55 |
+| xcore.xpole2.xgq2.xm1 | gm | +50 | 4 | 7 | 0.323 | 0.272 | 7.983 | +55 |
+| xcore.xpole3.xgi1.xm1 | gm | +51 | 5 | 7 | 0.327 | 0.277 | 16.497 | +55 |
+| xcore.xpole1.xgix.xm2 | gm | +51 | 2 | 8 | 0.328 | 0.277 | 44.285 | +55 |
+| xcore.xpole3.xgi2.xm1 | gm | +51 | 8 | 8 | 0.326 | 0.275 | 16.292 | +55 |
+| xcore.xpole2.xgq1.xm6 | gm | +51 | 4 | 7 | 0.192 | 0.141 | 7.815 | +88 |
+| xcore.xpole1.xgi1.xm2 | gm | +51 | 10 | 7 | 0.321 | 0.270 | 15.624 | +55 |
+| xcore.xpole3.xgix.xm1 | gm | +51 | 6 | 7 | 0.326 | 0.275 | 43.565 | +55 |
+| xcore.xpole2.xgi2.xm1 | gm | +51 | 7 | 7 | 0.324 | 0.273 | 8.028 | +55 |
+| xcore.xpole2.xgi2.xm2 | gm | +51 | 7 | 7 | 0.325 | 0.273 | 8.045 | +55 |
+| xcore.xviq.xm1 | gm | +51 | 1 | 7 | 0.323 | 0.271 | 28.965 | +55 |
+| xcore.xpole1.xgi2.xm1 | gm | +51 | 4 | 7 | 0.322 | 0.270 | 15.705 | +55 |
+| xcore.xpole1.xgi1.xm1 | gm | +52 | 5 | 7 | 0.329 | 0.278 | 16.624 | +55 |
+| xcore.xpole3.xgq1.xm1 | gm | +52 | 4 | 7 | 0.322 | 0.270 | 15.702 | +55 |
+| xcore.xpole2.xgq1.xm2 | gm | +52 | 9 | 7 | 0.328 | 0.277 | 8.261 | +55 |
+| xcore.xpole2.xgi1.xm2 | gm | +52 | 7 | 7 | 0.323 | 0.272 | 7.947 | +55 |
+| xcore.xpole2.xcmi.xpd | pole2_cm | +52 | 4 | 7 | 0.135 | 0.083 | 2.620 | +63 |
+| xcore.xpole2.xgix.xm1 | gm | +52 | 10 | 7 | 0.324 | 0.272 | 42.519 | +55 |
+| xcore.xpole1.xgqx.xm2 | gm | +52 | 7 | 7 | 0.324 | 0.272 | 42.383 | +55 |
+| xcore.xpole3.xgqx.xm1 | gm | +52 | 7 | 7 | 0.325 | 0.273 | 42.837 | +55 |
+| xcore.xpole3.xgix.xm2 | gm | +52 | 4 | 7 | 0.321 | 0.269 | 41.457 | +55 |
+| xcore.xpole2.xgi1.xm1 | gm | +52 | 6 | 7 | 0.327 | 0.275 | 8.127 | +55 |
+| xcore.xvii.xm1 | gm | +52 | 3 | 7 | 0.327 | 0.275 | 29.758 | +55 |
+| xcore.xpole1.xgi2.xm2 | gm | +52 | 8 | 8 | 0.328 | 0.276 | 16.354 | +55 |
+| xcore.xpole2.xgqx.xm2 | gm | +52 | 4 | 7 | 0.322 | 0.270 | 41.719 | +55 |
+| xcore.xpole3.xgi1.xm2 | gm | +52 | 6 | 7 | 0.329 | 0.277 | 16.472 | +55 |
+| xcore.xpole1.xgqx.xm1 | gm | +52 | 5 | 7 | 0.327 | 0.275 | 43.479 | +55 |
+| xcore.xpole2.xgix.xm2 | gm | +52 | 7 | 7 | 0.326 | 0.273 | 42.941 | +55 |
+| xcore.xpole1.xgq2.xm7 | gm | +52 | 10 | 7 | 0.135 | 0.083 | 15.848 | +61 |
+| xcore.xviq.xm2 | gm | +52 | 9 | 7 | 0.328 | 0.276 | 29.946 | +55 |
+| xcore.xpole1.xgq2.xm2 | gm | +52 | 4 | 7 | 0.323 | 0.271 | 15.735 | +55 |
+| xcore.xpole2.xgi1.xm8 | gm | +53 | 10 | 7 | 0.136 | 0.084 | 8.048 | +61 |
+| xcore.xpole2.xgq1.xm5 | gm | +53 | 4 | 7 | 0.192 | 0.139 | 7.585 | +88 |
+| xcore.xpole3.xgi1.xm7 | gm | +53 | 10 | 7 | 0.136 | 0.083 | 15.896 | +61 |
+| xcore.xpole3.xgq2.xm7 | gm | +53 | 10 | 7 | 0.136 | 0.083 | 15.964 | +61 |
+| xcore.xpole3.xgq1.xm2 | gm | +53 | 7 | 7 | 0.327 | 0.274 | 16.227 | +55 |
+| xcore.xvii.xm2 | gm | +53 | 1 | 7 | 0.324 | 0.271 | 28.934 | +55 |
+| xcore.xpole3.xgq2.xm8 | gm | +53 | 10 | 7 | 0.137 | 0.083 | 15.977 | +61 |
+| xcore.xpole3.xgq1.xm8 | gm | +53 | 10 | 7 | 0.137 | 0.083 | 15.987 | +61 |
+| xcore.xpole2.xgqx.xm1 | gm | +53 | 10 | 7 | 0.323 | 0.270 | 41.621 | +55 |
+| xcore.xpole3.xgqx.xm2 | gm | +53 | 3 | 7 | 0.328 | 0.275 | 43.302 | +55 |
+| xcore.xpole3.xgi2.xm2 | gm | +53 | 7 | 7 | 0.327 | 0.273 | 16.091 | +55 |
+| xcore.xpole1.xgq2.xm1 | gm | +53 | 7 | 7 | 0.326 | 0.273 | 16.021 | +55 |
+| xcore.xpole3.xgix.xm8 | gm | +54 | 10 | 7 | 0.137 | 0.083 | 42.312 | +61 |
+| xcore.xpole3.xgqx.xm8 | gm | +54 | 10 | 7 | 0.137 | 0.083 | 42.271 | +61 |
+| xcore.xviq.xm7 | gm | +54 | 10 | 7 | 0.137 | 0.083 | 29.212 | +61 |
+| xcore.xvii.xm8 | gm | +54 | 10 | 7 | 0.137 | 0.083 | 29.150 | +61 |
+| xcore.xpole3.xgqx.xm7 | gm | +54 | 10 | 7 | 0.137 | 0.083 | 42.339 | +61 |
+| xcore.xpole2.xgq2.xm2 | gm | +54 | 8 | 8 | 0.323 | 0.269 | 7.790 | +55 |
+| xcore.xpole1.xgi2.xm8 | gm | +54 | 10 | 7 | 0.137 | 0.083 | 15.922 | +61 |
+| xcore.xpole2.xgix.xm8 | gm | +54 | 10 | 7 | 0.138 | 0.083 | 42.399 | +61 |
+| xcore.xpole1.xgqx.xm7 | gm | +54 | 10 | 7 | 0.138 | 0.083 | 42.414 | +61 |
+| xcore.xpole1.xgi2.xm7 | gm | +54 | 10 | 7 | 0.138 | 0.083 | 15.857 | +61 |
+| xcore.xpole3.xgq1.xm7 | gm | +54 | 10 | 7 | 0.138 | 0.083 | 16.004 | +61 |
+| xcore.xpole2.xgq2.xm8 | gm | +54 | 10 | 7 | 0.138 | 0.083 | 7.908 | +61 |
+| xcore.xpole1.xgq1.xm8 | gm | +54 | 10 | 7 | 0.138 | 0.083 | 15.843 | +61 |
+| xcore.xpole3.xgix.xm7 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 42.287 | +61 |
+| xcore.xpole1.xgq1.xm7 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 15.980 | +61 |
+| xcore.xpole1.xgi1.xm8 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 15.835 | +61 |
+| xcore.xpole1.xgqx.xm8 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 42.159 | +61 |
+| xcore.xpole2.xgq2.xm7 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 7.936 | +61 |
+| xcore.xpole1.xgix.xm7 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 41.863 | +61 |
+| xcore.xvii.xm7 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 29.026 | +61 |
+| xcore.xpole2.xgq1.xm7 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 7.845 | +61 |
+| xcore.xpole1.xgix.xm8 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 42.266 | +61 |
+| xcore.xpole1.xgq2.xm8 | gm | +55 | 10 | 7 | 0.138 | 0.083 | 15.803 | +61 |
+| xcore.xpole2.xgqx.xm7 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 42.042 | +61 |
+| xcore.xpole2.xgqx.xm8 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 41.803 | +61 |
+| xcore.xpole3.xgi1.xm8 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 15.896 | +61 |
+| xcore.xpole3.xgi2.xm7 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 15.817 | +61 |
+| xcore.xpole2.xgix.xm7 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 42.120 | +61 |
+| xcore.xpole3.xgi2.xm8 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 15.714 | +61 |
+| xcore.xpole2.xgq1.xm8 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 7.853 | +61 |
+| xcore.xpole1.xgi1.xm7 | gm | +56 | 10 | 7 | 0.139 | 0.083 | 15.790 | +61 |
+| xcore.xpole2.xgi2.xm7 | gm | +57 | 10 | 7 | 0.140 | 0.083 | 7.953 | +61 |
+| xcore.xviq.xm8 | gm | +57 | 10 | 7 | 0.139 | 0.083 | 28.696 | +61 |
+| xcore.xpole2.xgi2.xm8 | gm | +57 | 10 | 7 | 0.140 | 0.083 | 7.836 | +61 |
+| xcore.xpole2.xgi1.xm7 | gm | +57 | 10 | 7 | 0.140 | 0.083 | 7.831 | +61 |
+| xcore.xpole1.xcmi.xpd | pole1_cm | +57 | 10 | 7 | 0.141 | 0.084 | 2.685 | +63 |
+| xcore.xpole3.xcmi.xpd | pole3_cm | +57 | 10 | 7 | 0.141 | 0.083 | 2.671 | +63 |
+| xcore.xpole3.xcmq.xpd | pole3_cm | +58 | 10 | 7 | 0.141 | 0.083 | 2.659 | +63 |
+| xcore.xpole1.xcmq.xpd | pole1_cm | +58 | 4 | 7 | 0.141 | 0.083 | 2.618 | +63 |
+| xcore.xpole2.xgq2.xm6 | gm | +60 | 6 | 7 | 0.204 | 0.144 | 8.221 | +88 |
+| xcore.xpole2.xgq2.xm5 | gm | +60 | 4 | 7 | 0.202 | 0.142 | 7.920 | +88 |
+| xcore.xpole3.xgix.xm6 | gm | +60 | 6 | 7 | 0.204 | 0.143 | 43.438 | +88 |
+| xcore.xpole3.xgix.xm5 | gm | +61 | 6 | 7 | 0.204 | 0.143 | 43.113 | +88 |
+| xcore.xpole3.xgq2.xm5 | gm | +62 | 4 | 7 | 0.204 | 0.141 | 15.734 | +88 |
+| xcore.xpole2.xcmq.xpd | pole2_cm | +62 | 10 | 7 | 0.145 | 0.082 | 2.559 | +63 |
+| xcore.xpole3.xgq2.xm6 | gm | +63 | 4 | 7 | 0.204 | 0.141 | 15.594 | +88 |
+| xcore.xpole2.xgi1.xm6 | gm | +64 | 7 | 7 | 0.206 | 0.142 | 8.037 | +88 |
+| xcore.xpole1.xgi1.xm6 | gm | +64 | 7 | 7 | 0.206 | 0.142 | 15.999 | +88 |
+| xcore.xpole2.xgi1.xm5 | gm | +64 | 7 | 7 | 0.206 | 0.142 | 7.971 | +88 |
+| xcore.xpole1.xgi1.xm5 | gm | +65 | 7 | 7 | 0.206 | 0.142 | 15.857 | +88 |
+| xcore.xpole1.xgqx.xm6 | gm | +65 | 7 | 7 | 0.207 | 0.142 | 42.693 | +88 |
+| xcore.xbias.xmcms | bias | +65 | 5 | 7 | 0.223 | 0.158 | 1.606 | +70 |
+| xcore.xpole1.xgqx.xm5 | gm | +66 | 7 | 7 | 0.207 | 0.142 | 42.453 | +88 |
+| xcore.xbias.xmn2 | bias | +66 | 2 | 8 | 0.283 | 0.217 | 3.245 | +68 |
+| xcore.xpole1.xgi2.xm6 | gm | +67 | 4 | 7 | 0.209 | 0.141 | 15.793 | +88 |
+| xcore.xpole1.xgi2.xm5 | gm | +68 | 4 | 7 | 0.209 | 0.141 | 15.599 | +88 |
+| xcore.xpole3.xgi1.xm6 | gm | +69 | 4 | 7 | 0.210 | 0.141 | 15.745 | +88 |
+| xcore.xpole3.xgi1.xm5 | gm | +69 | 4 | 7 | 0.210 | 0.141 | 15.648 | +88 |
+| xcore.xpole1.xcmi.xt | pole1_cm | +69 | 4 | 7 | 0.213 | 0.143 | 2.726 | +89 |
+| xcore.xpole2.xgqx.xm5 | gm | +70 | 4 | 7 | 0.210 | 0.141 | 41.752 | +88 |
+| xcore.xpole2.xgqx.xm6 | gm | +70 | 4 | 7 | 0.210 | 0.141 | 41.649 | +88 |
+| xcore.xpole3.xgqx.xm5 | gm | +70 | 8 | 8 | 0.214 | 0.143 | 43.647 | +88 |
+| xcore.xpole3.xgi2.xm5 | gm | +70 | 8 | 8 | 0.214 | 0.143 | 16.311 | +88 |
+| xcore.xpole3.xgq1.xm6 | gm | +71 | 7 | 7 | 0.214 | 0.143 | 16.193 | +88 |
+| xcore.xpole3.xgi2.xm6 | gm | +71 | 8 | 8 | 0.214 | 0.142 | 16.044 | +88 |
+| xcore.xpole3.xgqx.xm6 | gm | +72 | 8 | 8 | 0.214 | 0.142 | 42.803 | +88 |
+| xcore.xpole3.xgq1.xm5 | gm | +72 | 7 | 7 | 0.214 | 0.142 | 16.067 | +88 |
+| xcore.xpole2.xgi2.xm5 | gm | +72 | 7 | 7 | 0.215 | 0.143 | 8.073 | +88 |
+| xcore.xpole2.xgi2.xm6 | gm | +73 | 7 | 7 | 0.215 | 0.142 | 8.001 | +88 |
+| xcore.xpole1.xgq2.xm5 | gm | +73 | 7 | 7 | 0.215 | 0.142 | 16.011 | +88 |
+| xcore.xpole1.xgq2.xm6 | gm | +73 | 7 | 7 | 0.215 | 0.142 | 15.991 | +88 |
+| xcore.xpole2.xgix.xm5 | gm | +73 | 7 | 7 | 0.215 | 0.142 | 42.824 | +88 |
+| xcore.xpole2.xgix.xm6 | gm | +73 | 7 | 7 | 0.215 | 0.142 | 42.785 | +88 |
+| xcore.xvii.xm6 | gm | +74 | 4 | 7 | 0.215 | 0.141 | 28.869 | +86 |
+| xcore.xvii.xm5 | gm | +74 | 4 | 7 | 0.215 | 0.141 | 28.852 | +86 |
+| xcore.xpole2.xcmi.xt | pole2_cm | +76 | 7 | 7 | 0.219 | 0.143 | 2.718 | +89 |
+| xcore.xviq.xm6 | gm | +76 | 7 | 7 | 0.219 | 0.143 | 29.702 | +86 |
+| xcore.xviq.xm5 | gm | +76 | 7 | 7 | 0.219 | 0.142 | 29.544 | +86 |
+| xcore.xpole3.xcmi.xt | pole3_cm | +76 | 7 | 7 | 0.219 | 0.143 | 2.705 | +89 |
+| xcore.xpole2.xcmq.xt | pole2_cm | +77 | 8 | 8 | 0.220 | 0.144 | 2.753 | +89 |
+| xcore.xpole3.xcmq.xt | pole3_cm | +78 | 8 | 8 | 0.221 | 0.143 | 2.724 | +89 |
+| xcore.xpole1.xcmq.xt | pole1_cm | +80 | 5 | 7 | 0.224 | 0.144 | 2.752 | +89 |
+| xcore.xpole1.xcmq.xta | pole1_cm | +118 | 4 | 7 | 0.268 | 0.150 | 6.133 | +141 |
+| xcore.xpole2.xcmi.xta | pole2_cm | +127 | 8 | 8 | 0.281 | 0.154 | 6.553 | +141 |
+| xcore.xpole3.xcmq.xta | pole3_cm | +131 | 4 | 7 | 0.279 | 0.148 | 5.965 | +141 |
+| xcore.xpole3.xcmi.xta | pole3_cm | +131 | 8 | 8 | 0.284 | 0.153 | 6.444 | +141 |
+| xcore.xpole2.xcmq.xta | pole2_cm | +132 | 5 | 7 | 0.286 | 0.154 | 6.524 | +141 |
+| xcore.xpole1.xcmi.xta | pole1_cm | +135 | 8 | 8 | 0.289 | 0.154 | 6.586 | +141 |
+| xcore.xbias.xmc2 | bias | +222 | 9 | 7 | 0.269 | 0.047 | 3.354 | +230 |
+| xcore.xbufqn.xm2 | fvf | +224 | 6 | 7 | 0.377 | 0.153 | 14.053 | +250 |
+| xcore.xbufqp.xm2 | fvf | +227 | 6 | 7 | 0.375 | 0.147 | 12.746 | +250 |
+| xcore.xbufin.xm2 | fvf | +236 | 8 | 8 | 0.381 | 0.145 | 12.282 | +250 |
+| xcore.xbufip.xm2 | fvf | +247 | 8 | 8 | 0.390 | 0.143 | 11.777 | +250 |
+| xcore.xbufip.xm1 | fvf | +324 | 9 | 7 | 0.412 | 0.088 | 12.743 | +362 |
+| xcore.xbufin.xm1 | fvf | +333 | 9 | 7 | 0.422 | 0.089 | 13.351 | +362 |
+| xcore.xpole3.xcmi.xmb | pole3_cm | +333 | 9 | 7 | 0.549 | 0.216 | 3.680 | +382 |
+| xcore.xbufqn.xm1 | fvf | +336 | 2 | 8 | 0.426 | 0.090 | 13.509 | +362 |
+| xcore.xpole3.xcmq.xmb | pole3_cm | +344 | 2 | 8 | 0.557 | 0.213 | 3.554 | +382 |
+| xcore.xbufqp.xm1 | fvf | +344 | 2 | 8 | 0.434 | 0.090 | 13.525 | +362 |
+| xcore.xpole2.xcmi.xmb | pole2_cm | +346 | 2 | 8 | 0.557 | 0.210 | 3.455 | +382 |
+| xcore.xpole2.xcmq.xmb | pole2_cm | +358 | 3 | 7 | 0.566 | 0.208 | 3.372 | +382 |
+| xcore.xpole1.xcmi.xmb | pole1_cm | +359 | 9 | 7 | 0.569 | 0.210 | 3.486 | +382 |
+| xcore.xpole1.xcmq.xma | pole1_cm | +369 | 9 | 7 | 0.577 | 0.208 | 3.417 | +385 |
+| xcore.xpole1.xcmi.xma | pole1_cm | +370 | 2 | 8 | 0.569 | 0.199 | 3.060 | +385 |
+| xcore.xpole2.xcmi.xma | pole2_cm | +371 | 10 | 7 | 0.581 | 0.210 | 3.477 | +385 |
+| xcore.xpole1.xcmq.xmb | pole1_cm | +371 | 6 | 7 | 0.574 | 0.203 | 3.208 | +382 |
+| xcore.xpole3.xcmq.xma | pole3_cm | +371 | 3 | 7 | 0.577 | 0.205 | 3.304 | +385 |
+| xcore.xpole3.xcmi.xma | pole3_cm | +372 | 3 | 7 | 0.580 | 0.208 | 3.395 | +385 |
+| xcore.xpole2.xcmq.xma | pole2_cm | +373 | 3 | 7 | 0.571 | 0.198 | 3.031 | +385 |
+| xcore.xpole1.xgqx.xm12 | gm | +373 | 4 | 7 | 0.423 | 0.050 | 42.359 | +426 |
+| xcore.xpole1.xgqx.xm11 | gm | +375 | 4 | 7 | 0.424 | 0.050 | 42.036 | +426 |
+| xcore.xpole1.xgq2.xm12 | gm | +378 | 1 | 7 | 0.427 | 0.049 | 15.381 | +426 |
+| xcore.xpole1.xgi2.xm11 | gm | +378 | 7 | 7 | 0.428 | 0.050 | 16.560 | +426 |
+| xcore.xpole1.xgq2.xm11 | gm | +380 | 1 | 7 | 0.430 | 0.050 | 15.973 | +426 |
+| xcore.xpole3.xgq1.xm12 | gm | +382 | 6 | 7 | 0.432 | 0.050 | 16.263 | +426 |
+| xcore.xpole3.xgq1.xm11 | gm | +383 | 6 | 7 | 0.433 | 0.050 | 16.329 | +426 |
+| xcore.xpole1.xgi2.xm12 | gm | +384 | 7 | 7 | 0.434 | 0.050 | 15.902 | +426 |
+| xcore.xpole3.xgi1.xm12 | gm | +389 | 7 | 7 | 0.438 | 0.050 | 16.401 | +426 |
+| xcore.xpole3.xgqx.xm12 | gm | +389 | 6 | 7 | 0.439 | 0.050 | 43.754 | +426 |
+| xcore.xpole2.xgqx.xm12 | gm | +390 | 7 | 7 | 0.440 | 0.050 | 43.403 | +426 |
+| xcore.xpole3.xgqx.xm11 | gm | +391 | 6 | 7 | 0.440 | 0.050 | 43.552 | +426 |
+| xcore.xviq.xm11 | gm | +391 | 2 | 8 | 0.441 | 0.050 | 30.468 | +428 |
+| xcore.xpole3.xgi1.xm11 | gm | +392 | 7 | 7 | 0.442 | 0.050 | 15.792 | +426 |
+| xcore.xpole2.xgqx.xm11 | gm | +393 | 7 | 7 | 0.442 | 0.050 | 42.724 | +426 |
+| xcore.xpole2.xgi1.xm11 | gm | +395 | 8 | 8 | 0.444 | 0.050 | 7.984 | +426 |
+| xcore.xviq.xm12 | gm | +395 | 2 | 8 | 0.445 | 0.050 | 30.606 | +428 |
+| xcore.xpole2.xgi1.xm12 | gm | +396 | 4 | 7 | 0.446 | 0.049 | 7.778 | +426 |
+| xcore.xpole2.xgix.xm12 | gm | +401 | 8 | 8 | 0.451 | 0.050 | 43.632 | +426 |
+| xcore.xpole2.xgq2.xm11 | gm | +401 | 9 | 7 | 0.451 | 0.050 | 8.246 | +426 |
+| xcore.xpole2.xgix.xm11 | gm | +401 | 8 | 8 | 0.451 | 0.050 | 43.365 | +426 |
+| xcore.xpole2.xgq2.xm12 | gm | +402 | 9 | 7 | 0.452 | 0.050 | 8.031 | +426 |
+| xcore.xpole3.xgix.xm11 | gm | +403 | 2 | 8 | 0.453 | 0.050 | 44.632 | +426 |
+| xcore.xpole1.xgix.xm11 | gm | +405 | 7 | 7 | 0.454 | 0.050 | 42.727 | +426 |
+| xcore.xpole3.xgix.xm12 | gm | +405 | 2 | 8 | 0.455 | 0.050 | 44.294 | +426 |
+| xcore.xpole2.xgi2.xm12 | gm | +405 | 9 | 7 | 0.455 | 0.050 | 8.344 | +426 |
+| xcore.xpole1.xgix.xm12 | gm | +405 | 7 | 7 | 0.455 | 0.050 | 43.046 | +426 |
+| xcore.xpole2.xgq1.xm12 | gm | +406 | 10 | 7 | 0.455 | 0.050 | 7.900 | +426 |
+| xcore.xpole2.xgi2.xm11 | gm | +406 | 9 | 7 | 0.456 | 0.050 | 8.173 | +426 |
+| xcore.xvii.xm11 | gm | +409 | 7 | 7 | 0.459 | 0.050 | 29.524 | +428 |
+| xcore.xvii.xm12 | gm | +410 | 7 | 7 | 0.460 | 0.050 | 29.375 | +428 |
+| xcore.xpole2.xgq1.xm11 | gm | +412 | 7 | 7 | 0.462 | 0.050 | 8.162 | +426 |
+| xcore.xpole3.xgi2.xm11 | gm | +422 | 1 | 7 | 0.472 | 0.049 | 15.519 | +426 |
+| xcore.xpole3.xgq2.xm11 | gm | +423 | 7 | 7 | 0.473 | 0.050 | 16.083 | +426 |
+| xcore.xpole3.xgi2.xm12 | gm | +424 | 4 | 7 | 0.473 | 0.050 | 15.823 | +426 |
+| xcore.xpole1.xgi1.xm12 | gm | +424 | 1 | 7 | 0.473 | 0.049 | 15.488 | +426 |
+| xcore.xpole1.xgq1.xm12 | gm | +425 | 6 | 7 | 0.475 | 0.050 | 16.314 | +426 |
+| xcore.xpole1.xgi1.xm11 | gm | +425 | 1 | 7 | 0.475 | 0.050 | 16.014 | +426 |
+| xcore.xpole1.xgq1.xm11 | gm | +425 | 1 | 7 | 0.475 | 0.049 | 15.786 | +426 |
+| xcore.xbias.xmbcs | bias | +425 | 2 | 8 | 0.571 | 0.146 | 5.929 | +443 |
+| xcore.xpole3.xgq2.xm12 | gm | +425 | 1 | 7 | 0.475 | 0.049 | 15.727 | +426 |
+| xcore.xpole3.xgi1.xm9 | gm | +456 | 9 | 7 | 0.542 | 0.086 | 16.266 | +509 |
+| xcore.xpole3.xgix.xm9 | gm | +456 | 9 | 7 | 0.542 | 0.086 | 43.584 | +509 |
+| xcore.xpole3.xgi2.xm9 | gm | +457 | 9 | 7 | 0.543 | 0.086 | 16.274 | +509 |
+| xcore.xpole3.xgi2.xm10 | gm | +459 | 9 | 7 | 0.544 | 0.086 | 16.343 | +509 |
+| xcore.xpole3.xgix.xm10 | gm | +459 | 9 | 7 | 0.545 | 0.086 | 43.837 | +509 |
+| xcore.xpole3.xgi1.xm10 | gm | +460 | 9 | 7 | 0.546 | 0.086 | 16.272 | +509 |
+| xcore.xpole2.xgi1.xm10 | gm | +461 | 2 | 8 | 0.547 | 0.086 | 8.214 | +509 |
+| xcore.xpole2.xgix.xm10 | gm | +462 | 2 | 8 | 0.548 | 0.086 | 44.141 | +509 |
+| xcore.xpole2.xgi2.xm10 | gm | +462 | 2 | 8 | 0.548 | 0.087 | 8.334 | +509 |
+| xcore.xpole2.xgix.xm9 | gm | +464 | 2 | 8 | 0.550 | 0.086 | 43.955 | +509 |
+| xcore.xpole2.xgi2.xm9 | gm | +464 | 2 | 8 | 0.551 | 0.086 | 8.306 | +509 |
+| xcore.xpole3.xgq1.xm10 | gm | +466 | 2 | 8 | 0.552 | 0.086 | 16.583 | +509 |
+| xcore.xpole2.xgi1.xm9 | gm | +466 | 2 | 8 | 0.553 | 0.086 | 8.284 | +509 |
+| xcore.xpole3.xgqx.xm10 | gm | +467 | 2 | 8 | 0.553 | 0.086 | 44.349 | +509 |
+| xcore.xpole3.xgq2.xm10 | gm | +467 | 2 | 8 | 0.554 | 0.087 | 16.688 | +509 |
+| xcore.xpole3.xgq2.xm9 | gm | +468 | 2 | 8 | 0.554 | 0.086 | 16.501 | +509 |
+| xcore.xpole3.xgq1.xm9 | gm | +468 | 2 | 8 | 0.554 | 0.086 | 16.658 | +509 |
+| xcore.xpole3.xgqx.xm9 | gm | +470 | 2 | 8 | 0.557 | 0.086 | 44.342 | +509 |
+| xcore.xpole1.xgix.xm9 | gm | +478 | 3 | 7 | 0.563 | 0.085 | 42.522 | +509 |
+| xcore.xvii.xm9 | gm | +478 | 3 | 7 | 0.563 | 0.085 | 29.410 | +509 |
+| xcore.xpole2.xgq1.xm9 | gm | +478 | 3 | 7 | 0.564 | 0.086 | 8.111 | +509 |
+| xcore.xpole1.xgi2.xm9 | gm | +478 | 3 | 7 | 0.563 | 0.085 | 15.932 | +509 |
+| xcore.xpole1.xgi1.xm9 | gm | +479 | 3 | 7 | 0.564 | 0.085 | 15.979 | +509 |
+| xcore.xpole2.xgq2.xm10 | gm | +480 | 1 | 7 | 0.564 | 0.085 | 7.795 | +509 |
+| xcore.xpole2.xgqx.xm9 | gm | +480 | 3 | 7 | 0.565 | 0.085 | 42.840 | +509 |
+| xcore.xpole2.xgqx.xm10 | gm | +480 | 1 | 7 | 0.565 | 0.085 | 41.694 | +509 |
+| xcore.xpole2.xgq1.xm10 | gm | +481 | 1 | 7 | 0.566 | 0.085 | 7.836 | +509 |
+| xcore.xpole2.xgq2.xm9 | gm | +482 | 3 | 7 | 0.567 | 0.085 | 8.000 | +509 |
+| xcore.xpole1.xgi2.xm10 | gm | +482 | 8 | 8 | 0.568 | 0.085 | 15.968 | +509 |
+| xcore.xpole1.xgi1.xm10 | gm | +484 | 2 | 8 | 0.570 | 0.086 | 16.600 | +509 |
+| xcore.xpole1.xgix.xm10 | gm | +484 | 2 | 8 | 0.570 | 0.086 | 44.129 | +509 |
+| xcore.xvii.xm10 | gm | +484 | 2 | 8 | 0.571 | 0.087 | 30.643 | +509 |
+| xcore.xpole1.xgq2.xm10 | gm | +490 | 6 | 7 | 0.576 | 0.086 | 16.296 | +509 |
+| xcore.xpole1.xgqx.xm9 | gm | +490 | 6 | 7 | 0.576 | 0.086 | 43.330 | +509 |
+| xcore.xpole1.xgq2.xm9 | gm | +490 | 6 | 7 | 0.576 | 0.086 | 16.356 | +509 |
+| xcore.xpole1.xgq1.xm9 | gm | +491 | 6 | 7 | 0.577 | 0.086 | 16.268 | +509 |
+| xcore.xpole1.xgqx.xm10 | gm | +491 | 6 | 7 | 0.577 | 0.086 | 43.267 | +509 |
+| xcore.xpole1.xgq1.xm10 | gm | +492 | 6 | 7 | 0.577 | 0.086 | 16.225 | +509 |
+| xcore.xviq.xm10 | gm | +492 | 6 | 7 | 0.578 | 0.086 | 29.800 | +509 |
+| xcore.xviq.xm9 | gm | +492 | 6 | 7 | 0.578 | 0.086 | 30.086 | +509 |
+| xcore.xbias.xmn1 | bias | +521 | 8 | 8 | 0.922 | 0.401 | 3.140 | +524 |
+| xcore.xbias.xmcds | bias | +523 | 4 | 7 | 0.630 | 0.107 | 0.898 | +525 |
+| xcore.xbias.xmcd | bias | +524 | 4 | 7 | 0.630 | 0.106 | 1.077 | +525 |
+| xcore.xbias.xmcm | bias | +528 | 4 | 7 | 0.797 | 0.269 | 2.689 | +530 |
+| xcore.xpole1.xcmi.xna | pole1_cm | +535 | 3 | 7 | 0.618 | 0.083 | 0.724 | +541 |
+| xcore.xpole3.xcmq.xna | pole3_cm | +536 | 3 | 7 | 0.623 | 0.087 | 0.806 | +541 |
+| xcore.xpole2.xcmq.xna | pole2_cm | +538 | 2 | 8 | 0.621 | 0.083 | 0.714 | +541 |
+| xcore.xpole2.xcmi.xna | pole2_cm | +538 | 4 | 7 | 0.624 | 0.086 | 0.781 | +541 |
+| xcore.xpole3.xcmi.xna | pole3_cm | +539 | 4 | 7 | 0.625 | 0.086 | 0.797 | +541 |
+| xcore.xpole1.xcmq.xna | pole1_cm | +540 | 2 | 8 | 0.628 | 0.088 | 0.836 | +541 |
+| xcore.xbias.xmco | bias | +550 | 2 | 8 | 0.686 | 0.136 | 3.268 | +590 |
+| xcore.xbufqp.xmr | fvf | +562 | 3 | 7 | 0.716 | 0.153 | 3.382 | +569 |
+| xcore.xbufin.xmr | fvf | +563 | 2 | 8 | 0.715 | 0.152 | 3.309 | +569 |
+| xcore.xbufqn.xmr | fvf | +563 | 9 | 7 | 0.716 | 0.153 | 3.364 | +569 |
+| xcore.xbufip.xmr | fvf | +564 | 1 | 7 | 0.718 | 0.154 | 3.400 | +569 |
+| xcore.xbias.xmbt | bias | +568 | 1 | 7 | 0.709 | 0.141 | 5.525 | +568 |
+| xcore.xbias.xmbf | bias | +568 | 7 | 7 | 0.719 | 0.150 | 3.231 | +572 |
+| xcore.xbufip.xms | fvf | +579 | 8 | 8 | 0.732 | 0.153 | 3.374 | +592 |
+| xcore.xbufin.xms | fvf | +586 | 5 | 7 | 0.737 | 0.151 | 3.285 | +592 |
+| xcore.xbias.xmcos | bias | +587 | 6 | 7 | 0.695 | 0.108 | 0.650 | +590 |
+| xcore.xbufqn.xms | fvf | +587 | 1 | 7 | 0.736 | 0.150 | 3.202 | +592 |
+| xcore.xbufqp.xms | fvf | +588 | 1 | 7 | 0.739 | 0.151 | 3.259 | +592 |
+| xcore.xbias.xmfoc | bias | +603 | 2 | 8 | 0.759 | 0.156 | 2.904 | +623 |
+| xcore.xbias.xmfocs | bias | +612 | 9 | 7 | 0.760 | 0.149 | 0.199 | +623 |
+| xcore.xpole2.xcmq.xnx | pole2_cm | +624 | 9 | 7 | 0.716 | 0.092 | 0.943 | +633 |
+| xcore.xpole3.xcmi.xnx | pole3_cm | +625 | 5 | 7 | 0.716 | 0.091 | 0.934 | +633 |
+| xcore.xpole1.xcmi.xnx | pole1_cm | +626 | 2 | 8 | 0.714 | 0.089 | 0.865 | +633 |
+| xcore.xpole3.xcmq.xnx | pole3_cm | +626 | 6 | 7 | 0.716 | 0.091 | 0.922 | +633 |
+| xcore.xpole2.xcmi.xnx | pole2_cm | +626 | 5 | 7 | 0.716 | 0.090 | 0.899 | +633 |
+| xcore.xpole1.xcmq.xnx | pole1_cm | +627 | 9 | 7 | 0.716 | 0.089 | 0.867 | +633 |
+| xcore.xbias.xmp1 | bias | +788 | 9 | 7 | 0.856 | 0.069 | 3.395 | +799 |
+| xcore.xpole1.xcmi.xpc | pole1_cm | +811 | 2 | 8 | 0.897 | 0.086 | 2.785 | +819 |
+| xcore.xpole2.xcmq.xpc | pole2_cm | +811 | 1 | 7 | 0.895 | 0.084 | 2.571 | +819 |
+| xcore.xpole3.xcmi.xpc | pole3_cm | +812 | 3 | 7 | 0.896 | 0.084 | 2.640 | +819 |
+| xcore.xpole2.xcmi.xpc | pole2_cm | +813 | 1 | 7 | 0.897 | 0.084 | 2.621 | +819 |
+| xcore.xpole1.xcmq.xpc | pole1_cm | +813 | 8 | 8 | 0.897 | 0.084 | 2.635 | +819 |
+| xcore.xpole3.xcmq.xpc | pole3_cm | +814 | 8 | 8 | 0.900 | 0.086 | 2.774 | +819 |
+| xcore.xbufin.xmpb | fvf | +823 | 2 | 8 | 0.942 | 0.119 | 17.613 | +835 |
+| xcore.xbufip.xmpb | fvf | +823 | 1 | 7 | 0.940 | 0.117 | 17.119 | +835 |
+| xcore.xbufqp.xmpb | fvf | +823 | 9 | 7 | 0.941 | 0.118 | 17.368 | +835 |
+| xcore.xbufqn.xmpb | fvf | +824 | 9 | 7 | 0.941 | 0.117 | 16.860 | +835 |
+| xcore.xpole1.xcmi.xpa | pole1_cm | +853 | 4 | 7 | 0.911 | 0.058 | 2.610 | +862 |
+| xcore.xpole1.xcmq.xpb | pole1_cm | +855 | 4 | 7 | 0.913 | 0.058 | 2.604 | +863 |
+| xcore.xpole3.xcmi.xpa | pole3_cm | +856 | 9 | 7 | 0.915 | 0.058 | 2.699 | +862 |
+| xcore.xpole2.xcmi.xpa | pole2_cm | +857 | 7 | 7 | 0.915 | 0.058 | 2.671 | +862 |
+| xcore.xpole2.xcmi.xpb | pole2_cm | +857 | 4 | 7 | 0.916 | 0.059 | 2.813 | +863 |
+| xcore.xpole3.xcmi.xpb | pole3_cm | +858 | 10 | 7 | 0.917 | 0.059 | 2.882 | +863 |
+| xcore.xpole3.xcmq.xpb | pole3_cm | +858 | 1 | 7 | 0.918 | 0.060 | 3.102 | +863 |
+| xcore.xpole2.xcmq.xpa | pole2_cm | +859 | 1 | 7 | 0.918 | 0.059 | 2.786 | +862 |
+| xcore.xpole1.xcmi.xpb | pole1_cm | +859 | 6 | 7 | 0.919 | 0.059 | 2.964 | +863 |
+| xcore.xpole3.xcmq.xpa | pole3_cm | +859 | 7 | 7 | 0.918 | 0.059 | 2.794 | +862 |
+| xcore.xpole2.xcmq.xpb | pole2_cm | +860 | 10 | 7 | 0.919 | 0.059 | 2.895 | +863 |
+| xcore.xpole1.xcmq.xpa | pole1_cm | +861 | 5 | 7 | 0.921 | 0.060 | 3.146 | +862 |
+| xcore.xbias.xmfot | bias | +930 | 2 | 8 | 1.086 | 0.156 | 5.840 | +943 |
+| xcore.xbias.xmfots | bias | +938 | 6 | 7 | 1.088 | 0.150 | 0.409 | +943 |
+| xcore.xbias.xmbc | bias | +952 | 10 | 7 | 1.037 | 0.085 | 5.506 | +955 |
+| xcore.xbias.xmfd | bias | +954 | 4 | 7 | 1.100 | 0.146 | 2.392 | +954 |
+| xcore.xbias.xmp2 | bias | +957 | 4 | 7 | 1.024 | 0.067 | 3.180 | +958 |
+| xcore.xbias.xmfds | bias | +958 | 8 | 8 | 1.112 | 0.154 | 0.432 | +1063 |
+| xcore.xbufip.xmpr | fvf | +959 | 8 | 8 | 1.073 | 0.115 | 3.244 | +964 |
+| xcore.xbufqp.xmpr | fvf | +959 | 4 | 7 | 1.074 | 0.115 | 3.243 | +964 |
+| xcore.xbufin.xmpr | fvf | +960 | 5 | 7 | 1.075 | 0.115 | 3.263 | +964 |
+| xcore.xbufqn.xmpr | fvf | +961 | 1 | 7 | 1.074 | 0.113 | 3.105 | +964 |
+| xcore.xbias.xmpf | bias | +1006 | 9 | 7 | 1.074 | 0.069 | 3.385 | +1009 |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | +1018 | 4 | 7 | 1.079 | 0.061 | 0.879 | +1020 |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | +1018 | 1 | 7 | 1.079 | 0.061 | 0.857 | +1020 |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | +1019 | 10 | 7 | 1.081 | 0.061 | 0.869 | +1020 |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | +1020 | 1 | 7 | 1.081 | 0.061 | 0.852 | +1020 |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | +1020 | 1 | 7 | 1.080 | 0.060 | 0.815 | +1020 |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | +1020 | 1 | 7 | 1.080 | 0.060 | 0.760 | +1020 |
+| xcore.xbias.xmpc | bias | +1059 | 2 | 8 | 1.126 | 0.068 | 2.025 | +1100 |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | +1101 | 9 | 7 | 1.164 | 0.062 | 0.944 | +1113 |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | +1103 | 6 | 7 | 1.165 | 0.061 | 0.874 | +1113 |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | +1104 | 5 | 7 | 1.165 | 0.061 | 0.872 | +1113 |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | +1107 | 4 | 7 | 1.168 | 0.062 | 0.894 | +1113 |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | +1108 | 10 | 7 | 1.169 | 0.062 | 0.890 | +1113 |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | +1108 | 6 | 7 | 1.169 | 0.062 | 0.887 | +1113 |
+| xcore.xbias.xmbcf | bias | +1466 | 8 | 8 | 1.618 | 0.152 | 13.834 | +1473 |
+| xcore.xbias.xmpx | bias | +1501 | 3 | 7 | 1.569 | 0.068 | 4.373 | +1507 |
 
-## ss: ss models, -40 C, 1.7 V, resistors and MIM high, code 14
+## ss: ss models, -40 C, 1.7 V, resistors and MIM high, code searched
 
-Supply current 999.0, 980.5, 1041.7, 988.2, 1064.5, 1077.3, 1013.6, 949.6, 1096.6, 1046.6 uA over the samples (1017.6 uA without mismatch).
+Each run holds its own searched code (27 C, 1.8 V, same draw): 14 without mismatch; 14 (sample 1), 14 (sample 2), 14 (sample 3), 14 (sample 4), 13 (sample 5), 13 (sample 6), 14 (sample 7), 14 (sample 8), 13 (sample 9), 14 (sample 10).
+
+Supply current 1012.6, 995.8, 1037.3, 1006.4, 989.6, 986.2, 1017.3, 965.5, 997.5, 1015.2 uA over the samples (1016.5 uA without mismatch); vcm 0.979, 0.975, 0.989, 0.970, 0.969, 0.973, 0.973, 0.963, 0.975, 0.986 V (0.980 V).
 
 | gm cell | units | ratio, no mismatch | least ratio | sample | greatest ratio | sample |
 |---|---:|---:|---:|---:|---:|---:|
-| xcore.xpole1.xgi1 | 6 | 1.000 | 0.967 | 2 | 1.025 | 5 |
-| xcore.xpole1.xgi2 | 6 | 1.000 | 0.969 | 5 | 1.029 | 9 |
-| xcore.xpole1.xgix | 16 | 1.000 | 0.991 | 7 | 1.020 | 2 |
-| xcore.xpole1.xgq1 | 6 | 1.000 | 0.973 | 7 | 1.034 | 1 |
-| xcore.xpole1.xgq2 | 6 | 1.000 | 0.979 | 6 | 1.044 | 8 |
-| xcore.xpole1.xgqx | 16 | 1.000 | 0.979 | 2 | 1.017 | 7 |
-| xcore.xpole2.xgi1 | 3 | 1.000 | 0.970 | 8 | 1.028 | 7 |
-| xcore.xpole2.xgi2 | 3 | 1.000 | 0.969 | 3 | 1.042 | 7 |
-| xcore.xpole2.xgix | 16 | 1.000 | 0.988 | 6 | 1.008 | 2 |
-| xcore.xpole2.xgq1 | 3 | 1.000 | 0.968 | 8 | 1.019 | 4 |
-| xcore.xpole2.xgq2 | 3 | 1.000 | 0.960 | 9 | 1.039 | 5 |
-| xcore.xpole2.xgqx | 16 | 1.000 | 0.989 | 5 | 1.013 | 10 |
-| xcore.xpole3.xgi1 | 6 | 1.000 | 0.966 | 4 | 1.025 | 3 |
-| xcore.xpole3.xgi2 | 6 | 1.000 | 0.985 | 5 | 1.024 | 2 |
-| xcore.xpole3.xgix | 16 | 1.000 | 0.986 | 9 | 1.011 | 4 |
-| xcore.xpole3.xgq1 | 6 | 1.000 | 0.971 | 6 | 1.020 | 8 |
-| xcore.xpole3.xgq2 | 6 | 1.000 | 0.982 | 2 | 1.014 | 3 |
-| xcore.xpole3.xgqx | 16 | 1.000 | 0.990 | 3 | 1.013 | 7 |
-| xcore.xvii | 11 | 0.999 | 0.992 | 2 | 1.012 | 10 |
-| xcore.xviq | 11 | 0.999 | 0.982 | 5 | 1.010 | 9 |
+| xcore.xpole1.xgi1 | 6 | 1.001 | 0.974 | 4 | 1.031 | 6 |
+| xcore.xpole1.xgi2 | 6 | 1.000 | 0.973 | 7 | 1.017 | 10 |
+| xcore.xpole1.xgix | 16 | 1.001 | 0.989 | 6 | 1.021 | 4 |
+| xcore.xpole1.xgq1 | 6 | 1.001 | 0.986 | 7 | 1.041 | 4 |
+| xcore.xpole1.xgq2 | 6 | 1.000 | 0.982 | 3 | 1.013 | 7 |
+| xcore.xpole1.xgqx | 16 | 1.001 | 0.979 | 4 | 1.009 | 7 |
+| xcore.xpole2.xgi1 | 3 | 1.000 | 0.971 | 10 | 1.038 | 1 |
+| xcore.xpole2.xgi2 | 3 | 1.000 | 0.976 | 9 | 1.035 | 6 |
+| xcore.xpole2.xgix | 16 | 1.000 | 0.991 | 6 | 1.007 | 10 |
+| xcore.xpole2.xgq1 | 3 | 1.000 | 0.969 | 6 | 1.033 | 4 |
+| xcore.xpole2.xgq2 | 3 | 1.000 | 0.978 | 8 | 1.028 | 9 |
+| xcore.xpole2.xgqx | 16 | 1.000 | 0.991 | 3 | 1.009 | 10 |
+| xcore.xpole3.xgi1 | 6 | 1.000 | 0.982 | 1 | 1.017 | 10 |
+| xcore.xpole3.xgi2 | 6 | 1.000 | 0.969 | 4 | 1.016 | 1 |
+| xcore.xpole3.xgix | 16 | 1.000 | 0.995 | 1 | 1.014 | 6 |
+| xcore.xpole3.xgq1 | 6 | 1.000 | 0.987 | 8 | 1.021 | 10 |
+| xcore.xpole3.xgq2 | 6 | 1.000 | 0.985 | 2 | 1.030 | 6 |
+| xcore.xpole3.xgqx | 16 | 1.000 | 0.987 | 6 | 1.009 | 8 |
+| xcore.xvii | 11 | 0.999 | 0.979 | 4 | 1.011 | 5 |
+| xcore.xviq | 11 | 0.999 | 0.987 | 7 | 1.010 | 10 |
 
 Devices meant to be saturated that reach triode in a sample: 0.
 
-| device | cell | worst margin mV | sample | Vds V | Vdsat V | Id uA | no mismatch mV |
-|---|---|---:|---:|---:|---:|---:|---:|
-| xcore.xpole3.xgq1.xm5 | gm | +12 | 8 | 0.124 | 0.112 | 13.793 | +49 |
-| xcore.xpole3.xgq1.xm6 | gm | +12 | 8 | 0.124 | 0.112 | 13.742 | +49 |
-| xcore.xpole2.xgix.xm5 | gm | +13 | 8 | 0.125 | 0.112 | 36.749 | +49 |
-| xcore.xpole2.xgix.xm6 | gm | +13 | 8 | 0.125 | 0.112 | 36.693 | +49 |
-| xcore.xpole3.xgi2.xm5 | gm | +15 | 7 | 0.131 | 0.116 | 15.123 | +49 |
-| xcore.xpole3.xgi2.xm6 | gm | +15 | 7 | 0.131 | 0.115 | 14.897 | +49 |
-| xcore.xpole1.xgq2.xm6 | gm | +16 | 8 | 0.127 | 0.111 | 13.542 | +49 |
-| xcore.xpole1.xgq2.xm5 | gm | +16 | 8 | 0.127 | 0.111 | 13.529 | +49 |
-| xcore.xpole1.xgqx.xm6 | gm | +17 | 7 | 0.133 | 0.116 | 40.321 | +49 |
-| xcore.xpole3.xgqx.xm6 | gm | +17 | 7 | 0.132 | 0.115 | 39.760 | +49 |
-| xcore.xpole1.xgi1.xm5 | gm | +17 | 7 | 0.133 | 0.116 | 15.016 | +49 |
-| xcore.xpole2.xgi2.xm5 | gm | +17 | 7 | 0.132 | 0.115 | 7.421 | +49 |
-| xcore.xpole1.xgi1.xm6 | gm | +18 | 7 | 0.133 | 0.115 | 14.909 | +49 |
-| xcore.xpole3.xgqx.xm5 | gm | +18 | 7 | 0.132 | 0.115 | 39.268 | +49 |
-| xcore.xpole1.xgqx.xm5 | gm | +18 | 7 | 0.133 | 0.115 | 39.488 | +49 |
-| xcore.xpole2.xgi2.xm6 | gm | +18 | 7 | 0.132 | 0.114 | 7.274 | +49 |
-| xcore.xpole2.xgi1.xm5 | gm | +19 | 7 | 0.134 | 0.115 | 7.456 | +49 |
-| xcore.xpole2.xgi1.xm6 | gm | +19 | 7 | 0.134 | 0.114 | 7.345 | +49 |
-| xcore.xpole2.xgi1.xm8 | gm | +22 | 10 | 0.093 | 0.071 | 7.890 | +30 |
-| xcore.xpole2.xgq2.xm6 | gm | +22 | 4 | 0.137 | 0.115 | 7.410 | +49 |
-| xcore.xpole2.xgq2.xm5 | gm | +22 | 4 | 0.137 | 0.114 | 7.392 | +49 |
-| xcore.xpole3.xgq2.xm5 | gm | +22 | 4 | 0.136 | 0.114 | 14.668 | +49 |
-| xcore.xpole3.xgq2.xm6 | gm | +22 | 4 | 0.136 | 0.114 | 14.649 | +49 |
-| xcore.xpole1.xgq1.xm8 | gm | +22 | 10 | 0.093 | 0.071 | 15.616 | +30 |
-| xcore.xpole1.xgi1.xm7 | gm | +23 | 10 | 0.094 | 0.071 | 15.731 | +30 |
-| xcore.xpole1.xgq2.xm8 | gm | +23 | 10 | 0.094 | 0.071 | 15.793 | +30 |
-| xcore.xpole3.xgi1.xm5 | gm | +23 | 9 | 0.143 | 0.120 | 16.555 | +49 |
-| xcore.xpole1.xgqx.xm7 | gm | +23 | 10 | 0.094 | 0.071 | 41.850 | +30 |
-| xcore.xpole3.xgi1.xm8 | gm | +23 | 10 | 0.094 | 0.071 | 15.752 | +30 |
-| xcore.xpole3.xgix.xm7 | gm | +23 | 10 | 0.094 | 0.071 | 41.967 | +30 |
-| xcore.xpole2.xgi2.xm7 | gm | +23 | 10 | 0.094 | 0.071 | 7.763 | +30 |
-| xcore.xpole3.xgix.xm5 | gm | +24 | 4 | 0.138 | 0.114 | 39.258 | +49 |
-| xcore.xpole3.xgqx.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 41.879 | +30 |
-| xcore.xpole1.xgi2.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 15.646 | +30 |
-| xcore.xpole2.xgi1.xm7 | gm | +24 | 4 | 0.093 | 0.070 | 7.418 | +30 |
-| xcore.xpole2.xgq2.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 7.919 | +30 |
-| xcore.xpole3.xgq1.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 15.601 | +30 |
-| xcore.xpole3.xgix.xm6 | gm | +24 | 4 | 0.138 | 0.114 | 38.885 | +49 |
-| xcore.xpole1.xgqx.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 41.960 | +30 |
-| xcore.xpole3.xgix.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 41.924 | +30 |
-| xcore.xpole3.xgi2.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 15.826 | +30 |
-| xcore.xpole1.xgq2.xm7 | gm | +24 | 10 | 0.095 | 0.071 | 15.732 | +30 |
-| xcore.xpole2.xgq1.xm8 | gm | +24 | 10 | 0.095 | 0.071 | 7.811 | +30 |
-| xcore.xpole3.xgq1.xm7 | gm | +24 | 10 | 0.095 | 0.071 | 15.592 | +30 |
-| xcore.xvii.xm7 | gm | +24 | 10 | 0.095 | 0.071 | 28.716 | +30 |
-| xcore.xpole3.xgqx.xm7 | gm | +24 | 10 | 0.095 | 0.071 | 41.424 | +30 |
-| xcore.xpole2.xgix.xm7 | gm | +25 | 10 | 0.096 | 0.071 | 41.914 | +30 |
-| xcore.xviq.xm7 | gm | +25 | 10 | 0.095 | 0.071 | 28.735 | +30 |
-| xcore.xpole3.xgi1.xm6 | gm | +25 | 9 | 0.143 | 0.118 | 15.936 | +49 |
-| xcore.xvii.xm8 | gm | +25 | 10 | 0.096 | 0.071 | 28.940 | +30 |
-| xcore.xviq.xm8 | gm | +25 | 10 | 0.096 | 0.071 | 28.772 | +30 |
-| xcore.xpole1.xgi2.xm5 | gm | +25 | 9 | 0.144 | 0.119 | 16.203 | +49 |
-| xcore.xpole1.xgix.xm7 | gm | +25 | 10 | 0.096 | 0.071 | 41.610 | +30 |
-| xcore.xpole1.xgq1.xm7 | gm | +25 | 4 | 0.094 | 0.069 | 14.791 | +30 |
-| xcore.xpole3.xgi1.xm7 | gm | +25 | 10 | 0.096 | 0.071 | 15.745 | +30 |
-| xcore.xpole2.xgqx.xm7 | gm | +25 | 10 | 0.096 | 0.071 | 41.553 | +30 |
-| xcore.xpole2.xgq2.xm7 | gm | +25 | 10 | 0.096 | 0.070 | 7.701 | +30 |
-| xcore.xpole2.xgix.xm8 | gm | +25 | 10 | 0.096 | 0.071 | 41.720 | +30 |
-| xcore.xpole2.xgq1.xm7 | gm | +25 | 4 | 0.095 | 0.070 | 7.550 | +30 |
-| xcore.xpole1.xgi2.xm6 | gm | +25 | 9 | 0.144 | 0.118 | 16.012 | +49 |
-| xcore.xpole1.xgix.xm8 | gm | +26 | 10 | 0.096 | 0.071 | 41.566 | +30 |
-| xcore.xpole2.xgqx.xm8 | gm | +26 | 10 | 0.096 | 0.070 | 41.250 | +30 |
-| xcore.xpole3.xgq2.xm8 | gm | +26 | 10 | 0.097 | 0.071 | 15.598 | +30 |
-| xcore.xpole2.xgi2.xm8 | gm | +26 | 4 | 0.095 | 0.069 | 7.430 | +30 |
-| xcore.xpole1.xgi2.xm7 | gm | +26 | 4 | 0.096 | 0.070 | 15.022 | +30 |
-| xcore.xpole3.xcmq.xpd | pole3_cm | +26 | 4 | 0.096 | 0.070 | 2.499 | +33 |
-| xcore.xpole2.xgqx.xm6 | gm | +26 | 9 | 0.144 | 0.118 | 42.784 | +49 |
-| xcore.xpole2.xgqx.xm5 | gm | +26 | 9 | 0.144 | 0.118 | 42.736 | +49 |
-| xcore.xpole1.xgi1.xm8 | gm | +26 | 10 | 0.097 | 0.071 | 15.570 | +30 |
-| xcore.xpole3.xgi2.xm7 | gm | +27 | 10 | 0.097 | 0.071 | 15.663 | +30 |
-| xcore.xpole2.xcmq.xpd | pole2_cm | +27 | 10 | 0.097 | 0.070 | 2.577 | +33 |
-| xcore.xpole3.xcmi.xpd | pole3_cm | +27 | 10 | 0.098 | 0.071 | 2.605 | +33 |
-| xcore.xpole3.xgq2.xm7 | gm | +27 | 4 | 0.096 | 0.069 | 14.653 | +30 |
-| xcore.xpole2.xcmi.xpd | pole2_cm | +28 | 10 | 0.099 | 0.071 | 2.624 | +33 |
-| xcore.xpole1.xcmq.xpd | pole1_cm | +28 | 4 | 0.097 | 0.069 | 2.461 | +33 |
-| xcore.xpole1.xgq1.xm5 | gm | +28 | 2 | 0.142 | 0.114 | 14.598 | +49 |
-| xcore.xpole2.xgq1.xm6 | gm | +28 | 2 | 0.141 | 0.113 | 7.195 | +49 |
-| xcore.xpole2.xgq1.xm5 | gm | +28 | 2 | 0.141 | 0.113 | 7.186 | +49 |
-| xcore.xbias.xmcms | bias | +29 | 5 | 0.161 | 0.132 | 1.667 | +35 |
-| xcore.xpole1.xgq1.xm6 | gm | +29 | 2 | 0.142 | 0.113 | 14.329 | +49 |
-| xcore.xpole1.xcmi.xpd | pole1_cm | +30 | 7 | 0.101 | 0.071 | 2.647 | +33 |
-| xcore.xpole1.xgix.xm5 | gm | +30 | 2 | 0.142 | 0.112 | 37.877 | +49 |
-| xcore.xpole1.xgix.xm6 | gm | +30 | 2 | 0.142 | 0.112 | 37.786 | +49 |
-| xcore.xpole1.xgq2.xm1 | gm | +37 | 8 | 0.246 | 0.210 | 13.706 | +44 |
-| xcore.xpole2.xgix.xm2 | gm | +37 | 8 | 0.246 | 0.209 | 36.513 | +44 |
-| xcore.xpole3.xgq1.xm2 | gm | +38 | 4 | 0.255 | 0.217 | 14.777 | +44 |
-| xcore.xpole1.xgi1.xm1 | gm | +38 | 7 | 0.256 | 0.218 | 14.919 | +44 |
-| xcore.xpole3.xgi2.xm2 | gm | +38 | 7 | 0.258 | 0.220 | 15.220 | +44 |
-| xcore.xpole3.xcmi.xt | pole3_cm | +38 | 4 | 0.153 | 0.116 | 2.559 | +53 |
-| xcore.xpole3.xgq1.xm1 | gm | +38 | 4 | 0.254 | 0.216 | 14.601 | +44 |
-| xcore.xpole2.xgq2.xm2 | gm | +38 | 4 | 0.256 | 0.218 | 7.488 | +44 |
-| xcore.xpole1.xgq2.xm2 | gm | +38 | 5 | 0.259 | 0.221 | 15.389 | +44 |
-| xcore.xpole2.xgq2.xm1 | gm | +38 | 4 | 0.254 | 0.216 | 7.313 | +44 |
-| xcore.xpole2.xgq1.xm1 | gm | +38 | 2 | 0.254 | 0.215 | 7.256 | +44 |
-| xcore.xpole1.xgi1.xm2 | gm | +38 | 7 | 0.257 | 0.219 | 15.006 | +44 |
-| xcore.xpole2.xgi1.xm2 | gm | +38 | 4 | 0.257 | 0.218 | 7.459 | +44 |
-| xcore.xpole2.xgi2.xm1 | gm | +39 | 6 | 0.263 | 0.225 | 7.956 | +44 |
-| xcore.xpole2.xgi1.xm1 | gm | +39 | 7 | 0.256 | 0.217 | 7.394 | +44 |
-| xcore.xpole1.xcmi.xt | pole1_cm | +39 | 2 | 0.155 | 0.117 | 2.616 | +53 |
-| xcore.xpole3.xgix.xm2 | gm | +39 | 4 | 0.255 | 0.217 | 39.198 | +44 |
-| xcore.xpole3.xgq2.xm2 | gm | +39 | 4 | 0.255 | 0.216 | 14.656 | +44 |
-| xcore.xpole1.xgi2.xm2 | gm | +39 | 8 | 0.252 | 0.213 | 14.182 | +44 |
-| xcore.xpole3.xgqx.xm1 | gm | +39 | 7 | 0.256 | 0.217 | 39.509 | +44 |
-| xcore.xpole3.xgi2.xm1 | gm | +39 | 6 | 0.264 | 0.225 | 15.852 | +44 |
-| xcore.xpole3.xgqx.xm2 | gm | +39 | 4 | 0.257 | 0.217 | 39.423 | +44 |
-| xcore.xpole2.xgi2.xm2 | gm | +40 | 8 | 0.252 | 0.212 | 7.024 | +44 |
-| xcore.xpole3.xgix.xm1 | gm | +40 | 4 | 0.256 | 0.216 | 38.944 | +44 |
-| xcore.xpole2.xgqx.xm2 | gm | +40 | 6 | 0.266 | 0.226 | 42.976 | +44 |
-| xcore.xpole1.xgq1.xm2 | gm | +40 | 2 | 0.256 | 0.216 | 14.675 | +44 |
-| xcore.xvii.xm6 | gm | +40 | 4 | 0.154 | 0.114 | 27.419 | +52 |
-| xcore.xpole3.xgq2.xm1 | gm | +40 | 4 | 0.256 | 0.216 | 14.661 | +44 |
-| xcore.xvii.xm5 | gm | +40 | 4 | 0.154 | 0.114 | 27.401 | +52 |
-| xcore.xpole3.xgi1.xm2 | gm | +40 | 8 | 0.251 | 0.211 | 13.908 | +44 |
-| xcore.xpole2.xgq1.xm2 | gm | +40 | 2 | 0.254 | 0.214 | 7.124 | +44 |
-| xcore.xpole3.xgi1.xm1 | gm | +40 | 8 | 0.252 | 0.212 | 13.996 | +44 |
-| xcore.xpole1.xgi2.xm1 | gm | +40 | 9 | 0.266 | 0.226 | 16.114 | +44 |
-| xcore.xpole2.xgix.xm1 | gm | +40 | 8 | 0.251 | 0.210 | 36.929 | +44 |
-| xcore.xpole1.xgqx.xm1 | gm | +40 | 7 | 0.260 | 0.219 | 40.279 | +44 |
-| xcore.xpole1.xgq1.xm1 | gm | +41 | 2 | 0.254 | 0.214 | 14.253 | +44 |
-| xcore.xpole1.xgqx.xm2 | gm | +41 | 7 | 0.258 | 0.217 | 39.531 | +44 |
-| xcore.xpole1.xcmq.xt | pole1_cm | +41 | 7 | 0.158 | 0.117 | 2.634 | +53 |
-| xcore.xviq.xm5 | gm | +41 | 4 | 0.155 | 0.114 | 27.579 | +52 |
-| xcore.xviq.xm2 | gm | +41 | 7 | 0.263 | 0.222 | 28.338 | +44 |
-| xcore.xpole2.xgqx.xm1 | gm | +41 | 8 | 0.253 | 0.211 | 37.175 | +44 |
-| xcore.xvii.xm1 | gm | +41 | 3 | 0.266 | 0.224 | 28.869 | +44 |
-| xcore.xpole2.xcmi.xt | pole2_cm | +42 | 5 | 0.161 | 0.119 | 2.771 | +53 |
-| xcore.xviq.xm6 | gm | +42 | 4 | 0.155 | 0.114 | 27.153 | +52 |
-| xcore.xpole2.xcmq.xt | pole2_cm | +42 | 4 | 0.155 | 0.113 | 2.442 | +53 |
-| xcore.xpole1.xgix.xm2 | gm | +42 | 8 | 0.256 | 0.214 | 38.073 | +44 |
-| xcore.xviq.xm1 | gm | +42 | 5 | 0.269 | 0.227 | 29.709 | +44 |
-| xcore.xpole1.xgix.xm1 | gm | +42 | 10 | 0.267 | 0.224 | 42.080 | +44 |
-| xcore.xvii.xm2 | gm | +43 | 1 | 0.262 | 0.219 | 27.600 | +44 |
-| xcore.xpole3.xcmq.xt | pole3_cm | +44 | 5 | 0.162 | 0.119 | 2.741 | +53 |
-| xcore.xbias.xmn2 | bias | +53 | 2 | 0.195 | 0.141 | 1.916 | +56 |
-| xcore.xpole2.xcmq.xta | pole2_cm | +114 | 8 | 0.214 | 0.100 | 3.763 | +150 |
-| xcore.xpole3.xcmi.xta | pole3_cm | +120 | 8 | 0.220 | 0.100 | 3.775 | +150 |
-| xcore.xpole3.xcmq.xta | pole3_cm | +122 | 8 | 0.222 | 0.100 | 3.754 | +150 |
-| xcore.xpole1.xcmi.xta | pole1_cm | +126 | 8 | 0.227 | 0.102 | 3.886 | +150 |
-| xcore.xpole2.xcmi.xta | pole2_cm | +126 | 8 | 0.226 | 0.100 | 3.740 | +150 |
-| xcore.xpole1.xcmq.xta | pole1_cm | +134 | 2 | 0.233 | 0.099 | 3.662 | +150 |
-| xcore.xbufip.xm2 | fvf | +181 | 8 | 0.281 | 0.100 | 8.024 | +223 |
-| xcore.xbufin.xm2 | fvf | +183 | 7 | 0.281 | 0.098 | 7.776 | +223 |
-| xcore.xbufqp.xm2 | fvf | +187 | 8 | 0.288 | 0.101 | 8.347 | +223 |
-| xcore.xbufqn.xm2 | fvf | +190 | 8 | 0.288 | 0.098 | 7.720 | +223 |
-| xcore.xbias.xmc2 | bias | +198 | 9 | 0.233 | 0.035 | 2.076 | +211 |
-| xcore.xpole2.xcmq.xmb | pole2_cm | +211 | 6 | 0.357 | 0.146 | 2.197 | +265 |
-| xcore.xpole2.xcmi.xmb | pole2_cm | +216 | 5 | 0.367 | 0.151 | 2.387 | +265 |
-| xcore.xpole1.xcmi.xmb | pole1_cm | +220 | 9 | 0.366 | 0.145 | 2.192 | +265 |
-| xcore.xpole3.xcmq.xmb | pole3_cm | +222 | 10 | 0.367 | 0.146 | 2.207 | +265 |
-| xcore.xpole3.xcmi.xmb | pole3_cm | +225 | 3 | 0.373 | 0.148 | 2.283 | +265 |
-| xcore.xpole2.xcmi.xma | pole2_cm | +236 | 9 | 0.387 | 0.152 | 2.447 | +261 |
-| xcore.xpole1.xcmq.xmb | pole1_cm | +237 | 9 | 0.379 | 0.142 | 2.084 | +265 |
-| xcore.xpole2.xcmq.xma | pole2_cm | +238 | 9 | 0.379 | 0.142 | 2.076 | +261 |
-| xcore.xpole3.xcmi.xma | pole3_cm | +243 | 9 | 0.387 | 0.144 | 2.154 | +261 |
-| xcore.xpole3.xcmq.xma | pole3_cm | +243 | 6 | 0.388 | 0.145 | 2.191 | +261 |
-| xcore.xpole1.xcmq.xma | pole1_cm | +246 | 10 | 0.385 | 0.139 | 1.973 | +261 |
-| xcore.xpole1.xcmi.xma | pole1_cm | +248 | 5 | 0.395 | 0.147 | 2.287 | +261 |
-| xcore.xbias.xmbcs | bias | +265 | 9 | 0.384 | 0.118 | 5.720 | +285 |
-| xcore.xbufip.xm1 | fvf | +330 | 3 | 0.389 | 0.059 | 7.426 | +372 |
-| xcore.xbufin.xm1 | fvf | +337 | 3 | 0.397 | 0.060 | 7.759 | +372 |
-| xcore.xbufqn.xm1 | fvf | +339 | 10 | 0.400 | 0.061 | 8.314 | +372 |
-| xcore.xbufqp.xm1 | fvf | +341 | 10 | 0.402 | 0.061 | 8.234 | +372 |
-| xcore.xbias.xmcos | bias | +373 | 9 | 0.470 | 0.097 | 0.724 | +380 |
-| xcore.xbias.xmco | bias | +374 | 9 | 0.470 | 0.096 | 2.075 | +380 |
-| xcore.xbufqn.xmr | fvf | +424 | 9 | 0.527 | 0.103 | 2.110 | +436 |
-| xcore.xpole2.xcmq.xnx | pole2_cm | +425 | 9 | 0.488 | 0.063 | 0.576 | +435 |
-| xcore.xpole2.xcmi.xnx | pole2_cm | +425 | 6 | 0.487 | 0.062 | 0.551 | +435 |
-| xcore.xpole3.xcmi.xnx | pole3_cm | +426 | 9 | 0.486 | 0.061 | 0.520 | +435 |
-| xcore.xpole3.xcmq.xnx | pole3_cm | +426 | 9 | 0.487 | 0.061 | 0.539 | +435 |
-| xcore.xpole1.xcmq.xnx | pole1_cm | +426 | 10 | 0.490 | 0.064 | 0.603 | +435 |
-| xcore.xpole1.xcmi.xnx | pole1_cm | +427 | 5 | 0.489 | 0.062 | 0.549 | +435 |
-| xcore.xbufqp.xmr | fvf | +428 | 3 | 0.530 | 0.102 | 2.040 | +436 |
-| xcore.xbufin.xmr | fvf | +429 | 2 | 0.530 | 0.101 | 2.006 | +436 |
-| xcore.xbufip.xmr | fvf | +430 | 6 | 0.531 | 0.102 | 2.021 | +436 |
-| xcore.xpole2.xgqx.xm12 | gm | +441 | 5 | 0.480 | 0.039 | 43.384 | +513 |
-| xcore.xpole2.xgqx.xm11 | gm | +445 | 5 | 0.484 | 0.039 | 43.736 | +513 |
-| xcore.xpole1.xgi2.xm12 | gm | +445 | 5 | 0.484 | 0.039 | 16.476 | +513 |
-| xcore.xpole1.xgqx.xm11 | gm | +448 | 2 | 0.486 | 0.038 | 39.607 | +513 |
-| xcore.xpole1.xgqx.xm12 | gm | +448 | 2 | 0.487 | 0.038 | 39.852 | +513 |
-| xcore.xpole1.xgi2.xm11 | gm | +449 | 5 | 0.488 | 0.039 | 16.236 | +513 |
-| xcore.xpole2.xgqx.xm10 | gm | +449 | 6 | 0.523 | 0.073 | 42.779 | +515 |
-| xcore.xpole2.xgq1.xm10 | gm | +450 | 6 | 0.523 | 0.074 | 8.074 | +515 |
-| xcore.xpole2.xgq2.xm9 | gm | +451 | 6 | 0.525 | 0.074 | 8.058 | +515 |
-| xcore.xpole2.xgix.xm12 | gm | +451 | 6 | 0.490 | 0.039 | 43.866 | +513 |
-| xcore.xpole2.xgqx.xm9 | gm | +451 | 6 | 0.525 | 0.074 | 43.015 | +515 |
-| xcore.xpole2.xgq1.xm9 | gm | +452 | 6 | 0.525 | 0.074 | 8.068 | +515 |
-| xcore.xpole2.xgq2.xm10 | gm | +452 | 6 | 0.526 | 0.073 | 7.958 | +515 |
-| xcore.xpole2.xgix.xm11 | gm | +453 | 6 | 0.491 | 0.039 | 43.927 | +513 |
-| xcore.xpole1.xgix.xm11 | gm | +453 | 7 | 0.492 | 0.038 | 41.150 | +513 |
-| xcore.xpole1.xgix.xm12 | gm | +454 | 7 | 0.492 | 0.038 | 41.018 | +513 |
-| xcore.xpole3.xgq1.xm11 | gm | +454 | 6 | 0.493 | 0.039 | 16.522 | +513 |
-| xcore.xpole3.xgq1.xm12 | gm | +455 | 6 | 0.493 | 0.039 | 16.508 | +513 |
-| xcore.xpole2.xgi1.xm11 | gm | +458 | 9 | 0.497 | 0.039 | 8.203 | +513 |
-| xcore.xpole2.xgi1.xm12 | gm | +460 | 9 | 0.498 | 0.039 | 8.140 | +513 |
-| xcore.xpole1.xgi2.xm10 | gm | +460 | 9 | 0.534 | 0.074 | 16.572 | +516 |
-| xcore.xpole2.xgq1.xm12 | gm | +460 | 8 | 0.498 | 0.038 | 7.149 | +513 |
-| xcore.xvii.xm10 | gm | +461 | 9 | 0.535 | 0.074 | 30.152 | +516 |
-| xcore.xpole2.xgix.xm9 | gm | +461 | 5 | 0.533 | 0.073 | 41.539 | +515 |
-| xcore.xpole1.xgq2.xm12 | gm | +461 | 6 | 0.499 | 0.039 | 16.294 | +513 |
-| xcore.xpole2.xgix.xm10 | gm | +461 | 5 | 0.534 | 0.073 | 41.703 | +515 |
-| xcore.xpole2.xgi2.xm9 | gm | +461 | 5 | 0.534 | 0.073 | 7.822 | +515 |
-| xcore.xpole1.xgi1.xm9 | gm | +461 | 9 | 0.535 | 0.074 | 16.407 | +516 |
-| xcore.xpole1.xgi2.xm9 | gm | +461 | 9 | 0.535 | 0.074 | 16.310 | +516 |
-| xcore.xpole2.xgi1.xm9 | gm | +461 | 5 | 0.534 | 0.073 | 7.772 | +515 |
-| xcore.xpole2.xgi2.xm10 | gm | +461 | 5 | 0.534 | 0.073 | 7.796 | +515 |
-| xcore.xpole2.xgi1.xm10 | gm | +461 | 5 | 0.534 | 0.073 | 7.862 | +515 |
-| xcore.xpole1.xgix.xm10 | gm | +461 | 9 | 0.536 | 0.074 | 43.973 | +516 |
-| xcore.xpole3.xgi1.xm11 | gm | +462 | 5 | 0.501 | 0.039 | 16.256 | +513 |
-| xcore.xpole1.xgq2.xm11 | gm | +463 | 6 | 0.501 | 0.039 | 16.733 | +513 |
-| xcore.xpole1.xgi1.xm10 | gm | +463 | 9 | 0.537 | 0.074 | 16.396 | +516 |
-| xcore.xpole1.xgix.xm9 | gm | +463 | 9 | 0.537 | 0.074 | 43.637 | +516 |
-| xcore.xvii.xm9 | gm | +463 | 9 | 0.537 | 0.074 | 30.032 | +516 |
-| xcore.xpole3.xgi1.xm12 | gm | +465 | 5 | 0.504 | 0.039 | 16.206 | +513 |
-| xcore.xpole2.xgq1.xm11 | gm | +466 | 8 | 0.504 | 0.038 | 7.276 | +513 |
-| xcore.xpole3.xgi1.xm10 | gm | +467 | 3 | 0.540 | 0.073 | 15.722 | +515 |
-| xcore.xpole3.xgi2.xm9 | gm | +467 | 3 | 0.540 | 0.073 | 15.511 | +515 |
-| xcore.xpole3.xgix.xm9 | gm | +467 | 3 | 0.540 | 0.072 | 41.122 | +515 |
-| xcore.xpole3.xgix.xm10 | gm | +468 | 3 | 0.541 | 0.073 | 41.494 | +515 |
-| xcore.xpole3.xgi2.xm10 | gm | +468 | 3 | 0.541 | 0.073 | 15.543 | +515 |
-| xcore.xpole3.xgi1.xm9 | gm | +468 | 3 | 0.541 | 0.072 | 15.422 | +515 |
-| xcore.xpole2.xgi2.xm11 | gm | +471 | 3 | 0.509 | 0.038 | 7.918 | +513 |
-| xcore.xpole2.xgi2.xm12 | gm | +471 | 3 | 0.509 | 0.038 | 7.958 | +513 |
-| xcore.xpole3.xgq2.xm10 | gm | +472 | 10 | 0.544 | 0.073 | 15.598 | +515 |
-| xcore.xpole3.xgix.xm11 | gm | +473 | 7 | 0.511 | 0.038 | 40.575 | +513 |
-| xcore.xpole3.xgq2.xm9 | gm | +473 | 10 | 0.546 | 0.073 | 15.510 | +515 |
-| xcore.xpole3.xgqx.xm10 | gm | +473 | 10 | 0.546 | 0.073 | 41.879 | +515 |
-| xcore.xpole3.xgix.xm12 | gm | +474 | 7 | 0.512 | 0.038 | 40.510 | +513 |
-| xcore.xpole3.xgq1.xm10 | gm | +474 | 10 | 0.546 | 0.073 | 15.601 | +515 |
-| xcore.xpole3.xgqx.xm9 | gm | +476 | 9 | 0.550 | 0.074 | 43.491 | +515 |
-| xcore.xpole3.xgq1.xm9 | gm | +476 | 10 | 0.548 | 0.073 | 15.592 | +515 |
-| xcore.xpole3.xgqx.xm12 | gm | +477 | 3 | 0.516 | 0.038 | 42.032 | +513 |
-| xcore.xvii.xm12 | gm | +478 | 7 | 0.516 | 0.038 | 27.957 | +510 |
-| xcore.xviq.xm10 | gm | +479 | 9 | 0.553 | 0.074 | 30.161 | +516 |
-| xcore.xvii.xm11 | gm | +479 | 7 | 0.517 | 0.038 | 28.120 | +510 |
-| xcore.xpole3.xgqx.xm11 | gm | +479 | 3 | 0.517 | 0.038 | 41.938 | +513 |
-| xcore.xpole1.xgq2.xm10 | gm | +479 | 9 | 0.553 | 0.074 | 16.510 | +516 |
-| xcore.xpole1.xgqx.xm10 | gm | +480 | 9 | 0.554 | 0.074 | 44.189 | +516 |
-| xcore.xpole1.xgq1.xm9 | gm | +481 | 9 | 0.555 | 0.074 | 16.560 | +516 |
-| xcore.xpole1.xgq1.xm10 | gm | +481 | 9 | 0.555 | 0.074 | 16.562 | +516 |
-| xcore.xpole1.xgq2.xm9 | gm | +482 | 9 | 0.556 | 0.074 | 16.579 | +516 |
-| xcore.xviq.xm9 | gm | +482 | 9 | 0.557 | 0.074 | 30.260 | +516 |
-| xcore.xpole1.xgqx.xm9 | gm | +483 | 9 | 0.557 | 0.074 | 44.108 | +516 |
-| xcore.xviq.xm11 | gm | +484 | 2 | 0.522 | 0.038 | 26.895 | +510 |
-| xcore.xviq.xm12 | gm | +487 | 2 | 0.525 | 0.038 | 26.768 | +510 |
-| xcore.xpole2.xgq2.xm11 | gm | +487 | 8 | 0.525 | 0.038 | 7.090 | +513 |
-| xcore.xpole2.xgq2.xm12 | gm | +487 | 5 | 0.525 | 0.038 | 7.876 | +513 |
-| xcore.xpole3.xgi2.xm12 | gm | +508 | 8 | 0.546 | 0.038 | 14.066 | +513 |
-| xcore.xpole3.xgi2.xm11 | gm | +510 | 8 | 0.547 | 0.038 | 13.883 | +513 |
-| xcore.xpole1.xgq1.xm11 | gm | +510 | 3 | 0.548 | 0.038 | 15.248 | +513 |
-| xcore.xpole3.xgq2.xm12 | gm | +510 | 8 | 0.548 | 0.038 | 14.207 | +513 |
-| xcore.xpole3.xgq2.xm11 | gm | +511 | 8 | 0.548 | 0.038 | 13.934 | +513 |
-| xcore.xpole1.xgq1.xm12 | gm | +511 | 2 | 0.549 | 0.038 | 14.675 | +513 |
-| xcore.xpole1.xgi1.xm12 | gm | +512 | 8 | 0.549 | 0.038 | 14.028 | +513 |
-| xcore.xpole1.xgi1.xm11 | gm | +512 | 4 | 0.550 | 0.038 | 14.904 | +513 |
-| xcore.xbias.xmfoc | bias | +563 | 9 | 0.698 | 0.135 | 2.908 | +585 |
-| xcore.xbias.xmn1 | bias | +571 | 8 | 0.825 | 0.254 | 1.825 | +575 |
-| xcore.xbias.xmcm | bias | +591 | 8 | 0.807 | 0.216 | 2.546 | +596 |
-| xcore.xpole1.xcmi.xna | pole1_cm | +600 | 2 | 0.653 | 0.053 | 0.364 | +607 |
-| xcore.xpole3.xcmq.xna | pole3_cm | +601 | 10 | 0.654 | 0.053 | 0.361 | +607 |
-| xcore.xpole1.xcmq.xna | pole1_cm | +601 | 7 | 0.655 | 0.054 | 0.383 | +607 |
-| xcore.xpole2.xcmi.xna | pole2_cm | +602 | 5 | 0.655 | 0.053 | 0.351 | +607 |
-| xcore.xpole3.xcmi.xna | pole3_cm | +603 | 3 | 0.659 | 0.056 | 0.413 | +607 |
-| xcore.xpole2.xcmq.xna | pole2_cm | +605 | 3 | 0.661 | 0.057 | 0.436 | +607 |
-| xcore.xbias.xmcd | bias | +608 | 2 | 0.701 | 0.093 | 1.189 | +609 |
-| xcore.xbias.xmbf | bias | +635 | 7 | 0.734 | 0.099 | 1.923 | +639 |
-| xcore.xbias.xmbt | bias | +645 | 8 | 0.756 | 0.111 | 5.135 | +646 |
-| xcore.xbias.xmp1 | bias | +797 | 9 | 0.849 | 0.051 | 2.120 | +813 |
-| xcore.xbias.xmfot | bias | +799 | 9 | 0.934 | 0.134 | 5.794 | +808 |
-| xcore.xbufqp.xmpb | fvf | +855 | 3 | 0.939 | 0.084 | 8.418 | +868 |
-| xcore.xbufqn.xmpb | fvf | +857 | 9 | 0.942 | 0.085 | 8.665 | +868 |
-| xcore.xbufin.xmpb | fvf | +858 | 2 | 0.942 | 0.084 | 8.389 | +868 |
-| xcore.xbufip.xmpb | fvf | +860 | 10 | 0.943 | 0.083 | 8.076 | +868 |
-| xcore.xbias.xmpf | bias | +907 | 9 | 0.958 | 0.051 | 2.102 | +912 |
-| xcore.xbias.xmpc | bias | +943 | 9 | 0.994 | 0.051 | 1.288 | +947 |
-| xcore.xpole1.xcmq.xpa2 | pole1_cm | +979 | 10 | 1.025 | 0.047 | 0.578 | +990 |
-| xcore.xpole1.xcmi.xpa2 | pole1_cm | +979 | 5 | 1.025 | 0.047 | 0.573 | +990 |
-| xcore.xpole2.xcmi.xpa2 | pole2_cm | +979 | 6 | 1.026 | 0.046 | 0.558 | +990 |
-| xcore.xpole2.xcmq.xpa2 | pole2_cm | +981 | 5 | 1.028 | 0.047 | 0.574 | +990 |
-| xcore.xpole3.xcmi.xpa2 | pole3_cm | +982 | 9 | 1.028 | 0.046 | 0.547 | +990 |
-| xcore.xpole3.xcmq.xpa2 | pole3_cm | +982 | 8 | 1.028 | 0.046 | 0.551 | +990 |
-| xcore.xpole2.xcmq.xpc | pole2_cm | +990 | 9 | 1.063 | 0.073 | 2.694 | +1000 |
-| xcore.xpole2.xcmi.xpc | pole2_cm | +990 | 6 | 1.063 | 0.073 | 2.710 | +1000 |
-| xcore.xpole3.xcmi.xpc | pole3_cm | +992 | 8 | 1.062 | 0.069 | 2.345 | +1000 |
-| xcore.xpole1.xcmq.xpc | pole1_cm | +993 | 5 | 1.064 | 0.071 | 2.547 | +1000 |
-| xcore.xpole3.xcmq.xpc | pole3_cm | +993 | 2 | 1.063 | 0.070 | 2.426 | +1000 |
-| xcore.xpole3.xcmi.xpb | pole3_cm | +994 | 7 | 1.036 | 0.042 | 1.287 | +1007 |
-| xcore.xpole1.xcmi.xpb | pole1_cm | +994 | 7 | 1.036 | 0.042 | 1.272 | +1007 |
-| xcore.xpole1.xcmi.xpc | pole1_cm | +995 | 5 | 1.068 | 0.073 | 2.664 | +1000 |
-| xcore.xpole2.xcmi.xpa | pole2_cm | +999 | 5 | 1.042 | 0.043 | 1.449 | +1009 |
-| xcore.xpole1.xcmq.xpa | pole1_cm | +1000 | 7 | 1.043 | 0.043 | 1.583 | +1009 |
-| xcore.xpole2.xcmq.xpb | pole2_cm | +1000 | 4 | 1.042 | 0.043 | 1.435 | +1007 |
-| xcore.xpole3.xcmq.xpb | pole3_cm | +1000 | 4 | 1.043 | 0.043 | 1.456 | +1007 |
-| xcore.xpole1.xcmq.xpb | pole1_cm | +1001 | 2 | 1.044 | 0.043 | 1.587 | +1007 |
-| xcore.xpole1.xcmi.xpa | pole1_cm | +1001 | 2 | 1.044 | 0.043 | 1.491 | +1009 |
-| xcore.xpole2.xcmi.xpb | pole2_cm | +1001 | 9 | 1.044 | 0.043 | 1.521 | +1007 |
-| xcore.xpole3.xcmq.xpa | pole3_cm | +1001 | 10 | 1.044 | 0.043 | 1.514 | +1009 |
-| xcore.xpole2.xcmq.xpa | pole2_cm | +1001 | 6 | 1.044 | 0.043 | 1.507 | +1009 |
-| xcore.xpole3.xcmi.xpa | pole3_cm | +1006 | 2 | 1.050 | 0.044 | 1.789 | +1009 |
-| xcore.xbias.xmp2 | bias | +1065 | 4 | 1.115 | 0.049 | 1.864 | +1068 |
-| xcore.xbufqn.xmpr | fvf | +1079 | 4 | 1.156 | 0.077 | 1.687 | +1084 |
-| xcore.xbufin.xmpr | fvf | +1080 | 4 | 1.158 | 0.078 | 1.715 | +1084 |
-| xcore.xbufqp.xmpr | fvf | +1081 | 7 | 1.161 | 0.080 | 1.853 | +1084 |
-| xcore.xbufip.xmpr | fvf | +1082 | 9 | 1.163 | 0.081 | 1.936 | +1084 |
-| xcore.xbias.xmbc | bias | +1091 | 8 | 1.162 | 0.071 | 5.126 | +1095 |
-| xcore.xbias.xmfd | bias | +1093 | 8 | 1.220 | 0.128 | 2.479 | +1095 |
-| xcore.xpole2.xcmi.xpb2 | pole2_cm | +1154 | 8 | 1.198 | 0.045 | 0.468 | +1162 |
-| xcore.xpole1.xcmq.xpb2 | pole1_cm | +1154 | 8 | 1.200 | 0.045 | 0.515 | +1162 |
-| xcore.xpole1.xcmi.xpb2 | pole1_cm | +1155 | 8 | 1.201 | 0.046 | 0.547 | +1162 |
-| xcore.xpole2.xcmq.xpb2 | pole2_cm | +1156 | 8 | 1.199 | 0.044 | 0.425 | +1162 |
-| xcore.xpole3.xcmq.xpb2 | pole3_cm | +1156 | 8 | 1.199 | 0.043 | 0.382 | +1162 |
-| xcore.xpole3.xcmi.xpb2 | pole3_cm | +1157 | 8 | 1.200 | 0.043 | 0.386 | +1162 |
-| xcore.xbias.xmbcf | bias | +1456 | 9 | 1.559 | 0.102 | 8.918 | +1467 |
-| xcore.xbias.xmpx | bias | +1477 | 9 | 1.528 | 0.051 | 2.741 | +1487 |
+| device | cell | worst margin mV | sample | code | Vds V | Vdsat V | Id uA | no mismatch mV |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| xcore.xpole1.xgq1.xm6 | gm | +13 | 4 | 14 | 0.128 | 0.115 | 14.758 | +48 |
+| xcore.xpole1.xgix.xm5 | gm | +13 | 4 | 14 | 0.128 | 0.115 | 39.145 | +48 |
+| xcore.xpole1.xgix.xm6 | gm | +13 | 4 | 14 | 0.128 | 0.115 | 39.011 | +48 |
+| xcore.xpole1.xgq1.xm5 | gm | +13 | 4 | 14 | 0.128 | 0.114 | 14.575 | +48 |
+| xcore.xpole2.xgq1.xm6 | gm | +14 | 4 | 14 | 0.129 | 0.115 | 7.386 | +48 |
+| xcore.xpole2.xgq1.xm5 | gm | +16 | 4 | 14 | 0.129 | 0.113 | 7.146 | +48 |
+| xcore.xpole2.xgq2.xm6 | gm | +19 | 6 | 13 | 0.132 | 0.114 | 7.261 | +48 |
+| xcore.xpole3.xgix.xm6 | gm | +19 | 6 | 13 | 0.132 | 0.113 | 38.310 | +48 |
+| xcore.xpole3.xgix.xm5 | gm | +19 | 6 | 13 | 0.132 | 0.113 | 37.982 | +48 |
+| xcore.xpole2.xgq2.xm5 | gm | +20 | 6 | 13 | 0.132 | 0.112 | 7.042 | +48 |
+| xcore.xpole3.xgq2.xm5 | gm | +21 | 6 | 13 | 0.134 | 0.112 | 14.158 | +48 |
+| xcore.xpole3.xgq2.xm6 | gm | +21 | 6 | 13 | 0.134 | 0.112 | 14.111 | +48 |
+| xcore.xpole1.xgq2.xm7 | gm | +21 | 10 | 14 | 0.091 | 0.070 | 15.087 | +30 |
+| xcore.xpole2.xgi1.xm8 | gm | +22 | 10 | 14 | 0.092 | 0.070 | 7.670 | +30 |
+| xcore.xpole3.xgi1.xm7 | gm | +22 | 10 | 14 | 0.092 | 0.070 | 15.115 | +30 |
+| xcore.xpole3.xgq2.xm7 | gm | +22 | 10 | 14 | 0.092 | 0.070 | 15.195 | +30 |
+| xcore.xpole2.xcmi.xpd | pole2_cm | +22 | 4 | 14 | 0.092 | 0.070 | 2.517 | +32 |
+| xcore.xpole3.xgq2.xm8 | gm | +22 | 10 | 14 | 0.093 | 0.070 | 15.211 | +30 |
+| xcore.xpole3.xgq1.xm8 | gm | +22 | 10 | 14 | 0.093 | 0.070 | 15.222 | +30 |
+| xcore.xviq.xm7 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 27.851 | +30 |
+| xcore.xvii.xm8 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 27.778 | +30 |
+| xcore.xpole3.xgqx.xm8 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 40.213 | +30 |
+| xcore.xpole3.xgix.xm8 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 40.237 | +30 |
+| xcore.xpole3.xgqx.xm7 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 40.292 | +30 |
+| xcore.xpole1.xgi2.xm8 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 15.179 | +30 |
+| xcore.xpole1.xgqx.xm7 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 40.436 | +30 |
+| xcore.xpole2.xgix.xm8 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 40.378 | +30 |
+| xcore.xpole1.xgi2.xm7 | gm | +23 | 10 | 14 | 0.093 | 0.070 | 15.109 | +30 |
+| xcore.xpole1.xgq1.xm8 | gm | +24 | 10 | 14 | 0.093 | 0.070 | 15.100 | +30 |
+| xcore.xpole3.xgq1.xm7 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 15.250 | +30 |
+| xcore.xpole1.xgq1.xm7 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 15.250 | +30 |
+| xcore.xpole3.xgix.xm7 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 40.225 | +30 |
+| xcore.xpole1.xgqx.xm8 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 40.176 | +30 |
+| xcore.xpole1.xgi1.xm8 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 15.089 | +30 |
+| xcore.xpole2.xgq2.xm8 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 7.492 | +30 |
+| xcore.xpole1.xgix.xm7 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 39.855 | +30 |
+| xcore.xvii.xm7 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 27.666 | +30 |
+| xcore.xpole1.xgq2.xm8 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 15.061 | +30 |
+| xcore.xpole1.xgix.xm8 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 40.292 | +30 |
+| xcore.xpole2.xgq2.xm7 | gm | +24 | 10 | 14 | 0.094 | 0.070 | 7.526 | +30 |
+| xcore.xpole2.xgq1.xm7 | gm | +25 | 10 | 14 | 0.094 | 0.070 | 7.428 | +30 |
+| xcore.xpole3.xgi1.xm8 | gm | +25 | 10 | 14 | 0.095 | 0.070 | 15.138 | +30 |
+| xcore.xpole2.xgix.xm7 | gm | +25 | 10 | 14 | 0.095 | 0.070 | 40.110 | +30 |
+| xcore.xpole2.xgqx.xm7 | gm | +25 | 10 | 14 | 0.095 | 0.070 | 39.839 | +30 |
+| xcore.xpole3.xgi2.xm7 | gm | +25 | 10 | 14 | 0.095 | 0.070 | 15.052 | +30 |
+| xcore.xpole2.xgqx.xm8 | gm | +25 | 10 | 14 | 0.095 | 0.069 | 39.582 | +30 |
+| xcore.xpole3.xgi2.xm8 | gm | +25 | 10 | 14 | 0.095 | 0.070 | 14.942 | +30 |
+| xcore.xpole1.xgi1.xm7 | gm | +25 | 10 | 14 | 0.095 | 0.070 | 15.053 | +30 |
+| xcore.xviq.xm8 | gm | +26 | 10 | 14 | 0.095 | 0.070 | 27.331 | +30 |
+| xcore.xpole2.xgq1.xm8 | gm | +26 | 10 | 14 | 0.095 | 0.070 | 7.440 | +30 |
+| xcore.xpole2.xgi2.xm7 | gm | +26 | 10 | 14 | 0.096 | 0.070 | 7.583 | +30 |
+| xcore.xpole2.xgi2.xm8 | gm | +26 | 10 | 14 | 0.096 | 0.070 | 7.457 | +30 |
+| xcore.xpole2.xgi1.xm7 | gm | +26 | 10 | 14 | 0.096 | 0.070 | 7.452 | +30 |
+| xcore.xpole1.xgi2.xm6 | gm | +27 | 4 | 14 | 0.142 | 0.115 | 15.066 | +48 |
+| xcore.xpole1.xcmi.xpd | pole1_cm | +27 | 10 | 14 | 0.097 | 0.070 | 2.569 | +32 |
+| xcore.xpole3.xcmi.xpd | pole3_cm | +27 | 10 | 14 | 0.097 | 0.070 | 2.549 | +32 |
+| xcore.xpole3.xcmq.xpd | pole3_cm | +27 | 10 | 14 | 0.097 | 0.070 | 2.537 | +32 |
+| xcore.xpole1.xgi2.xm5 | gm | +27 | 4 | 14 | 0.142 | 0.114 | 14.860 | +48 |
+| xcore.xpole2.xgi1.xm6 | gm | +28 | 7 | 14 | 0.143 | 0.115 | 7.554 | +48 |
+| xcore.xpole3.xgi1.xm6 | gm | +28 | 4 | 14 | 0.143 | 0.115 | 15.023 | +48 |
+| xcore.xpole1.xgi1.xm6 | gm | +28 | 7 | 14 | 0.143 | 0.115 | 15.028 | +48 |
+| xcore.xpole2.xgi1.xm5 | gm | +28 | 7 | 14 | 0.143 | 0.115 | 7.484 | +48 |
+| xcore.xpole3.xgi1.xm5 | gm | +28 | 4 | 14 | 0.143 | 0.115 | 14.919 | +48 |
+| xcore.xpole1.xgi1.xm5 | gm | +28 | 7 | 14 | 0.143 | 0.114 | 14.877 | +48 |
+| xcore.xpole3.xgq1.xm6 | gm | +28 | 7 | 14 | 0.144 | 0.115 | 15.201 | +48 |
+| xcore.xpole1.xcmq.xpd | pole1_cm | +28 | 10 | 14 | 0.098 | 0.070 | 2.521 | +32 |
+| xcore.xpole2.xgqx.xm5 | gm | +29 | 4 | 14 | 0.143 | 0.115 | 39.821 | +48 |
+| xcore.xpole2.xgqx.xm6 | gm | +29 | 4 | 14 | 0.143 | 0.114 | 39.711 | +48 |
+| xcore.xpole1.xgq2.xm5 | gm | +29 | 9 | 13 | 0.143 | 0.114 | 14.825 | +48 |
+| xcore.xpole1.xgqx.xm6 | gm | +29 | 7 | 14 | 0.144 | 0.115 | 40.127 | +48 |
+| xcore.xpole3.xgq1.xm5 | gm | +29 | 7 | 14 | 0.144 | 0.115 | 15.068 | +48 |
+| xcore.xbias.xmcms | bias | +29 | 5 | 13 | 0.156 | 0.127 | 1.541 | +33 |
+| xcore.xpole1.xgqx.xm5 | gm | +29 | 7 | 14 | 0.144 | 0.115 | 39.873 | +48 |
+| xcore.xpole3.xgqx.xm5 | gm | +29 | 8 | 14 | 0.142 | 0.113 | 38.266 | +48 |
+| xcore.xpole3.xgi2.xm5 | gm | +29 | 8 | 14 | 0.142 | 0.112 | 14.291 | +48 |
+| xcore.xpole1.xgq2.xm6 | gm | +30 | 9 | 13 | 0.143 | 0.113 | 14.477 | +48 |
+| xcore.xpole2.xgix.xm5 | gm | +30 | 9 | 13 | 0.143 | 0.113 | 38.806 | +48 |
+| xcore.xpole2.xgix.xm6 | gm | +30 | 9 | 13 | 0.143 | 0.113 | 38.790 | +48 |
+| xcore.xpole3.xgi2.xm6 | gm | +30 | 8 | 14 | 0.142 | 0.112 | 14.020 | +48 |
+| xcore.xpole3.xgqx.xm6 | gm | +30 | 8 | 14 | 0.142 | 0.112 | 37.410 | +48 |
+| xcore.xpole2.xgi2.xm5 | gm | +31 | 7 | 14 | 0.147 | 0.115 | 7.593 | +48 |
+| xcore.xpole2.xgi2.xm6 | gm | +32 | 7 | 14 | 0.147 | 0.115 | 7.516 | +48 |
+| xcore.xpole2.xcmq.xpd | pole2_cm | +33 | 10 | 14 | 0.101 | 0.069 | 2.423 | +32 |
+| xcore.xpole1.xcmi.xt | pole1_cm | +35 | 4 | 14 | 0.152 | 0.117 | 2.633 | +52 |
+| xcore.xpole3.xgq2.xm1 | gm | +37 | 4 | 14 | 0.256 | 0.219 | 15.073 | +44 |
+| xcore.xpole2.xgq1.xm1 | gm | +37 | 9 | 13 | 0.255 | 0.218 | 7.424 | +44 |
+| xcore.xpole1.xgq1.xm1 | gm | +38 | 4 | 14 | 0.254 | 0.217 | 14.718 | +44 |
+| xcore.xpole1.xgq1.xm2 | gm | +38 | 1 | 14 | 0.256 | 0.219 | 14.957 | +44 |
+| xcore.xpole3.xgi2.xm1 | gm | +39 | 8 | 14 | 0.253 | 0.214 | 14.272 | +44 |
+| xcore.xpole3.xgq2.xm2 | gm | +39 | 4 | 14 | 0.256 | 0.217 | 14.733 | +44 |
+| xcore.xpole1.xgix.xm1 | gm | +39 | 2 | 14 | 0.253 | 0.214 | 38.165 | +44 |
+| xcore.xpole3.xgi1.xm1 | gm | +39 | 5 | 13 | 0.256 | 0.217 | 14.750 | +44 |
+| xcore.xpole1.xgi1.xm2 | gm | +39 | 10 | 14 | 0.257 | 0.218 | 14.854 | +44 |
+| xcore.xpole3.xgix.xm1 | gm | +39 | 6 | 13 | 0.254 | 0.215 | 38.440 | +44 |
+| xcore.xpole2.xgq2.xm1 | gm | +39 | 4 | 14 | 0.259 | 0.220 | 7.612 | +44 |
+| xcore.xpole1.xgix.xm2 | gm | +39 | 2 | 14 | 0.255 | 0.215 | 38.667 | +44 |
+| xcore.xpole2.xgi2.xm1 | gm | +40 | 7 | 14 | 0.259 | 0.219 | 7.548 | +44 |
+| xcore.xpole2.xgi2.xm2 | gm | +40 | 7 | 14 | 0.259 | 0.220 | 7.561 | +44 |
+| xcore.xpole2.xgq1.xm2 | gm | +40 | 9 | 13 | 0.257 | 0.218 | 7.407 | +44 |
+| xcore.xpole1.xgi2.xm1 | gm | +40 | 4 | 14 | 0.259 | 0.219 | 14.978 | +44 |
+| xcore.xpole1.xgi2.xm2 | gm | +40 | 8 | 14 | 0.254 | 0.214 | 14.349 | +44 |
+| xcore.xpole2.xgi1.xm1 | gm | +40 | 6 | 13 | 0.255 | 0.215 | 7.237 | +44 |
+| xcore.xpole1.xgq2.xm2 | gm | +40 | 9 | 13 | 0.257 | 0.216 | 14.654 | +44 |
+| xcore.xpole3.xgqx.xm1 | gm | +40 | 7 | 14 | 0.260 | 0.219 | 40.262 | +44 |
+| xcore.xpole3.xgi1.xm2 | gm | +40 | 6 | 13 | 0.258 | 0.217 | 14.734 | +44 |
+| xcore.xpole2.xgi1.xm2 | gm | +40 | 10 | 14 | 0.265 | 0.225 | 7.911 | +44 |
+| xcore.xpole1.xgi1.xm1 | gm | +40 | 5 | 13 | 0.258 | 0.218 | 14.864 | +44 |
+| xcore.xpole2.xgix.xm2 | gm | +41 | 7 | 14 | 0.260 | 0.220 | 40.323 | +44 |
+| xcore.xvii.xm6 | gm | +41 | 4 | 14 | 0.155 | 0.115 | 27.790 | +51 |
+| xcore.xviq.xm1 | gm | +41 | 1 | 14 | 0.261 | 0.220 | 27.754 | +44 |
+| xcore.xpole3.xgix.xm2 | gm | +41 | 5 | 13 | 0.257 | 0.216 | 38.939 | +44 |
+| xcore.xpole2.xcmi.xt | pole2_cm | +41 | 7 | 14 | 0.156 | 0.116 | 2.577 | +52 |
+| xcore.xvii.xm5 | gm | +41 | 4 | 14 | 0.155 | 0.115 | 27.772 | +51 |
+| xcore.xpole2.xgqx.xm2 | gm | +41 | 4 | 14 | 0.259 | 0.218 | 39.800 | +44 |
+| xcore.xpole3.xgq1.xm1 | gm | +41 | 4 | 14 | 0.260 | 0.220 | 15.104 | +44 |
+| xcore.xpole3.xgq1.xm2 | gm | +41 | 9 | 13 | 0.257 | 0.216 | 14.595 | +44 |
+| xcore.xpole3.xcmi.xt | pole3_cm | +41 | 7 | 14 | 0.156 | 0.115 | 2.562 | +52 |
+| xcore.xpole1.xgqx.xm2 | gm | +41 | 7 | 14 | 0.259 | 0.218 | 39.794 | +44 |
+| xcore.xpole1.xgqx.xm1 | gm | +41 | 5 | 13 | 0.257 | 0.216 | 38.762 | +44 |
+| xcore.xviq.xm2 | gm | +41 | 9 | 13 | 0.258 | 0.217 | 26.968 | +44 |
+| xcore.xpole2.xgix.xm1 | gm | +41 | 10 | 14 | 0.262 | 0.220 | 40.530 | +44 |
+| xcore.xviq.xm6 | gm | +41 | 7 | 14 | 0.157 | 0.115 | 28.139 | +51 |
+| xcore.xvii.xm1 | gm | +41 | 3 | 14 | 0.265 | 0.223 | 28.635 | +44 |
+| xcore.xviq.xm5 | gm | +42 | 7 | 14 | 0.157 | 0.115 | 27.969 | +51 |
+| xcore.xpole1.xgq2.xm1 | gm | +42 | 7 | 14 | 0.261 | 0.219 | 15.025 | +44 |
+| xcore.xpole2.xgqx.xm1 | gm | +42 | 8 | 14 | 0.253 | 0.212 | 37.301 | +44 |
+| xcore.xpole3.xgi2.xm2 | gm | +42 | 7 | 14 | 0.261 | 0.220 | 15.130 | +44 |
+| xcore.xpole2.xcmq.xt | pole2_cm | +42 | 8 | 14 | 0.155 | 0.113 | 2.438 | +52 |
+| xcore.xvii.xm2 | gm | +42 | 9 | 13 | 0.260 | 0.218 | 27.215 | +44 |
+| xcore.xpole3.xgqx.xm2 | gm | +42 | 7 | 14 | 0.260 | 0.218 | 39.833 | +44 |
+| xcore.xpole2.xgq2.xm2 | gm | +42 | 6 | 13 | 0.254 | 0.212 | 7.045 | +44 |
+| xcore.xpole3.xcmq.xt | pole3_cm | +43 | 8 | 14 | 0.156 | 0.112 | 2.409 | +52 |
+| xcore.xpole1.xcmq.xt | pole1_cm | +45 | 5 | 13 | 0.158 | 0.114 | 2.467 | +52 |
+| xcore.xbias.xmn2 | bias | +53 | 2 | 14 | 0.195 | 0.142 | 1.929 | +55 |
+| xcore.xpole2.xcmi.xta | pole2_cm | +121 | 8 | 14 | 0.222 | 0.102 | 3.877 | +148 |
+| xcore.xpole3.xcmi.xta | pole3_cm | +125 | 8 | 14 | 0.225 | 0.100 | 3.787 | +148 |
+| xcore.xpole1.xcmq.xta | pole1_cm | +125 | 8 | 14 | 0.226 | 0.101 | 3.811 | +148 |
+| xcore.xpole2.xcmq.xta | pole2_cm | +129 | 5 | 13 | 0.230 | 0.101 | 3.869 | +148 |
+| xcore.xpole3.xcmq.xta | pole3_cm | +129 | 8 | 14 | 0.230 | 0.100 | 3.773 | +148 |
+| xcore.xpole1.xcmi.xta | pole1_cm | +131 | 8 | 14 | 0.232 | 0.102 | 3.905 | +148 |
+| xcore.xbufqn.xm2 | fvf | +182 | 6 | 13 | 0.283 | 0.101 | 8.291 | +222 |
+| xcore.xbufqp.xm2 | fvf | +185 | 6 | 13 | 0.281 | 0.096 | 7.263 | +222 |
+| xcore.xbufin.xm2 | fvf | +192 | 8 | 14 | 0.286 | 0.094 | 6.910 | +222 |
+| xcore.xbias.xmc2 | bias | +193 | 9 | 13 | 0.228 | 0.035 | 1.999 | +199 |
+| xcore.xbufip.xm2 | fvf | +203 | 8 | 14 | 0.295 | 0.092 | 6.520 | +222 |
+| xcore.xpole3.xcmi.xmb | pole3_cm | +235 | 9 | 13 | 0.379 | 0.145 | 2.187 | +268 |
+| xcore.xpole3.xcmq.xmb | pole3_cm | +240 | 2 | 14 | 0.384 | 0.144 | 2.163 | +268 |
+| xcore.xpole2.xcmi.xmb | pole2_cm | +241 | 7 | 14 | 0.383 | 0.142 | 2.083 | +268 |
+| xcore.xpole1.xcmi.xmb | pole1_cm | +242 | 3 | 14 | 0.381 | 0.139 | 1.996 | +268 |
+| xcore.xpole2.xcmq.xmb | pole2_cm | +242 | 3 | 14 | 0.381 | 0.139 | 1.983 | +268 |
+| xcore.xpole2.xcmi.xma | pole2_cm | +250 | 10 | 14 | 0.395 | 0.145 | 2.200 | +264 |
+| xcore.xpole3.xcmi.xma | pole3_cm | +251 | 3 | 14 | 0.393 | 0.142 | 2.093 | +264 |
+| xcore.xpole3.xcmq.xma | pole3_cm | +251 | 3 | 14 | 0.390 | 0.138 | 1.974 | +264 |
+| xcore.xpole2.xcmq.xma | pole2_cm | +253 | 3 | 14 | 0.386 | 0.133 | 1.785 | +264 |
+| xcore.xpole1.xcmq.xmb | pole1_cm | +258 | 10 | 14 | 0.394 | 0.135 | 1.874 | +268 |
+| xcore.xpole1.xcmi.xma | pole1_cm | +259 | 1 | 14 | 0.397 | 0.138 | 1.966 | +264 |
+| xcore.xpole1.xcmq.xma | pole1_cm | +259 | 1 | 14 | 0.401 | 0.142 | 2.109 | +264 |
+| xcore.xbias.xmbcs | bias | +281 | 7 | 14 | 0.398 | 0.117 | 5.581 | +287 |
+| xcore.xbias.xmco | bias | +378 | 3 | 14 | 0.473 | 0.095 | 2.010 | +381 |
+| xcore.xbias.xmcos | bias | +379 | 3 | 14 | 0.473 | 0.094 | 0.683 | +381 |
+| xcore.xbufip.xm1 | fvf | +416 | 9 | 13 | 0.474 | 0.058 | 7.221 | +441 |
+| xcore.xbufin.xm1 | fvf | +425 | 9 | 13 | 0.484 | 0.059 | 7.701 | +441 |
+| xcore.xbufqn.xm1 | fvf | +427 | 2 | 14 | 0.486 | 0.059 | 7.905 | +441 |
+| xcore.xbufqp.xm1 | fvf | +428 | 7 | 14 | 0.487 | 0.058 | 7.366 | +441 |
+| xcore.xbufqp.xmr | fvf | +429 | 3 | 14 | 0.530 | 0.101 | 1.996 | +436 |
+| xcore.xbufin.xmr | fvf | +429 | 2 | 14 | 0.529 | 0.100 | 1.939 | +436 |
+| xcore.xbufip.xmr | fvf | +430 | 1 | 14 | 0.532 | 0.102 | 2.018 | +436 |
+| xcore.xbufqn.xmr | fvf | +431 | 6 | 13 | 0.531 | 0.100 | 1.943 | +436 |
+| xcore.xpole3.xcmi.xnx | pole3_cm | +432 | 3 | 14 | 0.492 | 0.060 | 0.497 | +436 |
+| xcore.xpole2.xcmi.xnx | pole2_cm | +433 | 3 | 14 | 0.492 | 0.060 | 0.499 | +436 |
+| xcore.xpole2.xcmq.xnx | pole2_cm | +433 | 9 | 13 | 0.496 | 0.063 | 0.576 | +436 |
+| xcore.xpole1.xcmq.xnx | pole1_cm | +434 | 3 | 14 | 0.492 | 0.058 | 0.462 | +436 |
+| xcore.xpole3.xcmq.xnx | pole3_cm | +435 | 6 | 13 | 0.497 | 0.062 | 0.550 | +436 |
+| xcore.xpole1.xcmi.xnx | pole1_cm | +436 | 10 | 14 | 0.494 | 0.058 | 0.460 | +436 |
+| xcore.xpole1.xgqx.xm12 | gm | +451 | 4 | 14 | 0.489 | 0.038 | 41.081 | +513 |
+| xcore.xpole1.xgqx.xm11 | gm | +452 | 4 | 14 | 0.491 | 0.038 | 40.717 | +513 |
+| xcore.xpole3.xgq1.xm12 | gm | +461 | 6 | 13 | 0.499 | 0.038 | 14.604 | +513 |
+| xcore.xpole3.xgq1.xm11 | gm | +462 | 6 | 13 | 0.500 | 0.038 | 14.685 | +513 |
+| xcore.xpole1.xgi2.xm11 | gm | +463 | 7 | 14 | 0.501 | 0.038 | 15.837 | +513 |
+| xcore.xpole2.xgqx.xm12 | gm | +466 | 7 | 14 | 0.505 | 0.038 | 41.381 | +513 |
+| xcore.xpole3.xgqx.xm12 | gm | +467 | 6 | 13 | 0.505 | 0.038 | 39.358 | +513 |
+| xcore.xpole3.xgi1.xm12 | gm | +467 | 7 | 14 | 0.506 | 0.038 | 15.662 | +513 |
+| xcore.xpole3.xgqx.xm11 | gm | +468 | 6 | 13 | 0.506 | 0.038 | 39.137 | +513 |
+| xcore.xpole1.xgi2.xm12 | gm | +468 | 7 | 14 | 0.506 | 0.038 | 15.112 | +513 |
+| xcore.xpole1.xgq2.xm12 | gm | +469 | 1 | 14 | 0.507 | 0.038 | 14.705 | +513 |
+| xcore.xpole2.xgqx.xm11 | gm | +469 | 7 | 14 | 0.507 | 0.038 | 40.659 | +513 |
+| xcore.xpole2.xgi1.xm11 | gm | +470 | 4 | 14 | 0.508 | 0.038 | 7.578 | +513 |
+| xcore.xpole2.xgi1.xm12 | gm | +471 | 4 | 14 | 0.509 | 0.038 | 7.522 | +513 |
+| xcore.xpole1.xgq2.xm11 | gm | +471 | 1 | 14 | 0.509 | 0.038 | 15.356 | +513 |
+| xcore.xpole3.xgi1.xm11 | gm | +471 | 7 | 14 | 0.509 | 0.038 | 14.993 | +513 |
+| xcore.xviq.xm11 | gm | +473 | 2 | 14 | 0.511 | 0.038 | 26.947 | +509 |
+| xcore.xviq.xm12 | gm | +477 | 2 | 14 | 0.515 | 0.038 | 27.093 | +509 |
+| xcore.xpole2.xgix.xm12 | gm | +478 | 8 | 14 | 0.516 | 0.038 | 38.692 | +513 |
+| xcore.xpole2.xgq2.xm11 | gm | +479 | 9 | 13 | 0.517 | 0.038 | 7.445 | +513 |
+| xcore.xpole2.xgix.xm11 | gm | +479 | 8 | 14 | 0.517 | 0.038 | 38.429 | +513 |
+| xcore.xpole2.xgq2.xm12 | gm | +479 | 9 | 13 | 0.517 | 0.038 | 7.219 | +513 |
+| xcore.xpole1.xgix.xm9 | gm | +484 | 3 | 14 | 0.556 | 0.072 | 40.673 | +520 |
+| xcore.xvii.xm9 | gm | +484 | 3 | 14 | 0.557 | 0.072 | 28.149 | +520 |
+| xcore.xpole1.xgi2.xm9 | gm | +485 | 3 | 14 | 0.557 | 0.072 | 15.233 | +520 |
+| xcore.xpole3.xgix.xm11 | gm | +485 | 2 | 14 | 0.523 | 0.038 | 39.637 | +513 |
+| xcore.xpole1.xgi1.xm9 | gm | +485 | 3 | 14 | 0.557 | 0.072 | 15.280 | +520 |
+| xcore.xpole3.xgix.xm12 | gm | +486 | 2 | 14 | 0.524 | 0.038 | 39.289 | +513 |
+| xcore.xpole2.xgi2.xm10 | gm | +487 | 7 | 14 | 0.559 | 0.072 | 7.491 | +520 |
+| xcore.xpole2.xgi1.xm10 | gm | +488 | 7 | 14 | 0.559 | 0.072 | 7.437 | +520 |
+| xcore.xpole2.xgq1.xm9 | gm | +488 | 3 | 14 | 0.561 | 0.073 | 7.772 | +520 |
+| xcore.xpole3.xgi1.xm9 | gm | +489 | 9 | 13 | 0.560 | 0.071 | 14.663 | +520 |
+| xcore.xpole3.xgix.xm9 | gm | +489 | 9 | 13 | 0.561 | 0.071 | 39.312 | +520 |
+| xcore.xpole2.xgix.xm10 | gm | +489 | 7 | 14 | 0.561 | 0.072 | 40.214 | +520 |
+| xcore.xpole2.xgqx.xm9 | gm | +490 | 3 | 14 | 0.562 | 0.072 | 40.997 | +520 |
+| xcore.xpole3.xgi2.xm9 | gm | +490 | 9 | 13 | 0.561 | 0.071 | 14.666 | +520 |
+| xcore.xpole1.xgi2.xm10 | gm | +491 | 3 | 14 | 0.563 | 0.072 | 15.143 | +520 |
+| xcore.xvii.xm12 | gm | +491 | 6 | 13 | 0.529 | 0.038 | 27.049 | +509 |
+| xcore.xpole1.xgix.xm11 | gm | +491 | 6 | 13 | 0.529 | 0.038 | 39.199 | +513 |
+| xcore.xpole1.xgix.xm12 | gm | +491 | 6 | 13 | 0.529 | 0.038 | 39.121 | +513 |
+| xcore.xpole1.xgix.xm10 | gm | +491 | 3 | 14 | 0.563 | 0.072 | 40.530 | +520 |
+| xcore.xpole2.xgq1.xm10 | gm | +492 | 3 | 14 | 0.564 | 0.072 | 7.714 | +520 |
+| xcore.xpole2.xgq2.xm9 | gm | +492 | 3 | 14 | 0.564 | 0.072 | 7.643 | +520 |
+| xcore.xpole3.xgi2.xm10 | gm | +492 | 9 | 13 | 0.563 | 0.071 | 14.741 | +520 |
+| xcore.xpole2.xgix.xm9 | gm | +492 | 7 | 14 | 0.564 | 0.072 | 40.313 | +520 |
+| xcore.xpole3.xgix.xm10 | gm | +492 | 9 | 13 | 0.563 | 0.071 | 39.570 | +520 |
+| xcore.xvii.xm10 | gm | +492 | 3 | 14 | 0.564 | 0.072 | 28.286 | +520 |
+| xcore.xvii.xm11 | gm | +492 | 6 | 13 | 0.530 | 0.038 | 26.551 | +509 |
+| xcore.xpole2.xgqx.xm10 | gm | +492 | 3 | 14 | 0.564 | 0.072 | 40.605 | +520 |
+| xcore.xpole2.xgi2.xm9 | gm | +493 | 7 | 14 | 0.564 | 0.072 | 7.535 | +520 |
+| xcore.xpole2.xgi1.xm9 | gm | +493 | 7 | 14 | 0.564 | 0.072 | 7.491 | +520 |
+| xcore.xpole2.xgi2.xm11 | gm | +493 | 4 | 14 | 0.531 | 0.038 | 7.563 | +513 |
+| xcore.xpole2.xgq2.xm10 | gm | +493 | 1 | 14 | 0.564 | 0.072 | 7.445 | +520 |
+| xcore.xpole2.xgq1.xm11 | gm | +493 | 7 | 14 | 0.531 | 0.038 | 7.738 | +513 |
+| xcore.xpole1.xgi1.xm10 | gm | +493 | 3 | 14 | 0.566 | 0.072 | 15.489 | +520 |
+| xcore.xpole2.xgi2.xm12 | gm | +493 | 6 | 13 | 0.531 | 0.038 | 7.190 | +513 |
+| xcore.xpole3.xgi1.xm10 | gm | +493 | 9 | 13 | 0.564 | 0.071 | 14.663 | +520 |
+| xcore.xpole3.xgq1.xm10 | gm | +495 | 2 | 14 | 0.566 | 0.071 | 14.654 | +520 |
+| xcore.xpole2.xgq1.xm12 | gm | +495 | 10 | 14 | 0.533 | 0.038 | 7.547 | +513 |
+| xcore.xpole3.xgqx.xm10 | gm | +496 | 2 | 14 | 0.567 | 0.071 | 39.200 | +520 |
+| xcore.xpole3.xgq2.xm10 | gm | +496 | 2 | 14 | 0.568 | 0.071 | 14.755 | +520 |
+| xcore.xpole3.xgq2.xm9 | gm | +497 | 2 | 14 | 0.568 | 0.071 | 14.579 | +520 |
+| xcore.xpole3.xgq1.xm9 | gm | +497 | 2 | 14 | 0.568 | 0.071 | 14.737 | +520 |
+| xcore.xpole3.xgqx.xm9 | gm | +499 | 2 | 14 | 0.570 | 0.071 | 39.191 | +520 |
+| xcore.xpole3.xgq2.xm11 | gm | +509 | 5 | 13 | 0.547 | 0.038 | 14.556 | +513 |
+| xcore.xpole3.xgi2.xm12 | gm | +509 | 5 | 13 | 0.547 | 0.038 | 14.771 | +513 |
+| xcore.xpole3.xgi2.xm11 | gm | +509 | 1 | 14 | 0.547 | 0.038 | 14.826 | +513 |
+| xcore.xpole1.xgi1.xm12 | gm | +510 | 8 | 14 | 0.547 | 0.038 | 14.407 | +513 |
+| xcore.xpole1.xgq1.xm12 | gm | +510 | 6 | 13 | 0.548 | 0.038 | 14.612 | +513 |
+| xcore.xpole3.xgq2.xm12 | gm | +510 | 8 | 14 | 0.548 | 0.038 | 14.109 | +513 |
+| xcore.xpole1.xgq1.xm11 | gm | +511 | 9 | 13 | 0.548 | 0.038 | 14.636 | +513 |
+| xcore.xpole1.xgi1.xm11 | gm | +511 | 6 | 13 | 0.549 | 0.038 | 14.258 | +513 |
+| xcore.xpole1.xgq2.xm10 | gm | +514 | 10 | 14 | 0.586 | 0.072 | 15.061 | +520 |
+| xcore.xviq.xm10 | gm | +514 | 10 | 14 | 0.586 | 0.071 | 27.331 | +520 |
+| xcore.xpole1.xgqx.xm10 | gm | +515 | 10 | 14 | 0.586 | 0.072 | 40.176 | +520 |
+| xcore.xpole1.xgq1.xm10 | gm | +515 | 10 | 14 | 0.587 | 0.072 | 15.100 | +520 |
+| xcore.xpole1.xgq1.xm9 | gm | +516 | 10 | 14 | 0.588 | 0.072 | 15.250 | +520 |
+| xcore.xpole1.xgqx.xm9 | gm | +516 | 10 | 14 | 0.588 | 0.072 | 40.436 | +520 |
+| xcore.xviq.xm9 | gm | +516 | 10 | 14 | 0.588 | 0.072 | 27.851 | +520 |
+| xcore.xpole1.xgq2.xm9 | gm | +517 | 7 | 14 | 0.589 | 0.072 | 15.204 | +520 |
+| xcore.xbias.xmn1 | bias | +571 | 8 | 14 | 0.826 | 0.255 | 1.838 | +575 |
+| xcore.xbias.xmfoc | bias | +579 | 3 | 14 | 0.711 | 0.132 | 2.774 | +589 |
+| xcore.xbias.xmcm | bias | +591 | 8 | 14 | 0.808 | 0.216 | 2.562 | +596 |
+| xcore.xpole1.xcmi.xna | pole1_cm | +600 | 3 | 14 | 0.655 | 0.055 | 0.395 | +607 |
+| xcore.xbias.xmfocs | bias | +601 | 9 | 13 | 0.724 | 0.124 | 0.184 | +689 |
+| xcore.xpole3.xcmq.xna | pole3_cm | +602 | 3 | 14 | 0.660 | 0.058 | 0.462 | +607 |
+| xcore.xpole2.xcmq.xna | pole2_cm | +603 | 2 | 14 | 0.657 | 0.055 | 0.389 | +607 |
+| xcore.xpole2.xcmi.xna | pole2_cm | +604 | 7 | 14 | 0.658 | 0.054 | 0.369 | +607 |
+| xcore.xpole3.xcmi.xna | pole3_cm | +605 | 4 | 14 | 0.663 | 0.058 | 0.462 | +607 |
+| xcore.xpole1.xcmq.xna | pole1_cm | +606 | 10 | 14 | 0.661 | 0.055 | 0.410 | +607 |
+| xcore.xbias.xmcd | bias | +608 | 2 | 14 | 0.701 | 0.093 | 1.200 | +609 |
+| xcore.xbias.xmbf | bias | +635 | 7 | 14 | 0.733 | 0.098 | 1.904 | +638 |
+| xcore.xbufip.xms | fvf | +639 | 8 | 14 | 0.740 | 0.101 | 2.022 | +651 |
+| xcore.xbias.xmbt | bias | +645 | 8 | 14 | 0.757 | 0.112 | 5.166 | +646 |
+| xcore.xbufin.xms | fvf | +646 | 5 | 13 | 0.745 | 0.099 | 1.955 | +651 |
+| xcore.xbufqn.xms | fvf | +646 | 1 | 14 | 0.744 | 0.098 | 1.889 | +651 |
+| xcore.xbufqp.xms | fvf | +647 | 1 | 14 | 0.746 | 0.099 | 1.936 | +651 |
+| xcore.xbufip.xmpb | fvf | +789 | 1 | 14 | 0.872 | 0.083 | 10.150 | +801 |
+| xcore.xbufin.xmpb | fvf | +790 | 2 | 14 | 0.874 | 0.084 | 10.515 | +801 |
+| xcore.xbufqp.xmpb | fvf | +791 | 9 | 13 | 0.875 | 0.083 | 10.220 | +801 |
+| xcore.xbufqn.xmpb | fvf | +792 | 5 | 13 | 0.874 | 0.082 | 9.840 | +801 |
+| xcore.xbias.xmfot | bias | +806 | 3 | 14 | 0.938 | 0.132 | 5.561 | +809 |
+| xcore.xbias.xmp1 | bias | +807 | 9 | 13 | 0.856 | 0.050 | 2.029 | +815 |
+| xcore.xbias.xmfots | bias | +817 | 6 | 13 | 0.942 | 0.125 | 0.378 | +909 |
+| xcore.xbias.xmpf | bias | +911 | 9 | 13 | 0.960 | 0.050 | 2.017 | +913 |
+| xcore.xbias.xmpc | bias | +946 | 6 | 13 | 0.996 | 0.049 | 1.240 | +949 |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | +978 | 9 | 13 | 1.024 | 0.047 | 0.596 | +990 |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | +980 | 6 | 13 | 1.026 | 0.046 | 0.531 | +990 |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | +981 | 5 | 13 | 1.027 | 0.046 | 0.526 | +990 |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | +983 | 4 | 14 | 1.029 | 0.046 | 0.549 | +990 |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | +984 | 10 | 14 | 1.030 | 0.046 | 0.546 | +990 |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | +985 | 6 | 13 | 1.031 | 0.046 | 0.536 | +990 |
+| xcore.xpole1.xcmi.xpc | pole1_cm | +990 | 2 | 14 | 1.061 | 0.071 | 2.456 | +1001 |
+| xcore.xpole3.xcmi.xpc | pole3_cm | +993 | 6 | 13 | 1.063 | 0.070 | 2.398 | +1001 |
+| xcore.xpole2.xcmq.xpc | pole2_cm | +993 | 8 | 14 | 1.062 | 0.069 | 2.335 | +1001 |
+| xcore.xpole2.xcmi.xpc | pole2_cm | +993 | 5 | 13 | 1.064 | 0.071 | 2.507 | +1001 |
+| xcore.xpole1.xcmq.xpc | pole1_cm | +994 | 8 | 14 | 1.064 | 0.069 | 2.325 | +1001 |
+| xcore.xpole3.xcmq.xpc | pole3_cm | +995 | 8 | 14 | 1.065 | 0.070 | 2.450 | +1001 |
+| xcore.xpole1.xcmi.xpa | pole1_cm | +995 | 4 | 14 | 1.038 | 0.042 | 1.365 | +1009 |
+| xcore.xpole1.xcmq.xpb | pole1_cm | +997 | 4 | 14 | 1.039 | 0.042 | 1.328 | +1007 |
+| xcore.xpole2.xcmi.xpb | pole2_cm | +999 | 4 | 14 | 1.041 | 0.043 | 1.472 | +1007 |
+| xcore.xpole3.xcmi.xpb | pole3_cm | +999 | 10 | 14 | 1.042 | 0.043 | 1.520 | +1007 |
+| xcore.xpole2.xcmi.xpa | pole2_cm | +999 | 7 | 14 | 1.042 | 0.043 | 1.432 | +1009 |
+| xcore.xpole3.xcmi.xpa | pole3_cm | +1001 | 9 | 13 | 1.044 | 0.043 | 1.516 | +1009 |
+| xcore.xpole3.xcmq.xpb | pole3_cm | +1001 | 1 | 14 | 1.045 | 0.044 | 1.723 | +1007 |
+| xcore.xpole1.xcmi.xpb | pole1_cm | +1002 | 6 | 13 | 1.045 | 0.043 | 1.604 | +1007 |
+| xcore.xpole2.xcmq.xpb | pole2_cm | +1003 | 7 | 14 | 1.047 | 0.043 | 1.579 | +1007 |
+| xcore.xpole2.xcmq.xpa | pole2_cm | +1004 | 2 | 14 | 1.048 | 0.044 | 1.724 | +1009 |
+| xcore.xpole3.xcmq.xpa | pole3_cm | +1005 | 2 | 14 | 1.048 | 0.043 | 1.538 | +1009 |
+| xcore.xpole1.xcmq.xpa | pole1_cm | +1007 | 5 | 13 | 1.052 | 0.045 | 1.895 | +1009 |
+| xcore.xbufip.xmpr | fvf | +1078 | 8 | 14 | 1.159 | 0.081 | 1.881 | +1084 |
+| xcore.xbufqp.xmpr | fvf | +1079 | 4 | 14 | 1.159 | 0.081 | 1.890 | +1084 |
+| xcore.xbufin.xmpr | fvf | +1079 | 5 | 13 | 1.160 | 0.081 | 1.903 | +1084 |
+| xcore.xbias.xmp2 | bias | +1081 | 4 | 14 | 1.129 | 0.049 | 1.877 | +1082 |
+| xcore.xbufqn.xmpr | fvf | +1081 | 1 | 14 | 1.160 | 0.079 | 1.778 | +1084 |
+| xcore.xbias.xmbc | bias | +1090 | 10 | 14 | 1.162 | 0.072 | 5.279 | +1094 |
+| xcore.xbias.xmfds | bias | +1091 | 5 | 13 | 1.216 | 0.125 | 0.379 | +1195 |
+| xcore.xbias.xmfd | bias | +1091 | 9 | 13 | 1.216 | 0.124 | 2.339 | +1094 |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | +1153 | 8 | 14 | 1.199 | 0.046 | 0.561 | +1162 |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | +1155 | 8 | 14 | 1.201 | 0.046 | 0.544 | +1162 |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | +1156 | 8 | 14 | 1.200 | 0.044 | 0.428 | +1162 |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | +1156 | 8 | 14 | 1.201 | 0.045 | 0.471 | +1162 |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | +1157 | 9 | 13 | 1.203 | 0.046 | 0.550 | +1162 |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | +1157 | 8 | 14 | 1.202 | 0.045 | 0.484 | +1162 |
+| xcore.xbias.xmbcf | bias | +1463 | 3 | 14 | 1.564 | 0.101 | 8.652 | +1468 |
+| xcore.xbias.xmpx | bias | +1484 | 3 | 14 | 1.533 | 0.049 | 2.612 | +1489 |
 
-## ss_hot: ss models, 85 C, 1.7 V, resistors and MIM high, code 14
+## ss_hot: ss models, 85 C, 1.7 V, resistors and MIM high, code searched
 
-Supply current 1825.1, 1794.3, 1874.6, 1810.4, 1899.9, 1927.8, 1854.0, 1770.1, 1962.7, 1885.3 uA over the samples (1851.0 uA without mismatch).
+Each run holds its own searched code (27 C, 1.8 V, same draw): 14 without mismatch; 14 (sample 1), 14 (sample 2), 14 (sample 3), 14 (sample 4), 13 (sample 5), 13 (sample 6), 14 (sample 7), 14 (sample 8), 13 (sample 9), 14 (sample 10).
+
+Supply current 1831.4, 1812.6, 1864.6, 1827.5, 1765.0, 1769.6, 1845.2, 1782.1, 1786.7, 1844.6 uA over the samples (1841.9 uA without mismatch); vcm 1.279, 1.274, 1.293, 1.267, 1.257, 1.266, 1.274, 1.259, 1.270, 1.288 V (1.282 V).
 
 | gm cell | units | ratio, no mismatch | least ratio | sample | greatest ratio | sample |
 |---|---:|---:|---:|---:|---:|---:|
-| xcore.xpole1.xgi1 | 6 | 1.000 | 0.983 | 2 | 1.011 | 5 |
-| xcore.xpole1.xgi2 | 6 | 1.000 | 0.983 | 5 | 1.015 | 9 |
-| xcore.xpole1.xgix | 16 | 1.000 | 0.994 | 10 | 1.010 | 2 |
-| xcore.xpole1.xgq1 | 6 | 1.000 | 0.988 | 7 | 1.020 | 1 |
-| xcore.xpole1.xgq2 | 6 | 1.000 | 0.987 | 1 | 1.019 | 8 |
-| xcore.xpole1.xgqx | 16 | 1.000 | 0.988 | 2 | 1.007 | 5 |
-| xcore.xpole2.xgi1 | 3 | 1.000 | 0.987 | 2 | 1.014 | 7 |
-| xcore.xpole2.xgi2 | 3 | 1.000 | 0.985 | 3 | 1.022 | 7 |
-| xcore.xpole2.xgix | 16 | 1.000 | 0.993 | 6 | 1.005 | 1 |
-| xcore.xpole2.xgq1 | 3 | 1.000 | 0.981 | 8 | 1.015 | 6 |
-| xcore.xpole2.xgq2 | 3 | 1.000 | 0.978 | 9 | 1.022 | 5 |
-| xcore.xpole2.xgqx | 16 | 1.000 | 0.993 | 5 | 1.007 | 10 |
-| xcore.xpole3.xgi1 | 6 | 1.000 | 0.982 | 4 | 1.015 | 3 |
-| xcore.xpole3.xgi2 | 6 | 1.000 | 0.988 | 5 | 1.014 | 2 |
-| xcore.xpole3.xgix | 16 | 1.000 | 0.993 | 9 | 1.006 | 4 |
-| xcore.xpole3.xgq1 | 6 | 1.000 | 0.986 | 6 | 1.010 | 10 |
-| xcore.xpole3.xgq2 | 6 | 1.000 | 0.989 | 2 | 1.010 | 8 |
-| xcore.xpole3.xgqx | 16 | 1.000 | 0.994 | 3 | 1.007 | 6 |
-| xcore.xvii | 11 | 0.999 | 0.995 | 2 | 1.007 | 10 |
-| xcore.xviq | 11 | 0.999 | 0.990 | 8 | 1.005 | 9 |
+| xcore.xpole1.xgi1 | 6 | 1.000 | 0.990 | 4 | 1.018 | 6 |
+| xcore.xpole1.xgi2 | 6 | 1.000 | 0.986 | 7 | 1.009 | 10 |
+| xcore.xpole1.xgix | 16 | 1.000 | 0.992 | 6 | 1.010 | 4 |
+| xcore.xpole1.xgq1 | 6 | 1.000 | 0.992 | 7 | 1.018 | 4 |
+| xcore.xpole1.xgq2 | 6 | 1.000 | 0.990 | 3 | 1.007 | 7 |
+| xcore.xpole1.xgqx | 16 | 1.000 | 0.989 | 4 | 1.005 | 7 |
+| xcore.xpole2.xgi1 | 3 | 1.000 | 0.981 | 10 | 1.023 | 1 |
+| xcore.xpole2.xgi2 | 3 | 1.000 | 0.982 | 3 | 1.022 | 6 |
+| xcore.xpole2.xgix | 16 | 1.000 | 0.995 | 1 | 1.005 | 10 |
+| xcore.xpole2.xgq1 | 3 | 1.000 | 0.983 | 6 | 1.019 | 4 |
+| xcore.xpole2.xgq2 | 3 | 1.000 | 0.987 | 8 | 1.021 | 9 |
+| xcore.xpole2.xgqx | 16 | 1.000 | 0.993 | 3 | 1.006 | 8 |
+| xcore.xpole3.xgi1 | 6 | 1.000 | 0.990 | 1 | 1.010 | 10 |
+| xcore.xpole3.xgi2 | 6 | 1.000 | 0.983 | 4 | 1.012 | 1 |
+| xcore.xpole3.xgix | 16 | 1.000 | 0.997 | 1 | 1.008 | 4 |
+| xcore.xpole3.xgq1 | 6 | 1.000 | 0.992 | 7 | 1.011 | 10 |
+| xcore.xpole3.xgq2 | 6 | 1.000 | 0.991 | 2 | 1.013 | 6 |
+| xcore.xpole3.xgqx | 16 | 1.000 | 0.993 | 6 | 1.005 | 1 |
+| xcore.xvii | 11 | 0.999 | 0.988 | 4 | 1.008 | 5 |
+| xcore.xviq | 11 | 0.999 | 0.993 | 10 | 1.008 | 10 |
 
-Devices meant to be saturated that reach triode in a sample: 18. xcore.xbufip.xm1 (sample 3), xcore.xbufin.xm1 (sample 3), xcore.xbufqn.xm1 (sample 10), xcore.xbufqp.xm1 (sample 10), xcore.xpole2.xgqx.xm10 (sample 6), xcore.xpole2.xgq1.xm10 (sample 6), xcore.xpole2.xgq2.xm9 (sample 6), xcore.xpole2.xgqx.xm9 (sample 6), xcore.xpole2.xgq1.xm9 (sample 6), xcore.xpole1.xgi2.xm10 (sample 9), xcore.xvii.xm10 (sample 9), xcore.xpole2.xgq2.xm10 (sample 6), xcore.xpole1.xgix.xm10 (sample 9), xcore.xpole1.xgi1.xm9 (sample 9), xcore.xpole1.xgi2.xm9 (sample 9), xcore.xpole1.xgi1.xm10 (sample 9), xcore.xpole1.xgix.xm9 (sample 9), xcore.xvii.xm9 (sample 9).
+Devices meant to be saturated that reach triode in a sample: 0.
 
-| device | cell | worst margin mV | sample | Vds V | Vdsat V | Id uA | no mismatch mV |
-|---|---|---:|---:|---:|---:|---:|---:|
-| xcore.xbufip.xm1 | fvf | -26 | 3 | 0.092 | 0.118 | 13.272 | +16 |
-| xcore.xbufin.xm1 | fvf | -20 | 3 | 0.098 | 0.118 | 13.645 | +16 |
-| xcore.xbufqn.xm1 | fvf | -20 | 10 | 0.100 | 0.120 | 14.330 | +16 |
-| xcore.xbufqp.xm1 | fvf | -18 | 10 | 0.101 | 0.119 | 14.225 | +16 |
-| xcore.xpole2.xgqx.xm10 | gm | -13 | 6 | 0.111 | 0.124 | 76.963 | +60 |
-| xcore.xpole2.xgq1.xm10 | gm | -13 | 6 | 0.111 | 0.124 | 14.558 | +60 |
-| xcore.xpole2.xgq2.xm9 | gm | -12 | 6 | 0.112 | 0.124 | 14.490 | +60 |
-| xcore.xpole2.xgqx.xm9 | gm | -12 | 6 | 0.112 | 0.124 | 77.289 | +60 |
-| xcore.xpole2.xgq1.xm9 | gm | -12 | 6 | 0.112 | 0.124 | 14.509 | +60 |
-| xcore.xpole1.xgi2.xm10 | gm | -11 | 9 | 0.114 | 0.125 | 29.647 | +60 |
-| xcore.xvii.xm10 | gm | -10 | 9 | 0.114 | 0.124 | 54.024 | +60 |
-| xcore.xpole2.xgq2.xm10 | gm | -10 | 6 | 0.113 | 0.123 | 14.366 | +60 |
-| xcore.xpole1.xgix.xm10 | gm | -9 | 9 | 0.115 | 0.124 | 78.791 | +60 |
-| xcore.xpole1.xgi1.xm9 | gm | -9 | 9 | 0.115 | 0.124 | 29.443 | +60 |
-| xcore.xpole1.xgi2.xm9 | gm | -9 | 9 | 0.115 | 0.124 | 29.314 | +60 |
-| xcore.xpole1.xgi1.xm10 | gm | -8 | 9 | 0.116 | 0.124 | 29.408 | +60 |
-| xcore.xpole1.xgix.xm9 | gm | -8 | 9 | 0.116 | 0.124 | 78.278 | +60 |
-| xcore.xvii.xm9 | gm | -8 | 9 | 0.116 | 0.124 | 53.935 | +60 |
-| xcore.xpole2.xgix.xm9 | gm | +6 | 5 | 0.127 | 0.121 | 75.283 | +60 |
-| xcore.xpole3.xgq2.xm9 | gm | +6 | 9 | 0.129 | 0.123 | 29.289 | +60 |
-| xcore.xpole2.xgi2.xm9 | gm | +6 | 5 | 0.127 | 0.121 | 14.175 | +60 |
-| xcore.xpole2.xgi1.xm9 | gm | +7 | 5 | 0.127 | 0.121 | 14.112 | +60 |
-| xcore.xpole2.xgix.xm10 | gm | +7 | 5 | 0.128 | 0.121 | 75.552 | +60 |
-| xcore.xpole3.xgqx.xm9 | gm | +7 | 9 | 0.130 | 0.122 | 78.134 | +60 |
-| xcore.xpole2.xgi2.xm10 | gm | +7 | 5 | 0.128 | 0.121 | 14.140 | +60 |
-| xcore.xpole2.xgi1.xm10 | gm | +7 | 5 | 0.129 | 0.121 | 14.178 | +60 |
-| xcore.xpole3.xgqx.xm10 | gm | +8 | 9 | 0.130 | 0.123 | 78.412 | +60 |
-| xcore.xpole3.xgq2.xm10 | gm | +8 | 9 | 0.131 | 0.123 | 29.506 | +60 |
-| xcore.xpole3.xgq1.xm10 | gm | +9 | 9 | 0.131 | 0.123 | 29.415 | +60 |
-| xcore.xpole3.xgq1.xm9 | gm | +9 | 9 | 0.131 | 0.122 | 29.317 | +60 |
-| xcore.xpole3.xgi1.xm10 | gm | +10 | 3 | 0.131 | 0.121 | 28.279 | +60 |
-| xcore.xviq.xm10 | gm | +10 | 9 | 0.133 | 0.122 | 53.947 | +60 |
-| xcore.xpole1.xgq2.xm10 | gm | +10 | 9 | 0.133 | 0.123 | 29.503 | +60 |
-| xcore.xpole1.xgqx.xm10 | gm | +11 | 9 | 0.134 | 0.123 | 78.905 | +60 |
-| xcore.xpole3.xgi2.xm9 | gm | +11 | 3 | 0.131 | 0.120 | 28.011 | +60 |
-| xcore.xpole3.xgix.xm9 | gm | +11 | 3 | 0.131 | 0.120 | 74.503 | +60 |
-| xcore.xpole3.xgix.xm10 | gm | +12 | 3 | 0.132 | 0.120 | 74.898 | +60 |
-| xcore.xpole3.xgi2.xm10 | gm | +12 | 3 | 0.132 | 0.120 | 28.074 | +60 |
-| xcore.xpole1.xgq1.xm10 | gm | +12 | 9 | 0.135 | 0.123 | 29.597 | +60 |
-| xcore.xpole3.xgi1.xm9 | gm | +12 | 3 | 0.132 | 0.120 | 27.937 | +60 |
-| xcore.xpole1.xgq1.xm9 | gm | +13 | 9 | 0.135 | 0.123 | 29.559 | +60 |
-| xcore.xpole1.xgq2.xm9 | gm | +13 | 9 | 0.136 | 0.123 | 29.605 | +60 |
-| xcore.xviq.xm9 | gm | +14 | 9 | 0.137 | 0.122 | 54.097 | +60 |
-| xcore.xpole1.xgqx.xm9 | gm | +15 | 9 | 0.137 | 0.122 | 78.788 | +60 |
-| xcore.xpole1.xgq2.xm1 | gm | +50 | 8 | 0.465 | 0.416 | 26.098 | +57 |
-| xcore.xpole2.xgix.xm2 | gm | +50 | 8 | 0.466 | 0.416 | 69.712 | +57 |
-| xcore.xpole1.xgi1.xm7 | gm | +50 | 10 | 0.165 | 0.115 | 28.448 | +60 |
-| xcore.xpole2.xgq2.xm2 | gm | +50 | 4 | 0.476 | 0.426 | 13.703 | +57 |
-| xcore.xpole3.xgq1.xm2 | gm | +50 | 4 | 0.475 | 0.425 | 27.225 | +57 |
-| xcore.xpole2.xgq2.xm1 | gm | +50 | 4 | 0.474 | 0.423 | 13.529 | +57 |
-| xcore.xpole1.xgi1.xm1 | gm | +50 | 7 | 0.479 | 0.428 | 27.667 | +57 |
-| xcore.xpole3.xgqx.xm8 | gm | +51 | 10 | 0.166 | 0.115 | 75.487 | +60 |
-| xcore.xpole3.xgi2.xm2 | gm | +51 | 7 | 0.481 | 0.431 | 28.043 | +57 |
-| xcore.xpole3.xgq1.xm1 | gm | +51 | 4 | 0.474 | 0.423 | 26.998 | +57 |
-| xcore.xpole3.xgq1.xm8 | gm | +51 | 10 | 0.166 | 0.115 | 28.250 | +60 |
-| xcore.xpole2.xgi1.xm8 | gm | +51 | 10 | 0.166 | 0.115 | 14.248 | +60 |
-| xcore.xpole2.xgq1.xm1 | gm | +51 | 2 | 0.473 | 0.422 | 13.409 | +57 |
-| xcore.xpole1.xgq2.xm8 | gm | +51 | 10 | 0.166 | 0.115 | 28.481 | +60 |
-| xcore.xpole1.xgq1.xm8 | gm | +51 | 10 | 0.166 | 0.115 | 28.203 | +60 |
-| xcore.xpole3.xgix.xm2 | gm | +51 | 4 | 0.475 | 0.424 | 72.254 | +57 |
-| xcore.xpole3.xgq2.xm2 | gm | +51 | 4 | 0.475 | 0.424 | 27.062 | +57 |
-| xcore.xpole1.xgi1.xm2 | gm | +51 | 7 | 0.480 | 0.429 | 27.776 | +57 |
-| xcore.xpole1.xgi2.xm8 | gm | +51 | 10 | 0.166 | 0.115 | 28.350 | +60 |
-| xcore.xpole3.xgq1.xm7 | gm | +51 | 10 | 0.166 | 0.115 | 28.176 | +60 |
-| xcore.xpole1.xgqx.xm7 | gm | +51 | 10 | 0.167 | 0.115 | 75.503 | +60 |
-| xcore.xpole1.xgi2.xm2 | gm | +51 | 8 | 0.471 | 0.419 | 26.474 | +57 |
-| xcore.xpole2.xgi2.xm1 | gm | +51 | 6 | 0.489 | 0.437 | 14.393 | +57 |
-| xcore.xpole3.xgqx.xm7 | gm | +52 | 10 | 0.166 | 0.115 | 75.017 | +60 |
-| xcore.xpole3.xgi1.xm8 | gm | +52 | 10 | 0.167 | 0.115 | 28.438 | +60 |
-| xcore.xpole1.xgq2.xm2 | gm | +52 | 5 | 0.484 | 0.432 | 28.092 | +57 |
-| xcore.xpole2.xgi1.xm2 | gm | +52 | 4 | 0.478 | 0.426 | 13.650 | +57 |
-| xcore.xpole3.xgix.xm7 | gm | +52 | 10 | 0.167 | 0.115 | 75.592 | +60 |
-| xcore.xpole2.xgi1.xm1 | gm | +52 | 7 | 0.479 | 0.427 | 13.762 | +57 |
-| xcore.xpole3.xgix.xm1 | gm | +52 | 4 | 0.475 | 0.423 | 72.024 | +57 |
-| xcore.xpole3.xgqx.xm2 | gm | +52 | 4 | 0.477 | 0.425 | 72.560 | +57 |
-| xcore.xpole3.xgi2.xm1 | gm | +52 | 6 | 0.489 | 0.437 | 28.718 | +57 |
-| xcore.xvii.xm7 | gm | +52 | 10 | 0.167 | 0.115 | 51.825 | +60 |
-| xcore.xpole2.xgi1.xm7 | gm | +52 | 4 | 0.165 | 0.114 | 13.642 | +60 |
-| xcore.xpole3.xgq2.xm1 | gm | +52 | 4 | 0.476 | 0.424 | 27.080 | +57 |
-| xcore.xpole2.xgq2.xm8 | gm | +52 | 10 | 0.167 | 0.115 | 14.296 | +60 |
-| xcore.xpole3.xgqx.xm1 | gm | +52 | 7 | 0.480 | 0.428 | 73.533 | +57 |
-| xcore.xpole3.xgi1.xm2 | gm | +52 | 8 | 0.469 | 0.417 | 26.165 | +57 |
-| xcore.xvii.xm8 | gm | +52 | 10 | 0.168 | 0.115 | 52.072 | +60 |
-| xcore.xpole1.xgix.xm7 | gm | +52 | 10 | 0.167 | 0.115 | 75.270 | +60 |
-| xcore.xpole2.xgq1.xm8 | gm | +52 | 10 | 0.167 | 0.115 | 14.142 | +60 |
-| xcore.xpole1.xgq1.xm2 | gm | +52 | 2 | 0.476 | 0.423 | 26.990 | +57 |
-| xcore.xpole2.xgi2.xm2 | gm | +53 | 8 | 0.471 | 0.419 | 13.204 | +57 |
-| xcore.xpole3.xgi1.xm1 | gm | +53 | 8 | 0.470 | 0.417 | 26.241 | +57 |
-| xcore.xpole1.xgqx.xm8 | gm | +53 | 10 | 0.168 | 0.115 | 75.645 | +60 |
-| xcore.xpole2.xgi2.xm7 | gm | +53 | 10 | 0.167 | 0.115 | 14.034 | +60 |
-| xcore.xpole3.xgq2.xm8 | gm | +53 | 10 | 0.167 | 0.115 | 28.152 | +60 |
-| xcore.xpole3.xgix.xm8 | gm | +53 | 10 | 0.168 | 0.115 | 75.517 | +60 |
-| xcore.xpole3.xgi2.xm8 | gm | +53 | 10 | 0.168 | 0.115 | 28.412 | +60 |
-| xcore.xpole1.xgq2.xm7 | gm | +53 | 10 | 0.168 | 0.115 | 28.344 | +60 |
-| xcore.xpole2.xgq1.xm2 | gm | +53 | 4 | 0.480 | 0.427 | 13.698 | +57 |
-| xcore.xpole2.xgix.xm1 | gm | +53 | 8 | 0.470 | 0.417 | 70.135 | +57 |
-| xcore.xpole1.xgix.xm8 | gm | +53 | 10 | 0.168 | 0.115 | 75.209 | +60 |
-| xcore.xpole1.xgq1.xm1 | gm | +53 | 2 | 0.473 | 0.420 | 26.554 | +57 |
-| xcore.xviq.xm7 | gm | +53 | 10 | 0.168 | 0.115 | 51.782 | +60 |
-| xcore.xpole2.xgqx.xm2 | gm | +53 | 6 | 0.492 | 0.439 | 77.283 | +57 |
-| xcore.xviq.xm8 | gm | +53 | 10 | 0.168 | 0.115 | 51.867 | +60 |
-| xcore.xpole1.xgqx.xm1 | gm | +53 | 7 | 0.483 | 0.430 | 74.348 | +57 |
-| xcore.xpole2.xgqx.xm7 | gm | +53 | 10 | 0.168 | 0.115 | 75.267 | +60 |
-| xcore.xpole1.xgi2.xm1 | gm | +53 | 9 | 0.494 | 0.441 | 29.251 | +57 |
-| xcore.xpole2.xgq2.xm7 | gm | +53 | 10 | 0.168 | 0.115 | 14.015 | +60 |
-| xcore.xpole1.xgi2.xm7 | gm | +54 | 10 | 0.168 | 0.115 | 28.134 | +60 |
-| xcore.xpole3.xgi1.xm7 | gm | +54 | 10 | 0.169 | 0.115 | 28.349 | +60 |
-| xcore.xpole2.xgqx.xm1 | gm | +54 | 8 | 0.471 | 0.417 | 69.863 | +57 |
-| xcore.xpole2.xgix.xm7 | gm | +54 | 10 | 0.169 | 0.115 | 75.625 | +60 |
-| xcore.xpole1.xgqx.xm2 | gm | +54 | 5 | 0.489 | 0.435 | 76.168 | +57 |
-| xcore.xpole1.xgi1.xm8 | gm | +54 | 10 | 0.169 | 0.115 | 28.219 | +60 |
-| xcore.xpole2.xgqx.xm8 | gm | +54 | 10 | 0.169 | 0.115 | 74.922 | +60 |
-| xcore.xpole1.xgq1.xm7 | gm | +54 | 4 | 0.167 | 0.113 | 27.201 | +60 |
-| xcore.xpole3.xgq2.xm7 | gm | +54 | 10 | 0.169 | 0.115 | 28.054 | +60 |
-| xcore.xpole2.xgi2.xm8 | gm | +54 | 4 | 0.168 | 0.114 | 13.647 | +60 |
-| xcore.xvii.xm1 | gm | +54 | 4 | 0.481 | 0.427 | 50.166 | +58 |
-| xcore.xpole2.xgix.xm8 | gm | +54 | 10 | 0.169 | 0.115 | 75.286 | +60 |
-| xcore.xpole2.xgq1.xm7 | gm | +55 | 10 | 0.169 | 0.115 | 14.095 | +60 |
-| xcore.xviq.xm2 | gm | +55 | 7 | 0.487 | 0.432 | 51.504 | +58 |
-| xcore.xpole3.xgq1.xm5 | gm | +55 | 8 | 0.261 | 0.206 | 26.264 | +100 |
-| xcore.xpole3.xgq1.xm6 | gm | +55 | 8 | 0.261 | 0.206 | 26.204 | +100 |
-| xcore.xpole3.xgi2.xm7 | gm | +55 | 10 | 0.170 | 0.115 | 28.255 | +60 |
-| xcore.xpole1.xgix.xm2 | gm | +55 | 8 | 0.476 | 0.421 | 70.865 | +57 |
-| xcore.xviq.xm1 | gm | +55 | 5 | 0.493 | 0.438 | 52.750 | +58 |
-| xcore.xpole1.xgix.xm1 | gm | +56 | 2 | 0.474 | 0.418 | 70.104 | +57 |
-| xcore.xvii.xm2 | gm | +56 | 8 | 0.476 | 0.420 | 48.607 | +58 |
-| xcore.xpole2.xgix.xm5 | gm | +56 | 8 | 0.262 | 0.206 | 69.957 | +100 |
-| xcore.xpole2.xgix.xm6 | gm | +56 | 8 | 0.262 | 0.206 | 69.890 | +100 |
-| xcore.xpole3.xcmq.xpd | pole3_cm | +58 | 4 | 0.172 | 0.114 | 4.580 | +67 |
-| xcore.xpole2.xcmq.xpd | pole2_cm | +59 | 10 | 0.174 | 0.115 | 4.683 | +67 |
-| xcore.xpole3.xgi2.xm5 | gm | +59 | 7 | 0.271 | 0.211 | 27.944 | +100 |
-| xcore.xpole3.xcmi.xpd | pole3_cm | +60 | 10 | 0.175 | 0.115 | 4.706 | +67 |
-| xcore.xpole1.xgq2.xm6 | gm | +60 | 8 | 0.265 | 0.205 | 25.925 | +100 |
-| xcore.xpole1.xcmq.xpd | pole1_cm | +60 | 4 | 0.173 | 0.113 | 4.548 | +66 |
-| xcore.xpole1.xgq2.xm5 | gm | +60 | 8 | 0.265 | 0.205 | 25.910 | +100 |
-| xcore.xpole3.xgi2.xm6 | gm | +60 | 7 | 0.271 | 0.211 | 27.681 | +100 |
-| xcore.xpole2.xcmi.xpd | pole2_cm | +61 | 10 | 0.176 | 0.115 | 4.728 | +67 |
-| xcore.xpole2.xgq2.xm6 | gm | +61 | 4 | 0.270 | 0.209 | 13.627 | +100 |
-| xcore.xpole2.xgq2.xm5 | gm | +61 | 4 | 0.270 | 0.209 | 13.606 | +100 |
-| xcore.xpole1.xgqx.xm6 | gm | +61 | 7 | 0.273 | 0.211 | 74.416 | +100 |
-| xcore.xpole3.xgq2.xm5 | gm | +61 | 4 | 0.270 | 0.209 | 27.082 | +100 |
-| xcore.xpole3.xgq2.xm6 | gm | +62 | 4 | 0.270 | 0.208 | 27.060 | +100 |
-| xcore.xpole1.xgi1.xm5 | gm | +62 | 7 | 0.273 | 0.211 | 27.784 | +100 |
-| xcore.xpole1.xgi1.xm6 | gm | +62 | 7 | 0.273 | 0.210 | 27.660 | +100 |
-| xcore.xpole3.xgqx.xm6 | gm | +63 | 7 | 0.273 | 0.210 | 73.799 | +100 |
-| xcore.xpole1.xgqx.xm5 | gm | +63 | 7 | 0.273 | 0.210 | 73.449 | +100 |
-| xcore.xpole2.xgi2.xm5 | gm | +63 | 7 | 0.273 | 0.210 | 13.799 | +100 |
-| xcore.xpole3.xgix.xm5 | gm | +63 | 4 | 0.271 | 0.209 | 72.354 | +100 |
-| xcore.xpole3.xgqx.xm5 | gm | +63 | 7 | 0.273 | 0.210 | 73.226 | +100 |
-| xcore.xpole3.xgix.xm6 | gm | +63 | 4 | 0.271 | 0.208 | 71.924 | +100 |
-| xcore.xpole2.xgi1.xm5 | gm | +64 | 7 | 0.274 | 0.210 | 13.827 | +100 |
-| xcore.xpole2.xgi2.xm6 | gm | +64 | 7 | 0.273 | 0.209 | 13.627 | +100 |
-| xcore.xpole1.xcmi.xpd | pole1_cm | +64 | 7 | 0.179 | 0.115 | 4.760 | +66 |
-| xcore.xpole2.xgi1.xm6 | gm | +64 | 7 | 0.274 | 0.210 | 13.698 | +100 |
-| xcore.xpole2.xcmi.xt | pole2_cm | +66 | 5 | 0.281 | 0.215 | 4.842 | +82 |
-| xcore.xpole3.xcmi.xt | pole3_cm | +67 | 4 | 0.277 | 0.210 | 4.608 | +82 |
-| xcore.xpole1.xcmi.xt | pole1_cm | +68 | 2 | 0.279 | 0.211 | 4.657 | +82 |
-| xcore.xpole3.xcmq.xt | pole3_cm | +68 | 5 | 0.282 | 0.214 | 4.808 | +82 |
-| xcore.xpole3.xgi1.xm5 | gm | +68 | 9 | 0.285 | 0.217 | 29.734 | +100 |
-| xcore.xpole2.xcmq.xmb | pole2_cm | +69 | 6 | 0.337 | 0.269 | 3.695 | +129 |
-| xcore.xpole1.xcmq.xt | pole1_cm | +70 | 7 | 0.282 | 0.212 | 4.721 | +82 |
-| xcore.xpole3.xgi1.xm6 | gm | +71 | 9 | 0.285 | 0.215 | 29.034 | +100 |
-| xcore.xbias.xmn2 | bias | +71 | 2 | 0.333 | 0.262 | 3.317 | +73 |
-| xcore.xpole1.xgi2.xm5 | gm | +71 | 9 | 0.286 | 0.216 | 29.329 | +100 |
-| xcore.xpole1.xgi2.xm6 | gm | +72 | 9 | 0.286 | 0.215 | 29.113 | +100 |
-| xcore.xpole1.xcmi.xmb | pole1_cm | +72 | 9 | 0.341 | 0.269 | 3.735 | +129 |
-| xcore.xpole2.xgqx.xm6 | gm | +72 | 9 | 0.287 | 0.215 | 77.714 | +100 |
-| xcore.xpole2.xgqx.xm5 | gm | +72 | 9 | 0.287 | 0.215 | 77.660 | +100 |
-| xcore.xpole2.xcmq.xt | pole2_cm | +73 | 4 | 0.280 | 0.207 | 4.477 | +82 |
-| xcore.xpole1.xgq1.xm5 | gm | +73 | 2 | 0.280 | 0.208 | 26.926 | +100 |
-| xcore.xpole2.xgq1.xm6 | gm | +73 | 2 | 0.280 | 0.207 | 13.346 | +100 |
-| xcore.xpole2.xgq1.xm5 | gm | +73 | 2 | 0.280 | 0.207 | 13.336 | +100 |
-| xcore.xpole1.xgq1.xm6 | gm | +74 | 2 | 0.280 | 0.207 | 26.618 | +100 |
-| xcore.xpole1.xgix.xm5 | gm | +75 | 2 | 0.281 | 0.206 | 70.592 | +100 |
-| xcore.xpole1.xgix.xm6 | gm | +75 | 2 | 0.281 | 0.206 | 70.487 | +100 |
-| xcore.xbias.xmcms | bias | +77 | 4 | 0.300 | 0.223 | 2.446 | +85 |
-| xcore.xpole2.xcmi.xmb | pole2_cm | +81 | 5 | 0.354 | 0.273 | 3.868 | +129 |
-| xcore.xpole3.xcmq.xmb | pole3_cm | +82 | 10 | 0.350 | 0.268 | 3.714 | +129 |
-| xcore.xpole2.xcmi.xma | pole2_cm | +87 | 9 | 0.366 | 0.279 | 4.114 | +123 |
-| xcore.xpole3.xcmi.xmb | pole3_cm | +88 | 3 | 0.357 | 0.269 | 3.759 | +129 |
-| xcore.xvii.xm6 | gm | +88 | 4 | 0.296 | 0.209 | 50.127 | +104 |
-| xcore.xvii.xm5 | gm | +88 | 4 | 0.296 | 0.209 | 50.107 | +104 |
-| xcore.xpole2.xcmq.xma | pole2_cm | +89 | 9 | 0.356 | 0.267 | 3.707 | +123 |
-| xcore.xviq.xm5 | gm | +89 | 4 | 0.298 | 0.209 | 50.296 | +104 |
-| xcore.xviq.xm6 | gm | +90 | 4 | 0.298 | 0.208 | 49.815 | +104 |
-| xcore.xpole1.xcmq.xmb | pole1_cm | +91 | 9 | 0.355 | 0.264 | 3.604 | +129 |
-| xcore.xpole3.xcmi.xma | pole3_cm | +95 | 9 | 0.363 | 0.268 | 3.738 | +123 |
-| xcore.xpole3.xcmq.xma | pole3_cm | +97 | 9 | 0.355 | 0.258 | 3.414 | +123 |
-| xcore.xpole1.xcmi.xma | pole1_cm | +99 | 9 | 0.352 | 0.253 | 3.245 | +123 |
-| xcore.xpole1.xcmq.xma | pole1_cm | +99 | 9 | 0.360 | 0.260 | 3.472 | +123 |
-| xcore.xbias.xmc2 | bias | +111 | 9 | 0.167 | 0.057 | 3.556 | +130 |
-| xcore.xbias.xmfoc | bias | +150 | 9 | 0.380 | 0.230 | 5.024 | +186 |
-| xcore.xbias.xmbcs | bias | +213 | 9 | 0.428 | 0.215 | 9.961 | +238 |
-| xcore.xpole2.xcmq.xta | pole2_cm | +267 | 8 | 0.448 | 0.181 | 6.736 | +311 |
-| xcore.xpole3.xcmi.xta | pole3_cm | +274 | 8 | 0.456 | 0.181 | 6.749 | +311 |
-| xcore.xpole3.xcmq.xta | pole3_cm | +275 | 8 | 0.457 | 0.181 | 6.724 | +311 |
-| xcore.xpole2.xcmi.xta | pole2_cm | +278 | 8 | 0.459 | 0.181 | 6.706 | +311 |
-| xcore.xpole1.xcmi.xta | pole1_cm | +280 | 8 | 0.463 | 0.183 | 6.871 | +311 |
-| xcore.xpole1.xcmq.xta | pole1_cm | +289 | 2 | 0.468 | 0.180 | 6.590 | +311 |
-| xcore.xpole1.xgi2.xm12 | gm | +343 | 5 | 0.409 | 0.066 | 29.019 | +422 |
-| xcore.xpole1.xgi2.xm11 | gm | +349 | 5 | 0.415 | 0.066 | 28.687 | +422 |
-| xcore.xpole1.xgqx.xm12 | gm | +350 | 2 | 0.415 | 0.065 | 72.511 | +422 |
-| xcore.xpole1.xgqx.xm11 | gm | +351 | 2 | 0.416 | 0.065 | 72.026 | +422 |
-| xcore.xpole2.xgqx.xm12 | gm | +351 | 5 | 0.417 | 0.066 | 76.590 | +422 |
-| xcore.xpole3.xgq1.xm11 | gm | +352 | 6 | 0.418 | 0.066 | 29.296 | +422 |
-| xcore.xpole3.xgq1.xm12 | gm | +353 | 6 | 0.419 | 0.066 | 29.194 | +422 |
-| xcore.xpole2.xgqx.xm11 | gm | +356 | 5 | 0.421 | 0.066 | 77.181 | +422 |
-| xcore.xpole1.xgix.xm11 | gm | +357 | 7 | 0.422 | 0.065 | 74.553 | +422 |
-| xcore.xpole2.xgi1.xm11 | gm | +357 | 9 | 0.423 | 0.066 | 14.677 | +422 |
-| xcore.xpole1.xgix.xm12 | gm | +357 | 7 | 0.422 | 0.065 | 74.600 | +422 |
-| xcore.xpole2.xgi1.xm12 | gm | +357 | 9 | 0.423 | 0.066 | 14.634 | +422 |
-| xcore.xpole2.xgix.xm12 | gm | +358 | 6 | 0.424 | 0.066 | 77.910 | +422 |
-| xcore.xpole2.xgix.xm11 | gm | +360 | 6 | 0.426 | 0.066 | 77.741 | +422 |
-| xcore.xpole2.xgq1.xm12 | gm | +363 | 8 | 0.428 | 0.065 | 13.277 | +422 |
-| xcore.xpole3.xgi1.xm11 | gm | +365 | 5 | 0.431 | 0.066 | 28.788 | +422 |
-| xcore.xpole1.xgq2.xm12 | gm | +369 | 6 | 0.434 | 0.066 | 29.063 | +422 |
-| xcore.xpole2.xgq1.xm11 | gm | +369 | 8 | 0.434 | 0.065 | 13.440 | +422 |
-| xcore.xpole3.xgi1.xm12 | gm | +370 | 5 | 0.436 | 0.066 | 28.648 | +422 |
-| xcore.xpole1.xgq2.xm11 | gm | +372 | 6 | 0.438 | 0.066 | 29.421 | +422 |
-| xcore.xpole2.xgi2.xm11 | gm | +377 | 3 | 0.442 | 0.066 | 14.174 | +422 |
-| xcore.xpole2.xgi2.xm12 | gm | +377 | 3 | 0.442 | 0.066 | 14.200 | +422 |
-| xcore.xpole3.xgix.xm11 | gm | +378 | 7 | 0.443 | 0.065 | 74.103 | +422 |
-| xcore.xpole3.xgix.xm12 | gm | +379 | 7 | 0.444 | 0.065 | 74.100 | +422 |
-| xcore.xvii.xm12 | gm | +380 | 7 | 0.445 | 0.065 | 51.109 | +418 |
-| xcore.xvii.xm11 | gm | +380 | 7 | 0.446 | 0.065 | 51.282 | +418 |
-| xcore.xviq.xm11 | gm | +387 | 2 | 0.452 | 0.065 | 49.336 | +418 |
-| xcore.xpole3.xgqx.xm12 | gm | +388 | 3 | 0.453 | 0.065 | 75.368 | +422 |
-| xcore.xpole3.xgqx.xm11 | gm | +390 | 3 | 0.455 | 0.065 | 75.197 | +422 |
-| xcore.xviq.xm12 | gm | +390 | 2 | 0.455 | 0.065 | 49.205 | +418 |
-| xcore.xbufip.xm2 | fvf | +391 | 8 | 0.569 | 0.178 | 13.948 | +438 |
-| xcore.xbufqp.xm2 | fvf | +392 | 4 | 0.568 | 0.176 | 13.512 | +438 |
-| xcore.xpole2.xgq2.xm12 | gm | +394 | 2 | 0.459 | 0.065 | 13.534 | +422 |
-| xcore.xbufin.xm2 | fvf | +395 | 7 | 0.572 | 0.177 | 13.755 | +438 |
-| xcore.xpole2.xgq2.xm11 | gm | +395 | 10 | 0.461 | 0.066 | 14.351 | +422 |
-| xcore.xbufqn.xm2 | fvf | +398 | 8 | 0.574 | 0.176 | 13.603 | +438 |
-| xcore.xpole3.xgi2.xm12 | gm | +418 | 8 | 0.482 | 0.065 | 26.433 | +422 |
-| xcore.xpole1.xgq1.xm11 | gm | +419 | 3 | 0.484 | 0.065 | 27.693 | +422 |
-| xcore.xpole3.xgi2.xm11 | gm | +419 | 8 | 0.483 | 0.064 | 26.247 | +422 |
-| xcore.xpole3.xgq2.xm12 | gm | +420 | 8 | 0.484 | 0.065 | 26.550 | +422 |
-| xcore.xpole1.xgq1.xm12 | gm | +420 | 2 | 0.485 | 0.065 | 26.990 | +422 |
-| xcore.xpole3.xgq2.xm11 | gm | +420 | 8 | 0.485 | 0.064 | 26.242 | +422 |
-| xcore.xpole1.xgi1.xm11 | gm | +421 | 4 | 0.486 | 0.065 | 27.305 | +422 |
-| xcore.xpole1.xgi1.xm12 | gm | +421 | 2 | 0.485 | 0.065 | 26.735 | +422 |
-| xcore.xbias.xmcos | bias | +426 | 9 | 0.597 | 0.171 | 1.252 | +436 |
-| xcore.xbias.xmco | bias | +426 | 9 | 0.597 | 0.171 | 3.599 | +436 |
-| xcore.xbufqn.xmr | fvf | +499 | 9 | 0.685 | 0.186 | 3.642 | +513 |
-| xcore.xpole2.xcmq.xnx | pole2_cm | +503 | 9 | 0.615 | 0.112 | 1.039 | +519 |
-| xcore.xbias.xmn1 | bias | +503 | 8 | 0.994 | 0.490 | 3.223 | +507 |
-| xcore.xbufin.xmr | fvf | +504 | 9 | 0.688 | 0.184 | 3.547 | +513 |
-| xcore.xpole1.xcmq.xna | pole1_cm | +504 | 2 | 0.607 | 0.103 | 0.814 | +510 |
-| xcore.xpole3.xcmq.xnx | pole3_cm | +505 | 9 | 0.615 | 0.110 | 0.994 | +519 |
-| xcore.xbufqp.xmr | fvf | +505 | 9 | 0.687 | 0.182 | 3.468 | +513 |
-| xcore.xpole3.xcmi.xnx | pole3_cm | +505 | 9 | 0.614 | 0.109 | 0.954 | +519 |
-| xcore.xpole1.xcmi.xna | pole1_cm | +505 | 2 | 0.605 | 0.099 | 0.746 | +510 |
-| xcore.xpole2.xcmi.xna | pole2_cm | +506 | 1 | 0.609 | 0.103 | 0.828 | +510 |
-| xcore.xpole3.xcmq.xna | pole3_cm | +506 | 10 | 0.605 | 0.099 | 0.742 | +510 |
-| xcore.xpole1.xcmq.xnx | pole1_cm | +506 | 9 | 0.614 | 0.108 | 0.929 | +518 |
-| xcore.xpole2.xcmi.xnx | pole2_cm | +506 | 9 | 0.615 | 0.108 | 0.949 | +519 |
-| xcore.xbufip.xmr | fvf | +506 | 6 | 0.690 | 0.183 | 3.515 | +513 |
-| xcore.xpole3.xcmi.xna | pole3_cm | +507 | 3 | 0.610 | 0.102 | 0.807 | +510 |
-| xcore.xpole2.xcmq.xna | pole2_cm | +508 | 3 | 0.611 | 0.103 | 0.826 | +510 |
-| xcore.xpole1.xcmi.xnx | pole1_cm | +509 | 5 | 0.619 | 0.110 | 0.984 | +518 |
-| xcore.xbias.xmcd | bias | +514 | 2 | 0.680 | 0.166 | 2.070 | +515 |
-| xcore.xbias.xmbf | bias | +538 | 7 | 0.718 | 0.180 | 3.370 | +542 |
-| xcore.xbias.xmcm | bias | +540 | 8 | 0.961 | 0.421 | 4.557 | +545 |
-| xcore.xbias.xmbt | bias | +549 | 8 | 0.754 | 0.206 | 9.185 | +550 |
-| xcore.xbias.xmp1 | bias | +589 | 9 | 0.670 | 0.081 | 3.602 | +611 |
-| xcore.xbias.xmfot | bias | +704 | 9 | 0.933 | 0.230 | 10.069 | +715 |
-| xcore.xpole2.xcmi.xpc | pole2_cm | +707 | 6 | 0.823 | 0.117 | 4.826 | +718 |
-| xcore.xpole2.xcmq.xpc | pole2_cm | +707 | 9 | 0.825 | 0.117 | 4.889 | +718 |
-| xcore.xpole3.xcmi.xpc | pole3_cm | +709 | 8 | 0.822 | 0.113 | 4.380 | +718 |
-| xcore.xpole1.xcmq.xpc | pole1_cm | +710 | 5 | 0.825 | 0.115 | 4.610 | +718 |
-| xcore.xpole3.xcmq.xpc | pole3_cm | +711 | 8 | 0.825 | 0.114 | 4.489 | +718 |
-| xcore.xpole1.xcmi.xpc | pole1_cm | +712 | 5 | 0.828 | 0.116 | 4.776 | +718 |
-| xcore.xpole3.xcmi.xpb | pole3_cm | +745 | 7 | 0.812 | 0.067 | 2.661 | +757 |
-| xcore.xpole1.xcmi.xpb | pole1_cm | +746 | 7 | 0.812 | 0.067 | 2.639 | +757 |
-| xcore.xpole3.xcmq.xpb | pole3_cm | +749 | 4 | 0.816 | 0.067 | 2.775 | +757 |
-| xcore.xpole1.xcmq.xpb | pole1_cm | +750 | 2 | 0.819 | 0.068 | 2.989 | +757 |
-| xcore.xpole3.xcmq.xpa | pole3_cm | +751 | 2 | 0.819 | 0.068 | 2.859 | +758 |
-| xcore.xpole1.xcmq.xpa | pole1_cm | +751 | 7 | 0.820 | 0.069 | 3.077 | +758 |
-| xcore.xpole2.xcmq.xpb | pole2_cm | +751 | 4 | 0.819 | 0.068 | 2.854 | +757 |
-| xcore.xpole2.xcmi.xpa | pole2_cm | +751 | 4 | 0.820 | 0.068 | 2.946 | +758 |
-| xcore.xpole2.xcmi.xpb | pole2_cm | +752 | 9 | 0.820 | 0.068 | 2.948 | +757 |
-| xcore.xpole1.xcmi.xpa | pole1_cm | +752 | 2 | 0.820 | 0.068 | 2.949 | +758 |
-| xcore.xpole2.xcmq.xpa | pole2_cm | +753 | 6 | 0.822 | 0.068 | 3.006 | +758 |
-| xcore.xpole3.xcmi.xpa | pole3_cm | +754 | 2 | 0.823 | 0.069 | 3.213 | +758 |
-| xcore.xbufqn.xmpb | fvf | +813 | 9 | 0.949 | 0.136 | 14.853 | +826 |
-| xcore.xbufqp.xmpb | fvf | +814 | 3 | 0.948 | 0.134 | 14.379 | +826 |
-| xcore.xbufin.xmpb | fvf | +815 | 9 | 0.949 | 0.134 | 14.416 | +826 |
-| xcore.xbufip.xmpb | fvf | +819 | 10 | 0.951 | 0.133 | 14.051 | +826 |
-| xcore.xbias.xmp2 | bias | +841 | 4 | 0.920 | 0.079 | 3.268 | +843 |
-| xcore.xbias.xmfd | bias | +870 | 8 | 1.090 | 0.221 | 4.424 | +872 |
-| xcore.xbufqn.xmpr | fvf | +870 | 4 | 0.997 | 0.127 | 3.108 | +875 |
-| xcore.xbufin.xmpr | fvf | +871 | 4 | 0.999 | 0.127 | 3.140 | +875 |
-| xcore.xbufqp.xmpr | fvf | +872 | 7 | 1.002 | 0.130 | 3.325 | +875 |
-| xcore.xbufip.xmpr | fvf | +873 | 4 | 1.002 | 0.128 | 3.213 | +875 |
-| xcore.xbias.xmbc | bias | +889 | 8 | 1.004 | 0.114 | 9.165 | +893 |
-| xcore.xbias.xmpf | bias | +891 | 9 | 0.972 | 0.081 | 3.598 | +898 |
-| xcore.xbias.xmpc | bias | +932 | 9 | 1.013 | 0.081 | 2.220 | +937 |
-| xcore.xpole1.xcmq.xpb2 | pole1_cm | +997 | 8 | 1.068 | 0.071 | 0.905 | +1007 |
-| xcore.xpole1.xcmi.xpb2 | pole1_cm | +998 | 8 | 1.069 | 0.072 | 0.944 | +1007 |
-| xcore.xpole2.xcmi.xpb2 | pole2_cm | +998 | 8 | 1.068 | 0.070 | 0.834 | +1007 |
-| xcore.xpole2.xcmq.xpb2 | pole2_cm | +999 | 8 | 1.068 | 0.069 | 0.811 | +1007 |
-| xcore.xpole3.xcmq.xpb2 | pole3_cm | +1000 | 2 | 1.071 | 0.071 | 0.919 | +1007 |
-| xcore.xpole3.xcmi.xpb2 | pole3_cm | +1000 | 8 | 1.069 | 0.068 | 0.762 | +1007 |
-| xcore.xpole1.xcmi.xpa2 | pole1_cm | +1002 | 5 | 1.075 | 0.072 | 0.996 | +1014 |
-| xcore.xpole2.xcmi.xpa2 | pole2_cm | +1003 | 9 | 1.075 | 0.072 | 0.962 | +1014 |
-| xcore.xpole1.xcmq.xpa2 | pole1_cm | +1003 | 10 | 1.075 | 0.072 | 0.992 | +1014 |
-| xcore.xpole2.xcmq.xpa2 | pole2_cm | +1004 | 9 | 1.076 | 0.072 | 0.978 | +1014 |
-| xcore.xpole3.xcmi.xpa2 | pole3_cm | +1005 | 9 | 1.077 | 0.072 | 0.971 | +1014 |
-| xcore.xpole3.xcmq.xpa2 | pole3_cm | +1006 | 9 | 1.077 | 0.072 | 0.956 | +1014 |
-| xcore.xbias.xmbcf | bias | +1261 | 9 | 1.446 | 0.185 | 14.886 | +1276 |
-| xcore.xbias.xmpx | bias | +1293 | 9 | 1.374 | 0.081 | 4.698 | +1309 |
+| device | cell | worst margin mV | sample | code | Vds V | Vdsat V | Id uA | no mismatch mV |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| xcore.xpole1.xgix.xm9 | gm | +28 | 3 | 14 | 0.147 | 0.119 | 73.662 | +70 |
+| xcore.xvii.xm9 | gm | +29 | 3 | 14 | 0.147 | 0.119 | 50.884 | +70 |
+| xcore.xpole1.xgi2.xm9 | gm | +29 | 3 | 14 | 0.147 | 0.119 | 27.553 | +70 |
+| xcore.xpole1.xgi1.xm9 | gm | +29 | 3 | 14 | 0.148 | 0.119 | 27.588 | +70 |
+| xcore.xpole2.xgi2.xm10 | gm | +34 | 7 | 14 | 0.152 | 0.118 | 13.674 | +70 |
+| xcore.xpole2.xgi1.xm10 | gm | +35 | 7 | 14 | 0.153 | 0.118 | 13.588 | +70 |
+| xcore.xpole1.xgi2.xm10 | gm | +36 | 3 | 14 | 0.154 | 0.118 | 27.488 | +70 |
+| xcore.xpole1.xgix.xm10 | gm | +36 | 3 | 14 | 0.154 | 0.118 | 73.407 | +70 |
+| xcore.xvii.xm10 | gm | +36 | 3 | 14 | 0.155 | 0.119 | 51.105 | +70 |
+| xcore.xpole2.xgix.xm10 | gm | +37 | 7 | 14 | 0.155 | 0.118 | 73.411 | +70 |
+| xcore.xpole1.xgi1.xm10 | gm | +38 | 3 | 14 | 0.157 | 0.119 | 27.906 | +70 |
+| xcore.xpole2.xgq1.xm9 | gm | +39 | 3 | 14 | 0.158 | 0.119 | 13.978 | +70 |
+| xcore.xpole2.xgix.xm9 | gm | +39 | 7 | 14 | 0.158 | 0.118 | 73.505 | +70 |
+| xcore.xpole2.xgi2.xm9 | gm | +40 | 7 | 14 | 0.158 | 0.118 | 13.766 | +70 |
+| xcore.xpole2.xgi1.xm9 | gm | +40 | 7 | 14 | 0.158 | 0.118 | 13.682 | +70 |
+| xcore.xpole2.xgqx.xm9 | gm | +41 | 3 | 14 | 0.159 | 0.119 | 74.097 | +70 |
+| xcore.xpole3.xgi1.xm9 | gm | +41 | 9 | 13 | 0.157 | 0.116 | 26.307 | +70 |
+| xcore.xpole3.xgix.xm9 | gm | +41 | 9 | 13 | 0.157 | 0.116 | 70.387 | +70 |
+| xcore.xpole2.xgq2.xm10 | gm | +41 | 1 | 14 | 0.159 | 0.118 | 13.564 | +70 |
+| xcore.xpole2.xgqx.xm10 | gm | +42 | 1 | 14 | 0.159 | 0.118 | 72.434 | +70 |
+| xcore.xpole3.xgi2.xm9 | gm | +42 | 9 | 13 | 0.158 | 0.116 | 26.335 | +70 |
+| xcore.xpole2.xgq2.xm9 | gm | +42 | 3 | 14 | 0.161 | 0.118 | 13.787 | +70 |
+| xcore.xpole2.xgq1.xm10 | gm | +43 | 1 | 14 | 0.160 | 0.118 | 13.628 | +70 |
+| xcore.xpole3.xgi2.xm10 | gm | +43 | 9 | 13 | 0.160 | 0.116 | 26.417 | +70 |
+| xcore.xpole3.xgix.xm10 | gm | +44 | 9 | 13 | 0.160 | 0.117 | 70.741 | +70 |
+| xcore.xpole3.xgi1.xm10 | gm | +45 | 9 | 13 | 0.161 | 0.116 | 26.345 | +70 |
+| xcore.xpole3.xgq1.xm10 | gm | +46 | 2 | 14 | 0.163 | 0.117 | 26.868 | +70 |
+| xcore.xpole3.xgqx.xm10 | gm | +47 | 2 | 14 | 0.164 | 0.117 | 71.689 | +70 |
+| xcore.xpole3.xgq2.xm10 | gm | +47 | 2 | 14 | 0.164 | 0.117 | 26.980 | +70 |
+| xcore.xpole3.xgq2.xm9 | gm | +49 | 2 | 14 | 0.165 | 0.117 | 26.711 | +70 |
+| xcore.xpole3.xgq1.xm9 | gm | +49 | 2 | 14 | 0.166 | 0.117 | 26.856 | +70 |
+| xcore.xpole3.xgq2.xm1 | gm | +49 | 4 | 14 | 0.475 | 0.426 | 27.389 | +57 |
+| xcore.xpole1.xgq2.xm7 | gm | +50 | 10 | 14 | 0.164 | 0.114 | 27.511 | +59 |
+| xcore.xpole1.xgq1.xm1 | gm | +50 | 4 | 14 | 0.474 | 0.424 | 27.154 | +57 |
+| xcore.xpole2.xgq1.xm1 | gm | +50 | 3 | 14 | 0.479 | 0.428 | 13.814 | +57 |
+| xcore.xpole1.xgq1.xm2 | gm | +50 | 1 | 14 | 0.476 | 0.425 | 27.251 | +57 |
+| xcore.xpole3.xgq2.xm7 | gm | +51 | 10 | 14 | 0.165 | 0.114 | 27.632 | +59 |
+| xcore.xpole2.xgi1.xm8 | gm | +51 | 10 | 14 | 0.165 | 0.114 | 13.885 | +59 |
+| xcore.xpole3.xgi1.xm7 | gm | +51 | 10 | 14 | 0.165 | 0.114 | 27.588 | +59 |
+| xcore.xpole3.xgq1.xm8 | gm | +51 | 10 | 14 | 0.165 | 0.114 | 27.646 | +59 |
+| xcore.xpole3.xgq2.xm8 | gm | +51 | 10 | 14 | 0.165 | 0.114 | 27.604 | +59 |
+| xcore.xpole3.xgqx.xm9 | gm | +51 | 2 | 14 | 0.168 | 0.117 | 71.605 | +70 |
+| xcore.xpole1.xgq1.xm6 | gm | +51 | 4 | 14 | 0.260 | 0.209 | 27.153 | +97 |
+| xcore.xviq.xm7 | gm | +51 | 10 | 14 | 0.165 | 0.114 | 50.644 | +59 |
+| xcore.xpole3.xgq2.xm2 | gm | +51 | 4 | 14 | 0.475 | 0.424 | 27.061 | +57 |
+| xcore.xpole3.xgqx.xm8 | gm | +51 | 10 | 14 | 0.165 | 0.114 | 73.192 | +59 |
+| xcore.xpole3.xgqx.xm7 | gm | +52 | 10 | 14 | 0.165 | 0.114 | 73.440 | +59 |
+| xcore.xpole1.xgix.xm5 | gm | +52 | 4 | 14 | 0.260 | 0.209 | 72.160 | +97 |
+| xcore.xpole3.xgi2.xm1 | gm | +52 | 8 | 14 | 0.471 | 0.420 | 26.509 | +57 |
+| xcore.xvii.xm8 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 50.505 | +59 |
+| xcore.xpole1.xgi1.xm2 | gm | +52 | 10 | 14 | 0.477 | 0.425 | 27.163 | +57 |
+| xcore.xpole1.xgqx.xm7 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 73.448 | +59 |
+| xcore.xpole2.xgq2.xm1 | gm | +52 | 4 | 14 | 0.479 | 0.427 | 13.783 | +57 |
+| xcore.xpole1.xgix.xm6 | gm | +52 | 4 | 14 | 0.260 | 0.209 | 72.004 | +97 |
+| xcore.xpole1.xgq1.xm5 | gm | +52 | 4 | 14 | 0.260 | 0.208 | 26.940 | +97 |
+| xcore.xpole3.xgix.xm8 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 73.275 | +59 |
+| xcore.xpole1.xgq1.xm8 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 27.513 | +59 |
+| xcore.xpole1.xgix.xm1 | gm | +52 | 2 | 14 | 0.472 | 0.420 | 70.971 | +57 |
+| xcore.xpole3.xgi1.xm1 | gm | +52 | 5 | 13 | 0.470 | 0.418 | 26.300 | +57 |
+| xcore.xpole1.xgi2.xm8 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 27.596 | +59 |
+| xcore.xpole3.xgq1.xm7 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 27.637 | +59 |
+| xcore.xpole1.xgq1.xm7 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 27.668 | +59 |
+| xcore.xpole3.xgix.xm1 | gm | +52 | 6 | 13 | 0.469 | 0.417 | 69.872 | +57 |
+| xcore.xpole1.xgix.xm2 | gm | +52 | 2 | 14 | 0.474 | 0.422 | 71.502 | +57 |
+| xcore.xpole2.xgix.xm8 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 73.514 | +59 |
+| xcore.xpole1.xgqx.xm8 | gm | +52 | 10 | 14 | 0.166 | 0.114 | 73.122 | +59 |
+| xcore.xpole1.xgi2.xm7 | gm | +53 | 10 | 14 | 0.166 | 0.114 | 27.426 | +59 |
+| xcore.xpole2.xgq1.xm6 | gm | +53 | 4 | 14 | 0.262 | 0.209 | 13.578 | +97 |
+| xcore.xpole1.xgi1.xm1 | gm | +53 | 5 | 13 | 0.471 | 0.419 | 26.403 | +57 |
+| xcore.xpole2.xgq2.xm8 | gm | +53 | 10 | 14 | 0.166 | 0.114 | 13.688 | +59 |
+| xcore.xpole3.xgix.xm2 | gm | +53 | 5 | 13 | 0.469 | 0.416 | 69.615 | +57 |
+| xcore.xpole2.xgi1.xm1 | gm | +53 | 6 | 13 | 0.469 | 0.416 | 13.052 | +57 |
+| xcore.xpole3.xgix.xm7 | gm | +53 | 10 | 14 | 0.167 | 0.114 | 73.207 | +59 |
+| xcore.xpole1.xgi1.xm8 | gm | +53 | 10 | 14 | 0.167 | 0.114 | 27.444 | +59 |
+| xcore.xpole2.xgi1.xm2 | gm | +53 | 10 | 14 | 0.487 | 0.434 | 14.155 | +57 |
+| xcore.xpole1.xgq2.xm8 | gm | +53 | 10 | 14 | 0.167 | 0.114 | 27.434 | +59 |
+| xcore.xpole2.xgq2.xm7 | gm | +53 | 10 | 14 | 0.167 | 0.114 | 13.796 | +59 |
+| xcore.xpole2.xgq1.xm2 | gm | +53 | 9 | 13 | 0.473 | 0.420 | 13.287 | +57 |
+| xcore.xpole2.xgi2.xm1 | gm | +53 | 7 | 14 | 0.481 | 0.428 | 13.753 | +57 |
+| xcore.xpole1.xgix.xm7 | gm | +53 | 10 | 14 | 0.167 | 0.114 | 72.882 | +59 |
+| xcore.xpole2.xgi2.xm2 | gm | +53 | 7 | 14 | 0.481 | 0.428 | 13.782 | +57 |
+| xcore.xvii.xm7 | gm | +53 | 10 | 14 | 0.167 | 0.114 | 50.403 | +59 |
+| xcore.xpole1.xgi2.xm2 | gm | +53 | 8 | 14 | 0.474 | 0.421 | 26.642 | +57 |
+| xcore.xpole1.xgix.xm8 | gm | +53 | 10 | 14 | 0.167 | 0.114 | 73.284 | +59 |
+| xcore.xpole1.xgqx.xm1 | gm | +53 | 5 | 13 | 0.469 | 0.416 | 69.425 | +57 |
+| xcore.xpole1.xgi2.xm1 | gm | +53 | 4 | 14 | 0.479 | 0.426 | 27.307 | +57 |
+| xcore.xpole3.xgi1.xm2 | gm | +53 | 8 | 14 | 0.471 | 0.418 | 26.262 | +57 |
+| xcore.xviq.xm1 | gm | +53 | 1 | 14 | 0.481 | 0.427 | 50.194 | +57 |
+| xcore.xpole2.xgq1.xm7 | gm | +54 | 10 | 14 | 0.167 | 0.113 | 13.600 | +59 |
+| xcore.xpole3.xgqx.xm1 | gm | +54 | 8 | 14 | 0.472 | 0.419 | 70.449 | +57 |
+| xcore.xpole3.xgq1.xm1 | gm | +54 | 4 | 14 | 0.481 | 0.427 | 27.390 | +57 |
+| xcore.xpole2.xgqx.xm2 | gm | +54 | 4 | 14 | 0.479 | 0.425 | 72.629 | +57 |
+| xcore.xpole2.xgqx.xm7 | gm | +54 | 10 | 14 | 0.167 | 0.114 | 72.915 | +59 |
+| xcore.xpole2.xgix.xm2 | gm | +54 | 7 | 14 | 0.482 | 0.428 | 73.519 | +57 |
+| xcore.xpole2.xgqx.xm8 | gm | +54 | 10 | 14 | 0.167 | 0.113 | 72.589 | +59 |
+| xcore.xpole2.xgix.xm1 | gm | +54 | 10 | 14 | 0.483 | 0.429 | 73.702 | +57 |
+| xcore.xpole1.xgq2.xm2 | gm | +54 | 9 | 13 | 0.474 | 0.419 | 26.479 | +57 |
+| xcore.xpole3.xgi1.xm8 | gm | +54 | 10 | 14 | 0.168 | 0.114 | 27.522 | +59 |
+| xcore.xviq.xm2 | gm | +54 | 9 | 13 | 0.474 | 0.420 | 48.414 | +57 |
+| xcore.xviq.xm8 | gm | +54 | 10 | 14 | 0.168 | 0.113 | 49.919 | +59 |
+| xcore.xpole3.xgi2.xm7 | gm | +54 | 10 | 14 | 0.168 | 0.114 | 27.447 | +59 |
+| xcore.xpole2.xgix.xm7 | gm | +54 | 10 | 14 | 0.168 | 0.114 | 73.110 | +59 |
+| xcore.xpole2.xgq1.xm8 | gm | +54 | 10 | 14 | 0.168 | 0.114 | 13.662 | +59 |
+| xcore.xpole1.xgqx.xm2 | gm | +54 | 7 | 14 | 0.480 | 0.426 | 72.815 | +57 |
+| xcore.xpole3.xgi2.xm8 | gm | +54 | 10 | 14 | 0.168 | 0.114 | 27.320 | +59 |
+| xcore.xpole1.xgi1.xm7 | gm | +54 | 10 | 14 | 0.168 | 0.114 | 27.439 | +59 |
+| xcore.xpole2.xgqx.xm1 | gm | +54 | 10 | 14 | 0.479 | 0.424 | 72.320 | +57 |
+| xcore.xpole2.xgq1.xm5 | gm | +54 | 4 | 14 | 0.262 | 0.207 | 13.299 | +97 |
+| xcore.xpole2.xgi2.xm7 | gm | +55 | 10 | 14 | 0.169 | 0.114 | 13.824 | +59 |
+| xcore.xpole3.xgq1.xm2 | gm | +55 | 7 | 14 | 0.483 | 0.429 | 27.671 | +57 |
+| xcore.xvii.xm1 | gm | +55 | 3 | 14 | 0.487 | 0.432 | 51.315 | +57 |
+| xcore.xpole2.xcmi.xpd | pole2_cm | +55 | 4 | 14 | 0.168 | 0.113 | 4.543 | +65 |
+| xcore.xpole2.xgi2.xm8 | gm | +55 | 10 | 14 | 0.168 | 0.114 | 13.658 | +59 |
+| xcore.xpole1.xgq2.xm1 | gm | +55 | 7 | 14 | 0.482 | 0.427 | 27.429 | +57 |
+| xcore.xpole3.xgqx.xm2 | gm | +55 | 5 | 13 | 0.473 | 0.418 | 69.877 | +57 |
+| xcore.xpole3.xgi2.xm2 | gm | +55 | 7 | 14 | 0.483 | 0.428 | 27.563 | +57 |
+| xcore.xvii.xm2 | gm | +55 | 6 | 13 | 0.474 | 0.419 | 48.337 | +57 |
+| xcore.xpole2.xgi1.xm7 | gm | +55 | 10 | 14 | 0.169 | 0.113 | 13.617 | +59 |
+| xcore.xpole2.xgq2.xm2 | gm | +55 | 4 | 14 | 0.479 | 0.424 | 13.540 | +57 |
+| xcore.xpole1.xcmi.xpd | pole1_cm | +59 | 10 | 14 | 0.173 | 0.114 | 4.662 | +65 |
+| xcore.xpole3.xcmi.xpd | pole3_cm | +59 | 10 | 14 | 0.173 | 0.114 | 4.624 | +65 |
+| xcore.xpole3.xcmq.xpd | pole3_cm | +59 | 10 | 14 | 0.173 | 0.114 | 4.605 | +65 |
+| xcore.xpole1.xcmq.xpd | pole1_cm | +61 | 10 | 14 | 0.175 | 0.114 | 4.574 | +65 |
+| xcore.xpole2.xgq2.xm5 | gm | +63 | 4 | 14 | 0.272 | 0.210 | 13.717 | +98 |
+| xcore.xpole1.xcmi.xt | pole1_cm | +63 | 4 | 14 | 0.274 | 0.211 | 4.665 | +81 |
+| xcore.xpole2.xgq2.xm6 | gm | +64 | 4 | 14 | 0.272 | 0.209 | 13.606 | +98 |
+| xcore.xviq.xm10 | gm | +64 | 10 | 14 | 0.182 | 0.117 | 49.919 | +70 |
+| xcore.xpole1.xgq2.xm10 | gm | +65 | 10 | 14 | 0.182 | 0.117 | 27.434 | +70 |
+| xcore.xpole1.xgqx.xm10 | gm | +65 | 10 | 14 | 0.183 | 0.117 | 73.122 | +70 |
+| xcore.xpole3.xgix.xm6 | gm | +65 | 6 | 13 | 0.270 | 0.205 | 69.718 | +98 |
+| xcore.xpole2.xcmq.xpd | pole2_cm | +65 | 10 | 14 | 0.178 | 0.112 | 4.446 | +65 |
+| xcore.xpole3.xgq2.xm5 | gm | +65 | 4 | 14 | 0.274 | 0.209 | 27.310 | +98 |
+| xcore.xpole3.xgix.xm5 | gm | +65 | 4 | 14 | 0.274 | 0.209 | 72.400 | +98 |
+| xcore.xpole1.xgq1.xm10 | gm | +66 | 10 | 14 | 0.183 | 0.118 | 27.514 | +70 |
+| xcore.xpole1.xgq1.xm9 | gm | +66 | 10 | 14 | 0.183 | 0.118 | 27.668 | +70 |
+| xcore.xpole3.xgq2.xm6 | gm | +66 | 4 | 14 | 0.274 | 0.209 | 27.140 | +98 |
+| xcore.xpole1.xgqx.xm9 | gm | +66 | 10 | 14 | 0.184 | 0.118 | 73.448 | +70 |
+| xcore.xpole1.xgq2.xm9 | gm | +67 | 7 | 14 | 0.185 | 0.118 | 27.631 | +70 |
+| xcore.xviq.xm9 | gm | +67 | 10 | 14 | 0.185 | 0.118 | 50.644 | +70 |
+| xcore.xpole2.xcmi.xt | pole2_cm | +70 | 7 | 14 | 0.280 | 0.210 | 4.617 | +81 |
+| xcore.xbias.xmn2 | bias | +70 | 2 | 14 | 0.333 | 0.263 | 3.328 | +72 |
+| xcore.xpole3.xcmi.xt | pole3_cm | +71 | 7 | 14 | 0.281 | 0.210 | 4.602 | +81 |
+| xcore.xpole2.xcmq.xt | pole2_cm | +73 | 8 | 14 | 0.280 | 0.207 | 4.456 | +81 |
+| xcore.xpole3.xcmq.xt | pole3_cm | +74 | 2 | 14 | 0.283 | 0.210 | 4.589 | +81 |
+| xcore.xpole3.xgqx.xm5 | gm | +74 | 8 | 14 | 0.281 | 0.207 | 70.946 | +98 |
+| xcore.xpole3.xgi2.xm5 | gm | +74 | 8 | 14 | 0.280 | 0.206 | 26.538 | +98 |
+| xcore.xpole1.xgi2.xm6 | gm | +74 | 4 | 14 | 0.284 | 0.209 | 27.423 | +98 |
+| xcore.xpole2.xgi1.xm5 | gm | +74 | 5 | 13 | 0.280 | 0.206 | 13.228 | +97 |
+| xcore.xpole1.xgi2.xm5 | gm | +75 | 4 | 14 | 0.284 | 0.208 | 27.188 | +98 |
+| xcore.xpole3.xgi2.xm6 | gm | +75 | 8 | 14 | 0.280 | 0.205 | 26.225 | +98 |
+| xcore.xpole3.xgqx.xm6 | gm | +75 | 8 | 14 | 0.281 | 0.205 | 69.958 | +98 |
+| xcore.xpole3.xgi1.xm5 | gm | +75 | 10 | 14 | 0.284 | 0.209 | 27.383 | +98 |
+| xcore.xpole2.xgi1.xm6 | gm | +75 | 5 | 13 | 0.280 | 0.205 | 13.070 | +97 |
+| xcore.xpole3.xgi1.xm6 | gm | +75 | 4 | 14 | 0.285 | 0.209 | 27.366 | +98 |
+| xcore.xbias.xmcms | bias | +76 | 5 | 13 | 0.298 | 0.222 | 2.414 | +82 |
+| xcore.xpole2.xgqx.xm5 | gm | +77 | 4 | 14 | 0.285 | 0.209 | 72.693 | +98 |
+| xcore.xpole2.xgqx.xm6 | gm | +77 | 4 | 14 | 0.285 | 0.209 | 72.568 | +98 |
+| xcore.xpole1.xgqx.xm6 | gm | +77 | 6 | 13 | 0.281 | 0.205 | 69.532 | +97 |
+| xcore.xpole1.xgqx.xm5 | gm | +77 | 6 | 13 | 0.281 | 0.205 | 69.478 | +97 |
+| xcore.xpole1.xgi1.xm6 | gm | +77 | 7 | 14 | 0.286 | 0.209 | 27.472 | +97 |
+| xcore.xpole2.xgi2.xm6 | gm | +77 | 8 | 14 | 0.283 | 0.206 | 13.158 | +98 |
+| xcore.xpole1.xcmq.xt | pole1_cm | +77 | 5 | 13 | 0.282 | 0.205 | 4.369 | +81 |
+| xcore.xpole3.xgq1.xm6 | gm | +77 | 7 | 14 | 0.287 | 0.210 | 27.656 | +98 |
+| xcore.xpole2.xgi2.xm5 | gm | +77 | 8 | 14 | 0.283 | 0.205 | 13.116 | +98 |
+| xcore.xpole1.xgi1.xm5 | gm | +77 | 7 | 14 | 0.286 | 0.209 | 27.300 | +97 |
+| xcore.xpole3.xgq1.xm5 | gm | +78 | 7 | 14 | 0.287 | 0.209 | 27.505 | +98 |
+| xcore.xpole1.xgq2.xm5 | gm | +79 | 7 | 14 | 0.288 | 0.209 | 27.439 | +98 |
+| xcore.xpole1.xgq2.xm6 | gm | +79 | 7 | 14 | 0.288 | 0.209 | 27.415 | +98 |
+| xcore.xpole2.xgix.xm5 | gm | +79 | 7 | 14 | 0.289 | 0.209 | 73.327 | +98 |
+| xcore.xpole2.xgix.xm6 | gm | +79 | 7 | 14 | 0.289 | 0.209 | 73.280 | +98 |
+| xcore.xvii.xm6 | gm | +88 | 4 | 14 | 0.297 | 0.209 | 50.267 | +101 |
+| xcore.xvii.xm5 | gm | +88 | 4 | 14 | 0.297 | 0.209 | 50.248 | +101 |
+| xcore.xviq.xm6 | gm | +90 | 4 | 14 | 0.298 | 0.209 | 50.183 | +101 |
+| xcore.xviq.xm5 | gm | +90 | 4 | 14 | 0.298 | 0.208 | 49.959 | +101 |
+| xcore.xpole3.xcmi.xmb | pole3_cm | +100 | 9 | 13 | 0.368 | 0.268 | 3.766 | +136 |
+| xcore.xpole1.xcmi.xmb | pole1_cm | +104 | 3 | 14 | 0.364 | 0.260 | 3.486 | +136 |
+| xcore.xpole2.xcmi.xmb | pole2_cm | +106 | 7 | 14 | 0.369 | 0.263 | 3.573 | +136 |
+| xcore.xpole3.xcmq.xmb | pole3_cm | +107 | 2 | 14 | 0.372 | 0.265 | 3.669 | +136 |
+| xcore.xbias.xmc2 | bias | +110 | 9 | 13 | 0.167 | 0.057 | 3.433 | +120 |
+| xcore.xpole2.xcmq.xmb | pole2_cm | +111 | 3 | 14 | 0.369 | 0.257 | 3.402 | +136 |
+| xcore.xpole3.xcmq.xma | pole3_cm | +116 | 3 | 14 | 0.375 | 0.260 | 3.494 | +131 |
+| xcore.xpole3.xcmi.xma | pole3_cm | +116 | 3 | 14 | 0.378 | 0.262 | 3.589 | +131 |
+| xcore.xpole2.xcmi.xma | pole2_cm | +116 | 10 | 14 | 0.383 | 0.267 | 3.752 | +131 |
+| xcore.xpole2.xcmq.xma | pole2_cm | +116 | 3 | 14 | 0.370 | 0.253 | 3.294 | +131 |
+| xcore.xbufip.xm1 | fvf | +118 | 9 | 13 | 0.227 | 0.109 | 13.066 | +143 |
+| xcore.xpole1.xcmq.xmb | pole1_cm | +125 | 10 | 14 | 0.379 | 0.255 | 3.343 | +136 |
+| xcore.xpole1.xcmi.xma | pole1_cm | +126 | 3 | 14 | 0.373 | 0.246 | 3.083 | +131 |
+| xcore.xpole1.xcmq.xma | pole1_cm | +126 | 10 | 14 | 0.378 | 0.252 | 3.268 | +131 |
+| xcore.xbufqn.xm1 | fvf | +126 | 2 | 14 | 0.237 | 0.111 | 13.729 | +143 |
+| xcore.xbufin.xm1 | fvf | +127 | 9 | 13 | 0.238 | 0.111 | 13.611 | +143 |
+| xcore.xbufqp.xm1 | fvf | +129 | 7 | 14 | 0.238 | 0.109 | 13.174 | +143 |
+| xcore.xbias.xmfoc | bias | +182 | 3 | 14 | 0.407 | 0.225 | 4.793 | +194 |
+| xcore.xbias.xmfocs | bias | +218 | 9 | 13 | 0.430 | 0.211 | 0.320 | +371 |
+| xcore.xbias.xmbcs | bias | +237 | 7 | 14 | 0.449 | 0.212 | 9.636 | +243 |
+| xcore.xpole3.xcmq.xta | pole3_cm | +273 | 5 | 13 | 0.455 | 0.182 | 6.767 | +307 |
+| xcore.xpole2.xcmi.xta | pole2_cm | +274 | 8 | 14 | 0.456 | 0.182 | 6.831 | +307 |
+| xcore.xpole2.xcmq.xta | pole2_cm | +275 | 5 | 13 | 0.458 | 0.182 | 6.802 | +307 |
+| xcore.xpole3.xcmi.xta | pole3_cm | +278 | 8 | 14 | 0.459 | 0.181 | 6.728 | +307 |
+| xcore.xpole1.xcmi.xta | pole1_cm | +279 | 5 | 13 | 0.459 | 0.180 | 6.646 | +307 |
+| xcore.xpole1.xcmq.xta | pole1_cm | +280 | 8 | 14 | 0.461 | 0.181 | 6.756 | +307 |
+| xcore.xpole1.xgqx.xm12 | gm | +348 | 4 | 14 | 0.413 | 0.065 | 73.618 | +422 |
+| xcore.xpole1.xgqx.xm11 | gm | +350 | 4 | 14 | 0.416 | 0.065 | 73.292 | +422 |
+| xcore.xpole3.xgq1.xm12 | gm | +365 | 6 | 13 | 0.430 | 0.065 | 26.181 | +422 |
+| xcore.xpole3.xgq1.xm11 | gm | +366 | 6 | 13 | 0.431 | 0.065 | 26.272 | +422 |
+| xcore.xpole1.xgi2.xm11 | gm | +368 | 7 | 14 | 0.433 | 0.066 | 28.159 | +421 |
+| xcore.xpole1.xgq2.xm12 | gm | +368 | 1 | 14 | 0.433 | 0.065 | 26.880 | +421 |
+| xcore.xpole3.xgqx.xm12 | gm | +368 | 6 | 13 | 0.433 | 0.065 | 70.331 | +422 |
+| xcore.xpole1.xgq2.xm11 | gm | +369 | 1 | 14 | 0.435 | 0.065 | 27.554 | +421 |
+| xcore.xpole3.xgqx.xm11 | gm | +370 | 6 | 13 | 0.434 | 0.065 | 70.092 | +422 |
+| xcore.xpole2.xgqx.xm12 | gm | +372 | 7 | 14 | 0.437 | 0.065 | 74.206 | +422 |
+| xcore.xpole3.xgi1.xm12 | gm | +374 | 7 | 14 | 0.439 | 0.065 | 27.968 | +422 |
+| xcore.xpole2.xgqx.xm11 | gm | +374 | 7 | 14 | 0.440 | 0.065 | 73.481 | +422 |
+| xcore.xpole1.xgi2.xm12 | gm | +375 | 7 | 14 | 0.440 | 0.065 | 27.423 | +421 |
+| xcore.xviq.xm11 | gm | +376 | 4 | 14 | 0.441 | 0.065 | 50.172 | +418 |
+| xcore.xpole2.xgi1.xm11 | gm | +376 | 8 | 14 | 0.440 | 0.065 | 13.127 | +422 |
+| xcore.xviq.xm12 | gm | +376 | 4 | 14 | 0.441 | 0.065 | 49.970 | +418 |
+| xcore.xpole3.xgi1.xm11 | gm | +378 | 7 | 14 | 0.443 | 0.065 | 27.289 | +422 |
+| xcore.xpole2.xgi1.xm12 | gm | +379 | 4 | 14 | 0.444 | 0.065 | 13.607 | +422 |
+| xcore.xpole2.xgix.xm11 | gm | +385 | 8 | 14 | 0.450 | 0.065 | 70.779 | +422 |
+| xcore.xpole2.xgix.xm12 | gm | +385 | 8 | 14 | 0.450 | 0.065 | 71.154 | +422 |
+| xcore.xbufqn.xm2 | fvf | +386 | 6 | 13 | 0.566 | 0.180 | 14.225 | +438 |
+| xcore.xpole3.xgix.xm11 | gm | +387 | 2 | 14 | 0.452 | 0.065 | 72.181 | +422 |
+| xcore.xbufqp.xm2 | fvf | +390 | 6 | 13 | 0.563 | 0.173 | 13.060 | +438 |
+| xcore.xpole3.xgix.xm12 | gm | +390 | 2 | 14 | 0.455 | 0.065 | 71.585 | +422 |
+| xcore.xpole2.xgq2.xm11 | gm | +390 | 9 | 13 | 0.455 | 0.065 | 13.290 | +422 |
+| xcore.xvii.xm12 | gm | +391 | 6 | 13 | 0.456 | 0.065 | 48.337 | +418 |
+| xcore.xpole2.xgq2.xm12 | gm | +391 | 9 | 13 | 0.456 | 0.064 | 13.039 | +422 |
+| xcore.xvii.xm11 | gm | +392 | 6 | 13 | 0.456 | 0.064 | 47.828 | +418 |
+| xcore.xpole1.xgix.xm12 | gm | +393 | 6 | 13 | 0.457 | 0.065 | 70.205 | +422 |
+| xcore.xpole2.xgi2.xm12 | gm | +393 | 9 | 13 | 0.458 | 0.065 | 13.410 | +422 |
+| xcore.xpole1.xgix.xm11 | gm | +394 | 6 | 13 | 0.458 | 0.065 | 70.013 | +422 |
+| xcore.xpole2.xgi2.xm11 | gm | +394 | 9 | 13 | 0.459 | 0.065 | 13.223 | +422 |
+| xcore.xpole2.xgq1.xm11 | gm | +401 | 7 | 14 | 0.466 | 0.065 | 13.932 | +422 |
+| xcore.xbufin.xm2 | fvf | +402 | 8 | 14 | 0.573 | 0.171 | 12.629 | +438 |
+| xcore.xpole2.xgq1.xm12 | gm | +404 | 10 | 14 | 0.469 | 0.065 | 13.711 | +422 |
+| xcore.xbufip.xm2 | fvf | +413 | 8 | 14 | 0.581 | 0.168 | 12.175 | +438 |
+| xcore.xpole3.xgq2.xm11 | gm | +417 | 5 | 13 | 0.481 | 0.064 | 26.085 | +422 |
+| xcore.xpole3.xgi2.xm12 | gm | +417 | 5 | 13 | 0.481 | 0.064 | 26.323 | +422 |
+| xcore.xpole1.xgi1.xm12 | gm | +418 | 5 | 13 | 0.482 | 0.064 | 25.937 | +422 |
+| xcore.xpole1.xgq1.xm12 | gm | +418 | 6 | 13 | 0.482 | 0.064 | 26.250 | +422 |
+| xcore.xpole3.xgi2.xm11 | gm | +418 | 1 | 14 | 0.483 | 0.065 | 27.000 | +422 |
+| xcore.xpole1.xgq1.xm11 | gm | +419 | 9 | 13 | 0.483 | 0.064 | 26.361 | +422 |
+| xcore.xpole3.xgq2.xm12 | gm | +419 | 6 | 13 | 0.483 | 0.064 | 25.640 | +422 |
+| xcore.xpole1.xgi1.xm11 | gm | +419 | 6 | 13 | 0.483 | 0.064 | 25.869 | +422 |
+| xcore.xbias.xmco | bias | +435 | 3 | 14 | 0.603 | 0.168 | 3.464 | +438 |
+| xcore.xbias.xmcos | bias | +436 | 3 | 14 | 0.603 | 0.167 | 1.185 | +438 |
+| xcore.xbias.xmn1 | bias | +503 | 8 | 14 | 0.994 | 0.491 | 3.228 | +507 |
+| xcore.xpole1.xcmi.xna | pole1_cm | +504 | 3 | 14 | 0.604 | 0.100 | 0.765 | +510 |
+| xcore.xpole3.xcmq.xna | pole3_cm | +506 | 3 | 14 | 0.610 | 0.104 | 0.856 | +510 |
+| xcore.xpole2.xcmq.xna | pole2_cm | +507 | 10 | 14 | 0.609 | 0.101 | 0.790 | +510 |
+| xcore.xpole2.xcmi.xna | pole2_cm | +508 | 4 | 14 | 0.612 | 0.104 | 0.842 | +510 |
+| xcore.xbufqp.xmr | fvf | +508 | 3 | 14 | 0.690 | 0.182 | 3.448 | +515 |
+| xcore.xpole3.xcmi.xna | pole3_cm | +508 | 4 | 14 | 0.613 | 0.105 | 0.858 | +510 |
+| xcore.xbufin.xmr | fvf | +508 | 2 | 14 | 0.689 | 0.180 | 3.380 | +515 |
+| xcore.xbufqn.xmr | fvf | +509 | 9 | 13 | 0.690 | 0.182 | 3.437 | +515 |
+| xcore.xpole1.xcmq.xna | pole1_cm | +509 | 2 | 14 | 0.615 | 0.106 | 0.882 | +510 |
+| xcore.xbufip.xmr | fvf | +509 | 1 | 14 | 0.691 | 0.182 | 3.464 | +515 |
+| xcore.xbias.xmcd | bias | +514 | 2 | 14 | 0.680 | 0.166 | 2.077 | +515 |
+| xcore.xpole2.xcmi.xnx | pole2_cm | +517 | 10 | 14 | 0.625 | 0.108 | 0.931 | +521 |
+| xcore.xpole3.xcmi.xnx | pole3_cm | +517 | 3 | 14 | 0.624 | 0.107 | 0.905 | +521 |
+| xcore.xpole2.xcmq.xnx | pole2_cm | +518 | 3 | 14 | 0.624 | 0.106 | 0.888 | +521 |
+| xcore.xpole1.xcmq.xnx | pole1_cm | +519 | 3 | 14 | 0.624 | 0.105 | 0.876 | +521 |
+| xcore.xpole1.xcmi.xnx | pole1_cm | +521 | 10 | 14 | 0.626 | 0.105 | 0.872 | +521 |
+| xcore.xpole3.xcmq.xnx | pole3_cm | +521 | 3 | 14 | 0.623 | 0.103 | 0.815 | +521 |
+| xcore.xbias.xmbf | bias | +538 | 7 | 14 | 0.717 | 0.179 | 3.318 | +541 |
+| xcore.xbias.xmcm | bias | +540 | 8 | 14 | 0.960 | 0.421 | 4.555 | +544 |
+| xcore.xbias.xmbt | bias | +549 | 8 | 14 | 0.754 | 0.205 | 9.180 | +549 |
+| xcore.xbufip.xms | fvf | +549 | 8 | 14 | 0.730 | 0.182 | 3.445 | +561 |
+| xcore.xbufin.xms | fvf | +556 | 5 | 13 | 0.736 | 0.180 | 3.365 | +561 |
+| xcore.xbufqn.xms | fvf | +557 | 1 | 14 | 0.735 | 0.178 | 3.289 | +561 |
+| xcore.xbufqp.xms | fvf | +558 | 1 | 14 | 0.737 | 0.179 | 3.341 | +561 |
+| xcore.xbias.xmp1 | bias | +604 | 9 | 13 | 0.682 | 0.078 | 3.464 | +616 |
+| xcore.xbufqp.xmpb | fvf | +692 | 9 | 13 | 0.825 | 0.133 | 17.637 | +704 |
+| xcore.xbufip.xmpb | fvf | +692 | 1 | 14 | 0.825 | 0.132 | 17.392 | +704 |
+| xcore.xbufin.xmpb | fvf | +692 | 2 | 14 | 0.826 | 0.134 | 17.820 | +704 |
+| xcore.xbufqn.xmpb | fvf | +693 | 9 | 13 | 0.825 | 0.132 | 17.185 | +704 |
+| xcore.xpole2.xcmq.xpc | pole2_cm | +709 | 8 | 14 | 0.822 | 0.113 | 4.378 | +719 |
+| xcore.xpole2.xcmi.xpc | pole2_cm | +710 | 5 | 13 | 0.823 | 0.113 | 4.418 | +719 |
+| xcore.xpole1.xcmi.xpc | pole1_cm | +710 | 2 | 14 | 0.824 | 0.114 | 4.512 | +719 |
+| xcore.xpole3.xcmi.xpc | pole3_cm | +710 | 6 | 13 | 0.822 | 0.112 | 4.320 | +719 |
+| xcore.xpole1.xcmq.xpc | pole1_cm | +710 | 8 | 14 | 0.823 | 0.112 | 4.330 | +719 |
+| xcore.xpole3.xcmq.xpc | pole3_cm | +711 | 8 | 14 | 0.825 | 0.114 | 4.490 | +719 |
+| xcore.xbias.xmfot | bias | +715 | 3 | 14 | 0.940 | 0.225 | 9.632 | +718 |
+| xcore.xbias.xmfots | bias | +733 | 9 | 13 | 0.946 | 0.212 | 0.649 | +895 |
+| xcore.xpole1.xcmi.xpa | pole1_cm | +747 | 4 | 14 | 0.814 | 0.067 | 2.759 | +757 |
+| xcore.xpole1.xcmq.xpb | pole1_cm | +747 | 4 | 14 | 0.814 | 0.067 | 2.656 | +756 |
+| xcore.xpole3.xcmi.xpb | pole3_cm | +750 | 10 | 14 | 0.818 | 0.068 | 2.927 | +756 |
+| xcore.xpole2.xcmi.xpb | pole2_cm | +750 | 4 | 14 | 0.818 | 0.068 | 2.911 | +756 |
+| xcore.xpole3.xcmq.xpb | pole3_cm | +750 | 1 | 14 | 0.820 | 0.069 | 3.162 | +756 |
+| xcore.xpole2.xcmi.xpa | pole2_cm | +751 | 7 | 14 | 0.818 | 0.068 | 2.850 | +757 |
+| xcore.xpole3.xcmi.xpa | pole3_cm | +751 | 9 | 13 | 0.819 | 0.068 | 2.903 | +757 |
+| xcore.xpole1.xcmi.xpb | pole1_cm | +751 | 6 | 13 | 0.819 | 0.068 | 2.983 | +756 |
+| xcore.xpole2.xcmq.xpa | pole2_cm | +753 | 4 | 14 | 0.822 | 0.069 | 3.121 | +757 |
+| xcore.xpole2.xcmq.xpb | pole2_cm | +754 | 7 | 14 | 0.822 | 0.069 | 3.018 | +756 |
+| xcore.xpole3.xcmq.xpa | pole3_cm | +754 | 7 | 14 | 0.823 | 0.069 | 3.029 | +757 |
+| xcore.xpole1.xcmq.xpa | pole1_cm | +756 | 5 | 13 | 0.826 | 0.070 | 3.366 | +757 |
+| xcore.xbias.xmp2 | bias | +857 | 4 | 14 | 0.934 | 0.077 | 3.270 | +858 |
+| xcore.xbias.xmfds | bias | +866 | 5 | 13 | 1.078 | 0.212 | 0.648 | +1048 |
+| xcore.xbias.xmfd | bias | +867 | 9 | 13 | 1.079 | 0.212 | 4.050 | +871 |
+| xcore.xbufip.xmpr | fvf | +869 | 8 | 14 | 0.999 | 0.130 | 3.322 | +875 |
+| xcore.xbufqp.xmpr | fvf | +870 | 4 | 14 | 1.000 | 0.130 | 3.322 | +875 |
+| xcore.xbufin.xmpr | fvf | +870 | 5 | 13 | 1.001 | 0.130 | 3.340 | +875 |
+| xcore.xbufqn.xmpr | fvf | +872 | 1 | 14 | 1.000 | 0.128 | 3.196 | +875 |
+| xcore.xbias.xmbc | bias | +888 | 10 | 14 | 1.003 | 0.115 | 9.342 | +892 |
+| xcore.xbias.xmpf | bias | +898 | 9 | 13 | 0.976 | 0.078 | 3.460 | +901 |
+| xcore.xbias.xmpc | bias | +938 | 6 | 13 | 1.016 | 0.078 | 2.132 | +941 |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | +995 | 8 | 14 | 1.067 | 0.072 | 0.947 | +1004 |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | +996 | 5 | 13 | 1.067 | 0.071 | 0.897 | +1004 |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | +996 | 5 | 13 | 1.067 | 0.071 | 0.892 | +1004 |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | +996 | 5 | 13 | 1.066 | 0.070 | 0.850 | +1004 |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | +997 | 5 | 13 | 1.067 | 0.070 | 0.851 | +1004 |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | +997 | 8 | 14 | 1.068 | 0.072 | 0.942 | +1004 |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | +1004 | 9 | 13 | 1.076 | 0.072 | 0.994 | +1015 |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | +1005 | 6 | 13 | 1.076 | 0.071 | 0.935 | +1015 |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | +1006 | 8 | 14 | 1.078 | 0.071 | 0.923 | +1015 |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | +1008 | 4 | 14 | 1.079 | 0.072 | 0.963 | +1015 |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | +1008 | 10 | 14 | 1.080 | 0.072 | 0.959 | +1015 |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | +1009 | 6 | 13 | 1.081 | 0.072 | 0.954 | +1015 |
+| xcore.xbias.xmbcf | bias | +1273 | 3 | 14 | 1.455 | 0.182 | 14.323 | +1280 |
+| xcore.xbias.xmpx | bias | +1307 | 3 | 14 | 1.385 | 0.078 | 4.472 | +1315 |
+
+## ff_hot: ff models, 85 C, 1.7 V, resistors and MIM low, code searched
+
+Each run holds its own searched code (27 C, 1.8 V, same draw): 0 without mismatch; 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 1 (sample 8), 0 (sample 9), 0 (sample 10).
+
+Supply current 1170.0, 1166.4, 1196.1, 1170.8, 1214.1, 1210.9, 1198.5, 1210.7, 1222.3, 1193.0 uA over the samples (1182.2 uA without mismatch); vcm 1.070, 1.069, 1.084, 1.060, 1.075, 1.083, 1.072, 1.071, 1.088, 1.083 V (1.075 V).
+
+| gm cell | units | ratio, no mismatch | least ratio | sample | greatest ratio | sample |
+|---|---:|---:|---:|---:|---:|---:|
+| xcore.xpole1.xgi1 | 6 | 1.000 | 0.994 | 4 | 1.020 | 6 |
+| xcore.xpole1.xgi2 | 6 | 1.000 | 0.982 | 8 | 1.007 | 5 |
+| xcore.xpole1.xgix | 16 | 1.000 | 0.991 | 5 | 1.006 | 1 |
+| xcore.xpole1.xgq1 | 6 | 1.000 | 0.992 | 7 | 1.014 | 4 |
+| xcore.xpole1.xgq2 | 6 | 1.000 | 0.987 | 3 | 1.012 | 2 |
+| xcore.xpole1.xgqx | 16 | 1.000 | 0.990 | 4 | 1.005 | 7 |
+| xcore.xpole2.xgi1 | 3 | 1.000 | 0.973 | 10 | 1.025 | 1 |
+| xcore.xpole2.xgi2 | 3 | 1.000 | 0.979 | 3 | 1.031 | 6 |
+| xcore.xpole2.xgix | 16 | 1.000 | 0.993 | 1 | 1.007 | 10 |
+| xcore.xpole2.xgq1 | 3 | 1.000 | 0.979 | 6 | 1.019 | 4 |
+| xcore.xpole2.xgq2 | 3 | 1.000 | 0.983 | 8 | 1.024 | 9 |
+| xcore.xpole2.xgqx | 16 | 1.000 | 0.992 | 3 | 1.005 | 8 |
+| xcore.xpole3.xgi1 | 6 | 1.000 | 0.986 | 1 | 1.008 | 8 |
+| xcore.xpole3.xgi2 | 6 | 1.000 | 0.979 | 8 | 1.014 | 1 |
+| xcore.xpole3.xgix | 16 | 1.000 | 0.995 | 1 | 1.008 | 4 |
+| xcore.xpole3.xgq1 | 6 | 1.000 | 0.986 | 7 | 1.019 | 10 |
+| xcore.xpole3.xgq2 | 6 | 1.000 | 0.988 | 1 | 1.013 | 9 |
+| xcore.xpole3.xgqx | 16 | 1.000 | 0.993 | 10 | 1.007 | 1 |
+| xcore.xvii | 11 | 1.000 | 0.991 | 4 | 1.012 | 5 |
+| xcore.xviq | 11 | 1.000 | 0.993 | 7 | 1.010 | 10 |
+
+Devices meant to be saturated that reach triode in a sample: 0.
+
+| device | cell | worst margin mV | sample | code | Vds V | Vdsat V | Id uA | no mismatch mV |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| xcore.xbias.xmc2 | bias | +9 | 9 | 0 | 0.070 | 0.061 | 5.339 | +20 |
+| xcore.xpole3.xgq2.xm1 | gm | +59 | 4 | 0 | 0.363 | 0.305 | 15.374 | +66 |
+| xcore.xpole1.xgq1.xm1 | gm | +59 | 4 | 0 | 0.362 | 0.303 | 15.203 | +66 |
+| xcore.xpole2.xgq1.xm1 | gm | +60 | 9 | 0 | 0.370 | 0.310 | 7.990 | +66 |
+| xcore.xpole1.xgq1.xm2 | gm | +60 | 1 | 0 | 0.362 | 0.302 | 15.125 | +66 |
+| xcore.xpole1.xgix.xm1 | gm | +61 | 2 | 0 | 0.360 | 0.299 | 39.439 | +66 |
+| xcore.xpole3.xgi1.xm1 | gm | +61 | 5 | 0 | 0.370 | 0.309 | 15.841 | +66 |
+| xcore.xpole2.xgq2.xm1 | gm | +61 | 4 | 0 | 0.367 | 0.306 | 7.759 | +66 |
+| xcore.xpole1.xgix.xm2 | gm | +61 | 2 | 0 | 0.362 | 0.300 | 39.876 | +66 |
+| xcore.xpole3.xgq2.xm2 | gm | +61 | 4 | 0 | 0.363 | 0.302 | 15.103 | +66 |
+| xcore.xpole1.xgi1.xm1 | gm | +61 | 5 | 0 | 0.372 | 0.310 | 15.970 | +66 |
+| xcore.xpole3.xgi2.xm1 | gm | +62 | 8 | 1 | 0.371 | 0.309 | 15.840 | +66 |
+| xcore.xviq.xm1 | gm | +62 | 1 | 0 | 0.365 | 0.303 | 27.763 | +66 |
+| xcore.xpole2.xgix.xm1 | gm | +62 | 10 | 0 | 0.368 | 0.306 | 41.383 | +66 |
+| xcore.xpole3.xgix.xm1 | gm | +62 | 6 | 0 | 0.370 | 0.308 | 41.998 | +66 |
+| xcore.xpole2.xgi1.xm2 | gm | +62 | 5 | 0 | 0.371 | 0.309 | 7.902 | +66 |
+| xcore.xpole1.xgi1.xm2 | gm | +62 | 10 | 0 | 0.366 | 0.304 | 15.215 | +66 |
+| xcore.xpole2.xgi2.xm1 | gm | +62 | 7 | 0 | 0.369 | 0.307 | 7.807 | +66 |
+| xcore.xpole2.xgi2.xm2 | gm | +62 | 7 | 0 | 0.370 | 0.307 | 7.824 | +66 |
+| xcore.xpole1.xgi2.xm1 | gm | +62 | 4 | 0 | 0.366 | 0.304 | 15.261 | +66 |
+| xcore.xpole2.xgq1.xm2 | gm | +62 | 9 | 0 | 0.372 | 0.310 | 7.966 | +66 |
+| xcore.xpole3.xgq1.xm1 | gm | +62 | 4 | 0 | 0.366 | 0.304 | 15.229 | +66 |
+| xcore.xpole1.xgqx.xm1 | gm | +62 | 5 | 0 | 0.370 | 0.308 | 41.804 | +66 |
+| xcore.xpole1.xgqx.xm2 | gm | +62 | 7 | 0 | 0.368 | 0.305 | 41.267 | +66 |
+| xcore.xpole3.xgix.xm2 | gm | +63 | 5 | 0 | 0.371 | 0.309 | 42.097 | +66 |
+| xcore.xpole2.xgi1.xm1 | gm | +63 | 7 | 0 | 0.370 | 0.307 | 7.840 | +66 |
+| xcore.xvii.xm1 | gm | +63 | 3 | 0 | 0.370 | 0.307 | 28.590 | +66 |
+| xcore.xpole1.xgi2.xm2 | gm | +63 | 8 | 1 | 0.372 | 0.310 | 15.880 | +66 |
+| xcore.xpole3.xgi1.xm2 | gm | +63 | 6 | 0 | 0.372 | 0.309 | 15.810 | +66 |
+| xcore.xpole1.xgq2.xm2 | gm | +63 | 4 | 0 | 0.367 | 0.304 | 15.257 | +66 |
+| xcore.xviq.xm2 | gm | +63 | 4 | 0 | 0.366 | 0.303 | 27.772 | +66 |
+| xcore.xpole2.xgqx.xm2 | gm | +63 | 4 | 0 | 0.366 | 0.303 | 40.539 | +66 |
+| xcore.xpole3.xgqx.xm1 | gm | +63 | 7 | 0 | 0.370 | 0.307 | 41.662 | +66 |
+| xcore.xpole2.xgix.xm2 | gm | +63 | 10 | 0 | 0.367 | 0.303 | 40.591 | +66 |
+| xcore.xpole3.xgqx.xm2 | gm | +64 | 3 | 0 | 0.371 | 0.307 | 41.618 | +66 |
+| xcore.xpole3.xgq1.xm2 | gm | +64 | 4 | 0 | 0.367 | 0.303 | 15.158 | +66 |
+| xcore.xvii.xm2 | gm | +64 | 1 | 0 | 0.367 | 0.303 | 27.738 | +66 |
+| xcore.xpole1.xgq2.xm1 | gm | +64 | 10 | 0 | 0.372 | 0.308 | 15.748 | +66 |
+| xcore.xpole2.xgqx.xm1 | gm | +64 | 10 | 0 | 0.368 | 0.304 | 40.630 | +66 |
+| xcore.xpole3.xgi2.xm2 | gm | +64 | 6 | 0 | 0.373 | 0.309 | 15.810 | +66 |
+| xcore.xpole2.xgq2.xm2 | gm | +65 | 8 | 1 | 0.368 | 0.303 | 7.583 | +66 |
+| xcore.xbias.xmn2 | bias | +66 | 9 | 0 | 0.379 | 0.313 | 5.339 | +68 |
+| xcore.xpole1.xcmq.xta | pole1_cm | +75 | 2 | 0 | 0.286 | 0.211 | 9.985 | +99 |
+| xcore.xpole2.xcmi.xta | pole2_cm | +86 | 8 | 1 | 0.300 | 0.214 | 10.326 | +99 |
+| xcore.xpole2.xcmq.xta | pole2_cm | +89 | 5 | 0 | 0.303 | 0.214 | 10.278 | +99 |
+| xcore.xpole3.xcmq.xta | pole3_cm | +90 | 5 | 0 | 0.304 | 0.213 | 10.238 | +99 |
+| xcore.xpole3.xcmi.xta | pole3_cm | +91 | 8 | 1 | 0.304 | 0.213 | 10.205 | +99 |
+| xcore.xpole2.xcmi.xpd | pole2_cm | +91 | 4 | 0 | 0.183 | 0.092 | 2.546 | +103 |
+| xcore.xpole1.xcmi.xta | pole1_cm | +92 | 8 | 1 | 0.306 | 0.214 | 10.368 | +99 |
+| xcore.xpole1.xgq2.xm7 | gm | +92 | 10 | 0 | 0.184 | 0.092 | 15.427 | +101 |
+| xcore.xpole2.xgi1.xm8 | gm | +92 | 10 | 0 | 0.185 | 0.093 | 7.833 | +101 |
+| xcore.xpole3.xgi1.xm7 | gm | +92 | 10 | 0 | 0.185 | 0.092 | 15.473 | +101 |
+| xcore.xpole3.xgq2.xm7 | gm | +93 | 10 | 0 | 0.185 | 0.093 | 15.537 | +101 |
+| xcore.xpole3.xgq2.xm8 | gm | +93 | 10 | 0 | 0.185 | 0.093 | 15.553 | +101 |
+| xcore.xpole3.xgq1.xm8 | gm | +93 | 10 | 0 | 0.185 | 0.093 | 15.559 | +101 |
+| xcore.xpole3.xgix.xm8 | gm | +93 | 10 | 0 | 0.186 | 0.092 | 41.204 | +101 |
+| xcore.xpole3.xgqx.xm8 | gm | +93 | 10 | 0 | 0.186 | 0.092 | 41.161 | +101 |
+| xcore.xvii.xm8 | gm | +93 | 10 | 0 | 0.186 | 0.092 | 28.370 | +101 |
+| xcore.xviq.xm7 | gm | +93 | 10 | 0 | 0.186 | 0.092 | 28.421 | +101 |
+| xcore.xpole3.xgqx.xm7 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 41.207 | +101 |
+| xcore.xpole1.xgi2.xm8 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 15.492 | +101 |
+| xcore.xpole2.xgix.xm8 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 41.272 | +101 |
+| xcore.xpole1.xgqx.xm7 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 41.279 | +101 |
+| xcore.xpole2.xgq2.xm8 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 7.710 | +101 |
+| xcore.xpole1.xgi2.xm7 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 15.441 | +101 |
+| xcore.xpole3.xgq1.xm7 | gm | +94 | 10 | 0 | 0.187 | 0.093 | 15.574 | +101 |
+| xcore.xpole3.xgix.xm7 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 41.181 | +101 |
+| xcore.xpole1.xgq1.xm8 | gm | +94 | 10 | 0 | 0.186 | 0.092 | 15.416 | +101 |
+| xcore.xpole1.xgq2.xm8 | gm | +94 | 4 | 0 | 0.186 | 0.092 | 15.103 | +101 |
+| xcore.xpole1.xgi1.xm8 | gm | +94 | 10 | 0 | 0.187 | 0.092 | 15.414 | +101 |
+| xcore.xpole2.xgq2.xm7 | gm | +94 | 10 | 0 | 0.187 | 0.092 | 7.729 | +101 |
+| xcore.xpole1.xgq1.xm7 | gm | +94 | 10 | 0 | 0.187 | 0.093 | 15.544 | +101 |
+| xcore.xpole1.xgqx.xm8 | gm | +95 | 10 | 0 | 0.187 | 0.092 | 41.038 | +101 |
+| xcore.xpole1.xgix.xm7 | gm | +95 | 10 | 0 | 0.187 | 0.092 | 40.751 | +101 |
+| xcore.xvii.xm7 | gm | +95 | 10 | 0 | 0.187 | 0.092 | 28.243 | +101 |
+| xcore.xpole2.xgq1.xm7 | gm | +95 | 10 | 0 | 0.187 | 0.092 | 7.653 | +101 |
+| xcore.xpole1.xgix.xm8 | gm | +95 | 10 | 0 | 0.187 | 0.092 | 41.132 | +101 |
+| xcore.xpole1.xgi1.xm7 | gm | +95 | 4 | 0 | 0.187 | 0.092 | 15.166 | +101 |
+| xcore.xpole3.xgi2.xm7 | gm | +95 | 4 | 0 | 0.187 | 0.092 | 15.133 | +101 |
+| xcore.xpole2.xgqx.xm7 | gm | +95 | 10 | 0 | 0.187 | 0.092 | 40.984 | +101 |
+| xcore.xpole2.xgqx.xm8 | gm | +95 | 10 | 0 | 0.187 | 0.092 | 40.765 | +101 |
+| xcore.xpole3.xgi1.xm8 | gm | +96 | 10 | 0 | 0.188 | 0.092 | 15.472 | +101 |
+| xcore.xpole2.xgq1.xm8 | gm | +96 | 10 | 0 | 0.188 | 0.092 | 7.654 | +101 |
+| xcore.xpole2.xgix.xm7 | gm | +96 | 10 | 0 | 0.188 | 0.092 | 41.010 | +101 |
+| xcore.xpole3.xgi2.xm8 | gm | +96 | 10 | 0 | 0.188 | 0.092 | 15.301 | +101 |
+| xcore.xpole2.xgi2.xm7 | gm | +96 | 10 | 0 | 0.189 | 0.092 | 7.736 | +101 |
+| xcore.xviq.xm8 | gm | +96 | 10 | 0 | 0.188 | 0.092 | 27.940 | +101 |
+| xcore.xpole2.xgi2.xm8 | gm | +97 | 10 | 0 | 0.189 | 0.092 | 7.629 | +101 |
+| xcore.xpole2.xgi1.xm7 | gm | +97 | 10 | 0 | 0.189 | 0.092 | 7.628 | +101 |
+| xcore.xpole1.xcmi.xpd | pole1_cm | +97 | 10 | 0 | 0.190 | 0.093 | 2.608 | +103 |
+| xcore.xpole3.xcmi.xpd | pole3_cm | +97 | 10 | 0 | 0.190 | 0.093 | 2.598 | +103 |
+| xcore.xpole3.xcmq.xpd | pole3_cm | +98 | 10 | 0 | 0.190 | 0.092 | 2.586 | +103 |
+| xcore.xpole1.xcmq.xpd | pole1_cm | +98 | 4 | 0 | 0.190 | 0.092 | 2.538 | +103 |
+| xcore.xpole2.xcmq.xpd | pole2_cm | +103 | 10 | 0 | 0.194 | 0.091 | 2.498 | +103 |
+| xcore.xpole1.xgq1.xm6 | gm | +103 | 4 | 0 | 0.261 | 0.158 | 15.240 | +145 |
+| xcore.xpole1.xgix.xm5 | gm | +103 | 4 | 0 | 0.261 | 0.158 | 40.448 | +145 |
+| xcore.xpole1.xgix.xm6 | gm | +103 | 4 | 0 | 0.261 | 0.158 | 40.329 | +145 |
+| xcore.xpole1.xgq1.xm5 | gm | +103 | 4 | 0 | 0.261 | 0.158 | 15.078 | +145 |
+| xcore.xpole2.xgq1.xm6 | gm | +104 | 4 | 0 | 0.262 | 0.158 | 7.617 | +145 |
+| xcore.xpole2.xgq1.xm5 | gm | +106 | 4 | 0 | 0.262 | 0.156 | 7.406 | +145 |
+| xcore.xpole2.xgq2.xm5 | gm | +117 | 4 | 0 | 0.275 | 0.159 | 7.702 | +145 |
+| xcore.xpole2.xgq2.xm6 | gm | +117 | 4 | 0 | 0.275 | 0.158 | 7.618 | +145 |
+| xcore.xpole2.xgi1.xm6 | gm | +118 | 7 | 0 | 0.278 | 0.160 | 7.820 | +145 |
+| xcore.xpole1.xgi1.xm6 | gm | +118 | 7 | 0 | 0.278 | 0.159 | 15.570 | +145 |
+| xcore.xpole2.xgi1.xm5 | gm | +118 | 7 | 0 | 0.278 | 0.159 | 7.759 | +145 |
+| xcore.xpole1.xgi1.xm5 | gm | +119 | 7 | 0 | 0.278 | 0.159 | 15.440 | +145 |
+| xcore.xpole3.xgq2.xm5 | gm | +119 | 4 | 0 | 0.277 | 0.158 | 15.302 | +145 |
+| xcore.xpole3.xgix.xm5 | gm | +119 | 4 | 0 | 0.277 | 0.158 | 40.487 | +145 |
+| xcore.xpole3.xgix.xm6 | gm | +119 | 6 | 0 | 0.279 | 0.160 | 41.879 | +145 |
+| xcore.xpole1.xgqx.xm6 | gm | +119 | 7 | 0 | 0.279 | 0.160 | 41.539 | +145 |
+| xcore.xpole3.xgq2.xm6 | gm | +120 | 4 | 0 | 0.277 | 0.158 | 15.174 | +145 |
+| xcore.xpole1.xgqx.xm5 | gm | +120 | 7 | 0 | 0.279 | 0.159 | 41.321 | +145 |
+| xcore.xbias.xmcms | bias | +121 | 4 | 0 | 0.291 | 0.170 | 1.384 | +127 |
+| xcore.xpole1.xcmi.xt | pole1_cm | +122 | 4 | 0 | 0.282 | 0.161 | 2.638 | +143 |
+| xcore.xpole1.xgi2.xm6 | gm | +125 | 4 | 0 | 0.283 | 0.158 | 15.343 | +145 |
+| xcore.xpole1.xgi2.xm5 | gm | +125 | 4 | 0 | 0.283 | 0.158 | 15.166 | +145 |
+| xcore.xpole3.xgi1.xm6 | gm | +126 | 4 | 0 | 0.284 | 0.158 | 15.296 | +145 |
+| xcore.xpole3.xgi1.xm5 | gm | +126 | 4 | 0 | 0.284 | 0.158 | 15.208 | +145 |
+| xcore.xpole2.xgqx.xm5 | gm | +127 | 4 | 0 | 0.285 | 0.158 | 40.573 | +145 |
+| xcore.xpole2.xgqx.xm6 | gm | +127 | 4 | 0 | 0.285 | 0.158 | 40.479 | +145 |
+| xcore.xvii.xm6 | gm | +128 | 4 | 0 | 0.286 | 0.158 | 28.005 | +142 |
+| xcore.xvii.xm5 | gm | +128 | 4 | 0 | 0.286 | 0.158 | 27.990 | +142 |
+| xcore.xpole1.xgq2.xm5 | gm | +129 | 10 | 0 | 0.288 | 0.160 | 15.626 | +145 |
+| xcore.xpole2.xcmq.xt | pole2_cm | +129 | 8 | 1 | 0.290 | 0.161 | 2.668 | +143 |
+| xcore.xpole1.xgq2.xm6 | gm | +129 | 10 | 0 | 0.288 | 0.159 | 15.445 | +145 |
+| xcore.xpole3.xgqx.xm5 | gm | +130 | 8 | 1 | 0.290 | 0.161 | 42.419 | +145 |
+| xcore.xpole3.xgi2.xm5 | gm | +130 | 8 | 1 | 0.290 | 0.161 | 15.855 | +145 |
+| xcore.xviq.xm6 | gm | +130 | 4 | 0 | 0.288 | 0.158 | 27.933 | +142 |
+| xcore.xpole3.xcmq.xt | pole3_cm | +130 | 8 | 1 | 0.291 | 0.161 | 2.642 | +143 |
+| xcore.xviq.xm5 | gm | +131 | 4 | 0 | 0.288 | 0.158 | 27.767 | +142 |
+| xcore.xpole3.xgi2.xm6 | gm | +131 | 8 | 1 | 0.290 | 0.160 | 15.612 | +145 |
+| xcore.xpole3.xgq1.xm5 | gm | +131 | 10 | 0 | 0.289 | 0.158 | 15.356 | +145 |
+| xcore.xpole3.xgqx.xm6 | gm | +131 | 8 | 1 | 0.290 | 0.160 | 41.649 | +145 |
+| xcore.xpole2.xgi2.xm5 | gm | +131 | 7 | 0 | 0.291 | 0.160 | 7.848 | +145 |
+| xcore.xpole2.xcmi.xt | pole2_cm | +131 | 8 | 1 | 0.292 | 0.160 | 2.626 | +143 |
+| xcore.xpole3.xgq1.xm6 | gm | +131 | 10 | 0 | 0.289 | 0.158 | 15.222 | +145 |
+| xcore.xpole2.xgix.xm6 | gm | +132 | 10 | 0 | 0.290 | 0.159 | 41.076 | +145 |
+| xcore.xpole2.xgi2.xm6 | gm | +132 | 7 | 0 | 0.291 | 0.159 | 7.782 | +145 |
+| xcore.xpole2.xgix.xm5 | gm | +132 | 10 | 0 | 0.290 | 0.158 | 40.898 | +145 |
+| xcore.xpole3.xcmi.xt | pole3_cm | +132 | 7 | 0 | 0.292 | 0.160 | 2.625 | +143 |
+| xcore.xpole1.xcmq.xt | pole1_cm | +134 | 5 | 0 | 0.294 | 0.160 | 2.641 | +143 |
+| xcore.xbufqn.xm2 | fvf | +230 | 6 | 0 | 0.442 | 0.212 | 21.947 | +256 |
+| xcore.xbufin.xm2 | fvf | +233 | 2 | 0 | 0.446 | 0.213 | 22.252 | +256 |
+| xcore.xbufqp.xm2 | fvf | +234 | 6 | 0 | 0.439 | 0.205 | 20.310 | +256 |
+| xcore.xpole3.xcmi.xmb | pole3_cm | +242 | 9 | 0 | 0.533 | 0.291 | 5.737 | +294 |
+| xcore.xbufip.xm2 | fvf | +243 | 2 | 0 | 0.450 | 0.206 | 20.620 | +256 |
+| xcore.xpole3.xgi1.xm9 | gm | +248 | 9 | 0 | 0.343 | 0.095 | 15.657 | +307 |
+| xcore.xpole3.xgix.xm9 | gm | +248 | 9 | 0 | 0.343 | 0.095 | 41.945 | +307 |
+| xcore.xpole3.xgi2.xm9 | gm | +249 | 9 | 0 | 0.344 | 0.095 | 15.663 | +307 |
+| xcore.xpole3.xgi2.xm10 | gm | +251 | 9 | 0 | 0.346 | 0.095 | 15.726 | +307 |
+| xcore.xpole3.xgix.xm10 | gm | +251 | 9 | 0 | 0.346 | 0.095 | 42.174 | +307 |
+| xcore.xpole3.xgi1.xm10 | gm | +252 | 9 | 0 | 0.347 | 0.095 | 15.660 | +307 |
+| xcore.xpole2.xcmi.xmb | pole2_cm | +263 | 9 | 0 | 0.553 | 0.289 | 5.676 | +294 |
+| xcore.xpole1.xcmi.xmb | pole1_cm | +265 | 9 | 0 | 0.551 | 0.286 | 5.532 | +294 |
+| xcore.xpole2.xcmq.xmb | pole2_cm | +270 | 3 | 0 | 0.551 | 0.281 | 5.306 | +294 |
+| xcore.xpole3.xcmq.xmb | pole3_cm | +273 | 9 | 0 | 0.555 | 0.282 | 5.341 | +294 |
+| xcore.xpole2.xgi1.xm10 | gm | +273 | 9 | 0 | 0.368 | 0.095 | 7.940 | +307 |
+| xcore.xpole2.xgi1.xm9 | gm | +273 | 9 | 0 | 0.368 | 0.095 | 7.838 | +307 |
+| xcore.xpole2.xgi2.xm9 | gm | +273 | 9 | 0 | 0.368 | 0.095 | 7.875 | +307 |
+| xcore.xpole2.xgi2.xm10 | gm | +274 | 9 | 0 | 0.369 | 0.095 | 7.931 | +307 |
+| xcore.xpole2.xgix.xm9 | gm | +275 | 9 | 0 | 0.369 | 0.095 | 42.106 | +307 |
+| xcore.xpole1.xgi2.xm10 | gm | +275 | 9 | 0 | 0.369 | 0.095 | 15.711 | +307 |
+| xcore.xpole2.xgix.xm10 | gm | +275 | 9 | 0 | 0.370 | 0.095 | 42.147 | +307 |
+| xcore.xpole1.xgi1.xm9 | gm | +275 | 9 | 0 | 0.370 | 0.095 | 15.585 | +307 |
+| xcore.xpole3.xgqx.xm10 | gm | +276 | 9 | 0 | 0.371 | 0.095 | 42.265 | +307 |
+| xcore.xpole2.xgq1.xm9 | gm | +276 | 3 | 0 | 0.371 | 0.095 | 7.798 | +307 |
+| xcore.xpole1.xgix.xm9 | gm | +276 | 9 | 0 | 0.371 | 0.095 | 41.879 | +307 |
+| xcore.xvii.xm10 | gm | +276 | 9 | 0 | 0.371 | 0.095 | 28.847 | +307 |
+| xcore.xpole1.xgi1.xm10 | gm | +276 | 9 | 0 | 0.371 | 0.095 | 15.711 | +307 |
+| xcore.xpole3.xgq2.xm10 | gm | +276 | 9 | 0 | 0.371 | 0.095 | 15.901 | +307 |
+| xcore.xvii.xm9 | gm | +276 | 9 | 0 | 0.371 | 0.095 | 28.755 | +307 |
+| xcore.xpole3.xgq1.xm10 | gm | +276 | 9 | 0 | 0.371 | 0.095 | 15.615 | +307 |
+| xcore.xpole1.xgix.xm10 | gm | +277 | 9 | 0 | 0.372 | 0.095 | 41.901 | +307 |
+| xcore.xpole2.xgq2.xm10 | gm | +277 | 1 | 0 | 0.371 | 0.093 | 7.473 | +307 |
+| xcore.xpole2.xgqx.xm10 | gm | +277 | 1 | 0 | 0.371 | 0.093 | 39.979 | +307 |
+| xcore.xpole2.xgqx.xm9 | gm | +278 | 3 | 0 | 0.372 | 0.094 | 41.201 | +307 |
+| xcore.xpole3.xgq1.xm9 | gm | +278 | 9 | 0 | 0.372 | 0.095 | 15.705 | +307 |
+| xcore.xpole1.xgi2.xm9 | gm | +278 | 9 | 0 | 0.373 | 0.095 | 15.811 | +307 |
+| xcore.xpole2.xgq1.xm10 | gm | +279 | 1 | 0 | 0.372 | 0.093 | 7.511 | +307 |
+| xcore.xpole3.xgqx.xm9 | gm | +279 | 9 | 0 | 0.374 | 0.095 | 42.272 | +307 |
+| xcore.xpole3.xgq2.xm9 | gm | +279 | 9 | 0 | 0.374 | 0.095 | 15.632 | +307 |
+| xcore.xpole2.xgq2.xm9 | gm | +280 | 3 | 0 | 0.374 | 0.094 | 7.705 | +307 |
+| xcore.xpole1.xcmq.xma | pole1_cm | +281 | 9 | 0 | 0.563 | 0.282 | 5.372 | +298 |
+| xcore.xpole1.xcmq.xmb | pole1_cm | +281 | 6 | 0 | 0.559 | 0.277 | 5.151 | +294 |
+| xcore.xbufip.xm1 | fvf | +283 | 9 | 0 | 0.404 | 0.121 | 20.371 | +325 |
+| xcore.xpole2.xcmi.xma | pole2_cm | +284 | 10 | 0 | 0.566 | 0.282 | 5.373 | +298 |
+| xcore.xpole3.xcmq.xma | pole3_cm | +285 | 3 | 0 | 0.564 | 0.279 | 5.236 | +298 |
+| xcore.xpole2.xcmq.xma | pole2_cm | +285 | 9 | 0 | 0.563 | 0.277 | 5.148 | +298 |
+| xcore.xpole3.xcmi.xma | pole3_cm | +286 | 10 | 0 | 0.564 | 0.278 | 5.202 | +298 |
+| xcore.xpole1.xcmi.xma | pole1_cm | +286 | 6 | 0 | 0.567 | 0.281 | 5.326 | +298 |
+| xcore.xpole1.xgq2.xm10 | gm | +286 | 6 | 0 | 0.381 | 0.095 | 15.652 | +307 |
+| xcore.xpole1.xgqx.xm9 | gm | +287 | 6 | 0 | 0.381 | 0.095 | 41.622 | +307 |
+| xcore.xpole1.xgq2.xm9 | gm | +287 | 6 | 0 | 0.381 | 0.095 | 15.702 | +307 |
+| xcore.xpole1.xgq1.xm9 | gm | +288 | 6 | 0 | 0.382 | 0.095 | 15.632 | +307 |
+| xcore.xpole1.xgqx.xm10 | gm | +288 | 6 | 0 | 0.382 | 0.094 | 41.553 | +307 |
+| xcore.xpole1.xgq1.xm10 | gm | +288 | 6 | 0 | 0.383 | 0.095 | 15.590 | +307 |
+| xcore.xviq.xm10 | gm | +289 | 6 | 0 | 0.383 | 0.095 | 28.632 | +307 |
+| xcore.xviq.xm9 | gm | +289 | 6 | 0 | 0.384 | 0.095 | 28.895 | +307 |
+| xcore.xbufin.xm1 | fvf | +292 | 9 | 0 | 0.415 | 0.123 | 21.115 | +325 |
+| xcore.xpole1.xgqx.xm11 | gm | +293 | 2 | 0 | 0.352 | 0.059 | 40.361 | +346 |
+| xcore.xpole1.xgq2.xm12 | gm | +293 | 1 | 0 | 0.352 | 0.059 | 14.742 | +346 |
+| xcore.xpole1.xgq2.xm11 | gm | +296 | 1 | 0 | 0.355 | 0.059 | 15.283 | +346 |
+| xcore.xpole1.xgi2.xm11 | gm | +296 | 7 | 0 | 0.356 | 0.059 | 16.018 | +346 |
+| xcore.xpole1.xgqx.xm12 | gm | +297 | 4 | 0 | 0.356 | 0.059 | 40.964 | +346 |
+| xcore.xpole1.xgi2.xm12 | gm | +302 | 7 | 0 | 0.361 | 0.059 | 15.414 | +346 |
+| xcore.xbufqp.xm1 | fvf | +304 | 7 | 0 | 0.426 | 0.121 | 20.480 | +325 |
+| xcore.xpole3.xgq1.xm12 | gm | +306 | 6 | 0 | 0.365 | 0.059 | 15.599 | +346 |
+| xcore.xviq.xm11 | gm | +307 | 2 | 0 | 0.366 | 0.059 | 27.320 | +350 |
+| xcore.xpole3.xgq1.xm11 | gm | +307 | 6 | 0 | 0.366 | 0.059 | 15.650 | +346 |
+| xcore.xpole2.xgqx.xm12 | gm | +307 | 2 | 0 | 0.366 | 0.059 | 40.203 | +346 |
+| xcore.xbufqn.xm1 | fvf | +308 | 7 | 0 | 0.430 | 0.121 | 20.626 | +325 |
+| xcore.xpole2.xgqx.xm11 | gm | +310 | 2 | 0 | 0.368 | 0.059 | 39.833 | +346 |
+| xcore.xviq.xm12 | gm | +310 | 2 | 0 | 0.369 | 0.059 | 27.442 | +350 |
+| xcore.xpole3.xgi1.xm12 | gm | +312 | 7 | 0 | 0.371 | 0.059 | 15.873 | +346 |
+| xcore.xpole3.xgi1.xm11 | gm | +314 | 2 | 0 | 0.373 | 0.059 | 15.070 | +346 |
+| xcore.xpole3.xgqx.xm12 | gm | +316 | 6 | 0 | 0.375 | 0.059 | 41.944 | +346 |
+| xcore.xpole3.xgqx.xm11 | gm | +317 | 6 | 0 | 0.376 | 0.059 | 41.769 | +346 |
+| xcore.xpole2.xgix.xm11 | gm | +317 | 1 | 0 | 0.376 | 0.059 | 40.861 | +346 |
+| xcore.xpole2.xgi1.xm11 | gm | +320 | 8 | 1 | 0.379 | 0.059 | 7.738 | +346 |
+| xcore.xpole2.xgq2.xm11 | gm | +320 | 2 | 0 | 0.379 | 0.059 | 7.582 | +346 |
+| xcore.xpole1.xgix.xm11 | gm | +320 | 7 | 0 | 0.380 | 0.059 | 41.502 | +346 |
+| xcore.xpole1.xgix.xm12 | gm | +321 | 7 | 0 | 0.380 | 0.059 | 41.778 | +346 |
+| xcore.xpole2.xgq2.xm12 | gm | +321 | 2 | 0 | 0.380 | 0.059 | 7.281 | +346 |
+| xcore.xpole2.xgix.xm12 | gm | +321 | 1 | 0 | 0.380 | 0.059 | 40.371 | +346 |
+| xcore.xpole2.xgi2.xm12 | gm | +324 | 9 | 0 | 0.383 | 0.059 | 8.014 | +346 |
+| xcore.xpole3.xgix.xm11 | gm | +324 | 2 | 0 | 0.383 | 0.059 | 39.914 | +346 |
+| xcore.xpole2.xgi1.xm12 | gm | +324 | 10 | 0 | 0.384 | 0.059 | 8.045 | +346 |
+| xcore.xpole2.xgq1.xm12 | gm | +325 | 10 | 0 | 0.384 | 0.059 | 7.683 | +346 |
+| xcore.xpole2.xgi2.xm11 | gm | +325 | 9 | 0 | 0.384 | 0.059 | 7.859 | +346 |
+| xcore.xpole3.xgix.xm12 | gm | +325 | 2 | 0 | 0.384 | 0.059 | 39.659 | +346 |
+| xcore.xvii.xm11 | gm | +327 | 7 | 0 | 0.386 | 0.059 | 28.677 | +350 |
+| xcore.xvii.xm12 | gm | +328 | 7 | 0 | 0.387 | 0.059 | 28.540 | +350 |
+| xcore.xpole2.xgq1.xm11 | gm | +334 | 10 | 0 | 0.393 | 0.059 | 7.612 | +346 |
+| xcore.xpole3.xgi2.xm11 | gm | +342 | 1 | 0 | 0.401 | 0.059 | 14.885 | +346 |
+| xcore.xpole1.xgi1.xm12 | gm | +344 | 1 | 0 | 0.403 | 0.059 | 14.874 | +346 |
+| xcore.xpole3.xgi2.xm12 | gm | +344 | 4 | 0 | 0.403 | 0.059 | 15.345 | +346 |
+| xcore.xpole1.xgq1.xm11 | gm | +344 | 2 | 0 | 0.403 | 0.059 | 14.630 | +346 |
+| xcore.xpole3.xgq2.xm11 | gm | +344 | 7 | 0 | 0.404 | 0.059 | 15.609 | +346 |
+| xcore.xpole3.xgq2.xm12 | gm | +345 | 2 | 0 | 0.404 | 0.059 | 14.839 | +346 |
+| xcore.xpole1.xgq1.xm12 | gm | +345 | 6 | 0 | 0.405 | 0.059 | 15.654 | +346 |
+| xcore.xpole1.xgi1.xm11 | gm | +345 | 1 | 0 | 0.404 | 0.059 | 15.350 | +346 |
+| xcore.xbias.xmbcs | bias | +381 | 5 | 0 | 0.541 | 0.160 | 5.401 | +394 |
+| xcore.xbias.xmfoc | bias | +445 | 9 | 0 | 0.612 | 0.167 | 2.676 | +460 |
+| xcore.xbias.xmcds | bias | +464 | 4 | 0 | 0.607 | 0.143 | 1.436 | +466 |
+| xcore.xbias.xmcd | bias | +465 | 2 | 0 | 0.609 | 0.144 | 1.783 | +466 |
+| xcore.xbias.xmfocs | bias | +466 | 8 | 1 | 0.629 | 0.163 | 0.193 | +578 |
+| xcore.xbufqn.xmr | fvf | +466 | 9 | 0 | 0.680 | 0.214 | 5.340 | +473 |
+| xcore.xbufqp.xmr | fvf | +467 | 3 | 0 | 0.680 | 0.214 | 5.325 | +473 |
+| xcore.xbufin.xmr | fvf | +467 | 2 | 0 | 0.679 | 0.212 | 5.240 | +473 |
+| xcore.xbias.xmcm | bias | +468 | 4 | 0 | 0.769 | 0.301 | 2.562 | +471 |
+| xcore.xbufip.xmr | fvf | +468 | 1 | 0 | 0.682 | 0.214 | 5.333 | +473 |
+| xcore.xbias.xmn1 | bias | +476 | 8 | 1 | 1.058 | 0.583 | 5.034 | +479 |
+| xcore.xpole1.xcmi.xna | pole1_cm | +480 | 3 | 0 | 0.596 | 0.115 | 1.192 | +485 |
+| xcore.xpole3.xcmq.xna | pole3_cm | +481 | 3 | 0 | 0.600 | 0.119 | 1.289 | +485 |
+| xcore.xpole2.xcmi.xna | pole2_cm | +483 | 4 | 0 | 0.600 | 0.117 | 1.235 | +485 |
+| xcore.xpole3.xcmi.xna | pole3_cm | +483 | 4 | 0 | 0.601 | 0.118 | 1.265 | +485 |
+| xcore.xpole2.xcmq.xna | pole2_cm | +484 | 10 | 0 | 0.600 | 0.117 | 1.224 | +485 |
+| xcore.xpole1.xcmq.xna | pole1_cm | +484 | 2 | 0 | 0.604 | 0.119 | 1.307 | +485 |
+| xcore.xbias.xmbt | bias | +501 | 2 | 0 | 0.657 | 0.156 | 5.143 | +501 |
+| xcore.xbias.xmbf | bias | +514 | 7 | 0 | 0.724 | 0.210 | 5.167 | +517 |
+| xcore.xbias.xmp1 | bias | +527 | 9 | 0 | 0.616 | 0.089 | 5.378 | +541 |
+| xcore.xbufip.xms | fvf | +529 | 8 | 1 | 0.742 | 0.213 | 5.335 | +542 |
+| xcore.xbufin.xms | fvf | +536 | 5 | 0 | 0.747 | 0.211 | 5.222 | +542 |
+| xcore.xbufqn.xms | fvf | +537 | 1 | 0 | 0.746 | 0.209 | 5.113 | +542 |
+| xcore.xbufqp.xms | fvf | +538 | 1 | 0 | 0.748 | 0.211 | 5.181 | +542 |
+| xcore.xbias.xmco | bias | +552 | 6 | 0 | 0.697 | 0.146 | 2.989 | +555 |
+| xcore.xpole2.xcmq.xnx | pole2_cm | +611 | 9 | 0 | 0.735 | 0.124 | 1.448 | +620 |
+| xcore.xpole3.xcmi.xnx | pole3_cm | +612 | 5 | 0 | 0.735 | 0.124 | 1.440 | +620 |
+| xcore.xpole3.xcmq.xnx | pole3_cm | +613 | 6 | 0 | 0.736 | 0.123 | 1.424 | +620 |
+| xcore.xpole2.xcmi.xnx | pole2_cm | +613 | 5 | 0 | 0.735 | 0.122 | 1.398 | +620 |
+| xcore.xpole1.xcmq.xnx | pole1_cm | +613 | 9 | 0 | 0.735 | 0.121 | 1.375 | +620 |
+| xcore.xpole1.xcmi.xnx | pole1_cm | +615 | 6 | 0 | 0.736 | 0.121 | 1.361 | +620 |
+| xcore.xbufqp.xmpb | fvf | +625 | 9 | 0 | 0.781 | 0.156 | 27.277 | +638 |
+| xcore.xbufin.xmpb | fvf | +626 | 2 | 0 | 0.782 | 0.156 | 27.420 | +638 |
+| xcore.xbufqn.xmpb | fvf | +626 | 9 | 0 | 0.780 | 0.154 | 26.637 | +638 |
+| xcore.xbufip.xmpb | fvf | +628 | 1 | 0 | 0.782 | 0.154 | 26.706 | +638 |
+| xcore.xpole1.xcmi.xpc | pole1_cm | +637 | 2 | 0 | 0.729 | 0.093 | 2.497 | +645 |
+| xcore.xpole2.xcmq.xpc | pole2_cm | +638 | 1 | 0 | 0.730 | 0.092 | 2.464 | +645 |
+| xcore.xpole3.xcmi.xpc | pole3_cm | +638 | 3 | 0 | 0.731 | 0.093 | 2.539 | +645 |
+| xcore.xpole2.xcmi.xpc | pole2_cm | +639 | 1 | 0 | 0.732 | 0.093 | 2.510 | +645 |
+| xcore.xpole1.xcmq.xpc | pole1_cm | +639 | 8 | 1 | 0.732 | 0.093 | 2.557 | +645 |
+| xcore.xpole3.xcmq.xpc | pole3_cm | +640 | 9 | 0 | 0.734 | 0.094 | 2.611 | +645 |
+| xcore.xpole1.xcmi.xpa | pole1_cm | +736 | 4 | 0 | 0.809 | 0.074 | 4.429 | +742 |
+| xcore.xpole1.xcmq.xpb | pole1_cm | +737 | 4 | 0 | 0.811 | 0.073 | 4.356 | +743 |
+| xcore.xpole3.xcmi.xpa | pole3_cm | +738 | 9 | 0 | 0.812 | 0.074 | 4.482 | +742 |
+| xcore.xpole3.xcmq.xpb | pole3_cm | +738 | 1 | 0 | 0.814 | 0.076 | 4.999 | +743 |
+| xcore.xpole2.xcmi.xpa | pole2_cm | +739 | 7 | 0 | 0.812 | 0.074 | 4.476 | +742 |
+| xcore.xpole2.xcmi.xpb | pole2_cm | +739 | 4 | 0 | 0.813 | 0.074 | 4.665 | +743 |
+| xcore.xpole3.xcmi.xpb | pole3_cm | +739 | 10 | 0 | 0.814 | 0.075 | 4.769 | +743 |
+| xcore.xpole2.xcmq.xpa | pole2_cm | +739 | 4 | 0 | 0.814 | 0.075 | 4.730 | +742 |
+| xcore.xpole1.xcmi.xpb | pole1_cm | +740 | 7 | 0 | 0.815 | 0.075 | 4.706 | +743 |
+| xcore.xpole2.xcmq.xpb | pole2_cm | +740 | 10 | 0 | 0.814 | 0.074 | 4.666 | +743 |
+| xcore.xpole3.xcmq.xpa | pole3_cm | +740 | 7 | 0 | 0.814 | 0.074 | 4.544 | +742 |
+| xcore.xpole1.xcmq.xpa | pole1_cm | +741 | 5 | 0 | 0.816 | 0.076 | 4.973 | +742 |
+| xcore.xbias.xmbc | bias | +828 | 10 | 0 | 0.922 | 0.094 | 5.266 | +832 |
+| xcore.xbias.xmfd | bias | +833 | 8 | 1 | 0.996 | 0.162 | 2.416 | +835 |
+| xcore.xbias.xmfds | bias | +834 | 1 | 0 | 1.000 | 0.166 | 0.406 | +835 |
+| xcore.xbias.xmp2 | bias | +855 | 4 | 0 | 0.942 | 0.087 | 5.093 | +856 |
+| xcore.xbufip.xmpr | fvf | +857 | 8 | 1 | 1.009 | 0.152 | 5.168 | +863 |
+| xcore.xbufqp.xmpr | fvf | +858 | 4 | 0 | 1.009 | 0.152 | 5.148 | +863 |
+| xcore.xbufin.xmpr | fvf | +858 | 5 | 0 | 1.010 | 0.152 | 5.183 | +863 |
+| xcore.xbufqn.xmpr | fvf | +860 | 1 | 0 | 1.010 | 0.150 | 4.984 | +863 |
+| xcore.xbias.xmfot | bias | +871 | 9 | 0 | 1.038 | 0.167 | 5.342 | +875 |
+| xcore.xbias.xmfots | bias | +875 | 8 | 1 | 1.038 | 0.163 | 0.388 | +993 |
+| xcore.xbias.xmpf | bias | +880 | 9 | 0 | 0.968 | 0.089 | 5.377 | +884 |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | +881 | 2 | 0 | 0.959 | 0.078 | 1.410 | +885 |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | +882 | 2 | 0 | 0.958 | 0.076 | 1.310 | +885 |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | +882 | 1 | 0 | 0.959 | 0.077 | 1.361 | +885 |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | +883 | 2 | 0 | 0.960 | 0.077 | 1.361 | +885 |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | +883 | 2 | 0 | 0.959 | 0.076 | 1.310 | +885 |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | +884 | 2 | 0 | 0.959 | 0.075 | 1.238 | +885 |
+| xcore.xbias.xmpc | bias | +1000 | 6 | 0 | 1.088 | 0.088 | 3.319 | +1002 |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | +1010 | 9 | 0 | 1.088 | 0.078 | 1.443 | +1020 |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | +1011 | 6 | 0 | 1.088 | 0.077 | 1.359 | +1020 |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | +1012 | 5 | 0 | 1.089 | 0.077 | 1.358 | +1020 |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | +1014 | 9 | 0 | 1.091 | 0.077 | 1.387 | +1020 |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | +1015 | 9 | 0 | 1.093 | 0.077 | 1.393 | +1020 |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | +1016 | 10 | 0 | 1.093 | 0.077 | 1.380 | +1020 |
+| xcore.xbias.xmbcf | bias | +1259 | 8 | 1 | 1.470 | 0.212 | 21.652 | +1266 |
+| xcore.xbias.xmpx | bias | +1305 | 9 | 0 | 1.393 | 0.088 | 7.031 | +1313 |
 

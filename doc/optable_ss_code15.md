@@ -3,7 +3,7 @@
 
 ss models, -40 C, vdd 1.7 V, resistors and MIM high; en high, tm low, trim pins at code 15 through 1 kOhm, inputs at vcm through 1 kOhm, outputs loaded with 1 pF. Values from ngspice's BSIM4 operating point of each flattened device (PMOS type-corrected); margin = |Vds| - Vdsat, Id summed over m. Off = under 10 nA with the gate below threshold.
 
-Supply current 1090.6 uA; vcm 0.999 V, vbt 0.766 V, vbc 0.391 V, vbf 0.738 V.
+Supply current 1088.8 uA; vcm 0.996 V, vbt 0.766 V, vbc 0.393 V, vbf 0.738 V.
 
 Operating point: found by ngspice's fallback (Note: Starting dynamic gmin stepping; Note: Dynamic gmin stepping completed).
 
@@ -11,325 +11,329 @@ Operating point: found by ngspice's fallback (Note: Starting dynamic gmin steppi
 
 None.
 
-## Devices meant to be saturated, worst margin first (315)
+## Devices meant to be saturated, worst margin first (319)
 
 | device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region |
 |---|---|---:|---:|---:|---:|---:|---|
-| xcore.xpole1.xgi1.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgi1.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgi2.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgi2.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgix.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 43.739 | sat |
-| xcore.xpole1.xgix.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 43.739 | sat |
-| xcore.xpole1.xgq1.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgq1.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgq2.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgq2.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.402 | sat |
-| xcore.xpole1.xgqx.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 43.739 | sat |
-| xcore.xpole1.xgqx.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 43.739 | sat |
-| xcore.xvii.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 30.071 | sat |
-| xcore.xvii.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 30.071 | sat |
-| xcore.xviq.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 30.071 | sat |
-| xcore.xviq.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 30.071 | sat |
-| xcore.xpole3.xgi1.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgi1.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgix.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 43.721 | sat |
-| xcore.xpole3.xgix.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 43.721 | sat |
-| xcore.xpole3.xgq1.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgq2.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgq2.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 16.395 | sat |
-| xcore.xpole3.xgqx.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 43.721 | sat |
-| xcore.xpole3.xgqx.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 43.721 | sat |
-| xcore.xpole2.xgi1.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgi1.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgix.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 43.720 | sat |
-| xcore.xpole2.xgix.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 43.720 | sat |
-| xcore.xpole2.xgq1.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgq1.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 8.198 | sat |
-| xcore.xpole2.xgqx.xm7 | gm | 0.101 | 0.072 | +29 | +21 | 43.720 | sat |
-| xcore.xpole2.xgqx.xm8 | gm | 0.101 | 0.072 | +29 | +21 | 43.720 | sat |
-| xcore.xpole1.xcmi.xpd | pole1_cm | 0.104 | 0.072 | +32 | +21 | 2.738 | sat |
-| xcore.xpole1.xcmq.xpd | pole1_cm | 0.104 | 0.072 | +32 | +21 | 2.738 | sat |
-| xcore.xpole3.xcmi.xpd | pole3_cm | 0.104 | 0.072 | +32 | +21 | 2.737 | sat |
-| xcore.xpole3.xcmq.xpd | pole3_cm | 0.104 | 0.072 | +32 | +21 | 2.737 | sat |
-| xcore.xpole2.xcmi.xpd | pole2_cm | 0.104 | 0.072 | +32 | +21 | 2.737 | sat |
-| xcore.xpole2.xcmq.xpd | pole2_cm | 0.104 | 0.072 | +32 | +21 | 2.737 | sat |
-| xcore.xbias.xmcms | bias | 0.167 | 0.133 | +35 | +138 | 1.701 | sat |
-| xcore.xpole1.xgi1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
-| xcore.xpole1.xgi1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
-| xcore.xpole1.xgix.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.717 | sat |
-| xcore.xpole1.xgix.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.717 | sat |
-| xcore.xpole1.xgq1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
-| xcore.xpole1.xgq1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.394 | sat |
-| xcore.xpole1.xgqx.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.717 | sat |
-| xcore.xpole1.xgqx.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.717 | sat |
-| xcore.xpole2.xgi1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 8.197 | sat |
-| xcore.xpole2.xgi1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 8.197 | sat |
-| xcore.xpole2.xgq1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 8.197 | sat |
-| xcore.xpole2.xgq1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 8.197 | sat |
-| xcore.xpole1.xgi2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole1.xgi2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole1.xgq2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole1.xgq2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgix.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xpole3.xgix.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xpole3.xgq2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgq2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgqx.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xpole3.xgqx.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xpole2.xgi2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 8.198 | sat |
-| xcore.xpole3.xgi1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgi1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 16.395 | sat |
-| xcore.xpole2.xgix.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xpole2.xgix.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xpole2.xgqx.xm1 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xpole2.xgqx.xm2 | gm | 0.273 | 0.228 | +44 | +268 | 43.721 | sat |
-| xcore.xvii.xm1 | gm | 0.273 | 0.229 | +45 | +269 | 30.109 | sat |
-| xcore.xvii.xm2 | gm | 0.273 | 0.229 | +45 | +269 | 30.109 | sat |
-| xcore.xviq.xm1 | gm | 0.273 | 0.229 | +45 | +269 | 30.109 | sat |
-| xcore.xviq.xm2 | gm | 0.273 | 0.229 | +45 | +269 | 30.109 | sat |
-| xcore.xpole1.xgi1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
-| xcore.xpole1.xgi1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
-| xcore.xpole1.xgix.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.717 | sat |
-| xcore.xpole1.xgix.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.717 | sat |
-| xcore.xpole1.xgq1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
-| xcore.xpole1.xgq1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 16.394 | sat |
-| xcore.xpole1.xgqx.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 43.717 | sat |
-| xcore.xpole1.xgqx.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 43.717 | sat |
-| xcore.xpole2.xgi1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 8.197 | sat |
-| xcore.xpole2.xgi1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 8.197 | sat |
-| xcore.xpole2.xgq1.xm5 | gm | 0.168 | 0.118 | +49 | +121 | 8.197 | sat |
-| xcore.xpole2.xgq1.xm6 | gm | 0.168 | 0.118 | +49 | +121 | 8.197 | sat |
-| xcore.xpole2.xgi2.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 8.198 | sat |
-| xcore.xpole3.xgi2.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole3.xgix.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole3.xgix.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole3.xgq2.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole3.xgq2.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole3.xgqx.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole3.xgqx.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole1.xgi2.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole1.xgi2.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole1.xgq2.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole1.xgq2.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole2.xgix.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole2.xgix.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole2.xgqx.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole2.xgqx.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 43.721 | sat |
-| xcore.xpole3.xgi1.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole3.xgi1.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm5 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm6 | gm | 0.168 | 0.118 | +50 | +121 | 16.395 | sat |
-| xcore.xvii.xm5 | gm | 0.171 | 0.118 | +52 | +121 | 30.109 | sat |
-| xcore.xvii.xm6 | gm | 0.171 | 0.118 | +52 | +121 | 30.109 | sat |
-| xcore.xviq.xm5 | gm | 0.171 | 0.118 | +52 | +121 | 30.109 | sat |
-| xcore.xviq.xm6 | gm | 0.171 | 0.118 | +52 | +121 | 30.109 | sat |
-| xcore.xpole1.xcmi.xt | pole1_cm | 0.172 | 0.118 | +54 | +121 | 2.739 | sat |
-| xcore.xpole1.xcmq.xt | pole1_cm | 0.172 | 0.118 | +54 | +121 | 2.739 | sat |
-| xcore.xpole3.xcmi.xt | pole3_cm | 0.172 | 0.118 | +54 | +121 | 2.739 | sat |
-| xcore.xpole3.xcmq.xt | pole3_cm | 0.172 | 0.118 | +54 | +121 | 2.739 | sat |
-| xcore.xpole2.xcmi.xt | pole2_cm | 0.172 | 0.118 | +54 | +121 | 2.739 | sat |
-| xcore.xpole2.xcmq.xt | pole2_cm | 0.172 | 0.118 | +54 | +121 | 2.739 | sat |
-| xcore.xbias.xmn2 | bias | 0.198 | 0.143 | +56 | +155 | 1.957 | sat |
-| xcore.xpole1.xcmi.xta | pole1_cm | 0.262 | 0.099 | +163 | +93 | 3.707 | sat |
-| xcore.xpole1.xcmq.xta | pole1_cm | 0.262 | 0.099 | +163 | +93 | 3.707 | sat |
-| xcore.xpole3.xcmi.xta | pole3_cm | 0.262 | 0.099 | +163 | +93 | 3.707 | sat |
-| xcore.xpole3.xcmq.xta | pole3_cm | 0.262 | 0.099 | +163 | +93 | 3.707 | sat |
-| xcore.xpole2.xcmi.xta | pole2_cm | 0.262 | 0.099 | +163 | +93 | 3.707 | sat |
-| xcore.xpole2.xcmq.xta | pole2_cm | 0.262 | 0.099 | +163 | +93 | 3.707 | sat |
-| xcore.xbias.xmc2 | bias | 0.246 | 0.035 | +211 | -96 | 1.957 | sat |
-| xcore.xbufip.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
-| xcore.xbufin.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
-| xcore.xbufqp.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
-| xcore.xbufqn.xm2 | fvf | 0.333 | 0.097 | +236 | +82 | 7.611 | sat |
-| xcore.xpole1.xcmi.xma | pole1_cm | 0.384 | 0.136 | +247 | +138 | 1.896 | sat |
-| xcore.xpole1.xcmq.xma | pole1_cm | 0.384 | 0.136 | +247 | +138 | 1.896 | sat |
-| xcore.xpole3.xcmi.xma | pole3_cm | 0.383 | 0.136 | +247 | +138 | 1.894 | sat |
-| xcore.xpole3.xcmq.xma | pole3_cm | 0.383 | 0.136 | +247 | +138 | 1.894 | sat |
-| xcore.xpole2.xcmi.xma | pole2_cm | 0.383 | 0.136 | +247 | +138 | 1.894 | sat |
-| xcore.xpole2.xcmq.xma | pole2_cm | 0.383 | 0.136 | +247 | +138 | 1.894 | sat |
-| xcore.xpole2.xcmi.xmb | pole2_cm | 0.386 | 0.134 | +252 | +134 | 1.813 | sat |
-| xcore.xpole2.xcmq.xmb | pole2_cm | 0.386 | 0.134 | +252 | +134 | 1.813 | sat |
-| xcore.xpole3.xcmi.xmb | pole3_cm | 0.386 | 0.134 | +252 | +134 | 1.813 | sat |
-| xcore.xpole3.xcmq.xmb | pole3_cm | 0.386 | 0.134 | +252 | +134 | 1.813 | sat |
-| xcore.xpole1.xcmi.xmb | pole1_cm | 0.386 | 0.134 | +252 | +134 | 1.811 | sat |
-| xcore.xpole1.xcmq.xmb | pole1_cm | 0.386 | 0.134 | +252 | +134 | 1.811 | sat |
-| xcore.xbias.xmbcs | bias | 0.391 | 0.118 | +272 | +121 | 5.725 | sat |
-| xcore.xbufip.xm1 | fvf | 0.417 | 0.059 | +358 | +5 | 7.611 | sat |
-| xcore.xbufin.xm1 | fvf | 0.417 | 0.059 | +358 | +5 | 7.611 | sat |
-| xcore.xbufqp.xm1 | fvf | 0.417 | 0.059 | +358 | +5 | 7.611 | sat |
-| xcore.xbufqn.xm1 | fvf | 0.417 | 0.059 | +358 | +5 | 7.611 | sat |
-| xcore.xbias.xmco | bias | 0.474 | 0.094 | +380 | +80 | 1.965 | sat |
-| xcore.xbias.xmcos | bias | 0.474 | 0.094 | +380 | +80 | 0.680 | sat |
-| xcore.xpole1.xcmi.xnx | pole1_cm | 0.486 | 0.058 | +428 | +21 | 0.461 | sat |
-| xcore.xpole1.xcmq.xnx | pole1_cm | 0.486 | 0.058 | +428 | +21 | 0.461 | sat |
-| xcore.xpole3.xcmi.xnx | pole3_cm | 0.486 | 0.058 | +428 | +21 | 0.461 | sat |
-| xcore.xpole3.xcmq.xnx | pole3_cm | 0.486 | 0.058 | +428 | +21 | 0.461 | sat |
-| xcore.xpole2.xcmi.xnx | pole2_cm | 0.486 | 0.058 | +428 | +21 | 0.461 | sat |
-| xcore.xpole2.xcmq.xnx | pole2_cm | 0.486 | 0.058 | +428 | +21 | 0.461 | sat |
-| xcore.xbufip.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
-| xcore.xbufin.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
-| xcore.xbufqp.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
-| xcore.xbufqn.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.915 | sat |
-| xcore.xpole2.xgi1.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgi1.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgix.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 43.720 | sat |
-| xcore.xpole2.xgix.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 43.720 | sat |
-| xcore.xpole2.xgq1.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgq1.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 8.198 | sat |
-| xcore.xpole2.xgqx.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 43.720 | sat |
-| xcore.xpole2.xgqx.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 43.720 | sat |
-| xcore.xpole3.xgi1.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgi1.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgix.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 43.721 | sat |
-| xcore.xpole3.xgix.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 43.721 | sat |
-| xcore.xpole3.xgq1.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgq2.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgq2.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.395 | sat |
-| xcore.xpole3.xgqx.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 43.721 | sat |
-| xcore.xpole3.xgqx.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 43.721 | sat |
-| xcore.xpole1.xgi1.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgi1.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgi2.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgi2.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgix.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 43.739 | sat |
-| xcore.xpole1.xgix.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 43.739 | sat |
-| xcore.xpole1.xgq1.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgq1.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgq2.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgq2.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 16.402 | sat |
-| xcore.xpole1.xgqx.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 43.739 | sat |
-| xcore.xpole1.xgqx.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 43.739 | sat |
-| xcore.xvii.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 30.071 | sat |
-| xcore.xvii.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 30.071 | sat |
-| xcore.xviq.xm9 | gm | 0.569 | 0.074 | +495 | +21 | 30.071 | sat |
-| xcore.xviq.xm10 | gm | 0.569 | 0.074 | +495 | +21 | 30.071 | sat |
-| xcore.xvii.xm11 | gm | 0.550 | 0.038 | +512 | -63 | 30.109 | sat |
-| xcore.xvii.xm12 | gm | 0.550 | 0.038 | +512 | -63 | 30.109 | sat |
-| xcore.xviq.xm11 | gm | 0.550 | 0.038 | +512 | -63 | 30.109 | sat |
-| xcore.xviq.xm12 | gm | 0.550 | 0.038 | +512 | -63 | 30.109 | sat |
-| xcore.xpole1.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole1.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole1.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole1.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgi1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgi1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgq1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole1.xgi1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
-| xcore.xpole1.xgi1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
-| xcore.xpole1.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.717 | sat |
-| xcore.xpole1.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.717 | sat |
-| xcore.xpole1.xgq1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
-| xcore.xpole1.xgq1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.394 | sat |
-| xcore.xpole1.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.717 | sat |
-| xcore.xpole1.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.717 | sat |
-| xcore.xpole3.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole3.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole3.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.395 | sat |
-| xcore.xpole3.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole3.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole2.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole2.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole2.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole2.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.721 | sat |
-| xcore.xpole2.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 8.198 | sat |
-| xcore.xpole2.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 8.198 | sat |
-| xcore.xpole2.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 8.198 | sat |
-| xcore.xpole2.xgi1.xm11 | gm | 0.554 | 0.038 | +516 | -63 | 8.197 | sat |
-| xcore.xpole2.xgi1.xm12 | gm | 0.554 | 0.038 | +516 | -63 | 8.197 | sat |
-| xcore.xpole2.xgq1.xm11 | gm | 0.554 | 0.038 | +516 | -63 | 8.197 | sat |
-| xcore.xpole2.xgq1.xm12 | gm | 0.554 | 0.038 | +516 | -63 | 8.197 | sat |
-| xcore.xbias.xmfoc | bias | 0.701 | 0.131 | +570 | +127 | 2.741 | sat |
-| xcore.xbias.xmfocs | bias | 0.701 | 0.131 | +570 | +127 | 0.211 | sat |
-| xcore.xbias.xmn1 | bias | 0.837 | 0.262 | +575 | +321 | 1.946 | sat |
-| xcore.xbias.xmcm | bias | 0.831 | 0.232 | +599 | +273 | 2.951 | sat |
-| xcore.xpole2.xcmi.xna | pole2_cm | 0.665 | 0.058 | +607 | +21 | 0.472 | sat |
-| xcore.xpole2.xcmq.xna | pole2_cm | 0.665 | 0.058 | +607 | +21 | 0.472 | sat |
-| xcore.xpole3.xcmi.xna | pole3_cm | 0.665 | 0.058 | +607 | +21 | 0.472 | sat |
-| xcore.xpole3.xcmq.xna | pole3_cm | 0.665 | 0.058 | +607 | +21 | 0.472 | sat |
-| xcore.xpole1.xcmi.xna | pole1_cm | 0.665 | 0.058 | +607 | +21 | 0.473 | sat |
-| xcore.xpole1.xcmq.xna | pole1_cm | 0.665 | 0.058 | +607 | +21 | 0.473 | sat |
-| xcore.xbias.xmcd | bias | 0.703 | 0.094 | +609 | +80 | 1.220 | sat |
-| xcore.xbias.xmbf | bias | 0.738 | 0.099 | +639 | +93 | 1.950 | sat |
-| xcore.xbias.xmbt | bias | 0.766 | 0.118 | +648 | +121 | 5.913 | sat |
-| xcore.xbias.xmfot | bias | 0.934 | 0.131 | +802 | +127 | 5.491 | sat |
-| xcore.xbias.xmfots | bias | 0.934 | 0.131 | +802 | +127 | 0.422 | sat |
-| xcore.xbias.xmp1 | bias | 0.863 | 0.050 | +813 | -27 | 1.946 | sat |
-| xcore.xbufip.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
-| xcore.xbufin.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
-| xcore.xbufqp.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
-| xcore.xbufqn.xmpb | fvf | 0.949 | 0.081 | +868 | +37 | 7.611 | sat |
-| xcore.xbias.xmpf | bias | 0.962 | 0.050 | +912 | -27 | 1.950 | sat |
-| xcore.xbias.xmpc | bias | 0.997 | 0.050 | +947 | -27 | 1.220 | sat |
-| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.034 | 0.045 | +990 | -64 | 0.473 | sat |
-| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.034 | 0.045 | +990 | -64 | 0.473 | sat |
-| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.035 | 0.045 | +990 | -64 | 0.472 | sat |
-| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.035 | 0.045 | +990 | -64 | 0.472 | sat |
-| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.035 | 0.045 | +990 | -64 | 0.472 | sat |
-| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.035 | 0.045 | +990 | -64 | 0.472 | sat |
-| xcore.xpole2.xcmi.xpc | pole2_cm | 1.075 | 0.073 | +1002 | +19 | 2.737 | sat |
-| xcore.xpole2.xcmq.xpc | pole2_cm | 1.075 | 0.073 | +1002 | +19 | 2.737 | sat |
-| xcore.xpole3.xcmi.xpc | pole3_cm | 1.075 | 0.073 | +1002 | +19 | 2.737 | sat |
-| xcore.xpole3.xcmq.xpc | pole3_cm | 1.075 | 0.073 | +1002 | +19 | 2.737 | sat |
-| xcore.xpole1.xcmi.xpc | pole1_cm | 1.075 | 0.073 | +1002 | +19 | 2.738 | sat |
-| xcore.xpole1.xcmq.xpc | pole1_cm | 1.075 | 0.073 | +1002 | +19 | 2.738 | sat |
-| xcore.xpole1.xcmi.xpb | pole1_cm | 1.052 | 0.044 | +1007 | -66 | 1.811 | sat |
-| xcore.xpole1.xcmq.xpb | pole1_cm | 1.052 | 0.044 | +1007 | -66 | 1.811 | sat |
-| xcore.xpole3.xcmi.xpb | pole3_cm | 1.052 | 0.044 | +1007 | -66 | 1.813 | sat |
-| xcore.xpole3.xcmq.xpb | pole3_cm | 1.052 | 0.044 | +1007 | -66 | 1.813 | sat |
-| xcore.xpole2.xcmi.xpb | pole2_cm | 1.052 | 0.044 | +1007 | -66 | 1.813 | sat |
-| xcore.xpole2.xcmq.xpb | pole2_cm | 1.052 | 0.044 | +1007 | -66 | 1.813 | sat |
-| xcore.xpole2.xcmi.xpa | pole2_cm | 1.054 | 0.045 | +1009 | -64 | 1.893 | sat |
-| xcore.xpole2.xcmq.xpa | pole2_cm | 1.054 | 0.045 | +1009 | -64 | 1.893 | sat |
-| xcore.xpole3.xcmi.xpa | pole3_cm | 1.054 | 0.045 | +1009 | -64 | 1.894 | sat |
-| xcore.xpole3.xcmq.xpa | pole3_cm | 1.054 | 0.045 | +1009 | -64 | 1.894 | sat |
-| xcore.xpole1.xcmi.xpa | pole1_cm | 1.054 | 0.045 | +1009 | -64 | 1.896 | sat |
-| xcore.xpole1.xcmq.xpa | pole1_cm | 1.054 | 0.045 | +1009 | -64 | 1.896 | sat |
-| xcore.xbias.xmp2 | bias | 1.118 | 0.050 | +1068 | -27 | 1.957 | sat |
-| xcore.xbufip.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
-| xcore.xbufin.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
-| xcore.xbufqp.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
-| xcore.xbufqn.xmpr | fvf | 1.165 | 0.081 | +1084 | +37 | 1.915 | sat |
-| xcore.xbias.xmfd | bias | 1.226 | 0.131 | +1095 | +127 | 2.645 | sat |
-| xcore.xbias.xmbc | bias | 1.171 | 0.074 | +1097 | +21 | 5.723 | sat |
-| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.214 | 0.044 | +1169 | -66 | 0.462 | sat |
-| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.214 | 0.044 | +1169 | -66 | 0.462 | sat |
-| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.214 | 0.044 | +1169 | -66 | 0.462 | sat |
-| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.214 | 0.044 | +1169 | -66 | 0.462 | sat |
-| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.214 | 0.044 | +1169 | -66 | 0.461 | sat |
-| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.214 | 0.044 | +1169 | -66 | 0.461 | sat |
-| xcore.xbias.xmbcf | bias | 1.562 | 0.099 | +1463 | +93 | 8.321 | sat |
-| xcore.xbias.xmpx | bias | 1.532 | 0.050 | +1482 | -27 | 2.589 | sat |
+| xcore.xpole1.xgi1.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgi1.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgi2.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgi2.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgix.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 43.367 | sat |
+| xcore.xpole1.xgix.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 43.367 | sat |
+| xcore.xpole1.xgq1.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgq1.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgq2.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgq2.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.263 | sat |
+| xcore.xpole1.xgqx.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 43.367 | sat |
+| xcore.xpole1.xgqx.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 43.367 | sat |
+| xcore.xvii.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 29.815 | sat |
+| xcore.xvii.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 29.815 | sat |
+| xcore.xviq.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 29.815 | sat |
+| xcore.xviq.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 29.815 | sat |
+| xcore.xpole3.xgi1.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgi1.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgix.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 43.349 | sat |
+| xcore.xpole3.xgix.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 43.349 | sat |
+| xcore.xpole3.xgq1.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgq2.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgq2.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 16.256 | sat |
+| xcore.xpole3.xgqx.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 43.349 | sat |
+| xcore.xpole3.xgqx.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 43.349 | sat |
+| xcore.xpole2.xgi1.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgi1.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgi2.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgi2.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgix.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 43.348 | sat |
+| xcore.xpole2.xgix.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 43.348 | sat |
+| xcore.xpole2.xgq1.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgq1.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 8.128 | sat |
+| xcore.xpole2.xgqx.xm7 | gm | 0.100 | 0.072 | +29 | +21 | 43.348 | sat |
+| xcore.xpole2.xgqx.xm8 | gm | 0.100 | 0.072 | +29 | +21 | 43.348 | sat |
+| xcore.xpole1.xcmi.xpd | pole1_cm | 0.103 | 0.072 | +31 | +21 | 2.715 | sat |
+| xcore.xpole1.xcmq.xpd | pole1_cm | 0.103 | 0.072 | +31 | +21 | 2.715 | sat |
+| xcore.xpole3.xcmi.xpd | pole3_cm | 0.103 | 0.072 | +31 | +21 | 2.714 | sat |
+| xcore.xpole3.xcmq.xpd | pole3_cm | 0.103 | 0.072 | +31 | +21 | 2.714 | sat |
+| xcore.xpole2.xcmi.xpd | pole2_cm | 0.103 | 0.072 | +31 | +21 | 2.714 | sat |
+| xcore.xpole2.xcmq.xpd | pole2_cm | 0.103 | 0.072 | +31 | +21 | 2.714 | sat |
+| xcore.xbias.xmcms | bias | 0.166 | 0.132 | +33 | +137 | 1.687 | sat |
+| xcore.xpole1.xgi1.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.254 | sat |
+| xcore.xpole1.xgi1.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.254 | sat |
+| xcore.xpole1.xgix.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 43.344 | sat |
+| xcore.xpole1.xgix.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 43.344 | sat |
+| xcore.xpole1.xgq1.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.254 | sat |
+| xcore.xpole1.xgq1.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.254 | sat |
+| xcore.xpole1.xgqx.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 43.344 | sat |
+| xcore.xpole1.xgqx.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 43.344 | sat |
+| xcore.xpole2.xgi1.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 8.127 | sat |
+| xcore.xpole2.xgi1.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 8.127 | sat |
+| xcore.xpole2.xgq1.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 8.127 | sat |
+| xcore.xpole2.xgq1.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 8.127 | sat |
+| xcore.xpole1.xgi2.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole1.xgi2.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole1.xgq2.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole1.xgq2.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgix.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xpole3.xgix.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xpole3.xgq2.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgq2.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgqx.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xpole3.xgqx.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xpole2.xgi2.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 8.128 | sat |
+| xcore.xpole2.xgi2.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 8.128 | sat |
+| xcore.xpole3.xgi1.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgi1.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 16.256 | sat |
+| xcore.xpole2.xgix.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xpole2.xgix.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xpole2.xgqx.xm1 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xpole2.xgqx.xm2 | gm | 0.272 | 0.227 | +44 | +267 | 43.349 | sat |
+| xcore.xvii.xm1 | gm | 0.272 | 0.228 | +45 | +267 | 29.853 | sat |
+| xcore.xvii.xm2 | gm | 0.272 | 0.228 | +45 | +267 | 29.853 | sat |
+| xcore.xviq.xm1 | gm | 0.272 | 0.228 | +45 | +267 | 29.853 | sat |
+| xcore.xviq.xm2 | gm | 0.272 | 0.228 | +45 | +267 | 29.853 | sat |
+| xcore.xpole1.xgi1.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.254 | sat |
+| xcore.xpole1.xgi1.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.254 | sat |
+| xcore.xpole1.xgix.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 43.344 | sat |
+| xcore.xpole1.xgix.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 43.344 | sat |
+| xcore.xpole1.xgq1.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.254 | sat |
+| xcore.xpole1.xgq1.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.254 | sat |
+| xcore.xpole1.xgqx.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 43.344 | sat |
+| xcore.xpole1.xgqx.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 43.344 | sat |
+| xcore.xpole2.xgi1.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 8.127 | sat |
+| xcore.xpole2.xgi1.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 8.127 | sat |
+| xcore.xpole2.xgq1.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 8.127 | sat |
+| xcore.xpole2.xgq1.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 8.127 | sat |
+| xcore.xpole2.xgi2.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 8.128 | sat |
+| xcore.xpole2.xgi2.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 8.128 | sat |
+| xcore.xpole3.xgi2.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole3.xgix.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole3.xgix.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole3.xgq2.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole3.xgq2.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole3.xgqx.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole3.xgqx.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole1.xgi2.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole1.xgi2.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole1.xgq2.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole1.xgq2.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole2.xgix.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole2.xgix.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole2.xgqx.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole2.xgqx.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 43.349 | sat |
+| xcore.xpole3.xgi1.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole3.xgi1.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm5 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm6 | gm | 0.166 | 0.118 | +48 | +121 | 16.256 | sat |
+| xcore.xvii.xm5 | gm | 0.169 | 0.118 | +51 | +121 | 29.853 | sat |
+| xcore.xvii.xm6 | gm | 0.169 | 0.118 | +51 | +121 | 29.853 | sat |
+| xcore.xviq.xm5 | gm | 0.169 | 0.118 | +51 | +121 | 29.853 | sat |
+| xcore.xviq.xm6 | gm | 0.169 | 0.118 | +51 | +121 | 29.853 | sat |
+| xcore.xpole1.xcmi.xt | pole1_cm | 0.170 | 0.118 | +52 | +121 | 2.716 | sat |
+| xcore.xpole1.xcmq.xt | pole1_cm | 0.170 | 0.118 | +52 | +121 | 2.716 | sat |
+| xcore.xpole2.xcmi.xt | pole2_cm | 0.170 | 0.118 | +52 | +121 | 2.716 | sat |
+| xcore.xpole2.xcmq.xt | pole2_cm | 0.170 | 0.118 | +52 | +121 | 2.716 | sat |
+| xcore.xpole3.xcmi.xt | pole3_cm | 0.170 | 0.118 | +52 | +121 | 2.716 | sat |
+| xcore.xpole3.xcmq.xt | pole3_cm | 0.170 | 0.118 | +52 | +121 | 2.716 | sat |
+| xcore.xbias.xmn2 | bias | 0.197 | 0.142 | +55 | +154 | 1.940 | sat |
+| xcore.xpole1.xcmi.xta | pole1_cm | 0.260 | 0.099 | +161 | +93 | 3.678 | sat |
+| xcore.xpole1.xcmq.xta | pole1_cm | 0.260 | 0.099 | +161 | +93 | 3.678 | sat |
+| xcore.xpole3.xcmi.xta | pole3_cm | 0.260 | 0.099 | +161 | +93 | 3.678 | sat |
+| xcore.xpole3.xcmq.xta | pole3_cm | 0.260 | 0.099 | +161 | +93 | 3.678 | sat |
+| xcore.xpole2.xcmi.xta | pole2_cm | 0.260 | 0.099 | +161 | +93 | 3.678 | sat |
+| xcore.xpole2.xcmq.xta | pole2_cm | 0.260 | 0.099 | +161 | +93 | 3.678 | sat |
+| xcore.xbias.xmc2 | bias | 0.234 | 0.035 | +199 | -96 | 1.940 | sat |
+| xcore.xbufip.xm2 | fvf | 0.332 | 0.097 | +235 | +81 | 7.485 | sat |
+| xcore.xbufin.xm2 | fvf | 0.332 | 0.097 | +235 | +81 | 7.485 | sat |
+| xcore.xbufqp.xm2 | fvf | 0.332 | 0.097 | +235 | +81 | 7.485 | sat |
+| xcore.xbufqn.xm2 | fvf | 0.332 | 0.097 | +235 | +81 | 7.485 | sat |
+| xcore.xpole1.xcmi.xma | pole1_cm | 0.386 | 0.136 | +250 | +137 | 1.881 | sat |
+| xcore.xpole1.xcmq.xma | pole1_cm | 0.386 | 0.136 | +250 | +137 | 1.881 | sat |
+| xcore.xpole3.xcmi.xma | pole3_cm | 0.386 | 0.136 | +250 | +137 | 1.879 | sat |
+| xcore.xpole3.xcmq.xma | pole3_cm | 0.386 | 0.136 | +250 | +137 | 1.879 | sat |
+| xcore.xpole2.xcmi.xma | pole2_cm | 0.386 | 0.136 | +250 | +137 | 1.878 | sat |
+| xcore.xpole2.xcmq.xma | pole2_cm | 0.386 | 0.136 | +250 | +137 | 1.878 | sat |
+| xcore.xpole2.xcmi.xmb | pole2_cm | 0.388 | 0.133 | +255 | +134 | 1.800 | sat |
+| xcore.xpole2.xcmq.xmb | pole2_cm | 0.388 | 0.133 | +255 | +134 | 1.800 | sat |
+| xcore.xpole3.xcmi.xmb | pole3_cm | 0.388 | 0.133 | +255 | +134 | 1.800 | sat |
+| xcore.xpole3.xcmq.xmb | pole3_cm | 0.388 | 0.133 | +255 | +134 | 1.800 | sat |
+| xcore.xpole1.xcmi.xmb | pole1_cm | 0.388 | 0.133 | +255 | +133 | 1.797 | sat |
+| xcore.xpole1.xcmq.xmb | pole1_cm | 0.388 | 0.133 | +255 | +133 | 1.797 | sat |
+| xcore.xbias.xmbcs | bias | 0.392 | 0.118 | +274 | +121 | 5.682 | sat |
+| xcore.xbias.xmco | bias | 0.475 | 0.094 | +381 | +79 | 1.950 | sat |
+| xcore.xbias.xmcos | bias | 0.475 | 0.094 | +381 | +79 | 0.675 | sat |
+| xcore.xbufip.xm1 | fvf | 0.486 | 0.058 | +427 | +4 | 7.485 | sat |
+| xcore.xbufin.xm1 | fvf | 0.486 | 0.058 | +427 | +4 | 7.485 | sat |
+| xcore.xbufqp.xm1 | fvf | 0.486 | 0.058 | +427 | +4 | 7.485 | sat |
+| xcore.xbufqn.xm1 | fvf | 0.486 | 0.058 | +427 | +4 | 7.485 | sat |
+| xcore.xpole1.xcmi.xnx | pole1_cm | 0.487 | 0.058 | +429 | +20 | 0.458 | sat |
+| xcore.xpole1.xcmq.xnx | pole1_cm | 0.487 | 0.058 | +429 | +20 | 0.458 | sat |
+| xcore.xpole3.xcmi.xnx | pole3_cm | 0.487 | 0.058 | +429 | +20 | 0.457 | sat |
+| xcore.xpole3.xcmq.xnx | pole3_cm | 0.487 | 0.058 | +429 | +20 | 0.457 | sat |
+| xcore.xpole2.xcmi.xnx | pole2_cm | 0.487 | 0.058 | +429 | +20 | 0.457 | sat |
+| xcore.xpole2.xcmq.xnx | pole2_cm | 0.487 | 0.058 | +429 | +20 | 0.457 | sat |
+| xcore.xbufip.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.901 | sat |
+| xcore.xbufin.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.901 | sat |
+| xcore.xbufqp.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.901 | sat |
+| xcore.xbufqn.xmr | fvf | 0.535 | 0.099 | +436 | +93 | 1.901 | sat |
+| xcore.xpole2.xgi1.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgi1.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgi2.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgi2.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgix.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 43.348 | sat |
+| xcore.xpole2.xgix.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 43.348 | sat |
+| xcore.xpole2.xgq1.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgq1.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 8.128 | sat |
+| xcore.xpole2.xgqx.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 43.348 | sat |
+| xcore.xpole2.xgqx.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 43.348 | sat |
+| xcore.xpole3.xgi1.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgi1.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgix.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 43.349 | sat |
+| xcore.xpole3.xgix.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 43.349 | sat |
+| xcore.xpole3.xgq1.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgq2.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgq2.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.256 | sat |
+| xcore.xpole3.xgqx.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 43.349 | sat |
+| xcore.xpole3.xgqx.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 43.349 | sat |
+| xcore.xpole1.xgi1.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgi1.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgi2.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgi2.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgix.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 43.367 | sat |
+| xcore.xpole1.xgix.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 43.367 | sat |
+| xcore.xpole1.xgq1.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgq1.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgq2.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgq2.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 16.263 | sat |
+| xcore.xpole1.xgqx.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 43.367 | sat |
+| xcore.xpole1.xgqx.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 43.367 | sat |
+| xcore.xvii.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 29.815 | sat |
+| xcore.xvii.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 29.815 | sat |
+| xcore.xviq.xm9 | gm | 0.573 | 0.074 | +499 | +20 | 29.815 | sat |
+| xcore.xviq.xm10 | gm | 0.573 | 0.074 | +499 | +20 | 29.815 | sat |
+| xcore.xvii.xm11 | gm | 0.550 | 0.038 | +511 | -63 | 29.853 | sat |
+| xcore.xvii.xm12 | gm | 0.550 | 0.038 | +511 | -63 | 29.853 | sat |
+| xcore.xviq.xm11 | gm | 0.550 | 0.038 | +511 | -63 | 29.853 | sat |
+| xcore.xviq.xm12 | gm | 0.550 | 0.038 | +511 | -63 | 29.853 | sat |
+| xcore.xpole1.xgi2.xm11 | gm | 0.553 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole1.xgi2.xm12 | gm | 0.553 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole1.xgq2.xm11 | gm | 0.553 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole1.xgq2.xm12 | gm | 0.553 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgi1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgi1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgq1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole1.xgi1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.254 | sat |
+| xcore.xpole1.xgi1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.254 | sat |
+| xcore.xpole1.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.344 | sat |
+| xcore.xpole1.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.344 | sat |
+| xcore.xpole1.xgq1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.254 | sat |
+| xcore.xpole1.xgq1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.254 | sat |
+| xcore.xpole1.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.344 | sat |
+| xcore.xpole1.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.344 | sat |
+| xcore.xpole3.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole3.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole3.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 16.256 | sat |
+| xcore.xpole3.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole3.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole2.xgix.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole2.xgix.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole2.xgqx.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole2.xgqx.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 43.349 | sat |
+| xcore.xpole2.xgi2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 8.128 | sat |
+| xcore.xpole2.xgi2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 8.128 | sat |
+| xcore.xpole2.xgq2.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 8.128 | sat |
+| xcore.xpole2.xgi1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 8.127 | sat |
+| xcore.xpole2.xgi1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 8.127 | sat |
+| xcore.xpole2.xgq1.xm11 | gm | 0.554 | 0.038 | +515 | -63 | 8.127 | sat |
+| xcore.xpole2.xgq1.xm12 | gm | 0.554 | 0.038 | +515 | -63 | 8.127 | sat |
+| xcore.xbias.xmfoc | bias | 0.704 | 0.131 | +573 | +127 | 2.720 | sat |
+| xcore.xbias.xmfocs | bias | 0.704 | 0.131 | +573 | +127 | 0.209 | sat |
+| xcore.xbias.xmn1 | bias | 0.836 | 0.261 | +575 | +320 | 1.933 | sat |
+| xcore.xbias.xmcm | bias | 0.829 | 0.231 | +599 | +272 | 2.929 | sat |
+| xcore.xpole2.xcmi.xna | pole2_cm | 0.665 | 0.058 | +607 | +20 | 0.469 | sat |
+| xcore.xpole2.xcmq.xna | pole2_cm | 0.665 | 0.058 | +607 | +20 | 0.469 | sat |
+| xcore.xpole3.xcmi.xna | pole3_cm | 0.665 | 0.058 | +607 | +20 | 0.469 | sat |
+| xcore.xpole3.xcmq.xna | pole3_cm | 0.665 | 0.058 | +607 | +20 | 0.469 | sat |
+| xcore.xpole1.xcmi.xna | pole1_cm | 0.665 | 0.058 | +607 | +20 | 0.469 | sat |
+| xcore.xpole1.xcmq.xna | pole1_cm | 0.665 | 0.058 | +607 | +20 | 0.469 | sat |
+| xcore.xbias.xmcd | bias | 0.702 | 0.094 | +609 | +79 | 1.211 | sat |
+| xcore.xbias.xmbf | bias | 0.737 | 0.099 | +638 | +93 | 1.936 | sat |
+| xcore.xbias.xmbt | bias | 0.765 | 0.118 | +647 | +121 | 5.868 | sat |
+| xcore.xbufip.xms | fvf | 0.750 | 0.099 | +651 | +93 | 1.938 | sat |
+| xcore.xbufin.xms | fvf | 0.750 | 0.099 | +651 | +93 | 1.938 | sat |
+| xcore.xbufqp.xms | fvf | 0.750 | 0.099 | +651 | +93 | 1.938 | sat |
+| xcore.xbufqn.xms | fvf | 0.750 | 0.099 | +651 | +93 | 1.938 | sat |
+| xcore.xbufip.xmpb | fvf | 0.882 | 0.081 | +801 | +36 | 9.423 | sat |
+| xcore.xbufin.xmpb | fvf | 0.882 | 0.081 | +801 | +36 | 9.423 | sat |
+| xcore.xbufqp.xmpb | fvf | 0.882 | 0.081 | +801 | +36 | 9.423 | sat |
+| xcore.xbufqn.xmpb | fvf | 0.882 | 0.081 | +801 | +36 | 9.423 | sat |
+| xcore.xbias.xmfot | bias | 0.934 | 0.131 | +803 | +127 | 5.449 | sat |
+| xcore.xbias.xmfots | bias | 0.934 | 0.131 | +803 | +127 | 0.419 | sat |
+| xcore.xbias.xmp1 | bias | 0.864 | 0.049 | +815 | -28 | 1.933 | sat |
+| xcore.xbias.xmpf | bias | 0.962 | 0.049 | +913 | -28 | 1.936 | sat |
+| xcore.xbias.xmpc | bias | 0.998 | 0.049 | +949 | -28 | 1.211 | sat |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.035 | 0.045 | +990 | -65 | 0.469 | sat |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.035 | 0.045 | +990 | -65 | 0.469 | sat |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.035 | 0.045 | +990 | -65 | 0.469 | sat |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.035 | 0.045 | +990 | -65 | 0.469 | sat |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.035 | 0.045 | +990 | -65 | 0.469 | sat |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.035 | 0.045 | +990 | -65 | 0.469 | sat |
+| xcore.xpole2.xcmi.xpc | pole2_cm | 1.075 | 0.073 | +1002 | +19 | 2.714 | sat |
+| xcore.xpole2.xcmq.xpc | pole2_cm | 1.075 | 0.073 | +1002 | +19 | 2.714 | sat |
+| xcore.xpole3.xcmi.xpc | pole3_cm | 1.075 | 0.073 | +1002 | +19 | 2.714 | sat |
+| xcore.xpole3.xcmq.xpc | pole3_cm | 1.075 | 0.073 | +1002 | +19 | 2.714 | sat |
+| xcore.xpole1.xcmi.xpc | pole1_cm | 1.075 | 0.073 | +1002 | +19 | 2.715 | sat |
+| xcore.xpole1.xcmq.xpc | pole1_cm | 1.075 | 0.073 | +1002 | +19 | 2.715 | sat |
+| xcore.xpole1.xcmi.xpb | pole1_cm | 1.051 | 0.044 | +1007 | -67 | 1.797 | sat |
+| xcore.xpole1.xcmq.xpb | pole1_cm | 1.051 | 0.044 | +1007 | -67 | 1.797 | sat |
+| xcore.xpole3.xcmi.xpb | pole3_cm | 1.051 | 0.044 | +1007 | -67 | 1.800 | sat |
+| xcore.xpole3.xcmq.xpb | pole3_cm | 1.051 | 0.044 | +1007 | -67 | 1.800 | sat |
+| xcore.xpole2.xcmi.xpb | pole2_cm | 1.051 | 0.044 | +1007 | -67 | 1.800 | sat |
+| xcore.xpole2.xcmq.xpb | pole2_cm | 1.051 | 0.044 | +1007 | -67 | 1.800 | sat |
+| xcore.xpole2.xcmi.xpa | pole2_cm | 1.053 | 0.045 | +1009 | -65 | 1.878 | sat |
+| xcore.xpole2.xcmq.xpa | pole2_cm | 1.053 | 0.045 | +1009 | -65 | 1.878 | sat |
+| xcore.xpole3.xcmi.xpa | pole3_cm | 1.053 | 0.045 | +1009 | -65 | 1.878 | sat |
+| xcore.xpole3.xcmq.xpa | pole3_cm | 1.053 | 0.045 | +1009 | -65 | 1.878 | sat |
+| xcore.xpole1.xcmi.xpa | pole1_cm | 1.053 | 0.045 | +1009 | -64 | 1.881 | sat |
+| xcore.xpole1.xcmq.xpa | pole1_cm | 1.053 | 0.045 | +1009 | -64 | 1.881 | sat |
+| xcore.xbias.xmp2 | bias | 1.131 | 0.049 | +1082 | -28 | 1.940 | sat |
+| xcore.xbufip.xmpr | fvf | 1.165 | 0.081 | +1084 | +36 | 1.901 | sat |
+| xcore.xbufin.xmpr | fvf | 1.165 | 0.081 | +1084 | +36 | 1.901 | sat |
+| xcore.xbufqp.xmpr | fvf | 1.165 | 0.081 | +1084 | +36 | 1.901 | sat |
+| xcore.xbufqn.xmpr | fvf | 1.165 | 0.081 | +1084 | +36 | 1.901 | sat |
+| xcore.xbias.xmfd | bias | 1.225 | 0.131 | +1094 | +127 | 2.625 | sat |
+| xcore.xbias.xmbc | bias | 1.171 | 0.074 | +1097 | +21 | 5.680 | sat |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.213 | 0.044 | +1169 | -66 | 0.459 | sat |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.213 | 0.044 | +1169 | -66 | 0.459 | sat |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.213 | 0.044 | +1169 | -66 | 0.459 | sat |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.213 | 0.044 | +1169 | -66 | 0.459 | sat |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.213 | 0.044 | +1169 | -66 | 0.458 | sat |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.213 | 0.044 | +1169 | -66 | 0.458 | sat |
+| xcore.xbias.xmbcf | bias | 1.563 | 0.099 | +1464 | +93 | 8.262 | sat |
+| xcore.xbias.xmpx | bias | 1.534 | 0.049 | +1485 | -28 | 2.558 | sat |
 
 ## In triode or switching by intent (33)
 
@@ -338,10 +342,10 @@ None.
 | xcore.xbias.xmfdof | bias | 0.000 | 0.612 | -612 | +782 | 0.000 | triode | trim pull-off switch |
 | xcore.xbias.xmse | bias | 0.000 | 0.612 | -612 | +782 | 0.000 | triode | start-up supply switch, on while en is high |
 | xcore.xbias.xmen2p | bias | 0.000 | 0.592 | -592 | +774 | 0.000 | triode | enable and trim pin inverter, output at a rail |
-| xcore.xbias.xmt02p | bias | 0.000 | 0.592 | -592 | +774 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt12p | bias | 0.000 | 0.592 | -592 | +774 | 0.000 | triode | enable and trim pin inverter, output at a rail |
-| xcore.xbias.xmt22p | bias | 0.000 | 0.592 | -592 | +774 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt32p | bias | 0.000 | 0.592 | -592 | +774 | 0.000 | triode | enable and trim pin inverter, output at a rail |
+| xcore.xbias.xmt02p | bias | 0.000 | 0.592 | -592 | +774 | 0.000 | triode | enable and trim pin inverter, output at a rail |
+| xcore.xbias.xmt22p | bias | 0.000 | 0.592 | -592 | +774 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xxbi.xmp1 | xbar | 0.000 | 0.545 | -545 | +733 | 0.000 | triode | tm inverter, output at a rail |
 | xcore.xxbq.xmp1 | xbar | 0.000 | 0.545 | -545 | +733 | 0.000 | triode | tm inverter, output at a rail |
 | xcore.xbias.xmen1n | bias | 0.000 | 0.318 | -318 | +817 | 0.000 | triode | enable and trim pin inverter, output at a rail |
@@ -352,29 +356,29 @@ None.
 | xcore.xbias.xmcdof | bias | 0.000 | 0.318 | -318 | +817 | 0.000 | triode | trim pull-off switch |
 | xcore.xxbi.xmn2 | xbar | 0.000 | 0.289 | -289 | +854 | 0.000 | triode | tm inverter, output at a rail |
 | xcore.xxbq.xmn2 | xbar | 0.000 | 0.289 | -289 | +854 | 0.000 | triode | tm inverter, output at a rail |
-| xcore.xbias.xmsd | bias | 0.000 | 0.262 | -262 | +321 | 0.000 | triode | start-up kick circuit, idle once the core runs |
-| xcore.xbias.xmfotn | bias | 0.000 | 0.182 | -182 | +252 | 0.000 | triode | trim transmission gate |
-| xcore.xxbi.xmp3 | xbar | 0.000 | 0.071 | -71 | +9 | 0.028 | triode | crossbar switch |
-| xcore.xxbi.xmp4 | xbar | 0.000 | 0.071 | -71 | +9 | 0.028 | triode | crossbar switch |
-| xcore.xxbq.xmp3 | xbar | 0.000 | 0.071 | -71 | +9 | 0.028 | triode | crossbar switch |
-| xcore.xxbq.xmp4 | xbar | 0.000 | 0.071 | -71 | +9 | 0.028 | triode | crossbar switch |
-| xcore.xxbi.xmn3 | xbar | 0.000 | 0.043 | -43 | -55 | 0.010 | triode | crossbar switch |
-| xcore.xxbi.xmn4 | xbar | 0.000 | 0.043 | -43 | -55 | 0.010 | triode | crossbar switch |
-| xcore.xxbq.xmn3 | xbar | 0.000 | 0.043 | -43 | -55 | 0.010 | triode | crossbar switch |
-| xcore.xxbq.xmn4 | xbar | 0.000 | 0.043 | -43 | -55 | 0.010 | triode | crossbar switch |
-| xcore.xpole1.xcmi.xr | pole1_cm | 0.314 | 0.228 | +86 | +267 | 2.739 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole1.xcmq.xr | pole1_cm | 0.314 | 0.228 | +86 | +267 | 2.739 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole3.xcmi.xr | pole3_cm | 0.314 | 0.228 | +86 | +267 | 2.739 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole3.xcmq.xr | pole3_cm | 0.314 | 0.228 | +86 | +267 | 2.739 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole2.xcmi.xr | pole2_cm | 0.314 | 0.228 | +86 | +267 | 2.739 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole2.xcmq.xr | pole2_cm | 0.314 | 0.228 | +86 | +267 | 2.739 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xbias.xmsd | bias | 0.000 | 0.261 | -261 | +320 | 0.000 | triode | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmfotn | bias | 0.000 | 0.182 | -182 | +251 | 0.000 | triode | trim transmission gate |
+| xcore.xxbi.xmp3 | xbar | 0.000 | 0.069 | -69 | +6 | 0.027 | triode | crossbar switch |
+| xcore.xxbi.xmp4 | xbar | 0.000 | 0.069 | -69 | +6 | 0.027 | triode | crossbar switch |
+| xcore.xxbq.xmp3 | xbar | 0.000 | 0.069 | -69 | +6 | 0.027 | triode | crossbar switch |
+| xcore.xxbq.xmp4 | xbar | 0.000 | 0.069 | -69 | +6 | 0.027 | triode | crossbar switch |
+| xcore.xxbi.xmn3 | xbar | 0.000 | 0.044 | -44 | -52 | 0.011 | triode | crossbar switch |
+| xcore.xxbi.xmn4 | xbar | 0.000 | 0.044 | -44 | -52 | 0.011 | triode | crossbar switch |
+| xcore.xxbq.xmn3 | xbar | 0.000 | 0.044 | -44 | -52 | 0.011 | triode | crossbar switch |
+| xcore.xxbq.xmn4 | xbar | 0.000 | 0.044 | -44 | -52 | 0.011 | triode | crossbar switch |
+| xcore.xpole1.xcmi.xr | pole1_cm | 0.316 | 0.227 | +89 | +266 | 2.716 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole1.xcmq.xr | pole1_cm | 0.316 | 0.227 | +89 | +266 | 2.716 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmi.xr | pole3_cm | 0.316 | 0.227 | +89 | +266 | 2.716 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmq.xr | pole3_cm | 0.316 | 0.227 | +89 | +266 | 2.716 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmi.xr | pole2_cm | 0.316 | 0.227 | +89 | +266 | 2.716 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmq.xr | pole2_cm | 0.316 | 0.227 | +89 | +266 | 2.716 | sat | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
 
 ## Off (44)
 
 | device | cell | Vgs-Vth mV | Id nA | intent |
 |---|---|---:|---:|---|
 | xcore.xbias.xmcds | bias | -623 | 0.000 | mirror unit switched out at this code |
-| xcore.xbias.xmcdtn | bias | -1586 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcdtn | bias | -1585 | 0.000 | trim transmission gate |
 | xcore.xbias.xmcdtp | bias | -2007 | 0.000 | trim transmission gate |
 | xcore.xbias.xmcoof | bias | -883 | 0.000 | trim pull-off switch |
 | xcore.xbias.xmcotn | bias | -8 | 0.000 | trim transmission gate |
@@ -382,10 +386,10 @@ None.
 | xcore.xbias.xmen1p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmen2n | bias | -883 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmfds | bias | -1099 | 0.000 | mirror unit switched out at this code |
-| xcore.xbias.xmfdtn | bias | -1448 | 0.000 | trim transmission gate |
-| xcore.xbias.xmfdtp | bias | -2122 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfdtn | bias | -1449 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfdtp | bias | -2121 | 0.000 | trim transmission gate |
 | xcore.xbias.xmfoof | bias | -896 | 0.000 | trim pull-off switch |
-| xcore.xbias.xmfotp | bias | -585 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfotp | bias | -584 | 0.000 | trim transmission gate |
 | xcore.xbias.xmoff_coarse_gate | bias | -883 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_fine_gate | bias | -896 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_kick | bias | -883 | 0.000 | hold-off switch while en is low |
@@ -395,8 +399,8 @@ None.
 | xcore.xbias.xmoff_vbf | bias | -883 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vbt | bias | -883 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vcm | bias | -883 | 0.000 | hold-off switch while en is low |
-| xcore.xbias.xmsk | bias | -1617 | 0.000 | start-up kick circuit, idle once the core runs |
-| xcore.xbias.xmsu | bias | -260 | 0.013 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsk | bias | -1614 | 0.000 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsu | bias | -257 | 0.014 | start-up kick circuit, idle once the core runs |
 | xcore.xbias.xmt01p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt02n | bias | -883 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt11p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
@@ -406,14 +410,14 @@ None.
 | xcore.xbias.xmt31p | bias | -785 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt32n | bias | -883 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xxbi.xmn1 | xbar | -846 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbi.xmn5 | xbar | -1755 | 0.000 | crossbar switch |
-| xcore.xxbi.xmn6 | xbar | -1755 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn5 | xbar | -1752 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn6 | xbar | -1752 | 0.000 | crossbar switch |
 | xcore.xxbi.xmp2 | xbar | -815 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbi.xmp5 | xbar | -1691 | 0.000 | crossbar switch |
-| xcore.xxbi.xmp6 | xbar | -1691 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp5 | xbar | -1694 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp6 | xbar | -1694 | 0.000 | crossbar switch |
 | xcore.xxbq.xmn1 | xbar | -846 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbq.xmn5 | xbar | -1755 | 0.000 | crossbar switch |
-| xcore.xxbq.xmn6 | xbar | -1755 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn5 | xbar | -1752 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn6 | xbar | -1752 | 0.000 | crossbar switch |
 | xcore.xxbq.xmp2 | xbar | -815 | 0.000 | tm inverter, output at a rail |
-| xcore.xxbq.xmp5 | xbar | -1691 | 0.000 | crossbar switch |
-| xcore.xxbq.xmp6 | xbar | -1691 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp5 | xbar | -1694 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp6 | xbar | -1694 | 0.000 | crossbar switch |

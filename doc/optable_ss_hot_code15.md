@@ -3,357 +3,356 @@
 
 ss models, 85 C, vdd 1.7 V, resistors and MIM high; en high, tm low, trim pins at code 15 through 1 kOhm, inputs at vcm through 1 kOhm, outputs loaded with 1 pF. Values from ngspice's BSIM4 operating point of each flattened device (PMOS type-corrected); margin = |Vds| - Vdsat, Id summed over m. Off = under 10 nA with the gate below threshold.
 
-Supply current 1981.8 uA; vcm 1.318 V, vbt 0.769 V, vbc 0.434 V, vbf 0.722 V.
+Supply current 1971.2 uA; vcm 1.311 V, vbt 0.767 V, vbc 0.438 V, vbf 0.721 V.
 
 Operating point: found by ngspice's fallback (Note: Starting dynamic gmin stepping; Note: Dynamic gmin stepping completed).
 
-## Flagged: in triode but meant to be saturated (4)
+## Flagged: in triode but meant to be saturated (0)
 
-| device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region | netlist note |
-|---|---|---:|---:|---:|---:|---:|---|---|
-| xcore.xbufip.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode | follower |
-| xcore.xbufin.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode | follower |
-| xcore.xbufqp.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode | follower |
-| xcore.xbufqn.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode | follower |
+None.
 
-## Devices meant to be saturated, worst margin first (315)
+## Devices meant to be saturated, worst margin first (319)
 
 | device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region |
 |---|---|---:|---:|---:|---:|---:|---|
-| xcore.xbufip.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode |
-| xcore.xbufin.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode |
-| xcore.xbufqp.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode |
-| xcore.xbufqn.xm1 | fvf | 0.108 | 0.115 | -7 | +79 | 13.516 | triode |
-| xcore.xpole2.xgi1.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgi1.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgi2.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgi2.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgix.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole2.xgix.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole2.xgq1.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgq1.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 14.937 | sat |
-| xcore.xpole2.xgqx.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole2.xgqx.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole3.xgi1.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgi1.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgix.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole3.xgix.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole3.xgq1.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgq2.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgq2.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 29.875 | sat |
-| xcore.xpole3.xgqx.xm9 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole3.xgqx.xm10 | gm | 0.146 | 0.122 | +24 | +50 | 79.665 | sat |
-| xcore.xpole1.xgi1.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgi1.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgi2.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgi2.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgix.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 79.692 | sat |
-| xcore.xpole1.xgix.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 79.692 | sat |
-| xcore.xpole1.xgq1.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgq1.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgq2.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgq2.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 29.884 | sat |
-| xcore.xpole1.xgqx.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 79.692 | sat |
-| xcore.xpole1.xgqx.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 79.692 | sat |
-| xcore.xvii.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 54.788 | sat |
-| xcore.xvii.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 54.788 | sat |
-| xcore.xviq.xm9 | gm | 0.147 | 0.122 | +24 | +50 | 54.788 | sat |
-| xcore.xviq.xm10 | gm | 0.147 | 0.122 | +24 | +50 | 54.788 | sat |
-| xcore.xpole1.xgi1.xm1 | gm | 0.504 | 0.446 | +57 | +510 | 29.873 | sat |
-| xcore.xpole1.xgi1.xm2 | gm | 0.504 | 0.446 | +57 | +510 | 29.873 | sat |
-| xcore.xpole1.xgix.xm1 | gm | 0.504 | 0.446 | +57 | +510 | 79.661 | sat |
-| xcore.xpole1.xgix.xm2 | gm | 0.504 | 0.446 | +57 | +510 | 79.661 | sat |
-| xcore.xpole1.xgq1.xm1 | gm | 0.504 | 0.446 | +57 | +510 | 29.873 | sat |
-| xcore.xpole1.xgq1.xm2 | gm | 0.504 | 0.446 | +57 | +510 | 29.873 | sat |
-| xcore.xpole1.xgqx.xm1 | gm | 0.504 | 0.446 | +57 | +510 | 79.661 | sat |
-| xcore.xpole1.xgqx.xm2 | gm | 0.504 | 0.446 | +57 | +510 | 79.661 | sat |
-| xcore.xpole2.xgi1.xm1 | gm | 0.504 | 0.446 | +57 | +510 | 14.936 | sat |
-| xcore.xpole2.xgi1.xm2 | gm | 0.504 | 0.446 | +57 | +510 | 14.936 | sat |
-| xcore.xpole2.xgq1.xm1 | gm | 0.504 | 0.446 | +57 | +510 | 14.936 | sat |
-| xcore.xpole2.xgq1.xm2 | gm | 0.504 | 0.446 | +57 | +510 | 14.936 | sat |
-| xcore.xpole1.xgi1.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgi1.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgi2.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgi2.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgix.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 79.692 | sat |
-| xcore.xpole1.xgix.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 79.692 | sat |
-| xcore.xpole1.xgq1.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgq1.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgq2.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgq2.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 29.884 | sat |
-| xcore.xpole1.xgqx.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 79.692 | sat |
-| xcore.xpole1.xgqx.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 79.692 | sat |
-| xcore.xvii.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 54.788 | sat |
-| xcore.xvii.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 54.788 | sat |
-| xcore.xviq.xm7 | gm | 0.175 | 0.117 | +57 | +48 | 54.788 | sat |
-| xcore.xviq.xm8 | gm | 0.175 | 0.117 | +57 | +48 | 54.788 | sat |
-| xcore.xpole1.xgi2.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole1.xgi2.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole1.xgq2.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole1.xgq2.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgix.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 79.665 | sat |
-| xcore.xpole3.xgix.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 79.665 | sat |
-| xcore.xpole3.xgq2.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgq2.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgqx.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 79.665 | sat |
-| xcore.xpole3.xgqx.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 79.665 | sat |
-| xcore.xpole2.xgi2.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 14.937 | sat |
-| xcore.xpole2.xgi2.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 14.937 | sat |
-| xcore.xpole3.xgi1.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgi1.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 29.875 | sat |
-| xcore.xpole2.xgix.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 79.666 | sat |
-| xcore.xpole2.xgix.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 79.666 | sat |
-| xcore.xpole2.xgqx.xm1 | gm | 0.504 | 0.446 | +58 | +511 | 79.666 | sat |
-| xcore.xpole2.xgqx.xm2 | gm | 0.504 | 0.446 | +58 | +511 | 79.666 | sat |
-| xcore.xpole3.xgi1.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgi1.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgix.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xpole3.xgix.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xpole3.xgq1.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgq2.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgq2.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 29.875 | sat |
-| xcore.xpole3.xgqx.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xpole3.xgqx.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xpole2.xgi1.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgi1.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgi2.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgi2.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgix.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xpole2.xgix.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xpole2.xgq1.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgq1.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 14.937 | sat |
-| xcore.xpole2.xgqx.xm7 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xpole2.xgqx.xm8 | gm | 0.175 | 0.117 | +58 | +48 | 79.665 | sat |
-| xcore.xvii.xm1 | gm | 0.505 | 0.447 | +58 | +511 | 54.840 | sat |
-| xcore.xvii.xm2 | gm | 0.505 | 0.447 | +58 | +511 | 54.840 | sat |
-| xcore.xviq.xm1 | gm | 0.505 | 0.447 | +58 | +511 | 54.840 | sat |
-| xcore.xviq.xm2 | gm | 0.505 | 0.447 | +58 | +511 | 54.840 | sat |
-| xcore.xpole1.xcmi.xpd | pole1_cm | 0.183 | 0.117 | +66 | +48 | 4.988 | sat |
-| xcore.xpole1.xcmq.xpd | pole1_cm | 0.183 | 0.117 | +66 | +48 | 4.988 | sat |
-| xcore.xpole3.xcmi.xpd | pole3_cm | 0.183 | 0.117 | +66 | +48 | 4.986 | sat |
-| xcore.xpole3.xcmq.xpd | pole3_cm | 0.183 | 0.117 | +66 | +48 | 4.986 | sat |
-| xcore.xpole2.xcmi.xpd | pole2_cm | 0.183 | 0.117 | +66 | +48 | 4.986 | sat |
-| xcore.xpole2.xcmq.xpd | pole2_cm | 0.183 | 0.117 | +66 | +48 | 4.986 | sat |
-| xcore.xbias.xmn2 | bias | 0.337 | 0.265 | +73 | +292 | 3.386 | sat |
-| xcore.xpole1.xcmi.xt | pole1_cm | 0.289 | 0.217 | +73 | +253 | 4.946 | sat |
-| xcore.xpole1.xcmq.xt | pole1_cm | 0.289 | 0.217 | +73 | +253 | 4.946 | sat |
-| xcore.xpole3.xcmi.xt | pole3_cm | 0.289 | 0.217 | +73 | +253 | 4.946 | sat |
-| xcore.xpole3.xcmq.xt | pole3_cm | 0.289 | 0.217 | +73 | +253 | 4.946 | sat |
-| xcore.xpole2.xcmi.xt | pole2_cm | 0.289 | 0.217 | +73 | +253 | 4.946 | sat |
-| xcore.xpole2.xcmq.xt | pole2_cm | 0.289 | 0.217 | +73 | +253 | 4.946 | sat |
-| xcore.xbias.xmcms | bias | 0.320 | 0.234 | +86 | +269 | 2.732 | sat |
-| xcore.xpole1.xcmi.xma | pole1_cm | 0.356 | 0.259 | +97 | +267 | 3.427 | sat |
-| xcore.xpole1.xcmq.xma | pole1_cm | 0.356 | 0.259 | +97 | +267 | 3.427 | sat |
-| xcore.xpole3.xcmi.xma | pole3_cm | 0.356 | 0.259 | +97 | +266 | 3.424 | sat |
-| xcore.xpole3.xcmq.xma | pole3_cm | 0.356 | 0.259 | +97 | +266 | 3.424 | sat |
-| xcore.xpole2.xcmi.xma | pole2_cm | 0.356 | 0.259 | +97 | +266 | 3.424 | sat |
-| xcore.xpole2.xcmq.xma | pole2_cm | 0.356 | 0.259 | +97 | +266 | 3.424 | sat |
-| xcore.xpole1.xgi1.xm5 | gm | 0.315 | 0.217 | +98 | +253 | 29.873 | sat |
-| xcore.xpole1.xgi1.xm6 | gm | 0.315 | 0.217 | +98 | +253 | 29.873 | sat |
-| xcore.xpole1.xgix.xm5 | gm | 0.315 | 0.217 | +98 | +253 | 79.661 | sat |
-| xcore.xpole1.xgix.xm6 | gm | 0.315 | 0.217 | +98 | +253 | 79.661 | sat |
-| xcore.xpole1.xgq1.xm5 | gm | 0.315 | 0.217 | +98 | +253 | 29.873 | sat |
-| xcore.xpole1.xgq1.xm6 | gm | 0.315 | 0.217 | +98 | +253 | 29.873 | sat |
-| xcore.xpole1.xgqx.xm5 | gm | 0.315 | 0.217 | +98 | +253 | 79.661 | sat |
-| xcore.xpole1.xgqx.xm6 | gm | 0.315 | 0.217 | +98 | +253 | 79.661 | sat |
-| xcore.xpole2.xgi1.xm5 | gm | 0.315 | 0.217 | +98 | +253 | 14.936 | sat |
-| xcore.xpole2.xgi1.xm6 | gm | 0.315 | 0.217 | +98 | +253 | 14.936 | sat |
-| xcore.xpole2.xgq1.xm5 | gm | 0.315 | 0.217 | +98 | +253 | 14.936 | sat |
-| xcore.xpole2.xgq1.xm6 | gm | 0.315 | 0.217 | +98 | +253 | 14.936 | sat |
-| xcore.xpole2.xgi2.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 14.937 | sat |
-| xcore.xpole2.xgi2.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 14.937 | sat |
-| xcore.xpole3.xgi2.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole3.xgix.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 79.665 | sat |
-| xcore.xpole3.xgix.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 79.665 | sat |
-| xcore.xpole3.xgq2.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole3.xgq2.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole3.xgqx.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 79.665 | sat |
-| xcore.xpole3.xgqx.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 79.665 | sat |
-| xcore.xpole1.xgi2.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole1.xgi2.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole1.xgq2.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole1.xgq2.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole2.xgix.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 79.666 | sat |
-| xcore.xpole2.xgix.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 79.666 | sat |
-| xcore.xpole2.xgqx.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 79.666 | sat |
-| xcore.xpole2.xgqx.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 79.666 | sat |
-| xcore.xpole3.xgi1.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole3.xgi1.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm5 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm6 | gm | 0.315 | 0.217 | +99 | +253 | 29.875 | sat |
-| xcore.xvii.xm5 | gm | 0.321 | 0.217 | +105 | +253 | 54.840 | sat |
-| xcore.xvii.xm6 | gm | 0.321 | 0.217 | +105 | +253 | 54.840 | sat |
-| xcore.xviq.xm5 | gm | 0.321 | 0.217 | +105 | +253 | 54.840 | sat |
-| xcore.xviq.xm6 | gm | 0.321 | 0.217 | +105 | +253 | 54.840 | sat |
-| xcore.xpole2.xcmi.xmb | pole2_cm | 0.359 | 0.253 | +105 | +259 | 3.262 | sat |
-| xcore.xpole2.xcmq.xmb | pole2_cm | 0.359 | 0.253 | +105 | +259 | 3.262 | sat |
-| xcore.xpole3.xcmi.xmb | pole3_cm | 0.359 | 0.253 | +105 | +259 | 3.262 | sat |
-| xcore.xpole3.xcmq.xmb | pole3_cm | 0.359 | 0.253 | +105 | +259 | 3.262 | sat |
-| xcore.xpole1.xcmi.xmb | pole1_cm | 0.359 | 0.253 | +106 | +259 | 3.259 | sat |
-| xcore.xpole1.xcmq.xmb | pole1_cm | 0.359 | 0.253 | +106 | +259 | 3.259 | sat |
-| xcore.xbias.xmc2 | bias | 0.187 | 0.056 | +130 | -70 | 3.386 | sat |
-| xcore.xbias.xmfoc | bias | 0.382 | 0.225 | +157 | +226 | 4.785 | sat |
-| xcore.xbias.xmfocs | bias | 0.382 | 0.225 | +157 | +226 | 0.368 | sat |
-| xcore.xbias.xmbcs | bias | 0.433 | 0.217 | +217 | +253 | 10.127 | sat |
-| xcore.xpole1.xcmi.xta | pole1_cm | 0.515 | 0.180 | +334 | +207 | 6.686 | sat |
-| xcore.xpole1.xcmq.xta | pole1_cm | 0.515 | 0.180 | +334 | +207 | 6.686 | sat |
-| xcore.xpole3.xcmi.xta | pole3_cm | 0.515 | 0.180 | +334 | +207 | 6.686 | sat |
-| xcore.xpole3.xcmq.xta | pole3_cm | 0.515 | 0.180 | +334 | +207 | 6.686 | sat |
-| xcore.xpole2.xcmi.xta | pole2_cm | 0.515 | 0.180 | +334 | +207 | 6.686 | sat |
-| xcore.xpole2.xcmq.xta | pole2_cm | 0.515 | 0.180 | +334 | +207 | 6.686 | sat |
-| xcore.xvii.xm11 | gm | 0.483 | 0.066 | +417 | -16 | 54.840 | sat |
-| xcore.xvii.xm12 | gm | 0.483 | 0.066 | +417 | -16 | 54.840 | sat |
-| xcore.xviq.xm11 | gm | 0.483 | 0.066 | +417 | -16 | 54.840 | sat |
-| xcore.xviq.xm12 | gm | 0.483 | 0.066 | +417 | -16 | 54.840 | sat |
-| xcore.xpole1.xgi2.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole1.xgi2.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole1.xgq2.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole1.xgq2.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgi1.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgi1.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgq1.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole1.xgi1.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.873 | sat |
-| xcore.xpole1.xgi1.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.873 | sat |
-| xcore.xpole1.xgix.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 79.661 | sat |
-| xcore.xpole1.xgix.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 79.661 | sat |
-| xcore.xpole1.xgq1.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.873 | sat |
-| xcore.xpole1.xgq1.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.873 | sat |
-| xcore.xpole1.xgqx.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 79.661 | sat |
-| xcore.xpole1.xgqx.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 79.661 | sat |
-| xcore.xpole3.xgi2.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgi2.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgix.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 79.665 | sat |
-| xcore.xpole3.xgix.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 79.665 | sat |
-| xcore.xpole3.xgq2.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgq2.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 29.875 | sat |
-| xcore.xpole3.xgqx.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 79.665 | sat |
-| xcore.xpole3.xgqx.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 79.665 | sat |
-| xcore.xpole2.xgix.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 79.666 | sat |
-| xcore.xpole2.xgix.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 79.666 | sat |
-| xcore.xpole2.xgqx.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 79.666 | sat |
-| xcore.xpole2.xgqx.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 79.666 | sat |
-| xcore.xpole2.xgi2.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 14.937 | sat |
-| xcore.xpole2.xgi2.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 14.937 | sat |
-| xcore.xpole2.xgq2.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 14.937 | sat |
-| xcore.xpole2.xgi1.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 14.936 | sat |
-| xcore.xpole2.xgi1.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 14.936 | sat |
-| xcore.xpole2.xgq1.xm11 | gm | 0.491 | 0.066 | +425 | -16 | 14.936 | sat |
-| xcore.xpole2.xgq1.xm12 | gm | 0.491 | 0.066 | +425 | -16 | 14.936 | sat |
-| xcore.xbias.xmco | bias | 0.603 | 0.168 | +436 | +182 | 3.438 | sat |
-| xcore.xbias.xmcos | bias | 0.603 | 0.168 | +436 | +182 | 1.190 | sat |
-| xcore.xbufip.xm2 | fvf | 0.633 | 0.175 | +458 | +183 | 13.516 | sat |
-| xcore.xbufin.xm2 | fvf | 0.633 | 0.175 | +458 | +183 | 13.516 | sat |
-| xcore.xbufqp.xm2 | fvf | 0.633 | 0.175 | +458 | +183 | 13.516 | sat |
-| xcore.xbufqn.xm2 | fvf | 0.633 | 0.175 | +458 | +183 | 13.516 | sat |
-| xcore.xpole1.xcmi.xnx | pole1_cm | 0.612 | 0.105 | +506 | +101 | 0.879 | sat |
-| xcore.xpole1.xcmq.xnx | pole1_cm | 0.612 | 0.105 | +506 | +101 | 0.879 | sat |
-| xcore.xpole3.xcmi.xnx | pole3_cm | 0.612 | 0.105 | +506 | +101 | 0.878 | sat |
-| xcore.xpole3.xcmq.xnx | pole3_cm | 0.612 | 0.105 | +506 | +101 | 0.878 | sat |
-| xcore.xpole2.xcmi.xnx | pole2_cm | 0.612 | 0.105 | +506 | +101 | 0.878 | sat |
-| xcore.xpole2.xcmq.xnx | pole2_cm | 0.612 | 0.105 | +506 | +101 | 0.878 | sat |
-| xcore.xbias.xmn1 | bias | 1.009 | 0.502 | +507 | +599 | 3.369 | sat |
-| xcore.xpole2.xcmi.xna | pole2_cm | 0.616 | 0.105 | +511 | +101 | 0.878 | sat |
-| xcore.xpole2.xcmq.xna | pole2_cm | 0.616 | 0.105 | +511 | +101 | 0.878 | sat |
-| xcore.xpole3.xcmi.xna | pole3_cm | 0.616 | 0.105 | +511 | +101 | 0.878 | sat |
-| xcore.xpole3.xcmq.xna | pole3_cm | 0.616 | 0.105 | +511 | +101 | 0.878 | sat |
-| xcore.xpole1.xcmi.xna | pole1_cm | 0.616 | 0.105 | +511 | +101 | 0.879 | sat |
-| xcore.xpole1.xcmq.xna | pole1_cm | 0.616 | 0.105 | +511 | +101 | 0.879 | sat |
-| xcore.xbufip.xmr | fvf | 0.693 | 0.180 | +513 | +207 | 3.384 | sat |
-| xcore.xbufin.xmr | fvf | 0.693 | 0.180 | +513 | +207 | 3.384 | sat |
-| xcore.xbufqp.xmr | fvf | 0.693 | 0.180 | +513 | +207 | 3.384 | sat |
-| xcore.xbufqn.xmr | fvf | 0.693 | 0.180 | +513 | +207 | 3.384 | sat |
-| xcore.xbias.xmcd | bias | 0.683 | 0.168 | +515 | +182 | 2.120 | sat |
-| xcore.xbias.xmbf | bias | 0.722 | 0.180 | +542 | +207 | 3.389 | sat |
-| xcore.xbias.xmcm | bias | 0.998 | 0.448 | +549 | +513 | 5.153 | sat |
-| xcore.xbias.xmbt | bias | 0.768 | 0.217 | +552 | +253 | 10.360 | sat |
-| xcore.xbias.xmp1 | bias | 0.691 | 0.080 | +611 | -29 | 3.369 | sat |
-| xcore.xbias.xmfot | bias | 0.931 | 0.225 | +706 | +226 | 9.620 | sat |
-| xcore.xbias.xmfots | bias | 0.931 | 0.225 | +706 | +226 | 0.740 | sat |
-| xcore.xpole2.xcmi.xpc | pole2_cm | 0.838 | 0.118 | +719 | +43 | 4.986 | sat |
-| xcore.xpole2.xcmq.xpc | pole2_cm | 0.838 | 0.118 | +719 | +43 | 4.986 | sat |
-| xcore.xpole3.xcmi.xpc | pole3_cm | 0.838 | 0.118 | +719 | +43 | 4.986 | sat |
-| xcore.xpole3.xcmq.xpc | pole3_cm | 0.838 | 0.118 | +719 | +43 | 4.986 | sat |
-| xcore.xpole1.xcmi.xpc | pole1_cm | 0.838 | 0.118 | +720 | +43 | 4.988 | sat |
-| xcore.xpole1.xcmq.xpc | pole1_cm | 0.838 | 0.118 | +720 | +43 | 4.988 | sat |
-| xcore.xpole1.xcmi.xpb | pole1_cm | 0.826 | 0.070 | +756 | -84 | 3.259 | sat |
-| xcore.xpole1.xcmq.xpb | pole1_cm | 0.826 | 0.070 | +756 | -84 | 3.259 | sat |
-| xcore.xpole3.xcmi.xpb | pole3_cm | 0.826 | 0.070 | +756 | -84 | 3.262 | sat |
-| xcore.xpole3.xcmq.xpb | pole3_cm | 0.826 | 0.070 | +756 | -84 | 3.262 | sat |
-| xcore.xpole2.xcmi.xpb | pole2_cm | 0.826 | 0.070 | +756 | -84 | 3.262 | sat |
-| xcore.xpole2.xcmq.xpb | pole2_cm | 0.826 | 0.070 | +756 | -84 | 3.262 | sat |
-| xcore.xpole2.xcmi.xpa | pole2_cm | 0.829 | 0.070 | +759 | -81 | 3.424 | sat |
-| xcore.xpole2.xcmq.xpa | pole2_cm | 0.829 | 0.070 | +759 | -81 | 3.424 | sat |
-| xcore.xpole3.xcmi.xpa | pole3_cm | 0.829 | 0.070 | +759 | -81 | 3.424 | sat |
-| xcore.xpole3.xcmq.xpa | pole3_cm | 0.829 | 0.070 | +759 | -81 | 3.424 | sat |
-| xcore.xpole1.xcmi.xpa | pole1_cm | 0.829 | 0.070 | +759 | -81 | 3.427 | sat |
-| xcore.xpole1.xcmq.xpa | pole1_cm | 0.829 | 0.070 | +759 | -81 | 3.427 | sat |
-| xcore.xbufip.xmpb | fvf | 0.957 | 0.131 | +826 | +69 | 13.516 | sat |
-| xcore.xbufin.xmpb | fvf | 0.957 | 0.131 | +826 | +69 | 13.516 | sat |
-| xcore.xbufqp.xmpb | fvf | 0.957 | 0.131 | +826 | +69 | 13.516 | sat |
-| xcore.xbufqn.xmpb | fvf | 0.957 | 0.131 | +826 | +69 | 13.516 | sat |
-| xcore.xbias.xmp2 | bias | 0.923 | 0.080 | +843 | -29 | 3.386 | sat |
-| xcore.xbias.xmfd | bias | 1.097 | 0.225 | +872 | +226 | 4.628 | sat |
-| xcore.xbufip.xmpr | fvf | 1.006 | 0.131 | +875 | +69 | 3.384 | sat |
-| xcore.xbufin.xmpr | fvf | 1.006 | 0.131 | +875 | +69 | 3.384 | sat |
-| xcore.xbufqp.xmpr | fvf | 1.006 | 0.131 | +875 | +69 | 3.384 | sat |
-| xcore.xbufqn.xmpr | fvf | 1.006 | 0.131 | +875 | +69 | 3.384 | sat |
-| xcore.xbias.xmbc | bias | 1.015 | 0.118 | +897 | +43 | 10.126 | sat |
-| xcore.xbias.xmpf | bias | 0.978 | 0.080 | +898 | -29 | 3.389 | sat |
-| xcore.xbias.xmpc | bias | 1.017 | 0.080 | +937 | -29 | 2.120 | sat |
-| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.084 | 0.070 | +1013 | -80 | 0.879 | sat |
-| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.084 | 0.070 | +1013 | -80 | 0.879 | sat |
-| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.084 | 0.070 | +1013 | -80 | 0.878 | sat |
-| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.084 | 0.070 | +1013 | -80 | 0.878 | sat |
-| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.084 | 0.070 | +1013 | -80 | 0.878 | sat |
-| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.084 | 0.070 | +1013 | -80 | 0.878 | sat |
-| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.088 | 0.070 | +1019 | -83 | 0.837 | sat |
-| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.088 | 0.070 | +1019 | -83 | 0.837 | sat |
-| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.088 | 0.070 | +1019 | -83 | 0.837 | sat |
-| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.088 | 0.070 | +1019 | -83 | 0.837 | sat |
-| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.088 | 0.070 | +1019 | -83 | 0.836 | sat |
-| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.088 | 0.070 | +1019 | -83 | 0.836 | sat |
-| xcore.xbias.xmbcf | bias | 1.449 | 0.180 | +1269 | +207 | 14.069 | sat |
-| xcore.xbias.xmpx | bias | 1.380 | 0.080 | +1300 | -29 | 4.478 | sat |
+| xcore.xpole2.xgi1.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgi1.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgi2.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgi2.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgix.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole2.xgix.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole2.xgq1.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgq1.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 14.758 | sat |
+| xcore.xpole2.xgqx.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole2.xgqx.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole3.xgi1.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgi1.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgi2.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgi2.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgix.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole3.xgix.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole3.xgq1.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgq1.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgq2.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgq2.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.516 | sat |
+| xcore.xpole3.xgqx.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole3.xgqx.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 78.708 | sat |
+| xcore.xpole1.xgi1.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgi1.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgi2.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgi2.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgix.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 78.732 | sat |
+| xcore.xpole1.xgix.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 78.732 | sat |
+| xcore.xpole1.xgq1.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgq1.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgq2.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgq2.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 29.525 | sat |
+| xcore.xpole1.xgqx.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 78.732 | sat |
+| xcore.xpole1.xgqx.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 78.732 | sat |
+| xcore.xvii.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 54.128 | sat |
+| xcore.xvii.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 54.128 | sat |
+| xcore.xviq.xm9 | gm | 0.156 | 0.121 | +34 | +49 | 54.128 | sat |
+| xcore.xviq.xm10 | gm | 0.156 | 0.121 | +34 | +49 | 54.128 | sat |
+| xcore.xpole1.xgi1.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgi1.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgi2.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgi2.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgix.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 78.732 | sat |
+| xcore.xpole1.xgix.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 78.732 | sat |
+| xcore.xpole1.xgq1.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgq1.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgq2.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgq2.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.525 | sat |
+| xcore.xpole1.xgqx.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 78.732 | sat |
+| xcore.xpole1.xgqx.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 78.732 | sat |
+| xcore.xvii.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 54.128 | sat |
+| xcore.xvii.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 54.128 | sat |
+| xcore.xviq.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 54.128 | sat |
+| xcore.xviq.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 54.128 | sat |
+| xcore.xpole1.xgi1.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.514 | sat |
+| xcore.xpole1.xgi1.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.514 | sat |
+| xcore.xpole1.xgix.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 78.704 | sat |
+| xcore.xpole1.xgix.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 78.704 | sat |
+| xcore.xpole1.xgq1.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.514 | sat |
+| xcore.xpole1.xgq1.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.514 | sat |
+| xcore.xpole1.xgqx.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 78.704 | sat |
+| xcore.xpole1.xgqx.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 78.704 | sat |
+| xcore.xpole3.xgi1.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgi1.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgi2.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgi2.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgix.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 78.708 | sat |
+| xcore.xpole3.xgix.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 78.708 | sat |
+| xcore.xpole3.xgq1.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgq1.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgq2.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgq2.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 29.515 | sat |
+| xcore.xpole3.xgqx.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 78.708 | sat |
+| xcore.xpole3.xgqx.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 78.708 | sat |
+| xcore.xpole2.xgi1.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgi1.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgi2.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgi2.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgix.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 78.707 | sat |
+| xcore.xpole2.xgix.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 78.707 | sat |
+| xcore.xpole2.xgq1.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgq1.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 14.758 | sat |
+| xcore.xpole2.xgqx.xm7 | gm | 0.174 | 0.117 | +57 | +47 | 78.707 | sat |
+| xcore.xpole2.xgqx.xm8 | gm | 0.174 | 0.117 | +57 | +47 | 78.707 | sat |
+| xcore.xpole2.xgi1.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 14.757 | sat |
+| xcore.xpole2.xgi1.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 14.757 | sat |
+| xcore.xpole2.xgq1.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 14.757 | sat |
+| xcore.xpole2.xgq1.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 14.757 | sat |
+| xcore.xpole1.xgi2.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole1.xgi2.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole1.xgq2.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole1.xgq2.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgi2.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgi2.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgix.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xpole3.xgix.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xpole3.xgq2.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgq2.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgqx.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xpole3.xgqx.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xpole2.xgi2.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 14.758 | sat |
+| xcore.xpole2.xgi2.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 14.758 | sat |
+| xcore.xpole3.xgi1.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgi1.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgq1.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole3.xgq1.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 29.516 | sat |
+| xcore.xpole2.xgix.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xpole2.xgix.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xpole2.xgqx.xm1 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xpole2.xgqx.xm2 | gm | 0.501 | 0.443 | +57 | +507 | 78.708 | sat |
+| xcore.xvii.xm1 | gm | 0.502 | 0.444 | +58 | +508 | 54.176 | sat |
+| xcore.xvii.xm2 | gm | 0.502 | 0.444 | +58 | +508 | 54.176 | sat |
+| xcore.xviq.xm1 | gm | 0.502 | 0.444 | +58 | +508 | 54.176 | sat |
+| xcore.xviq.xm2 | gm | 0.502 | 0.444 | +58 | +508 | 54.176 | sat |
+| xcore.xpole1.xcmi.xpd | pole1_cm | 0.181 | 0.117 | +65 | +47 | 4.928 | sat |
+| xcore.xpole1.xcmq.xpd | pole1_cm | 0.181 | 0.117 | +65 | +47 | 4.928 | sat |
+| xcore.xpole3.xcmi.xpd | pole3_cm | 0.181 | 0.117 | +65 | +47 | 4.926 | sat |
+| xcore.xpole3.xcmq.xpd | pole3_cm | 0.181 | 0.117 | +65 | +47 | 4.926 | sat |
+| xcore.xpole2.xcmi.xpd | pole2_cm | 0.181 | 0.117 | +65 | +47 | 4.926 | sat |
+| xcore.xpole2.xcmq.xpd | pole2_cm | 0.181 | 0.117 | +65 | +47 | 4.926 | sat |
+| xcore.xbias.xmn2 | bias | 0.336 | 0.263 | +72 | +290 | 3.350 | sat |
+| xcore.xpole1.xcmi.xt | pole1_cm | 0.288 | 0.216 | +73 | +252 | 4.889 | sat |
+| xcore.xpole1.xcmq.xt | pole1_cm | 0.288 | 0.216 | +73 | +252 | 4.889 | sat |
+| xcore.xpole3.xcmi.xt | pole3_cm | 0.288 | 0.216 | +73 | +252 | 4.889 | sat |
+| xcore.xpole3.xcmq.xt | pole3_cm | 0.288 | 0.216 | +73 | +252 | 4.889 | sat |
+| xcore.xpole2.xcmi.xt | pole2_cm | 0.288 | 0.216 | +73 | +252 | 4.889 | sat |
+| xcore.xpole2.xcmq.xt | pole2_cm | 0.288 | 0.216 | +73 | +252 | 4.889 | sat |
+| xcore.xbias.xmcms | bias | 0.316 | 0.233 | +83 | +267 | 2.701 | sat |
+| xcore.xpole1.xgi1.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.514 | sat |
+| xcore.xpole1.xgi1.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.514 | sat |
+| xcore.xpole1.xgix.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 78.704 | sat |
+| xcore.xpole1.xgix.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 78.704 | sat |
+| xcore.xpole1.xgq1.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.514 | sat |
+| xcore.xpole1.xgq1.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.514 | sat |
+| xcore.xpole1.xgqx.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 78.704 | sat |
+| xcore.xpole1.xgqx.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 78.704 | sat |
+| xcore.xpole2.xgi1.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 14.757 | sat |
+| xcore.xpole2.xgi1.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 14.757 | sat |
+| xcore.xpole2.xgq1.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 14.757 | sat |
+| xcore.xpole2.xgq1.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 14.757 | sat |
+| xcore.xpole2.xgi2.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 14.758 | sat |
+| xcore.xpole2.xgi2.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 14.758 | sat |
+| xcore.xpole3.xgi2.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.515 | sat |
+| xcore.xpole3.xgi2.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.515 | sat |
+| xcore.xpole3.xgix.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xpole3.xgix.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xpole3.xgq2.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.515 | sat |
+| xcore.xpole3.xgq2.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.515 | sat |
+| xcore.xpole3.xgqx.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xpole3.xgqx.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xpole1.xgi2.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole1.xgi2.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole1.xgq2.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole1.xgq2.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole3.xgi1.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole3.xgi1.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole3.xgq1.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole3.xgq1.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 29.516 | sat |
+| xcore.xpole2.xgix.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xpole2.xgix.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xpole2.xgqx.xm5 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xpole2.xgqx.xm6 | gm | 0.312 | 0.216 | +96 | +252 | 78.708 | sat |
+| xcore.xvii.xm5 | gm | 0.317 | 0.216 | +102 | +252 | 54.176 | sat |
+| xcore.xvii.xm6 | gm | 0.317 | 0.216 | +102 | +252 | 54.176 | sat |
+| xcore.xviq.xm5 | gm | 0.317 | 0.216 | +102 | +252 | 54.176 | sat |
+| xcore.xviq.xm6 | gm | 0.317 | 0.216 | +102 | +252 | 54.176 | sat |
+| xcore.xpole1.xcmi.xma | pole1_cm | 0.361 | 0.257 | +104 | +264 | 3.381 | sat |
+| xcore.xpole1.xcmq.xma | pole1_cm | 0.361 | 0.257 | +104 | +264 | 3.381 | sat |
+| xcore.xpole3.xcmi.xma | pole3_cm | 0.361 | 0.257 | +104 | +264 | 3.378 | sat |
+| xcore.xpole3.xcmq.xma | pole3_cm | 0.361 | 0.257 | +104 | +264 | 3.378 | sat |
+| xcore.xpole2.xcmi.xma | pole2_cm | 0.361 | 0.257 | +104 | +264 | 3.378 | sat |
+| xcore.xpole2.xcmq.xma | pole2_cm | 0.361 | 0.257 | +104 | +264 | 3.378 | sat |
+| xcore.xpole2.xcmi.xmb | pole2_cm | 0.364 | 0.252 | +112 | +258 | 3.231 | sat |
+| xcore.xpole2.xcmq.xmb | pole2_cm | 0.364 | 0.252 | +112 | +258 | 3.231 | sat |
+| xcore.xpole3.xcmi.xmb | pole3_cm | 0.364 | 0.252 | +112 | +258 | 3.230 | sat |
+| xcore.xpole3.xcmq.xmb | pole3_cm | 0.364 | 0.252 | +112 | +258 | 3.230 | sat |
+| xcore.xpole1.xcmi.xmb | pole1_cm | 0.364 | 0.252 | +113 | +258 | 3.227 | sat |
+| xcore.xpole1.xcmq.xmb | pole1_cm | 0.364 | 0.252 | +113 | +258 | 3.227 | sat |
+| xcore.xbias.xmc2 | bias | 0.176 | 0.056 | +120 | -70 | 3.350 | sat |
+| xcore.xbufip.xm1 | fvf | 0.230 | 0.110 | +120 | +70 | 13.291 | sat |
+| xcore.xbufin.xm1 | fvf | 0.230 | 0.110 | +120 | +70 | 13.291 | sat |
+| xcore.xbufqp.xm1 | fvf | 0.230 | 0.110 | +120 | +70 | 13.291 | sat |
+| xcore.xbufqn.xm1 | fvf | 0.230 | 0.110 | +120 | +70 | 13.291 | sat |
+| xcore.xbias.xmfoc | bias | 0.389 | 0.224 | +166 | +224 | 4.731 | sat |
+| xcore.xbias.xmfocs | bias | 0.389 | 0.224 | +166 | +224 | 0.364 | sat |
+| xcore.xbias.xmbcs | bias | 0.438 | 0.216 | +222 | +252 | 10.016 | sat |
+| xcore.xpole1.xcmi.xta | pole1_cm | 0.510 | 0.179 | +330 | +206 | 6.608 | sat |
+| xcore.xpole1.xcmq.xta | pole1_cm | 0.510 | 0.179 | +330 | +206 | 6.608 | sat |
+| xcore.xpole3.xcmi.xta | pole3_cm | 0.510 | 0.179 | +330 | +206 | 6.608 | sat |
+| xcore.xpole3.xcmq.xta | pole3_cm | 0.510 | 0.179 | +330 | +206 | 6.608 | sat |
+| xcore.xpole2.xcmi.xta | pole2_cm | 0.510 | 0.179 | +330 | +206 | 6.608 | sat |
+| xcore.xpole2.xcmq.xta | pole2_cm | 0.510 | 0.179 | +330 | +206 | 6.608 | sat |
+| xcore.xvii.xm11 | gm | 0.483 | 0.066 | +418 | -17 | 54.176 | sat |
+| xcore.xvii.xm12 | gm | 0.483 | 0.066 | +418 | -17 | 54.176 | sat |
+| xcore.xviq.xm11 | gm | 0.483 | 0.066 | +418 | -17 | 54.176 | sat |
+| xcore.xviq.xm12 | gm | 0.483 | 0.066 | +418 | -17 | 54.176 | sat |
+| xcore.xpole1.xgi2.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole1.xgi2.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole1.xgq2.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole1.xgq2.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole3.xgi1.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole3.xgi1.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole3.xgq1.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole3.xgq1.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.516 | sat |
+| xcore.xpole1.xgi1.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.514 | sat |
+| xcore.xpole1.xgi1.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.514 | sat |
+| xcore.xpole1.xgix.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 78.704 | sat |
+| xcore.xpole1.xgix.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 78.704 | sat |
+| xcore.xpole1.xgq1.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.514 | sat |
+| xcore.xpole1.xgq1.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.514 | sat |
+| xcore.xpole1.xgqx.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 78.704 | sat |
+| xcore.xpole1.xgqx.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 78.704 | sat |
+| xcore.xpole3.xgi2.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.515 | sat |
+| xcore.xpole3.xgi2.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.515 | sat |
+| xcore.xpole3.xgix.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole3.xgix.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole3.xgq2.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 29.515 | sat |
+| xcore.xpole3.xgq2.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 29.515 | sat |
+| xcore.xpole3.xgqx.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole3.xgqx.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole2.xgix.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole2.xgix.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole2.xgqx.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole2.xgqx.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 78.708 | sat |
+| xcore.xpole2.xgi2.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 14.758 | sat |
+| xcore.xpole2.xgi2.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm11 | gm | 0.490 | 0.066 | +424 | -17 | 14.758 | sat |
+| xcore.xpole2.xgq2.xm12 | gm | 0.490 | 0.066 | +424 | -17 | 14.758 | sat |
+| xcore.xpole2.xgi1.xm11 | gm | 0.490 | 0.066 | +425 | -17 | 14.757 | sat |
+| xcore.xpole2.xgi1.xm12 | gm | 0.490 | 0.066 | +425 | -17 | 14.757 | sat |
+| xcore.xpole2.xgq1.xm11 | gm | 0.490 | 0.066 | +425 | -17 | 14.757 | sat |
+| xcore.xpole2.xgq1.xm12 | gm | 0.490 | 0.066 | +425 | -17 | 14.757 | sat |
+| xcore.xbias.xmco | bias | 0.605 | 0.167 | +438 | +181 | 3.399 | sat |
+| xcore.xbias.xmcos | bias | 0.605 | 0.167 | +438 | +181 | 1.177 | sat |
+| xcore.xbufip.xm2 | fvf | 0.635 | 0.174 | +461 | +182 | 13.291 | sat |
+| xcore.xbufin.xm2 | fvf | 0.635 | 0.174 | +461 | +182 | 13.291 | sat |
+| xcore.xbufqp.xm2 | fvf | 0.635 | 0.174 | +461 | +182 | 13.291 | sat |
+| xcore.xbufqn.xm2 | fvf | 0.635 | 0.174 | +461 | +182 | 13.291 | sat |
+| xcore.xbias.xmn1 | bias | 1.006 | 0.499 | +507 | +597 | 3.339 | sat |
+| xcore.xpole1.xcmi.xnx | pole1_cm | 0.614 | 0.105 | +509 | +100 | 0.867 | sat |
+| xcore.xpole1.xcmq.xnx | pole1_cm | 0.614 | 0.105 | +509 | +100 | 0.867 | sat |
+| xcore.xpole3.xcmi.xnx | pole3_cm | 0.614 | 0.105 | +509 | +100 | 0.866 | sat |
+| xcore.xpole3.xcmq.xnx | pole3_cm | 0.614 | 0.105 | +509 | +100 | 0.866 | sat |
+| xcore.xpole2.xcmi.xnx | pole2_cm | 0.614 | 0.105 | +509 | +100 | 0.866 | sat |
+| xcore.xpole2.xcmq.xnx | pole2_cm | 0.614 | 0.105 | +509 | +100 | 0.866 | sat |
+| xcore.xpole2.xcmi.xna | pole2_cm | 0.615 | 0.105 | +510 | +100 | 0.867 | sat |
+| xcore.xpole2.xcmq.xna | pole2_cm | 0.615 | 0.105 | +510 | +100 | 0.867 | sat |
+| xcore.xpole3.xcmi.xna | pole3_cm | 0.615 | 0.105 | +510 | +100 | 0.867 | sat |
+| xcore.xpole3.xcmq.xna | pole3_cm | 0.615 | 0.105 | +510 | +100 | 0.867 | sat |
+| xcore.xpole1.xcmi.xna | pole1_cm | 0.615 | 0.105 | +510 | +100 | 0.867 | sat |
+| xcore.xpole1.xcmq.xna | pole1_cm | 0.615 | 0.105 | +510 | +100 | 0.867 | sat |
+| xcore.xbufip.xmr | fvf | 0.694 | 0.179 | +515 | +206 | 3.346 | sat |
+| xcore.xbufin.xmr | fvf | 0.694 | 0.179 | +515 | +206 | 3.346 | sat |
+| xcore.xbufqp.xmr | fvf | 0.694 | 0.179 | +515 | +206 | 3.346 | sat |
+| xcore.xbufqn.xmr | fvf | 0.694 | 0.179 | +515 | +206 | 3.346 | sat |
+| xcore.xbias.xmcd | bias | 0.682 | 0.167 | +515 | +181 | 2.095 | sat |
+| xcore.xbias.xmbf | bias | 0.721 | 0.179 | +541 | +206 | 3.351 | sat |
+| xcore.xbias.xmcm | bias | 0.994 | 0.446 | +548 | +510 | 5.095 | sat |
+| xcore.xbias.xmbt | bias | 0.767 | 0.216 | +551 | +252 | 10.241 | sat |
+| xcore.xbufip.xms | fvf | 0.741 | 0.179 | +561 | +206 | 3.355 | sat |
+| xcore.xbufin.xms | fvf | 0.741 | 0.179 | +561 | +206 | 3.355 | sat |
+| xcore.xbufqp.xms | fvf | 0.741 | 0.179 | +561 | +206 | 3.355 | sat |
+| xcore.xbufqn.xms | fvf | 0.741 | 0.179 | +561 | +206 | 3.355 | sat |
+| xcore.xbias.xmp1 | bias | 0.693 | 0.078 | +616 | -32 | 3.339 | sat |
+| xcore.xbufip.xmpb | fvf | 0.834 | 0.130 | +704 | +68 | 16.646 | sat |
+| xcore.xbufin.xmpb | fvf | 0.834 | 0.130 | +704 | +68 | 16.646 | sat |
+| xcore.xbufqp.xmpb | fvf | 0.834 | 0.130 | +704 | +68 | 16.646 | sat |
+| xcore.xbufqn.xmpb | fvf | 0.834 | 0.130 | +704 | +68 | 16.646 | sat |
+| xcore.xbias.xmfot | bias | 0.933 | 0.224 | +709 | +224 | 9.510 | sat |
+| xcore.xbias.xmfots | bias | 0.933 | 0.224 | +709 | +224 | 0.732 | sat |
+| xcore.xpole2.xcmi.xpc | pole2_cm | 0.838 | 0.118 | +720 | +42 | 4.926 | sat |
+| xcore.xpole2.xcmq.xpc | pole2_cm | 0.838 | 0.118 | +720 | +42 | 4.926 | sat |
+| xcore.xpole3.xcmi.xpc | pole3_cm | 0.838 | 0.118 | +720 | +42 | 4.926 | sat |
+| xcore.xpole3.xcmq.xpc | pole3_cm | 0.838 | 0.118 | +720 | +42 | 4.926 | sat |
+| xcore.xpole1.xcmi.xpc | pole1_cm | 0.838 | 0.118 | +720 | +42 | 4.928 | sat |
+| xcore.xpole1.xcmq.xpc | pole1_cm | 0.838 | 0.118 | +720 | +42 | 4.928 | sat |
+| xcore.xpole1.xcmi.xpb | pole1_cm | 0.825 | 0.069 | +756 | -85 | 3.227 | sat |
+| xcore.xpole1.xcmq.xpb | pole1_cm | 0.825 | 0.069 | +756 | -85 | 3.227 | sat |
+| xcore.xpole3.xcmi.xpb | pole3_cm | 0.825 | 0.069 | +756 | -84 | 3.230 | sat |
+| xcore.xpole3.xcmq.xpb | pole3_cm | 0.825 | 0.069 | +756 | -84 | 3.230 | sat |
+| xcore.xpole2.xcmi.xpb | pole2_cm | 0.825 | 0.069 | +756 | -84 | 3.230 | sat |
+| xcore.xpole2.xcmq.xpb | pole2_cm | 0.825 | 0.069 | +756 | -84 | 3.230 | sat |
+| xcore.xpole2.xcmi.xpa | pole2_cm | 0.828 | 0.070 | +758 | -82 | 3.378 | sat |
+| xcore.xpole2.xcmq.xpa | pole2_cm | 0.828 | 0.070 | +758 | -82 | 3.378 | sat |
+| xcore.xpole3.xcmi.xpa | pole3_cm | 0.828 | 0.070 | +758 | -82 | 3.378 | sat |
+| xcore.xpole3.xcmq.xpa | pole3_cm | 0.828 | 0.070 | +758 | -82 | 3.378 | sat |
+| xcore.xpole1.xcmi.xpa | pole1_cm | 0.828 | 0.070 | +758 | -81 | 3.381 | sat |
+| xcore.xpole1.xcmq.xpa | pole1_cm | 0.828 | 0.070 | +758 | -81 | 3.381 | sat |
+| xcore.xbias.xmp2 | bias | 0.936 | 0.078 | +858 | -32 | 3.350 | sat |
+| xcore.xbias.xmfd | bias | 1.095 | 0.224 | +871 | +224 | 4.575 | sat |
+| xcore.xbufip.xmpr | fvf | 1.005 | 0.130 | +875 | +68 | 3.346 | sat |
+| xcore.xbufin.xmpr | fvf | 1.005 | 0.130 | +875 | +68 | 3.346 | sat |
+| xcore.xbufqp.xmpr | fvf | 1.005 | 0.130 | +875 | +68 | 3.346 | sat |
+| xcore.xbufqn.xmpr | fvf | 1.005 | 0.130 | +875 | +68 | 3.346 | sat |
+| xcore.xbias.xmbc | bias | 1.014 | 0.118 | +896 | +42 | 10.015 | sat |
+| xcore.xbias.xmpf | bias | 0.979 | 0.078 | +901 | -32 | 3.351 | sat |
+| xcore.xbias.xmpc | bias | 1.018 | 0.078 | +941 | -32 | 2.095 | sat |
+| xcore.xpole1.xcmi.xpa2 | pole1_cm | 1.085 | 0.070 | +1014 | -81 | 0.867 | sat |
+| xcore.xpole1.xcmq.xpa2 | pole1_cm | 1.085 | 0.070 | +1014 | -81 | 0.867 | sat |
+| xcore.xpole3.xcmi.xpa2 | pole3_cm | 1.085 | 0.070 | +1014 | -81 | 0.866 | sat |
+| xcore.xpole3.xcmq.xpa2 | pole3_cm | 1.085 | 0.070 | +1014 | -81 | 0.866 | sat |
+| xcore.xpole2.xcmi.xpa2 | pole2_cm | 1.085 | 0.070 | +1014 | -81 | 0.866 | sat |
+| xcore.xpole2.xcmq.xpa2 | pole2_cm | 1.085 | 0.070 | +1014 | -81 | 0.866 | sat |
+| xcore.xpole2.xcmi.xpb2 | pole2_cm | 1.086 | 0.070 | +1016 | -84 | 0.829 | sat |
+| xcore.xpole2.xcmq.xpb2 | pole2_cm | 1.086 | 0.070 | +1016 | -84 | 0.829 | sat |
+| xcore.xpole3.xcmi.xpb2 | pole3_cm | 1.086 | 0.070 | +1016 | -84 | 0.829 | sat |
+| xcore.xpole3.xcmq.xpb2 | pole3_cm | 1.086 | 0.070 | +1016 | -84 | 0.829 | sat |
+| xcore.xpole1.xcmi.xpb2 | pole1_cm | 1.086 | 0.070 | +1016 | -84 | 0.828 | sat |
+| xcore.xpole1.xcmq.xpb2 | pole1_cm | 1.086 | 0.070 | +1016 | -84 | 0.828 | sat |
+| xcore.xbias.xmbcf | bias | 1.452 | 0.179 | +1272 | +206 | 13.916 | sat |
+| xcore.xbias.xmpx | bias | 1.384 | 0.078 | +1307 | -32 | 4.416 | sat |
 
 ## In triode or switching by intent (30)
 
 | device | cell | Vds V | Vdsat V | Vds-Vdsat mV | Vgs-Vth mV | Id uA | region | reason |
 |---|---|---:|---:|---:|---:|---:|---|---|
-| xcore.xbias.xmen2p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
-| xcore.xbias.xmt02p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt12p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
-| xcore.xbias.xmt22p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt32p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
+| xcore.xbias.xmen2p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
+| xcore.xbias.xmt22p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
+| xcore.xbias.xmt02p | bias | 0.000 | 0.775 | -775 | +1049 | 0.000 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmse | bias | 0.000 | 0.771 | -771 | +1035 | 0.000 | triode | start-up supply switch, on while en is high |
 | xcore.xbias.xmfdof | bias | 0.000 | 0.771 | -771 | +1035 | 0.000 | triode | trim pull-off switch |
 | xcore.xxbi.xmp1 | xbar | 0.000 | 0.717 | -717 | +1006 | 0.000 | triode | tm inverter, output at a rail |
 | xcore.xxbq.xmp1 | xbar | 0.000 | 0.717 | -717 | +1006 | 0.000 | triode | tm inverter, output at a rail |
-| xcore.xbias.xmsd | bias | 0.000 | 0.502 | -502 | +600 | 0.000 | triode | start-up kick circuit, idle once the core runs |
-| xcore.xxbi.xmp3 | xbar | 0.000 | 0.473 | -473 | +590 | 0.052 | triode | crossbar switch |
-| xcore.xxbi.xmp4 | xbar | 0.000 | 0.473 | -473 | +590 | 0.052 | triode | crossbar switch |
-| xcore.xxbq.xmp3 | xbar | 0.000 | 0.473 | -473 | +590 | 0.052 | triode | crossbar switch |
-| xcore.xxbq.xmp4 | xbar | 0.000 | 0.473 | -473 | +590 | 0.052 | triode | crossbar switch |
+| xcore.xbias.xmsd | bias | 0.000 | 0.500 | -500 | +597 | 0.000 | triode | start-up kick circuit, idle once the core runs |
+| xcore.xxbi.xmp3 | xbar | 0.000 | 0.469 | -469 | +583 | 0.048 | triode | crossbar switch |
+| xcore.xxbi.xmp4 | xbar | 0.000 | 0.469 | -469 | +583 | 0.048 | triode | crossbar switch |
+| xcore.xxbq.xmp3 | xbar | 0.000 | 0.469 | -469 | +583 | 0.048 | triode | crossbar switch |
+| xcore.xxbq.xmp4 | xbar | 0.000 | 0.469 | -469 | +583 | 0.048 | triode | crossbar switch |
 | xcore.xbias.xmcdof | bias | 0.000 | 0.439 | -439 | +910 | 0.000 | triode | trim pull-off switch |
 | xcore.xbias.xmen1n | bias | 0.000 | 0.439 | -439 | +910 | 0.001 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt01n | bias | 0.000 | 0.439 | -439 | +910 | 0.001 | triode | enable and trim pin inverter, output at a rail |
@@ -362,42 +361,42 @@ Operating point: found by ngspice's fallback (Note: Starting dynamic gmin steppi
 | xcore.xbias.xmt31n | bias | 0.000 | 0.439 | -439 | +910 | 0.001 | triode | enable and trim pin inverter, output at a rail |
 | xcore.xxbi.xmn2 | xbar | 0.000 | 0.418 | -418 | +948 | 0.001 | triode | tm inverter, output at a rail |
 | xcore.xxbq.xmn2 | xbar | 0.000 | 0.418 | -418 | +948 | 0.001 | triode | tm inverter, output at a rail |
-| xcore.xbias.xmfotn | bias | 0.000 | 0.193 | -193 | +190 | 0.000 | triode | trim transmission gate |
-| xcore.xpole1.xcmi.xr | pole1_cm | 0.321 | 0.477 | -156 | +549 | 4.946 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole1.xcmq.xr | pole1_cm | 0.321 | 0.477 | -156 | +549 | 4.946 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole3.xcmi.xr | pole3_cm | 0.321 | 0.477 | -155 | +549 | 4.946 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole3.xcmq.xr | pole3_cm | 0.321 | 0.477 | -155 | +549 | 4.946 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole2.xcmi.xr | pole2_cm | 0.321 | 0.477 | -155 | +549 | 4.946 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xpole2.xcmq.xr | pole2_cm | 0.321 | 0.477 | -155 | +549 | 4.946 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
-| xcore.xbias.xmcotn | bias | 0.000 | 0.144 | -144 | +99 | 0.000 | triode | trim transmission gate |
+| xcore.xbias.xmfotn | bias | 0.000 | 0.192 | -192 | +188 | 0.000 | triode | trim transmission gate |
+| xcore.xpole1.xcmi.xr | pole1_cm | 0.325 | 0.471 | -147 | +542 | 4.889 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole1.xcmq.xr | pole1_cm | 0.325 | 0.471 | -147 | +542 | 4.889 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmi.xr | pole3_cm | 0.325 | 0.471 | -147 | +542 | 4.889 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole3.xcmq.xr | pole3_cm | 0.325 | 0.471 | -147 | +542 | 4.889 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmi.xr | pole2_cm | 0.325 | 0.471 | -147 | +542 | 4.889 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xpole2.xcmq.xr | pole2_cm | 0.325 | 0.471 | -147 | +542 | 4.889 | triode | tail-copy cascode; the netlist notes it sits in triode at code 15 when hot |
+| xcore.xbias.xmcotn | bias | 0.000 | 0.145 | -145 | +100 | 0.000 | triode | trim transmission gate |
 
 ## Off (47)
 
 | device | cell | Vgs-Vth mV | Id nA | intent |
 |---|---|---:|---:|---|
 | xcore.xbias.xmcds | bias | -501 | 0.003 | mirror unit switched out at this code |
-| xcore.xbias.xmcdtn | bias | -1473 | 0.000 | trim transmission gate |
-| xcore.xbias.xmcdtp | bias | -1826 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcdtn | bias | -1471 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcdtp | bias | -1828 | 0.000 | trim transmission gate |
 | xcore.xbias.xmcoof | bias | -790 | 0.000 | trim pull-off switch |
-| xcore.xbias.xmcotp | bias | -160 | 0.000 | trim transmission gate |
+| xcore.xbias.xmcotp | bias | -161 | 0.000 | trim transmission gate |
 | xcore.xbias.xmen1p | bias | -510 | 0.761 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmen2n | bias | -790 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmfds | bias | -871 | 0.000 | mirror unit switched out at this code |
-| xcore.xbias.xmfdtn | bias | -1510 | 0.000 | trim transmission gate |
-| xcore.xbias.xmfdtp | bias | -1742 | 0.037 | trim transmission gate |
+| xcore.xbias.xmfdtn | bias | -1512 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfdtp | bias | -1741 | 0.037 | trim transmission gate |
 | xcore.xbias.xmfoof | bias | -646 | 0.037 | trim pull-off switch |
-| xcore.xbias.xmfotp | bias | -249 | 0.000 | trim transmission gate |
+| xcore.xbias.xmfotp | bias | -248 | 0.000 | trim transmission gate |
 | xcore.xbias.xmoff_coarse_gate | bias | -790 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_fine_gate | bias | -646 | 0.037 | hold-off switch while en is low |
 | xcore.xbias.xmoff_kick | bias | -790 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_ref_gate_n | bias | -790 | 0.000 | hold-off switch while en is low |
-| xcore.xbias.xmoff_ref_gate_p | bias | -649 | 0.033 | hold-off switch while en is low |
+| xcore.xbias.xmoff_ref_gate_p | bias | -648 | 0.033 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vbc | bias | -643 | 0.041 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vbf | bias | -790 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vbt | bias | -790 | 0.000 | hold-off switch while en is low |
 | xcore.xbias.xmoff_vcm | bias | -790 | 0.000 | hold-off switch while en is low |
-| xcore.xbias.xmsk | bias | -1703 | 0.000 | start-up kick circuit, idle once the core runs |
-| xcore.xbias.xmsu | bias | -449 | 0.001 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsk | bias | -1698 | 0.000 | start-up kick circuit, idle once the core runs |
+| xcore.xbias.xmsu | bias | -441 | 0.001 | start-up kick circuit, idle once the core runs |
 | xcore.xbias.xmt01p | bias | -510 | 0.761 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt02n | bias | -790 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt11p | bias | -510 | 0.761 | enable and trim pin inverter, output at a rail |
@@ -407,18 +406,18 @@ Operating point: found by ngspice's fallback (Note: Starting dynamic gmin steppi
 | xcore.xbias.xmt31p | bias | -510 | 0.761 | enable and trim pin inverter, output at a rail |
 | xcore.xbias.xmt32n | bias | -790 | 0.000 | enable and trim pin inverter, output at a rail |
 | xcore.xxbi.xmn1 | xbar | -752 | 0.001 | tm inverter, output at a rail |
-| xcore.xxbi.xmn3 | xbar | -314 | 0.003 | crossbar switch |
-| xcore.xxbi.xmn4 | xbar | -314 | 0.003 | crossbar switch |
-| xcore.xxbi.xmn5 | xbar | -2014 | 0.000 | crossbar switch |
-| xcore.xxbi.xmn6 | xbar | -2014 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn3 | xbar | -306 | 0.003 | crossbar switch |
+| xcore.xxbi.xmn4 | xbar | -306 | 0.003 | crossbar switch |
+| xcore.xxbi.xmn5 | xbar | -2006 | 0.000 | crossbar switch |
+| xcore.xxbi.xmn6 | xbar | -2006 | 0.000 | crossbar switch |
 | xcore.xxbi.xmp2 | xbar | -542 | 1.037 | tm inverter, output at a rail |
-| xcore.xxbi.xmp5 | xbar | -1110 | 0.000 | crossbar switch |
-| xcore.xxbi.xmp6 | xbar | -1110 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp5 | xbar | -1117 | 0.000 | crossbar switch |
+| xcore.xxbi.xmp6 | xbar | -1117 | 0.000 | crossbar switch |
 | xcore.xxbq.xmn1 | xbar | -752 | 0.001 | tm inverter, output at a rail |
-| xcore.xxbq.xmn3 | xbar | -314 | 0.003 | crossbar switch |
-| xcore.xxbq.xmn4 | xbar | -314 | 0.003 | crossbar switch |
-| xcore.xxbq.xmn5 | xbar | -2014 | 0.000 | crossbar switch |
-| xcore.xxbq.xmn6 | xbar | -2014 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn3 | xbar | -306 | 0.003 | crossbar switch |
+| xcore.xxbq.xmn4 | xbar | -306 | 0.003 | crossbar switch |
+| xcore.xxbq.xmn5 | xbar | -2006 | 0.000 | crossbar switch |
+| xcore.xxbq.xmn6 | xbar | -2006 | 0.000 | crossbar switch |
 | xcore.xxbq.xmp2 | xbar | -542 | 1.037 | tm inverter, output at a rail |
-| xcore.xxbq.xmp5 | xbar | -1110 | 0.000 | crossbar switch |
-| xcore.xxbq.xmp6 | xbar | -1110 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp5 | xbar | -1117 | 0.000 | crossbar switch |
+| xcore.xxbq.xmp6 | xbar | -1117 | 0.000 | crossbar switch |
