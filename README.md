@@ -68,21 +68,21 @@ Verdict of `signoff run signoff/cbpf.toml`: SIGNOFF OPEN; of signoff/pole1.toml:
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 43.812 dB | 43.812 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
-| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.999 dB | 41.523 dB (ff) | met | transistors, pole1 extracted |
-| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1333 mW | 2.1333 mW (tt) | met | transistors, pole1 extracted |
-| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.252 dBc | -21.638 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
-| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 111.766 uVrms (ss temp=85) | met | transistors, pole1 extracted |
-| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 64.62 deg | 62.07 deg (ss) | met | transistors, pole1 extracted |
-| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 67.49 deg | 67.11 deg (ff) | met | transistors, pole1 extracted |
+| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 43.808 dB | 43.808 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
+| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.994 dB | 41.525 dB (ff) | met | transistors, pole1 extracted |
+| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1556 mW | 2.1556 mW (tt) | met | transistors, pole1 extracted |
+| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.256 dBc | -21.605 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
+| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 114.518 uVrms (ss temp=85) | met | transistors, pole1 extracted |
+| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 65.46 deg | 62.96 deg (ss) | met | transistors, pole1 extracted |
+| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 69.31 deg | 69.09 deg (ff) | met | transistors, pole1 extracted |
 | Bias start-up from zero after the supply ramp (fast and slow) and after en, worst | <= 20 us | 4.551 us | 12.583 us (ss) | met | transistors |
-| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.414 dB | 40.703 dB (ss sample 3) | met | transistors, pole1 extracted |
-| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.5978 dB | 0.5978 dB (tt) | met | transistors, pole1 extracted |
-| Centre-frequency error before trim (reset code) | -30 to 30 % | -6.38 % | -27.44 % (ss) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | 0.751 % | -1.518 % (ff temp=27 vdd=1.8) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -1.908 % | -4.456 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
-| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.0057 dB | 0.0218 dB (ss) | met | model, from block runs (pole1 extracted) |
-| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 39.972 dB | 39.186 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
+| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.351 dB | 40.631 dB (ss sample 10) | met | transistors, pole1 extracted |
+| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.607 dB | 0.607 dB (tt) | met | transistors, pole1 extracted |
+| Centre-frequency error before trim (reset code) | -30 to 30 % | -6.344 % | -27.414 % (ss) | met | transistors, pole1 extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | 0.789 % | -1.48 % (ff temp=27 vdd=1.8) | met | transistors, pole1 extracted |
+| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -1.866 % | -4.391 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
+| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.0062 dB | 0.0213 dB (ss) | met | model, from block runs (pole1 extracted) |
+| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 39.723 dB | 38.905 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
 | Control logic: self-checking bench against its reference model, failures | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic: outputs unknown after reset, in Icarus | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic through the stock OpenROAD flow: routing DRC and antenna violations | <= 0 | 0 | 0 (tt) | met | routed netlist, OpenSTA |
@@ -90,20 +90,20 @@ Verdict of `signoff run signoff/cbpf.toml`: SIGNOFF OPEN; of signoff/pole1.toml:
 | Worst hold slack at the slow corner, 5% derate | >= 0 ns | 0.9795 ns | 0.9795 ns (slow) | met | routed netlist, OpenSTA |
 | Worst setup slack at the fast corner, 5% derate | >= 0 ns | 4.8117 ns | 4.8117 ns (fast) | met | routed netlist, OpenSTA |
 | Worst hold slack at the fast corner, 5% derate | >= 0 ns | 0.1152 ns | 0.1152 ns (fast) | met | routed netlist, OpenSTA |
-| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -31.459 dBc (ss temp=85) | met | transistors, pole1 extracted |
-| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0478 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
-| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.989 dB | 44.989 dB (tt) | met | transistors, pole1 extracted |
-| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.533463 uS | 1.82531 uS (ff) | **missed**, pending | transistors, pole2 and the bias alone |
+| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -32.813 dBc (ss temp=85) | met | transistors, pole1 extracted |
+| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0066 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
+| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.988 dB | 44.988 dB (tt) | met | transistors, pole1 extracted |
+| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.550601 uS | 1.83311 uS (ff) | **missed**, pending | transistors, pole2 and the bias alone |
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.814 % | -27.604 % (ss) | met | pole1 extracted alone |
+| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.907 % | -27.712 % (ss) | met | pole1 extracted alone |
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Centre-frequency error before trim (reset code), at the crossings | -30 to 30 % | not judged here | -28.385 % (ff_hot_1v7_rc_high) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V, at the crossings, mismatch | -2.5 to 2.5 % | not judged here | 2.072 % (ss_cold_rc_low temp=27 vdd=1.8 sample 9) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, at the crossing's own temperature and supply, mismatch | -7 to 7 % | not judged here | -5.468 % (ff_hot_1v7_rc_high sample 1) | met | transistors, pole1 extracted |
+| Centre-frequency error before trim (reset code), at the crossings | -30 to 30 % | not judged here | -28.356 % (ff_hot_1v7_rc_high) | met | transistors, pole1 extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V, at the crossings, mismatch | -2.5 to 2.5 % | not judged here | 2.052 % (ss_cold_rc_low temp=27 vdd=1.8 sample 9) | met | transistors, pole1 extracted |
+| Centre-frequency error with the 27 C code held, at the crossing's own temperature and supply, mismatch | -7 to 7 % | not judged here | -5.143 % (ff_hot_1v7_rc_high sample 1) | met | transistors, pole1 extracted |
 <!-- end of results -->
 
 The sign-off of signoff/pole1.toml (kind analog) also requires zero DRC errors in the

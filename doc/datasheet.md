@@ -46,7 +46,7 @@ The control pins are normally driven by fctl (logic/fctl.sv) from the system clo
 | temperature | -40 to 85 C |
 | input common mode | v(vcm) |
 | input level | up to 200 mV peak differential envelope, from 1 kOhm |
-| output load | 1 pF a pin |
+| output load | 1 pF a pin, as signed off; the output buffers keep 55 deg of phase margin up to about 1.9 pF a pin (ff, -40 C, design review X2) |
 | clock of fctl | 16 MHz |
 
 ## Operation
@@ -70,22 +70,22 @@ implies from the sign-off run's centre at code 6.
 
 | code | unit tail current (uA) | Gm per unit (uS) | centre at tt (MHz) |
 |---:|---:|---:|---:|
-| 0 | 1.561 | 6.223 | 1.494 |
-| 1 | 1.682 | 6.464 | 1.552 |
-| 2 | 1.811 | 6.713 | 1.612 |
-| 3 | 1.951 | 6.971 | 1.674 |
-| 4 | 2.103 | 7.238 | 1.738 |
-| 5 | 2.265 | 7.513 | 1.804 |
-| 6 | 2.440 | 7.797 | 1.872 |
-| 7 | 2.629 | 8.092 | 1.943 |
-| 8 | 2.829 | 8.391 | 2.015 |
-| 9 | 3.048 | 8.707 | 2.091 |
-| 10 | 3.284 | 9.033 | 2.169 |
+| 0 | 1.561 | 6.223 | 1.495 |
+| 1 | 1.682 | 6.464 | 1.553 |
+| 2 | 1.811 | 6.713 | 1.613 |
+| 3 | 1.951 | 6.971 | 1.675 |
+| 4 | 2.103 | 7.238 | 1.739 |
+| 5 | 2.265 | 7.513 | 1.805 |
+| 6 | 2.440 | 7.797 | 1.873 |
+| 7 | 2.629 | 8.092 | 1.944 |
+| 8 | 2.829 | 8.391 | 2.016 |
+| 9 | 3.048 | 8.707 | 2.092 |
+| 10 | 3.284 | 9.033 | 2.170 |
 | 11 | 3.539 | 9.372 | 2.251 |
-| 12 | 3.814 | 9.724 | 2.335 |
-| 13 | 4.111 | 10.087 | 2.422 |
-| 14 | 4.429 | 10.462 | 2.512 |
-| 15 | 4.774 | 10.851 | 2.606 |
+| 12 | 3.814 | 9.724 | 2.336 |
+| 13 | 4.111 | 10.087 | 2.423 |
+| 14 | 4.429 | 10.462 | 2.513 |
+| 15 | 4.774 | 10.851 | 2.607 |
 
 ## Test mode
 
@@ -108,21 +108,21 @@ names its corner, temperature and supply, or its mismatch sample.
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 43.812 dB | 43.812 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
-| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.999 dB | 41.523 dB (ff) | met | transistors, pole1 extracted |
-| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1333 mW | 2.1333 mW (tt) | met | transistors, pole1 extracted |
-| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.252 dBc | -21.638 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
-| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 111.766 uVrms (ss temp=85) | met | transistors, pole1 extracted |
-| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 64.62 deg | 62.07 deg (ss) | met | transistors, pole1 extracted |
-| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 67.49 deg | 67.11 deg (ff) | met | transistors, pole1 extracted |
+| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 43.808 dB | 43.808 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
+| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.994 dB | 41.525 dB (ff) | met | transistors, pole1 extracted |
+| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1556 mW | 2.1556 mW (tt) | met | transistors, pole1 extracted |
+| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.256 dBc | -21.605 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
+| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 114.518 uVrms (ss temp=85) | met | transistors, pole1 extracted |
+| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 65.46 deg | 62.96 deg (ss) | met | transistors, pole1 extracted |
+| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 69.31 deg | 69.09 deg (ff) | met | transistors, pole1 extracted |
 | Bias start-up from zero after the supply ramp (fast and slow) and after en, worst | <= 20 us | 4.551 us | 12.583 us (ss) | met | transistors |
-| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.414 dB | 40.703 dB (ss sample 3) | met | transistors, pole1 extracted |
-| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.5978 dB | 0.5978 dB (tt) | met | transistors, pole1 extracted |
-| Centre-frequency error before trim (reset code) | -30 to 30 % | -6.38 % | -27.44 % (ss) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | 0.751 % | -1.518 % (ff temp=27 vdd=1.8) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -1.908 % | -4.456 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
-| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.0057 dB | 0.0218 dB (ss) | met | model, from block runs (pole1 extracted) |
-| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 39.972 dB | 39.186 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
+| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.351 dB | 40.631 dB (ss sample 10) | met | transistors, pole1 extracted |
+| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.607 dB | 0.607 dB (tt) | met | transistors, pole1 extracted |
+| Centre-frequency error before trim (reset code) | -30 to 30 % | -6.344 % | -27.414 % (ss) | met | transistors, pole1 extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | 0.789 % | -1.48 % (ff temp=27 vdd=1.8) | met | transistors, pole1 extracted |
+| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -1.866 % | -4.391 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
+| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.0062 dB | 0.0213 dB (ss) | met | model, from block runs (pole1 extracted) |
+| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 39.723 dB | 38.905 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
 | Control logic: self-checking bench against its reference model, failures | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic: outputs unknown after reset, in Icarus | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic through the stock OpenROAD flow: routing DRC and antenna violations | <= 0 | 0 | 0 (tt) | met | routed netlist, OpenSTA |
@@ -130,10 +130,10 @@ names its corner, temperature and supply, or its mismatch sample.
 | Worst hold slack at the slow corner, 5% derate | >= 0 ns | 0.9795 ns | 0.9795 ns (slow) | met | routed netlist, OpenSTA |
 | Worst setup slack at the fast corner, 5% derate | >= 0 ns | 4.8117 ns | 4.8117 ns (fast) | met | routed netlist, OpenSTA |
 | Worst hold slack at the fast corner, 5% derate | >= 0 ns | 0.1152 ns | 0.1152 ns (fast) | met | routed netlist, OpenSTA |
-| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -31.459 dBc (ss temp=85) | met | transistors, pole1 extracted |
-| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0478 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
-| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.989 dB | 44.989 dB (tt) | met | transistors, pole1 extracted |
-| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.533463 uS | 1.82531 uS (ff) | **missed**, pending | transistors, pole2 and the bias alone |
+| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -32.813 dBc (ss temp=85) | met | transistors, pole1 extracted |
+| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0066 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
+| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.988 dB | 44.988 dB (tt) | met | transistors, pole1 extracted |
+| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.550601 uS | 1.83311 uS (ff) | **missed**, pending | transistors, pole2 and the bias alone |
 
 The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
 (ac bench after trim, transistors with pole1 extracted), is the gain of the ladder at
@@ -141,15 +141,26 @@ its node scale of 11/12 less the output buffers' body effect:
 
 | corner | searched code | gain at 2 MHz (dB) |
 |---|---:|---:|
-| tt | 8 | -1.85 |
-| ss | 14 | -1.87 |
-| ff | 0 | -1.82 |
+| tt | 8 | -1.83 |
+| ss | 14 | -1.86 |
+| ff | 0 | -1.77 |
+
+The gain variation across 1.5 to 2.5 MHz (dB) with the code searched at 27 C and 1.8 V
+held, at each corner and condition of the held-code row (ac bench, transistors with
+pole1 extracted, no mismatch). The specification binds it at typical after trim, 27 C;
+the other columns show how far the band's shape moves as f0 drifts with the code held:
+
+| corner | code | 27 C, 1.8 V | -40 C, 1.7 V | -40 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V | worst |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 8 | 0.61 | 0.60 | 0.67 | 0.58 | 0.48 | 0.67 |
+| ss | 14 | 0.49 | 0.55 | 0.62 | 1.19 | 0.93 | 1.19 |
+| ff | 0 | 0.52 | 0.99 | 0.72 | 0.75 | 0.60 | 0.99 |
 
 The first pole section alone, from its extracted layout (SIGNOFF PASS):
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.814 % | -27.604 % (ss) | met | pole1 extracted alone |
+| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.907 % | -27.712 % (ss) | met | pole1 extracted alone |
 
 The centre frequency at the crossings of passives against transistors
 (signoff/crossings.toml, SIGNOFF PASS): ss devices with low R and C at -40 C and
@@ -159,9 +170,9 @@ column reads "not judged here".
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Centre-frequency error before trim (reset code), at the crossings | -30 to 30 % | not judged here | -28.385 % (ff_hot_1v7_rc_high) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V, at the crossings, mismatch | -2.5 to 2.5 % | not judged here | 2.072 % (ss_cold_rc_low temp=27 vdd=1.8 sample 9) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, at the crossing's own temperature and supply, mismatch | -7 to 7 % | not judged here | -5.468 % (ff_hot_1v7_rc_high sample 1) | met | transistors, pole1 extracted |
+| Centre-frequency error before trim (reset code), at the crossings | -30 to 30 % | not judged here | -28.356 % (ff_hot_1v7_rc_high) | met | transistors, pole1 extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V, at the crossings, mismatch | -2.5 to 2.5 % | not judged here | 2.052 % (ss_cold_rc_low temp=27 vdd=1.8 sample 9) | met | transistors, pole1 extracted |
+| Centre-frequency error with the 27 C code held, at the crossing's own temperature and supply, mismatch | -7 to 7 % | not judged here | -5.143 % (ff_hot_1v7_rc_high sample 1) | met | transistors, pole1 extracted |
 
 Rows marked pending miss after three recorded attempts, and their reasons are listed
 in signoff/pending. A stretch row gates nothing. The sign-off verdict of the filter is
@@ -188,10 +199,10 @@ Its figures beside the transistor benches of the same sign-off run:
 
 | corner | code | centre gain, model / transistors (dB) | IM3, model / im3 bench (dBc) | input noise, model / noise bench (uVrms) | image rejection, model nominal / worst of 1000 draws (dB) |
 |---|---:|---|---|---|---|
-| tt | 8 | -1.84 / -1.84 | -27.1 / -26.3 | 94.3 / not run | 43.5 / 40.0 |
-| ss | 14 | -1.85 / -1.88 | -22.8 / -21.6 | 76.8 / not run | 43.6 / 39.2 |
-| ff | 0 | -1.84 / -1.84 | -27.6 / -26.6 | 113.6 / not run | 43.9 / 40.1 |
-| ss temp=85 | 14 | -2.58 / -2.53 | -34.1 / -31.5 | 106.4 / 111.8 | 44.1 / 40.9 |
+| tt | 8 | -1.82 / -1.82 | -27.1 / -26.3 | 94.3 / not run | 43.5 / 39.7 |
+| ss | 14 | -1.84 / -1.86 | -22.8 / -21.6 | 76.8 / not run | 43.6 / 38.9 |
+| ff | 0 | -1.79 / -1.79 | -27.6 / -26.6 | 113.6 / not run | 43.9 / 39.8 |
+| ss temp=85 | 14 | -1.94 / -1.94 | -34.2 / -32.8 | 106.4 / 114.5 | 44.1 / 40.7 |
 
 Each cell group's share of the input noise, and the IM3 it would give alone (the
 groups add coherently):
@@ -200,14 +211,14 @@ groups add coherently):
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | input | 6.3 | -42.0 | 6.2 | -37.9 | 6.2 | -43.2 | 6.0 | -50.1 |
 | node1 from2 | 3.4 | -49.1 | 3.4 | -45.0 | 3.4 | -50.1 | 3.2 | -57.1 |
-| node1 gmx | 9.1 | -41.1 | 9.1 | -36.9 | 9.0 | -42.1 | 8.7 | -49.0 |
+| node1 gmx | 9.1 | -41.1 | 9.1 | -36.9 | 9.0 | -42.1 | 8.7 | -48.9 |
 | node1 termination | 3.4 | -49.6 | 3.4 | -45.4 | 3.4 | -50.6 | 3.2 | -57.5 |
 | node2 from1 | 7.9 | -49.0 | 7.9 | -44.7 | 7.9 | -49.7 | 7.8 | -56.2 |
 | node2 from3 | 7.9 | -48.3 | 7.9 | -44.2 | 7.9 | -49.0 | 7.8 | -56.3 |
-| node2 gmx | 42.1 | -33.9 | 41.9 | -29.8 | 42.1 | -34.6 | 41.8 | -41.3 |
+| node2 gmx | 42.0 | -33.9 | 41.9 | -29.8 | 42.1 | -34.6 | 41.8 | -41.4 |
 | node3 from2 | 4.3 | -48.9 | 4.3 | -44.6 | 4.3 | -49.5 | 4.6 | -55.6 |
-| node3 gmx | 11.4 | -40.3 | 11.5 | -36.0 | 11.5 | -40.9 | 12.2 | -47.4 |
-| node3 termination | 4.3 | -48.8 | 4.3 | -44.5 | 4.3 | -49.4 | 4.6 | -56.0 |
+| node3 gmx | 11.4 | -40.3 | 11.6 | -36.0 | 11.5 | -40.9 | 12.2 | -47.5 |
+| node3 termination | 4.3 | -48.8 | 4.3 | -44.6 | 4.3 | -49.4 | 4.6 | -56.0 |
 
 ## Planted faults
 

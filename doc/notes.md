@@ -390,6 +390,10 @@ run, so im3 at ss, 85 C ends the spec group 430 s after it starts. The ac bench'
 (91 in all, about 65 s each alone, two thirds of it the trim search) are most of the
 work; the light extraction of pole1 is the planned cut (ac at tt 63 s extracted against
 11 s on the schematic).
+Fix: the filter's benches simulate pole1 from its light netlist (tools/lightnet.py, the
+parallel units of each device merged, doc/layout.md). The clean-clone .ci/run then took
+580 s on 8 cores: make test 533 s (cbpf 514 s with its faults group 39 s, crossings 271 s,
+pole1 99 s, side by side) and make demo 32 s.
 
 ## Reference resistor followed the transistor corner
 Symptom: at 27 C and 1.8 V with nominal R and C, Gm per unit at code 8 read +3.2 % at ss
