@@ -36,15 +36,15 @@ Rvip cmx vip 1k
 Rvin cmx vin 1k
 Rvqp cmx vqp 1k
 Rvqn cmx vqn 1k
-Xvii vip vin viip viin cm1i vbt vbc vdd 0 gm units=12
-Xviq vqp vqn viqp viqn cm1q vbt vbc vdd 0 gm units=12
+Xvii vip vin viip viin cm1i vbt vbc vdd 0 gm units=11
+Xviq vqp vqn viqp viqn cm1q vbt vbc vdd 0 gm units=11
 Rtm tm 0 1k
 Xxbi viip viin n1ip n1in 0 vdd 0 xbar
 Xxbq viqp viqn n1qp n1qn tm vdd 0 xbar
 
 * next section's cells from node 1, their outputs and loads held where they sit in the filter
-Xnxi n1ip n1in nxip nxin cm2i vbt vbc vdd 0 gm units=2
-Xnxq n1qp n1qn nxqp nxqn cm2q vbt vbc vdd 0 gm units=2
+Xnxi n1ip n1in nxip nxin cm2i vbt vbc vdd 0 gm units=3
+Xnxq n1qp n1qn nxqp nxqn cm2q vbt vbc vdd 0 gm units=3
 Enxip nxip 0 vcm 0 1
 Enxin nxin 0 vcm 0 1
 Enxqp nxqp 0 vcm 0 1
