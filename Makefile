@@ -6,7 +6,6 @@ PY_PACKAGES := numpy pytest matplotlib gdstk
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 # signoff's command benches run python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-GDS := build/gds/pole1.gds
 CONFIGS := $(filter-out %.limits.toml %.parts.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/cbpf.sim.ac/spec/ac/tt
 # cores for the demo's runs; empty leaves it to signoff
@@ -48,28 +47,32 @@ signoff: layout
 datasheet: $(VENV_STAMP)
 	$(PYTHON) tools/datasheet.py
 
-# pole1 drawn by its gdstk script, with a picture for the docs; the GDS alone is drawn where missing.
-# Then the netlist the filter benches simulate (the cell's extracted key): Magic's extraction
-# with the parallel units merged. Magic's comes from a copy of the configuration without that
-# key, since with it signoff extract writes the light netlist back. A layout that does not match
+# Each drawn section (layout/poleN.py, its description) by the gdstk script, with a picture;
+# the file rule draws only what is missing or older than its scripts. Then the netlist the
+# filter benches simulate (the cell's extracted key): Magic's extraction with the parallel
+# units merged. Magic's comes from a copy of the section's configuration without that key,
+# since with it signoff extract writes the light netlist back. A layout that does not match
 # its schematic is still drawn (signoff's lvs judges it) and gets no light netlist.
-LIGHT := build/light/pole1.spice
-define light_netlist
-	rm -f $(LIGHT)
+SECTIONS := $(sort $(basename $(notdir $(wildcard layout/pole[0-9].py))))
+LIGHT := $(SECTIONS:%=build/light/%.spice)
+define draw
+	$(PYTHON) layout/$(1).py build/gds/$(1).gds $(2)
+	rm -f build/light/$(1).spice
 	mkdir -p build/light
-	sed '/^extracted *=/d' signoff/pole1.toml > build/light/pole1.toml
-	if signoff extract build/light/pole1.toml pole1 --out build/light/extract --to build/light/magic; then \
-	  $(PYTHON) tools/lightnet.py build/light/magic/pole1.spice $(LIGHT); \
-	else echo "no $(LIGHT): signoff extract refused the layout"; fi
+	sed '/^extracted *=/d' signoff/$(1).toml > build/light/$(1).toml
+	if signoff extract build/light/$(1).toml $(1) --out build/light/extract_$(1) --to build/light/magic; then \
+	  $(PYTHON) tools/lightnet.py build/light/magic/$(1).spice build/light/$(1).spice; \
+	else echo "no build/light/$(1).spice: signoff extract refused the layout"; fi
 endef
 
-layout: $(VENV_STAMP)
-	$(PYTHON) layout/pole1.py $(GDS) doc/img/pole1_layout.png
-	$(light_netlist)
+# every section drawn anew; pole1's picture goes to the docs
+layout: $(SECTIONS:%=layout-%)
 
-$(GDS) $(LIGHT) &: layout/pole1.py layout/section.py tools/lightnet.py $(VENV_STAMP)
-	$(PYTHON) layout/pole1.py $(GDS) build/gds/pole1_layout.png
-	$(light_netlist)
+layout-%: $(VENV_STAMP)
+	$(call draw,$*,$(if $(filter pole1,$*),doc/img/pole1_layout.png,build/gds/$*_layout.png))
+
+build/gds/%.gds build/light/%.spice &: layout/%.py layout/section.py tools/lightnet.py $(VENV_STAMP)
+	$(call draw,$*,build/gds/$*_layout.png)
 
 # node scales and unit counts tried on the model, corrected by the noise and im3 benches
 # signoff sim exits 1 on a missed row (noise and IM3 today), so whatif checks each run's figures itself
