@@ -65,8 +65,9 @@ define draw
 	else echo "no build/light/$(1).spice: signoff extract refused the layout"; fi
 endef
 
-# every section drawn anew; pole1's picture goes to the docs
+# every section drawn anew; pole1's picture and one of the sections side by side go to the docs
 layout: $(SECTIONS:%=layout-%)
+	$(PYTHON) layout/view.py doc/img/sections_layout.png $(SECTIONS:%=build/gds/%.gds)
 
 layout-%: $(VENV_STAMP)
 	$(call draw,$*,$(if $(filter pole1,$*),doc/img/pole1_layout.png,build/gds/$*_layout.png))

@@ -36,6 +36,36 @@ def held_pair(name, p, n):
             f"Va{name}p {p} {p}_h dc 0 ac 0\nVa{name}n {n} {n}_h dc 0 ac 0")
 
 
+def lead_caps(text, section=2):
+    """Width and length (um) of the lead capacitors beside section N's I-node CMFB amplifier"""
+    body = re.search(rf"^\.subckt pole{section} .*?^\.ends", text, flags=re.M | re.S)
+    if not body:
+        raise measure.MeasureError(f"no subcircuit pole{section}")
+    amplifier = [line.split() for line in body.group(0).splitlines() if line.upper().startswith("XCMI ")]
+    if len(amplifier) != 1 or amplifier[0][-1] != "cmfb":
+        raise measure.MeasureError(f"pole{section}: not one XCMI cmfb instance")
+    p, n, x = amplifier[0][1:4]
+    sizes = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) == 6 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and words[2] == x and words[1] in (p, n):
+            sizes[words[1]] = (words[4], words[5])
+    if len(sizes) != 2 or sizes[p] != sizes[n]:
+        raise measure.MeasureError(f"pole{section}: lead capacitors on {x} are not one equal pair: {sizes}")
+    width, length = (re.fullmatch(r"([wl])=([0-9.]+)", word) for word in sizes[p])
+    if not width or not length or width.group(1) != "w" or length.group(1) != "l":
+        raise measure.MeasureError(f"pole{section}: lead capacitor size {sizes[p]} unread")
+    return float(width.group(2)), float(length.group(2))
+
+
+def node_cmfb(p, n, cmo):
+    """A node CMFB amplifier on p and n, driving cmo, with node 2's lead capacitors beside it"""
+    w, l = lead_caps((ROOT / "ip" / "pole2.spice").read_text())
+    return (f"Xcm {p} {n} cx {cmo} vcm vbt vbc vbf vdd 0 cmfb\n"
+            f"XCx1 {p} cx sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}\n"
+            f"XCx2 {n} cx sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}")
+
+
 def drive(pair, magnitude):
     """alter lines for a differential AC drive by the sources {pair}p and {pair}n"""
     return (f"alter @{pair}p[acmag] = {magnitude / 2:g}\nalter @{pair}p[acphase] = 0\n"
@@ -58,7 +88,7 @@ Vmn outn hn dc 0 ac 0
 Ehp hp 0 vcm 0 1
 Ehn hn 0 vcm 0 1
 * load gates from a node CMFB amplifier on the held outputs
-Xcm hp hn cmo vcm vbt vbc vbf vdd 0 pole2_cm
+{node_cmfb("hp", "hn", "cmo")}
 * differential output current through 1 Ohm, for the noise run
 Hp hcur x Vmp 0.5
 Hn x 0 Vmn -0.5
@@ -163,7 +193,7 @@ def measure_unit(session, code, units_vi, units=6, simulate=True):
 
 def mismatch_deck(code, sizes):
     lines = [bias_pins(code), "Eci ci 0 vcm 0 1", "Vid inp ci dc 0 ac 0.5", "Eid inn ci inp ci -1",
-             "Ehp hp 0 vcm 0 1", "Ehn hn 0 vcm 0 1", "Xcm hp hn cmo vcm vbt vbc vbf vdd 0 pole2_cm",
+             "Ehp hp 0 vcm 0 1", "Ehn hn 0 vcm 0 1", node_cmfb("hp", "hn", "cmo"),
              "Ecp cp_h 0 vcm 0 1", "Vcp cp cp_h dc 0 ac 0.5", "Ecn cn cp_h cp cp_h -1"]
     for size in sizes:
         for n in range(MISMATCH_COPIES):

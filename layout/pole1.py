@@ -20,7 +20,7 @@ POLE1 = Section(
             ["vss", "vdd", "vbt", "vbc", "cmg1q", "n1qp", "n1qn", "n2qp", "n2qn"]),
     cmg=("cmg1i", "cmg1q"),
     cmo=("cmo1i", "cmo1q"),
-    node_c=35660,
+    node_c=35350,
     lead_c=67080,
     sense=SENSE_STRIP,
     zero=ZERO_STRIP)

@@ -443,17 +443,25 @@ def cm_amp(f):
             via2(f, x, y)
 
 
-def plot(cell, path):
-    """Draw the main layers of a flattened cell into a small PNG"""
+def plot(cells, path, gap=20):
+    """Draw the main layers of flattened cells, side by side gap um apart, into a small PNG"""
     colours = [(DNWELL, "#d8c8f0"), (NWELL, "#c8e0c8"), (DIFF, "#60b060"), (TAP, "#80c080"), (POLY, "#d04040"),
                (POLYRES, "#f0a040"), (M1, "#4060d0"), (M2, "#40b0d0"), (M3, "#c040c0"), (CAPM, "#e0c000")]
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(5, 5 * (y1 - y0) / (x1 - x0)), dpi=110)
-    for layer, colour in colours:
-        shapes = [p.points for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.6))
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
+    boxes = [cell.bounding_box() for cell in cells]
+    width = sum(x1 - x0 for (x0, _), (x1, _) in boxes) + gap * (len(cells) - 1)
+    y0, y1 = min(b[0][1] for b in boxes), max(b[1][1] for b in boxes)
+    inches = 5 if len(cells) == 1 else 10
+    figure, axes = plt.subplots(figsize=(inches, inches * (y1 - y0) / width), dpi=110)
+    left = 0
+    for cell, ((x0, _), (x1, _)) in zip(cells, boxes):
+        for layer, colour in colours:
+            shapes = [p.points - (x0 - left, 0) for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.6))
+        if len(cells) > 1:
+            axes.text(left + (x1 - x0) / 2, y1, cell.name, ha="center", va="bottom")
+        left += x1 - x0 + gap
+    axes.set_xlim(0, width)
+    axes.set_ylim(y0, y1 + (0.04 * (y1 - y0) if len(cells) > 1 else 0))
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     figure.tight_layout()
@@ -467,13 +475,13 @@ def plot(cell, path):
 class Section:
     """What sets one pole section apart (ip/pole1.spice, pole2, pole3); sizes in nm"""
     name: str       # the subcircuit, and the GDS cell
-    pairs: list     # cell pairs from the top: I and Q instance, units, and the I and Q nets of inp inn outp outn
+    pairs: list     # cell pairs from the top: I and Q instance, units (or I units, Q units), and the I and Q nets of inp inn outp outn
     node: tuple     # the section's own node, (p, n) of I and of Q: node and lead capacitors, CMFB sense
     trunks: tuple   # met3 trunks out from the axis, the I side's nets (left) and the Q side's (right)
     cmg: tuple      # CMFB gate lines of the I and the Q cells
     cmo: tuple      # CMFB outputs, I and Q
     node_c: int     # side of each node-capacitor half (XCI1 ...)
-    lead_c: int     # side of each lead capacitor (XCX1, XCX2)
+    lead_c: int     # side of each lead capacitor (XCXI1, XCXI2, XCXQ1, XCXQ2)
     sense: int      # strip length of each sense resistor (XRS1, XRS2), forty strips
     zero: int       # length of the zero resistor (XRZ), one strip
 
@@ -498,6 +506,8 @@ def section(f, d):
     # draw the gm rows, two a cell pair, the first pair at the top
     for k, (cell_i, cell_q, units, nets_i, nets_q) in enumerate(reversed(d.pairs)):
         base = y_rows + 2 * k * ROW
+        units_i, units_q = (units, units) if isinstance(units, int) else units
+        units = max(units_i, units_q)
         half = (units + 2) * PITCH // 2
         nets = {"vbt": "vbt", "vbc": "vbc"}
         for cell, name, io, cmg in (("a", cell_i, nets_i, d.cmg[0]), ("b", cell_q, nets_q, d.cmg[1])):
@@ -508,6 +518,11 @@ def section(f, d):
                   for name, side in ((cell_i, -1), (cell_q, 1)) for j, role in enumerate(INNER)}
         lower = [None] + [("b", "a")[j % 2] for j in range(units)] + [None]
         upper = [None] + [("a", "b")[j % 2] for j in range(units)] + [None]
+        # a cell with fewer units than its pair leaves its last places to dummies
+        for cell, count in (("a", units_i), ("b", units_q)):
+            spare = [(row, j) for row in (upper, lower) for j in reversed(range(len(row))) if row[j] == cell]
+            for row, j in spare[:units - count]:
+                row[j] = None
         gm_row(f.at(-half, base), lower, half - 81200, half + 81200)
         gm_row(f.at(-half, base + 2 * ROW, FLIP), upper, half - 81200, half + 81200)
         # run the buses out to the trunks, and strap inner nets between the two rows
@@ -625,5 +640,5 @@ def main(d):
     section(Frame(cell), d)
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(gds)
-    plot(cell, png)
+    plot([cell], png)
     print(f"wrote {gds} and {png}")

@@ -142,3 +142,13 @@ def test_flow_corner_only_from_a_flow_figure_and_only_at_tt():
     assert datasheet.where_text(FLOW_ROWS[2], "tt") == "fast"
     with pytest.raises(datasheet.DatasheetError, match="not at tt"):
         datasheet.where_text(FLOW_ROWS[0], "ss")
+
+
+def test_sections_table_gives_each_sections_area_and_fails_on_a_missing_figure():
+    reports = [("pole1", {"verdict": "PASS", "figures": {"pole1.area_um2": 120802.7, "pole1.wiring_fF": 11602.5}}),
+               ("pole2", {"verdict": "FAIL", "figures": {"pole2.area_um2": 122190.2, "pole2.wiring_fF": 10811.0}})]
+    lines = datasheet.sections_table(reports).splitlines()
+    assert lines[2:] == ["| pole1 | SIGNOFF PASS | 120803 | 11.60 |", "| pole2 | SIGNOFF FAIL | 122190 | 10.81 |"]
+    reports[1][1]["figures"].pop("pole2.area_um2")
+    with pytest.raises(datasheet.DatasheetError, match="pole2.area_um2"):
+        datasheet.sections_table(reports)

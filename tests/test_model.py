@@ -230,10 +230,41 @@ def test_wire_caps_missing_or_garbled_fail():
         bench.wire_caps(text.replace("Cw_n3qn n3qn vss 21f", "Cw_n3qn n3qn vss 0.021p"))
 
 
+def test_lead_caps_of_each_section():
+    bench = load_bench()
+    assert bench.lead_caps((ROOT / "ip" / "pole1.spice").read_text(), 1) == (67.08, 67.08)
+    assert bench.lead_caps((ROOT / "ip" / "pole2.spice").read_text(), 2) == (59.16, 59.16)
+    deck = bench.node_cmfb("hp", "hn", "cmo")
+    assert "Xcm hp hn cx cmo vcm vbt vbc vbf vdd 0 cmfb" in deck
+    assert "XCx1 hp cx sky130_fd_pr__cap_mim_m3_1 w=59.16 l=59.16" in deck
+    assert "XCx2 hn cx sky130_fd_pr__cap_mim_m3_1 w=59.16 l=59.16" in deck
+
+
+def test_lead_caps_missing_unequal_or_garbled_fail():
+    bench = load_bench()
+    text = (ROOT / "ip" / "pole1.spice").read_text()
+    with pytest.raises(Exception, match="no subcircuit"):
+        bench.lead_caps(text, 2)
+    with pytest.raises(Exception, match="XCMI"):
+        bench.lead_caps(text.replace(" vdd vss cmfb\nXCXI1", " vdd vss pole1_cm\nXCXI1"), 1)
+    with pytest.raises(Exception, match="equal pair"):
+        bench.lead_caps(text.replace("XCXI2 n1in xi sky130_fd_pr__cap_mim_m3_1 w=67.08",
+                                     "XCXI2 n1in xi sky130_fd_pr__cap_mim_m3_1 w=59.16"), 1)
+    with pytest.raises(Exception, match="equal pair"):
+        bench.lead_caps(text.replace("XCXI2 n1in xi ", "XCXI2 n1in xq "), 1)
+    garbled = text.replace("XCXI1 n1ip xi sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08",
+                           "XCXI1 n1ip xi sky130_fd_pr__cap_mim_m3_1 w=67.08u l=67.08u")
+    garbled = garbled.replace("XCXI2 n1in xi sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08",
+                              "XCXI2 n1in xi sky130_fd_pr__cap_mim_m3_1 w=67.08u l=67.08u")
+    with pytest.raises(Exception, match="unread"):
+        bench.lead_caps(garbled, 1)
+
+
 def test_planted_coupling_fault_moves_the_model(tmp_path):
     import shutil
     import subprocess
     shutil.copytree(ROOT / "ip", tmp_path / "ip")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
     patch = ROOT / "tests" / "faults" / "pole2_from1_q_short.patch"
     subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
     nodes = {(k, p): cbpf.Node(10.3e-12, 0.27e-6) for k in cbpf.NODES for p in cbpf.PATHS}

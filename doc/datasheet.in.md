@@ -91,21 +91,25 @@ names its corner, temperature and supply, or its mismatch sample.
 @SPEC@
 
 The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
-(ac bench after trim, transistors with pole1 extracted), is the gain of the ladder at
+(ac bench after trim, transistors with the three sections extracted), is the gain of the ladder at
 its node scale of 11/12 less the output buffers' body effect:
 
 @GAIN@
 
 The gain variation across 1.5 to 2.5 MHz (dB) with the code searched at 27 C and 1.8 V
 held, at each corner and condition of the held-code row (ac bench, transistors with
-pole1 extracted, no mismatch). The specification binds it at typical after trim, 27 C;
+the sections extracted, no mismatch). The specification binds it at typical after trim, 27 C;
 the other columns show how far the band's shape moves as f0 drifts with the code held:
 
 @HELD_GAIN@
 
-The first pole section alone, from its extracted layout (@POLE1_VERDICT@):
+The three pole sections are drawn (layout/poleN.py, doc/layout.md) and every filter
+figure above simulates them from their extractions. Each section alone, judged by its
+own configuration (DRC, LVS, extraction and one row on the block alone):
 
-@POLE1@
+@SECTIONS@
+
+@SECTION_ROWS@
 
 The centre frequency at the crossings of passives against transistors
 (signoff/crossings.toml, @CROSSINGS_VERDICT@): ss devices with low R and C at -40 C and
@@ -127,7 +131,7 @@ capacitance, third-order coefficient, output noise current and Gm mismatch sigma
 each node has its capacitance and the loss that its cells do not account for. The
 model bench (benches/model.py) measures these at the run's corner and searched code:
 the unit and its mismatch on the gm cell, each node on its own pole section in place
-on the real bias block (pole1 extracted), and the input stage and output buffers on
+on the real bias block (extracted), and the input stage and output buffers on
 their blocks. The cells and their units are read from the ip/ netlists, so a changed
 unit count or node scale can be tried on the model before the netlist changes:
 
@@ -180,6 +184,6 @@ Input-referred noise per input pin at ss, 85 C, where the noise row is judged.
 
 ![Input noise density](img/noise_density.png)
 
-## Layout of the first pole section
+## Layout of the pole sections
 
-![pole1 layout](img/pole1_layout.png)
+![pole sections](img/sections_layout.png)

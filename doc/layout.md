@@ -1,9 +1,16 @@
-# pole1 layout
+# Pole section layouts
 
-The first pole section (ip/pole1.spice) is drawn by a short gdstk script in two
-files: layout/section.py draws a pole section from its description, and
-layout/pole1.py holds pole1's description (`layout/pole1.py GDS PNG`). `make layout`
-writes build/gds/pole1.gds and doc/img/pole1_layout.png. The drawing follows the
+The three pole sections (ip/pole1.spice, pole2, pole3) are drawn by a short gdstk
+script: layout/section.py draws a pole section from its description, and
+layout/pole1.py, pole2.py and pole3.py each hold one section's description
+(`layout/poleN.py GDS PNG`). `make layout` writes build/gds/poleN.gds, their light
+netlists (below), doc/img/pole1_layout.png and the three side by side,
+doc/img/sections_layout.png (layout/view.py):
+
+![pole sections](img/sections_layout.png)
+
+The rest of this page describes pole1 first; pole2 and pole3 differ from it only in
+their descriptions. The drawing follows the
 netlist exactly: 56 gm units (the I and Q copies of the source-termination cell,
 6 units each, of the cell from node 2, 6 units each, and of the imaginary-resistor
 cell, 16 units each), the two node capacitors of two halves
@@ -18,7 +25,7 @@ the top of layout/section.py, and those of the section in its description:
 | value | drawn now | where | netlist |
 |---|---|---|---|
 | LOAD_W, LOAD_L | 16000, 1000 | layout/section.py | w and l of XM7 and XM8 in ip/gm.spice |
-| LOAD_STRIP | 3020 | layout/section.py | each of the three strips of XRL7 and XRL8 in ip/gm.spice, and of XRD in ip/pole1.spice (w = 0.35) |
+| LOAD_STRIP | 3020 | layout/section.py | each of the three strips of XRL7 and XRL8 in ip/gm.spice, and of XRD in ip/cmfb.spice (w = 0.35) |
 | SENSE_STRIP | 49250 | layout/pole1.py | each of the forty strips of XRS1 and XRS2 (w = 0.35) |
 | ZERO_STRIP | 9000 | layout/pole1.py | XRZ, one strip (w = 0.35) |
 | units of the pairs | 16, 6, 6 | layout/pole1.py | units of XGIX and XGQX, XGI2 and XGQ2, XGI1 and XGQ1 in ip/pole1.spice |
@@ -44,21 +51,41 @@ description holds:
 | node | n1ip n1in, n1qp n1qn | the section's own node: the node and lead capacitors and the CMFB sense sit on it |
 | trunks | vss vdd vbt vbc cmg1i n1ip n1in n2ip n2in, and the Q nets | the met3 trunks out from the axis, I side and Q side; the guard ring follows their count |
 | cmg, cmo | cmg1i cmg1q, cmo1i cmo1q | the CMFB gate lines of the cells, and the CMFB outputs |
-| node_c | 35660 | side of each node-capacitor half |
+| node_c | 35350 | side of each node-capacitor half |
 | lead_c | 67080 | side of each lead capacitor |
 | sense, zero | SENSE_STRIP, ZERO_STRIP | the strip of the sense resistors (forty each) and of the zero resistor |
 
-pole2 and pole3 are each a file like layout/pole1.py that holds one such
-description and calls `main`, so nothing is copied. From ip/pole2.spice: the pairs
-xgix/xgqx (16 units) from n2qn n2qp and n2ip n2in, xgi2/xgq2 (3) from n3in n3ip and
-n3qn n3qp, xgi1/xgq1 (3) from n1ip n1in and n1qp n1qn, all onto node 2; node n2; the
-trunks vss vdd vbt vbc cmg2i n2ip n2in n1ip n1in n3ip n3in (eleven a side, so the ring
-grows by 2 um a side); cmg2i/q, cmo2i/q; node_c = 40320, lead_c = 59160. From
-ip/pole3.spice: xgix/xgqx (16) from n3qn n3qp and n3ip n3in, xgi2/xgq2 (6) from n3in
-n3ip and n3qn n3qp (the load termination, drawn like pole1's source termination),
-xgi1/xgq1 (6) from n2ip n2in and n2qp n2qn, all onto node 3; node n3; the trunks
-with n3 and n2 (nine a side); cmg3i/q, cmo3i/q; node_c = 40320, lead_c = 59160. Both
-keep pole1's sense and zero strips.
+pole2 and pole3 are drawn from their own descriptions, layout/pole2.py and
+layout/pole3.py, by the same functions; neither script holds a function. The CMFB
+amplifier is ip/cmfb.spice in every section, so both take the sense and zero strips
+from layout/pole1.py rather than setting them again.
+
+| field | pole2 | pole3 |
+|---|---|---|
+| pairs | xgix/xgqx 16 from n2qn n2qp and n2ip n2in, xgi2/xgq2 3 from n3in n3ip and n3qn n3qp, xgi1/xgq1 3 from n1ip n1in and n1qp n1qn, all onto node 2 | xgix/xgqx 16 from n3qn n3qp and n3ip n3in, xgi2/xgq2 6 from n3in n3ip and n3qn n3qp (the load termination), xgi1/xgq1 6 from n2ip n2in and n2qp n2qn, all onto node 3 |
+| node | n2ip n2in, n2qp n2qn | n3ip n3in, n3qp n3qn |
+| trunks | vss vdd vbt vbc cmg2i n2ip n2in n1ip n1in n3ip n3in, and the Q nets (eleven a side) | vss vdd vbt vbc cmg3i n3ip n3in n2ip n2in, and the Q nets (nine a side) |
+| cmg, cmo | cmg2i cmg2q, cmo2i cmo2q | cmg3i cmg3q, cmo3i cmo3q |
+| node_c, lead_c | 38710, 59160 | 38800, 59160 |
+| sense, zero | pole1's | pole1's |
+
+A cell of three units fills its two rows as 1 + 2 and 2 + 1 units (Q I Q over I Q I),
+so the I and Q centroids coincide in each row and over the pair. A pair's units may
+also be given as two counts, I and Q; the cell with fewer then leaves its last places
+in the rows to dummies. No section uses that; the planted fault pole2_from1_q_short
+does (tests/faults/pole2_from1_q_short.patch: xgq1 of two units against xgi1's three,
+in the schematic and the drawing alike, so that the section still extracts and the
+reset bench catches it). Drawing pole2 and pole3, and that option, left pole1's GDS
+unchanged (KLayout's XOR of build/gds/poleN.gds before and after each change, `strmxor`,
+"No differences found").
+
+| section | size with its guard ring | area | MOS units | resistor strips | MIM |
+|---|---|---|---|---|---|
+| pole1 | 184.7 x 653.6 um | 120 700 um2 | 722 | 576 | 12 |
+| pole2 | 188.7 x 644.5 um | 121 600 um2 | 602 | 504 | 12 |
+| pole3 | 184.7 x 644.6 um | 119 000 um2 | 722 | 576 | 12 |
+
+pole2 is 4 um wider than pole1, for its two more trunks a side.
 
 The split from the single script of the first drawing left the GDS unchanged:
 KLayout's XOR, `strmxor build/layout_desc/pole1_before.gds build/layout_desc/pole1_step1.gds`
@@ -70,15 +97,16 @@ tests/faults/pole1_gmx_q_crossed.patch, applied to either, draws the same GDS to
 
 ## Floorplan
 
-The section measures 184.7 um by 654.2 um with its p+ guard ring (120 800 um2), 4.9 um
-less high than with the first drawing's strips of 3.67 and 50.2 um (659.0 um). It is
+The section measures 184.7 um by 653.6 um with its p+ guard ring (120 700 um2): 4.9 um
+less high than with the first drawing's strips of 3.67 and 50.2 um (659.0 um), and
+0.6 um less again since its node halves were sized for pole2's trunks (below). It is
 built about a vertical axis: the capacitor groups sit on it, every gm row is centred
 on it, and the Q amplifier mirrors the I amplifier across it. From top to bottom it holds:
 
 | band | height | content |
 |---|---|---|
 | lead capacitors | 138 um | the four lead capacitors (67.08 um) in a 2 x 2 common-centroid group on the axis, with the two zero resistors (l = 9 um) beside it |
-| node capacitors | 78 um | the four node-capacitor halves (35.66 um) in a 2 x 2 common-centroid group on the axis |
+| node capacitors | 77 um | the four node-capacitor halves (35.35 um) in a 2 x 2 common-centroid group on the axis |
 | gm rows | 333 um | six rows of gm units, two a cell pair: imaginary-resistor cells (16 + 16 units, rows 144 um long), cells from node 2 (6 + 6, 64 um), termination cells (6 + 6, 64 um) |
 | CMFB | 85 um | the I amplifier left of the axis and the Q amplifier right of it, each over its two 2 MOhm sense resistors and beside its two 7 um bypass capacitors |
 
@@ -164,9 +192,9 @@ nets a quarter, and the I and Q pairs differed by 3 fF. Counting the coupling to
 other node's two sides a quarter as well, as the wanted sideband sees it, the wiring
 comes to 392 fF on node 1I and 395 fF on node 1Q, 11 to 12 fF more than the 31 um
 rows drew (381 and 384 fF): the longer n1p and n1n trunks couple 12 fF more, and the
-rest nets out. The node-capacitor halves are therefore 35.66 um, 6 fF less each
-than 35.7 um, so that MIM and wiring on node 1 add up to what they did before,
-within 1 fF.
+rest nets out. The node-capacitor halves were therefore 35.66 um, 6 fF less each
+than 35.7 um, so that MIM and wiring on node 1 added up to what they did before,
+within 1 fF; with pole2 drawn they are 35.35 um (the next section).
 
 The extraction lowers the section's pole frequency against the schematic by 2.8 to
 5.5 points of 2 MHz:
@@ -209,7 +237,7 @@ poly-resistor marker, so no strip is bent. LVS does not compare the resistance, 
 each strip carries a head resistance of about 963 Ohm besides its body, so a
 resistor drawn as n strips reads n - 1 heads more than one strip of the same total
 length. The strips are therefore set to what the sizing needs, and the netlists
-(ip/gm.spice, ip/pole1.spice) hold the same strips:
+(ip/gm.spice, ip/cmfb.spice) hold the same strips:
 
 | resistor | sizing (one strip) | drawn | reads | strips of l / n would read |
 |---|---|---|---|---|
@@ -225,11 +253,53 @@ sides of the band: the lower end joins the load's source, the upper end the vdd 
 The row follows the strip's length, so the 3.02 um strips make each row 0.65 um lower
 than strips of 3.67 um.
 
+## Wiring of the drawn sections on the nodes
+
+Counted as for node 1 (the extracted coupling between the two sides of a node in full,
+everything else on either side a quarter), from the light netlists of `make layout`
+with the node halves at the schematic's 40.32 um:
+
+| node pair | own section | across the pair | of it, p to n |
+|---|---|---|---|
+| n2ip/n2in | pole2 | 361 fF | 125 fF |
+| n2qp/n2qn | pole2 | 363 fF | 121 fF |
+| n3ip/n3in | pole3 | 404 fF | 130 fF |
+| n3qp/n3qn | pole3 | 407 fF | 126 fF |
+
+Simulated, with the section alone at 2 MHz and code 6, tt, every other node held at
+v(vcm), node 2 reads 10.774 pF extracted against 10.441 pF on the schematic (+0.333 pF,
+I and Q alike), node 3 10.894 pF against 10.497 pF (+0.397 pF). A section also carries
+its neighbours' node trunks the full height, and these load those nodes in the filter:
+pole2 puts 95 fF on node 1 and 89 fF on node 3, pole1 and pole3 95 fF each on node 2
+(the same count). Adjacent trunks of different nodes couple about 48 to 50 fF each (n1in
+to n2ip in pole1, n2in to n1ip and n1in to n3ip in pole2, n2in to n3ip in pole3).
+
+So that the node capacitance with the drawn wiring stays the schematic's, the node halves
+are sized again, as node 1's were: node 1 to 35.35 um (the 0.09 pF of pole2's trunks, as
+simulated, taken off), node 2 to 38.71 um (0.51 pF: its own 0.33 pF and the 0.18 pF of
+the trunks in pole1 and pole3), node 3 to 38.80 um (0.48 pF). The lead capacitors are
+unchanged. With all three sections extracted the filter's centre before trim at tt reads
+-6.28 % at the reset code 6, against -6.34 % with pole1 alone drawn (`signoff sim
+signoff/cbpf.toml ac --corner tt --samples 0`, run int/ac_tt, and the clean-clone
+CI run of eda4a90), so the reset code still sits where it did between the crossings.
+
+Each section alone, before trim (f0_err_pct of its bench, `signoff run signoff/poleN.toml`
+after the resizing):
+
+| corner | pole1 | pole2 | pole3 |
+|---|---|---|---|
+| tt | -6.21 % | -5.05 % | -5.05 % |
+| ss | -27.16 % | -26.43 % | -26.37 % |
+| ff | +20.48 % | +22.15 % | +22.12 % |
+
+(pole1's from `signoff run signoff/pole1.toml --only spec`.) The benches search no code,
+so these are the reset code's centres; the fine sweep's step is 0.025 % of 2 MHz.
+
 ## Light netlist
 
-The filter's benches simulate pole1 from its own netlist, build/light/pole1.spice, which
-signoff takes through the cell's `extracted` key (signoff/pole1.toml and
-signoff/filter.parts.toml); signoff checks on every run that it matches the schematic
+The filter's benches simulate each drawn section from its own netlist,
+build/light/poleN.spice, which signoff takes through the cell's `extracted` key
+(signoff/poleN.toml and signoff/filter.parts.toml); signoff checks on every run that it matches the schematic
 and holds at least half of Magic's capacitance. `make layout` (and the file rule that
 `make demo` and `make whatif` use) writes it after drawing: `signoff extract` on a copy
 of signoff/pole1.toml without the `extracted` key gives Magic's netlist in

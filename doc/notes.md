@@ -493,3 +493,33 @@ Cause: the cells compress at the full tone level (halving the tones gains 14.1 d
 figure does not follow the supply, so headroom is not it. Not traced further.
 Fix: none; the im3 row is carried as out of reach, and this case is added to its entry
 in signoff/pending.
+
+## Model's CMFB runs lost their block once pole2 was drawn
+Symptom: benches/model.py placed pole2_cm, the CMFB amplifier inside ip/pole2.spice, for
+its CMFB runs; a drawn section reaches the benches as one flat extracted subcircuit, so
+with pole2 simulated from its layout that subcircuit was no longer given to the bench.
+Fix: the amplifier is one leaf block, cmfb (ip/cmfb.spice), with the lead capacitors'
+node as a port; each section places it beside its own lead capacitors, the model bench
+places it with node 2's, and it is listed in every bench's cells. The model figures at tt
+and at ss, 85 C were the same before and after in every printed digit.
+
+## Planted node-2 fault on the drawn pole2
+Symptom: pole2_from1_q_short patched ip/pole2.spice only; once pole2 is simulated from its
+drawing, the patch changes nothing that runs, and a description held one unit count for
+both cells of a pair, so the drawing could not take the fault.
+Fix: a pair's units may be given as I and Q counts, the smaller cell leaving its last
+places to dummies (pole1's, pole2's and pole3's GDS unchanged, KLayout XOR); the patch
+changes the schematic and pole2's description alike, and the fault builds with make
+layout. In a scratch tree the patched pole2 extracted (LVS matching its patched schematic)
+and the reset bench read 28.75 dB at tt against 44.41 dB clean (row channel_reset, 30 dB).
+
+## Node capacitance with three sections drawn
+Symptom: with pole2 and pole3 drawn at the schematic's node halves, each section alone
+read about 3 to 4.5 points lower in f0 than on its schematic (pole2 at ss -29.97 % against
+the row's -30 %), and pole2's trunks added 95 fF to node 1, whose halves had been sized for
+pole1's own wiring alone.
+Cause: a section carries its neighbours' node trunks the full height, besides its own
+wiring (doc/layout.md, "Wiring of the drawn sections on the nodes").
+Fix: node halves 35.35 um (node 1), 38.71 um (node 2) and 38.80 um (node 3); the filter's
+centre before trim at tt reads -6.28 % with all three drawn against -6.34 % with pole1
+alone, and pole2 alone -26.43 % at ss.
