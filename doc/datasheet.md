@@ -70,22 +70,22 @@ implies from the sign-off run's centre at code 6.
 
 | code | unit tail current (uA) | Gm per unit (uS) | centre at tt (MHz) |
 |---:|---:|---:|---:|
-| 0 | 1.561 | 6.223 | 1.495 |
-| 1 | 1.682 | 6.464 | 1.553 |
-| 2 | 1.811 | 6.713 | 1.613 |
-| 3 | 1.951 | 6.971 | 1.675 |
-| 4 | 2.103 | 7.238 | 1.739 |
-| 5 | 2.265 | 7.513 | 1.805 |
-| 6 | 2.440 | 7.797 | 1.873 |
-| 7 | 2.629 | 8.092 | 1.944 |
-| 8 | 2.829 | 8.391 | 2.016 |
-| 9 | 3.048 | 8.707 | 2.092 |
-| 10 | 3.284 | 9.033 | 2.170 |
-| 11 | 3.539 | 9.372 | 2.251 |
-| 12 | 3.814 | 9.724 | 2.336 |
-| 13 | 4.111 | 10.087 | 2.423 |
-| 14 | 4.429 | 10.462 | 2.513 |
-| 15 | 4.774 | 10.851 | 2.607 |
+| 0 | 1.561 | 6.223 | 1.496 |
+| 1 | 1.682 | 6.464 | 1.554 |
+| 2 | 1.811 | 6.713 | 1.614 |
+| 3 | 1.951 | 6.971 | 1.676 |
+| 4 | 2.103 | 7.238 | 1.740 |
+| 5 | 2.265 | 7.513 | 1.806 |
+| 6 | 2.440 | 7.797 | 1.874 |
+| 7 | 2.629 | 8.092 | 1.945 |
+| 8 | 2.829 | 8.391 | 2.017 |
+| 9 | 3.048 | 8.707 | 2.093 |
+| 10 | 3.284 | 9.033 | 2.172 |
+| 11 | 3.539 | 9.372 | 2.253 |
+| 12 | 3.814 | 9.724 | 2.338 |
+| 13 | 4.111 | 10.087 | 2.425 |
+| 14 | 4.429 | 10.462 | 2.515 |
+| 15 | 4.774 | 10.851 | 2.609 |
 
 ## Test mode
 
@@ -108,21 +108,21 @@ names its corner, temperature and supply, or its mismatch sample.
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 43.808 dB | 43.808 dB (tt) | met | transistors, pole1 extracted, fctl in d_cosim |
-| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.994 dB | 41.525 dB (ff) | met | transistors, pole1 extracted |
-| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1556 mW | 2.1556 mW (tt) | met | transistors, pole1 extracted |
-| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.256 dBc | -21.605 dBc (ss) | **missed**, pending | transistors, pole1 extracted |
-| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 114.518 uVrms (ss temp=85) | met | transistors, pole1 extracted |
-| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 65.46 deg | 62.96 deg (ss) | met | transistors, pole1 extracted |
-| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 69.31 deg | 69.09 deg (ff) | met | transistors, pole1 extracted |
+| Image rejection as a production tester measures it: one +2 MHz quadrature tone, test mode off over on | >= 30 dB | 43.298 dB | 43.298 dB (tt) | met | transistors, sections extracted, fctl in d_cosim |
+| Whole circuit from the supply ramp, transient: quadrature tones at +2 MHz and at -2 MHz, wanted over image at the output, each over its input | >= 30 dB | 44.413 dB | 41.128 dB (ff) | met | transistors, sections extracted |
+| Power from the 1.8 V supply at 27 C, bench sources excluded | <= 2.4 mW | 2.1528 mW | 2.1528 mW (tt) | met | transistors, sections extracted |
+| In-band IM3, quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, after trim | <= -30 dBc | -26.661 dBc | -22.048 dBc (ss) | **missed**, pending | transistors, sections extracted |
+| Input-referred noise per input pin over 1.5 to 2.5 MHz from .noise, slow corner at 85 C, 27 C code held | <= 120 uVrms | not judged here | 114.864 uVrms (ss temp=85) | met | transistors, sections extracted |
+| Common-mode feedback phase margin, worst node loop and trim code | >= 55 deg | 65.56 deg | 62.68 deg (ss) | met | transistors, sections extracted |
+| Output buffer (flipped voltage follower) loop phase margin, loaded by the next stage | >= 55 deg | 69.42 deg | 69.24 deg (ff) | met | transistors, sections extracted |
 | Bias start-up from zero after the supply ramp (fast and slow) and after en, worst | <= 20 us | 4.551 us | 12.583 us (ss) | met | transistors |
-| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.351 dB | 40.631 dB (ss sample 10) | met | transistors, pole1 extracted |
-| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.607 dB | 0.607 dB (tt) | met | transistors, pole1 extracted |
-| Centre-frequency error before trim (reset code) | -30 to 30 % | -6.344 % | -27.414 % (ss) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | 0.789 % | -1.48 % (ff temp=27 vdd=1.8) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -1.866 % | -4.391 % (ss temp=85 vdd=1.7) | met | transistors, pole1 extracted |
-| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.0062 dB | 0.0213 dB (ss) | met | model, from block runs (pole1 extracted) |
-| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 39.723 dB | 38.905 dB (ss) | stretch, missed | model, from block runs (pole1 extracted) |
+| Image rejection at -2 MHz after trim, quadrature AC, first section extracted, mismatch | >= 30 dB | 41.48 dB | 40.28 dB (ss sample 6) | met | transistors, sections extracted |
+| Gain variation across 1.5 to 2.5 MHz after trim | <= 1 dB | 0.4971 dB | 0.4971 dB (tt) | met | transistors, sections extracted |
+| Centre-frequency error before trim (reset code) | -30 to 30 % | -6.276 % | -27.139 % (ss) | met | transistors, sections extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V | -2.5 to 2.5 % | 0.843 % | -1.831 % (ff temp=27 vdd=1.8) | met | transistors, sections extracted |
+| Centre-frequency error with the 27 C code held, across -40 to 85 C and 1.7 to 1.9 V | -7 to 7 % | -1.783 % | -4.24 % (ff temp=-40 vdd=1.7) | met | transistors, sections extracted |
+| Model against transistors: absolute difference of the centre-frequency gain | <= 0.5 dB | 0.0068 dB | 0.0134 dB (ss) | met | model, from block runs (sections extracted) |
+| Image rejection under mismatch, on the model (worst of its Monte Carlo) | >= 40 dB | 39.636 dB | 38.84 dB (ss) | stretch, missed | model, from block runs (sections extracted) |
 | Control logic: self-checking bench against its reference model, failures | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic: outputs unknown after reset, in Icarus | <= 0 | 0 | 0 (tt) | met | RTL in Icarus |
 | Control logic through the stock OpenROAD flow: routing DRC and antenna violations | <= 0 | 0 | 0 (tt) | met | routed netlist, OpenSTA |
@@ -130,37 +130,53 @@ names its corner, temperature and supply, or its mismatch sample.
 | Worst hold slack at the slow corner, 5% derate | >= 0 ns | 0.9795 ns | 0.9795 ns (slow) | met | routed netlist, OpenSTA |
 | Worst setup slack at the fast corner, 5% derate | >= 0 ns | 4.8117 ns | 4.8117 ns (fast) | met | routed netlist, OpenSTA |
 | Worst hold slack at the fast corner, 5% derate | >= 0 ns | 0.1152 ns | 0.1152 ns (fast) | met | routed netlist, OpenSTA |
-| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -32.813 dBc (ss temp=85) | met | transistors, pole1 extracted |
-| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0066 dB (ss temp=85) | met | model, from block runs (pole1 extracted) |
-| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.988 dB | 44.988 dB (tt) | met | transistors, pole1 extracted |
-| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.550601 uS | 1.83311 uS (ff) | **missed**, pending | transistors, pole2 and the bias alone |
+| In-band IM3 at the slow corner, 85 C and 1.7 V, after trim | <= -30 dBc | not judged here | -33.442 dBc (ss temp=85) | met | transistors, sections extracted |
+| Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0002 dB (ss temp=85) | met | model, from block runs (sections extracted) |
+| Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.405 dB | 44.405 dB (tt) | met | transistors, sections extracted |
+| Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.555418 uS | 1.31711 uS (ff) | **missed**, pending | transistors, pole2 extracted and the bias alone |
 
 The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
-(ac bench after trim, transistors with pole1 extracted), is the gain of the ladder at
+(ac bench after trim, transistors with the three sections extracted), is the gain of the ladder at
 its node scale of 11/12 less the output buffers' body effect:
 
 | corner | searched code | gain at 2 MHz (dB) |
 |---|---:|---:|
-| tt | 8 | -1.83 |
-| ss | 14 | -1.86 |
-| ff | 0 | -1.77 |
+| tt | 8 | -2.00 |
+| ss | 14 | -1.99 |
+| ff | 0 | -1.98 |
 
 The gain variation across 1.5 to 2.5 MHz (dB) with the code searched at 27 C and 1.8 V
 held, at each corner and condition of the held-code row (ac bench, transistors with
-pole1 extracted, no mismatch). The specification binds it at typical after trim, 27 C;
+the sections extracted, no mismatch). The specification binds it at typical after trim, 27 C;
 the other columns show how far the band's shape moves as f0 drifts with the code held:
 
 | corner | code | 27 C, 1.8 V | -40 C, 1.7 V | -40 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V | worst |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 8 | 0.61 | 0.60 | 0.67 | 0.58 | 0.48 | 0.67 |
-| ss | 14 | 0.49 | 0.55 | 0.62 | 1.19 | 0.93 | 1.19 |
-| ff | 0 | 0.52 | 0.99 | 0.72 | 0.75 | 0.60 | 0.99 |
+| tt | 8 | 0.50 | 0.48 | 0.55 | 0.63 | 0.51 | 0.63 |
+| ss | 14 | 0.42 | 0.47 | 0.54 | 1.10 | 0.87 | 1.10 |
+| ff | 0 | 0.60 | 1.12 | 0.85 | 0.88 | 0.72 | 1.12 |
 
-The first pole section alone, from its extracted layout (SIGNOFF PASS):
+The three pole sections are drawn (layout/poleN.py, doc/layout.md) and every filter
+figure above simulates them from their extractions. Each section alone, judged by its
+own configuration (DRC, LVS, extraction and one row on the block alone):
+
+| section | verdict of its configuration | area (um2) | wiring capacitance (pF) |
+|---|---|---:|---:|
+| pole1 | SIGNOFF PASS | 120688 | 11.60 |
+| pole2 | SIGNOFF PASS | 121582 | 10.89 |
+| pole3 | SIGNOFF PASS | 119037 | 11.47 |
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.907 % | -27.712 % (ss) | met | pole1 extracted alone |
+| Pole frequency of the first section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -6.2115 % | -27.1643 % (ss) | met | pole1 extracted alone |
+
+| row | limit | typical (tt) | worst (where) | status | simulated on |
+|---|---|---|---|---|---|
+| Resonance frequency of the second section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -5.0475 % | -26.4255 % (ss) | met | pole2 extracted alone |
+
+| row | limit | typical (tt) | worst (where) | status | simulated on |
+|---|---|---|---|---|---|
+| Pole frequency of the third section alone before trim, quadrature AC, against 2 MHz | -30 to 30 % | -5.0475 % | -26.37 % (ss) | met | pole3 extracted alone |
 
 The centre frequency at the crossings of passives against transistors
 (signoff/crossings.toml, SIGNOFF PASS): ss devices with low R and C at -40 C and
@@ -170,9 +186,9 @@ column reads "not judged here".
 
 | row | limit | typical (tt) | worst (where) | status | simulated on |
 |---|---|---|---|---|---|
-| Centre-frequency error before trim (reset code), at the crossings | -30 to 30 % | not judged here | -28.356 % (ff_hot_1v7_rc_high) | met | transistors, pole1 extracted |
-| Centre-frequency error after trim at 27 C and 1.8 V, at the crossings, mismatch | -2.5 to 2.5 % | not judged here | 2.052 % (ss_cold_rc_low temp=27 vdd=1.8 sample 9) | met | transistors, pole1 extracted |
-| Centre-frequency error with the 27 C code held, at the crossing's own temperature and supply, mismatch | -7 to 7 % | not judged here | -5.143 % (ff_hot_1v7_rc_high sample 1) | met | transistors, pole1 extracted |
+| Centre-frequency error before trim (reset code), at the crossings | -30 to 30 % | not judged here | -27.981 % (ff_hot_1v7_rc_high) | met | transistors, sections extracted |
+| Centre-frequency error after trim at 27 C and 1.8 V, at the crossings, mismatch | -2.5 to 2.5 % | not judged here | -1.783 % (ff_hot_1v7_rc_high temp=27 vdd=1.8 sample 2) | met | transistors, sections extracted |
+| Centre-frequency error with the 27 C code held, at the crossing's own temperature and supply, mismatch | -7 to 7 % | not judged here | -5.23 % (ff_hot_1v7_rc_high sample 2) | met | transistors, sections extracted |
 
 Rows marked pending miss after three recorded attempts, and their reasons are listed
 in signoff/pending. A stretch row gates nothing. The sign-off verdict of the filter is
@@ -186,7 +202,7 @@ capacitance, third-order coefficient, output noise current and Gm mismatch sigma
 each node has its capacitance and the loss that its cells do not account for. The
 model bench (benches/model.py) measures these at the run's corner and searched code:
 the unit and its mismatch on the gm cell, each node on its own pole section in place
-on the real bias block (pole1 extracted), and the input stage and output buffers on
+on the real bias block (extracted), and the input stage and output buffers on
 their blocks. The cells and their units are read from the ip/ netlists, so a changed
 unit count or node scale can be tried on the model before the netlist changes:
 
@@ -199,26 +215,26 @@ Its figures beside the transistor benches of the same sign-off run:
 
 | corner | code | centre gain, model / transistors (dB) | IM3, model / im3 bench (dBc) | input noise, model / noise bench (uVrms) | image rejection, model nominal / worst of 1000 draws (dB) |
 |---|---:|---|---|---|---|
-| tt | 8 | -1.82 / -1.82 | -27.1 / -26.3 | 94.3 / not run | 43.5 / 39.7 |
-| ss | 14 | -1.84 / -1.86 | -22.8 / -21.6 | 76.8 / not run | 43.6 / 38.9 |
-| ff | 0 | -1.79 / -1.79 | -27.6 / -26.6 | 113.6 / not run | 43.9 / 39.8 |
-| ss temp=85 | 14 | -1.94 / -1.94 | -34.2 / -32.8 | 106.4 / 114.5 | 44.1 / 40.7 |
+| tt | 8 | -1.99 / -2.00 | -27.4 / -26.7 | 94.8 / not run | 43.3 / 39.6 |
+| ss | 14 | -1.98 / -1.99 | -23.1 / -22.0 | 77.0 / not run | 43.4 / 38.8 |
+| ff | 0 | -1.98 / -1.99 | -27.9 / -27.0 | 114.2 / not run | 43.8 / 39.7 |
+| ss temp=85 | 14 | -2.10 / -2.10 | -34.7 / -33.4 | 106.5 / 114.9 | 43.8 / 40.6 |
 
 Each cell group's share of the input noise, and the IM3 it would give alone (the
 groups add coherently):
 
 | cell group | noise share tt (%) | IM3 alone tt (dBc) | noise share ss (%) | IM3 alone ss (dBc) | noise share ff (%) | IM3 alone ff (dBc) | noise share ss temp=85 (%) | IM3 alone ss temp=85 (dBc) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| input | 6.3 | -42.0 | 6.2 | -37.9 | 6.2 | -43.2 | 6.0 | -50.1 |
-| node1 from2 | 3.4 | -49.1 | 3.4 | -45.0 | 3.4 | -50.1 | 3.2 | -57.1 |
-| node1 gmx | 9.1 | -41.1 | 9.1 | -36.9 | 9.0 | -42.1 | 8.7 | -48.9 |
-| node1 termination | 3.4 | -49.6 | 3.4 | -45.4 | 3.4 | -50.6 | 3.2 | -57.5 |
-| node2 from1 | 7.9 | -49.0 | 7.9 | -44.7 | 7.9 | -49.7 | 7.8 | -56.2 |
-| node2 from3 | 7.9 | -48.3 | 7.9 | -44.2 | 7.9 | -49.0 | 7.8 | -56.3 |
-| node2 gmx | 42.0 | -33.9 | 41.9 | -29.8 | 42.1 | -34.6 | 41.8 | -41.4 |
-| node3 from2 | 4.3 | -48.9 | 4.3 | -44.6 | 4.3 | -49.5 | 4.6 | -55.6 |
-| node3 gmx | 11.4 | -40.3 | 11.6 | -36.0 | 11.5 | -40.9 | 12.2 | -47.5 |
-| node3 termination | 4.3 | -48.8 | 4.3 | -44.6 | 4.3 | -49.4 | 4.6 | -56.0 |
+| input | 6.2 | -42.1 | 6.2 | -38.0 | 6.1 | -43.3 | 6.0 | -50.1 |
+| node1 from2 | 3.4 | -49.4 | 3.4 | -45.4 | 3.3 | -50.5 | 3.2 | -57.5 |
+| node1 gmx | 9.0 | -41.0 | 9.0 | -36.8 | 8.9 | -42.1 | 8.7 | -49.0 |
+| node1 termination | 3.4 | -49.5 | 3.4 | -45.4 | 3.3 | -50.6 | 3.2 | -57.5 |
+| node2 from1 | 7.8 | -48.9 | 7.8 | -44.6 | 7.8 | -49.6 | 7.8 | -56.3 |
+| node2 from3 | 7.8 | -49.0 | 7.8 | -44.8 | 7.8 | -49.8 | 7.8 | -57.0 |
+| node2 gmx | 41.7 | -34.2 | 41.6 | -30.1 | 41.8 | -35.0 | 41.7 | -41.8 |
+| node3 from2 | 4.4 | -48.9 | 4.4 | -44.9 | 4.5 | -49.7 | 4.6 | -56.2 |
+| node3 gmx | 11.8 | -40.6 | 11.8 | -36.6 | 11.9 | -41.5 | 12.3 | -48.4 |
+| node3 termination | 4.4 | -49.1 | 4.4 | -45.1 | 4.5 | -50.0 | 4.6 | -56.9 |
 
 ## Planted faults
 
@@ -261,6 +277,6 @@ Input-referred noise per input pin at ss, 85 C, where the noise row is judged.
 
 ![Input noise density](img/noise_density.png)
 
-## Layout of the first pole section
+## Layout of the pole sections
 
-![pole1 layout](img/pole1_layout.png)
+![pole sections](img/sections_layout.png)

@@ -393,7 +393,9 @@ work; the light extraction of pole1 is the planned cut (ac at tt 63 s extracted 
 Fix: the filter's benches simulate pole1 from its light netlist (tools/lightnet.py, the
 parallel units of each device merged, doc/layout.md). The clean-clone .ci/run then took
 580 s on 8 cores: make test 533 s (cbpf 514 s with its faults group 39 s, crossings 271 s,
-pole1 99 s, side by side) and make demo 32 s.
+pole1 99 s, side by side) and make demo 32 s. With all three sections drawn and extracted
+it took 928 s: make test 861 s (cbpf 816 s, crossings 444 s, pole1 123 s, pole2 26 s,
+pole3 27 s) and make demo 52 s.
 
 ## Reference resistor followed the transistor corner
 Symptom: at 27 C and 1.8 V with nominal R and C, Gm per unit at code 8 read +3.2 % at ss
