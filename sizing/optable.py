@@ -413,10 +413,10 @@ def mismatch_report(results, samples):
         process, temp, vdd, res = CORNERS[corner]
         nominal_ratios = load_ratios(nominal[0], devices)
         sampled = [(seed, load_ratios(values, devices)) for seed, values, *_ in runs]
-        codes = {run[0]: run[3] if len(run) > 3 else code for run in runs}
+        codes = {run[0]: run[3] for run in runs}
         lines += [f"## {corner}: {process} models, {temp} C, {vdd:g} V, resistors and MIM {res}, code {code}",
                   "",
-                  codes_line(code, nominal[2] if len(nominal) > 2 else code, runs),
+                  codes_line(code, nominal[2], runs),
                   "",
                   "Supply current " + ", ".join(f"{run[2]['idd'] * 1e6:.1f}" for run in runs)
                   + f" uA over the samples ({nominal[1]['idd'] * 1e6:.1f} uA without mismatch); "
