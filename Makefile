@@ -11,7 +11,7 @@ DEMO_RUN := build/signoff/cbpf.sim.ac/spec/ac/tt
 # cores for the demo's runs; empty leaves it to signoff
 DEMO_JOBS ?=
 
-.PHONY: test unit signoff datasheet whatif demo tables gmcode optable mismatch noiseshares crossings layout venv
+.PHONY: test unit signoff datasheet whatif demo tables gmcode optable mismatch noiseshares crossings layout venv speed
 
 # Python environment, built once
 venv: $(VENV_STAMP)
@@ -109,6 +109,11 @@ mismatch: $(VENV_STAMP)
 # each device group's share of the input noise at ss, 85 C, code 14 held (design aid)
 noiseshares: $(VENV_STAMP)
 	$(PYTHON) sizing/noiseshares.py --corner ss_hot --code 14
+
+# wall time of the ac bench at tt on the drawn sections against the schematics (doc/layout.md),
+# outside CI: pole1 alone drawn, then every section drawn
+speed: layout
+	$(PYTHON) tools/speed.py
 
 # each block's shortest bench at the crossing corners, outside CI
 CROSSINGS_OUT ?= build/crossings

@@ -108,8 +108,7 @@ Vxn xn xn_h dc 0 ac 0"""
 
 
 def unit_control():
-    return fb.control(f"""op
-alter @vid[acmag] = 0.5
+    return fb.control(f"""alter @vid[acmag] = 0.5
 {BLOCK_SWEEP}
 let gm = (i(vmp) - i(vmn)) / 2
 let gin = -i(vid)
@@ -218,7 +217,7 @@ def mismatch_deck(code, sizes):
         writes.append(f"wrdata mismatch_g{size}.txt {group}")
     writes.append("wrdata mismatch_cap.txt " + " ".join(f"k{n}" for n in range(MISMATCH_COPIES)))
     # three points about the centre, read at the middle one
-    steps = "\n".join(["op", f"ac lin 3 {0.95 * fb.F_CENTRE:g} {1.05 * fb.F_CENTRE:g}", *lets, *writes])
+    steps = "\n".join([f"ac lin 3 {0.95 * fb.F_CENTRE:g} {1.05 * fb.F_CENTRE:g}", *lets, *writes])
     return "\n".join(lines) + "\n" + fb.control(steps)
 
 
@@ -276,7 +275,7 @@ def section_deck(code, section):
 
     # own drives also read the current that the section draws at each held neighbour
     held = [f"l{k}{p}" for k in neighbours for p in cbpf.PATHS]
-    steps = ["op"]
+    steps = []
     for path in cbpf.PATHS:
         steps += [f"alter @iii[acmag] = {1 if path == 'i' else 0}",
                   f"alter @iiq[acmag] = {1 if path == 'q' else 0}",

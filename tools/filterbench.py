@@ -88,15 +88,17 @@ def temperature_probe():
 
 def f0_deck(code, name):
     """Quadrature response at the I output, written to NAME.txt"""
-    steps = f"""op
-let temp_now = @rtemp[temp]
-let vdd_now = v(vdd)
-echo "search_temp_c = $&temp_now"
-echo "search_vdd_v = $&vdd_now"
-{quadrature(+1)}
+    # the conditions come from the instances after the sweep: an op of its own would
+    # solve the operating point twice
+    steps = f"""{quadrature(+1)}
 {SWEEP}
 let outi = v(outip) - v(outin)
-wrdata {name}.txt outi"""
+wrdata {name}.txt outi
+let temp_now = @rtemp[temp]
+let vdd_now = @vdd[dc]
+echo "search_temp_c = $&temp_now"
+echo "search_vdd_v = $&vdd_now"
+"""
     return f"""{pins(code)}
 {ac_inputs()}
 {temperature_probe()}

@@ -180,6 +180,7 @@ sized. The design aids and longer sweeps are make targets, not sign-off rows:
 | `make mismatch` | load currents and margins under 10 mismatch samples, each at its own searched code, at tt, ss at -40 C and ss and ff at 85 C, 1.7 V (doc/optable_mismatch.md) |
 | `make noiseshares` | each device group's share of the input noise at ss, 85 C with code 14 held, from per-device .noise on the schematic (doc/noise_shares_ss_hot_code14.md) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (doc/corners.md) |
+| `make speed` | wall time of the ac bench at tt, drawn sections against schematics, pole1 alone drawn and every section drawn (doc/layout.md) |
 
 Any performance bench can hold a trim code in place of its search, for example
 `signoff sim signoff/cbpf.toml ac --corner tt --at code=15`. Its figures are then

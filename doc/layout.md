@@ -334,21 +334,36 @@ changes only that:
 | wiring capacitors | 2654 on 2654 node pairs | 2654, each pair's value unchanged |
 | circuit equations, one ac search deck at tt | 6451 | 3169 (schematic 2331) |
 
-**Speed.** `signoff sim signoff/cbpf.toml ac --corner tt --samples 0`, once with pole1
-light and once with --schematic, one after the other on one machine (8 cores, other runs
-on it): 29.8 s against 14.9 s, 2.0 times. The target was 1.5 times, and it is missed:
-about 10 s of the 29.8 is signoff's own extraction and match of the drawn cell at the
-start of the run (Magic reads and extracts 110,500 shapes, 94,000 of them contact cuts:
-9.5 s from the flattened GDS to its netlist, by the run's file times), which the schematic run does not pay
-and which `signoff run` pays once for all its benches. The ngspice decks after it took
-about 18.5 s against 14.9 s, 1.25 times. Magic's netlist took 54 s for the same bench
-before the light netlist (5 times), and a deck of it 13 s against 3.9 s light. The rest
-of the decks' difference is part of the drawn cell, and the writer keeps it: 838 more
-circuit equations than the schematic (the internal node of each resistor strip's model
-and the joints between strips) and the wiring capacitors (3900 of 20162 non-zero matrix
-entries and over two fifths of the fill-in; without them a test deck ran 0.9 s faster).
-Saving only the outputs (`.save`) changed nothing (7.2 s against 7.3 s a deck). The miss
-is listed in signoff/pending.
+**Speed.** The target is the ac bench at tt (`signoff sim signoff/cbpf.toml ac --corner tt
+--samples 0`) with pole1 drawn in at most 1.5 times its time with --schematic, and it is
+missed. `make speed` (tools/speed.py) runs the bench with and without --schematic, one after
+the other, three times, on the filter with pole1 alone drawn (a copy of the configuration
+in build/speed/) and on the filter as it stands; its run of this tree, on 8 cores with
+nothing else running:
+
+| configuration | drawn (s) | schematic (s) | ratio of medians |
+|---|---|---|---|
+| pole1 alone drawn | 23.9 24.7 24.1 | 10.0 11.2 10.4 | 2.32 |
+| every section drawn | 54.0 53.5 57.1 | 10.5 9.8 14.4 | 5.16 |
+
+Two parts make the difference. Every `signoff sim` extracts and matches each drawn cell
+before its decks (`signoff run` does it once for all its benches), and Magic takes 9.3 s of
+that for pole1: Magic's GDS input reads each cut of a single column, which every
+source/drain stripe and tap has, as a contact of its own, and pole1 has 94,000 of them
+(doc/notes.md). The decks after it take about 1.3 times the schematic's: the drawing's
+resistor strips are one instance a strip with their joints, where the schematic merges
+the units' strips with m (the internal node of each strip's model and the joints: 3965
+circuit equations against 3495 in one ac search deck at tt), and the wiring capacitors
+(fill-in 5514 non-zeros against 3676; without them a test deck of an earlier pole1 ran
+0.9 s faster). Saving only the outputs (`.save`) changed nothing (7.2 s against 7.3 s
+a deck). Magic's own netlist took 54 s for the same bench before the light netlist (5
+times), and a deck of it 13 s against 3.9 s light.
+
+Three attempts are recorded in doc/notes.md: the light netlist (2.0 times, 29.8 s
+against 14.9 s, by hand); one operating point a deck, kept (the table above; every ac and
+model figure at tt unchanged); and cuts at three times the minimum pitch, tried in a
+scratch copy and not kept (1.68 times, Magic 3.4 s). Meeting 1.5 times would need Magic
+near its time on a layout with no cuts at all. The miss is listed in signoff/pending.
 
 **Fidelity.** The ac, im3, stab and noise benches at --samples 0 at tt, ss and ff on the
 light netlist, against the same on Magic's (a copy of the configuration whose pole1 cell

@@ -525,3 +525,44 @@ wiring (doc/layout.md, "Wiring of the drawn sections on the nodes").
 Fix: node halves 35.35 um (node 1), 38.71 um (node 2) and 38.80 um (node 3); the filter's
 centre before trim at tt reads -6.28 % with all three drawn against -6.34 % with pole1
 alone, and pole2 alone -26.43 % at ss.
+
+## Light netlist slower than 1.5 times the schematic: attempts (open)
+Symptom: the ac bench at tt with pole1 simulated from its drawing takes more than 1.5
+times its time on the schematic (`signoff sim ... ac --corner tt --samples 0`, with and
+without --schematic, one after the other on one machine).
+Cause: two parts. First, every `signoff sim` extracts and matches each drawn cell before
+its decks, and Magic takes 9.3 s of that for pole1 (file times of the run folder). Magic's
+GDS input joins a cut array by closing and then opening it by 85 nm, so a single column of
+0.17 um cuts, which every source/drain stripe and every tap has, is opened away and each
+cut is read back as a contact of its own: the 48,820 licon and 45,136 mcon cuts leave
+109,000 met1 tiles, against 11,000 in a test copy whose cuts were joined into bars, which
+Magic read and extracted in 1.0 s against 9.9 s. Second, the decks: the drawing's
+resistor strips are one instance a strip with their joints (the schematic merges the units'
+strips with m), and the 2654 wiring capacitors raise the fill-in from 3676 to 5514; the
+decks alone take about 1.3 times the schematic's.
+Attempt 1, the light netlist (doc/layout.md): 29.8 s against 14.9 s, 2.0 times, from 5
+times on Magic's netlist.
+Attempt 2, one operating point a deck: the trim search's decks and the model bench's
+block decks ran an `op` before each `ac`, which solves its own from the start, so the
+circuit was solved twice (290 Newton iterations each, through gmin stepping). The
+search deck now reads the temperature and supply from the instances after its sweep.
+Every figure of the ac and model benches at tt was the same in every printed digit
+(`signoff sim ... model ac --corner tt`). A search deck alone took 1.92 against 2.36 s on
+pole1's light netlist and 1.45 against 1.71 s on the schematic (`rusage`, two runs each),
+but the bench runs its six conditions side by side and the saving fell to about a tenth
+there: `make speed` read 24.1 s against 10.4 s (medians of three), 2.32 times, against
+25.0 and 11.1 s by hand before it. Kept, as it shortens every bench that searches the code.
+Attempt 3, fewer cuts: licon and mcon at three times the minimum pitch on every
+source/drain stripe, well-tap stripe and tap rail, in a scratch copy (lvs and drc passed,
+`signoff run signoff/pole1.toml --only drc,lvs`): 18,066 licon and 16,658 mcon, Magic in
+3.4 s, and the bench 17.7 s against 10.5 s (medians of three), 1.68 times. Not kept: it
+still misses, and a stripe contacted every micron is a layout chosen for the tool.
+What 1.5 times would take: with the decks at 1.3 times, 0.2 times the schematic's 10.5 s,
+2.1 s, is left for signoff's flattening, extraction, match and start, which take about 1 s
+besides Magic, so Magic would need about 1.1 s, near the 0.9 s that it takes on a test
+copy with no cuts at all (it took about 0.085 s more a thousand cuts between 16,000 and
+47,000): a contact every few microns of stripe; or two columns of cuts on every stripe,
+which Magic joins, on 0.63 um stripes against 0.29 um, about twice the junction
+capacitance on every filter node. Neither is a layout the filter should carry for a
+simulation's speed. With all three sections drawn the bench takes 54.0 s against 10.5 s
+(5.2 times, `make speed`). The row stays open in signoff/pending.
