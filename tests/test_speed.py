@@ -1,4 +1,5 @@
 """Tests of the speed measurement's configuration and ratio (tools/speed.py)"""
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -43,3 +44,26 @@ def test_ratio_without_times_fails():
         speed.ratio([], [10.0])
     with pytest.raises(ValueError):
         speed.ratio([10.0], [])
+
+
+def fake_run(returncode, stdout):
+    def run(command, **kwargs):
+        return subprocess.CompletedProcess(command, returncode, stdout, "")
+    return run
+
+
+def test_a_run_without_the_bench_line_fails(monkeypatch):
+    monkeypatch.setattr(speed.subprocess, "run", fake_run(0, "SIGNOFF ERROR: there is no bench ac\n"))
+    with pytest.raises(RuntimeError):
+        speed.timed("cbpf.toml", schematic=True)
+
+
+def test_a_failed_run_fails(monkeypatch):
+    monkeypatch.setattr(speed.subprocess, "run", fake_run(1, "ac tt: f0_pre_pct=-6.3, code=6\n"))
+    with pytest.raises(RuntimeError):
+        speed.timed("cbpf.toml", schematic=False)
+
+
+def test_a_run_with_the_bench_line_is_timed(monkeypatch):
+    monkeypatch.setattr(speed.subprocess, "run", fake_run(0, "ac tt: f0_pre_pct=-6.3, code=6\n"))
+    assert 0 <= speed.timed("cbpf.toml", schematic=False) < 5
