@@ -332,7 +332,7 @@ changes only that:
 | res_high_po_0p35 | 576 strips (72 shorted) | 504 strips |
 | MIM capacitors | 12 | 12 |
 | wiring capacitors | 2654 on 2654 node pairs | 2654, each pair's value unchanged |
-| circuit equations, one ac search deck at tt | 6451 | 3169 (schematic 2331) |
+| circuit equations, the code-7 search deck of the ac bench at tt with pole1 alone drawn (build/speed/cbpf_pole1.toml; Magic's netlist put in for the light one) | 7247 | 3965 (schematic 3495) |
 
 **Speed.** The target is the ac bench at tt (`signoff sim signoff/cbpf.toml ac --corner tt
 --samples 0`) with pole1 drawn in at most 1.5 times its time with --schematic, and it is
