@@ -199,7 +199,7 @@ high R and C) and ff (85 C, 1.9 V, low R and C):
 | im3 | trimmed; quadrature tones at 1.9 and 2.1 MHz, 100 mV peak differential each, FFT of Iout + jQout |
 | noise | trimmed; .noise at the I output, referred per input pin by sqrt(\|A_I\|^2 + \|A_Q\|^2) |
 | stab | Middlebrook double injection in each node's CMFB loop and each output buffer's loop, trim codes 0 and 15 |
-| startup | bias from a 0 V supply (1 us and 100 us ramps), en step, en 1-0-1; last exit from the 5 % band of a known conducting state |
+| startup | bias from a 0 V supply (1 us and 100 us ramps), en step, en 1-0-1; last exit from the 5 % band of a known conducting state, read on the core reference current and vcm only: the tail and cascode bias lines (vbt, vbc) settle later |
 | chan | whole filter from the supply ramp at the reset code: wanted tone, then the image tone 10 dB larger; supply power at the searched code |
 | reset | whole filter from the supply ramp at the reset code with no search (18 us): wanted tone, then the image tone 10 dB larger; a short bench for the planted faults |
 | tmode | one +2 MHz tone, test mode off then on, the tm edge from fctl running in d_cosim |

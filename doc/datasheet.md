@@ -36,7 +36,7 @@ The control pins are normally driven by fctl (logic/fctl.sv) from the system clo
 | rst_n | in | asynchronous reset, active low; outputs take their reset values at its falling edge |
 | en_i, tm_i, trim_i[3:0] | in | asynchronous requests, each through a two-flop synchroniser |
 | en_o, tm_o, trim_o[3:0] | out | to the filter's en, tm and trim pins; reset values 0, 0 and code 6 |
-| ready_o | out | 1 when the bias has started and the last change has settled |
+| ready_o | out | 1 once fctl's start-up wait after en and its settling wait after the last change have passed (Operation) |
 
 ## Operating conditions
 
@@ -53,7 +53,9 @@ The control pins are normally driven by fctl (logic/fctl.sv) from the system clo
 
 After power-up, hold rst_n low, then release it with en_i high and the stored trim
 code on trim_i. fctl passes en to the filter on the third clock edge and raises
-ready_o 321 clocks (20.06 us) after that, which covers the bias start-up at every corner. A new
+ready_o 321 clocks (20.06 us) after that, which covers the bias start-up at every corner
+with the code that the 27 C search stores. At the slow corner with code 0 on trim_i,
+the bias starts more slowly, and ready_o rises before the filter has settled. A new
 trim code is taken once two consecutive samples agree, so the trim bits must settle
 within one clock period of each other. After each change of trim or tm, ready_o
 falls and rises again 129 clocks (8.06 us) later, when the filter has settled. Signals
@@ -63,10 +65,12 @@ taken from the outputs while ready_o is low are not specified.
 
 The centre frequency is set by a 4-bit code that scales the tail current of every
 cell. Code 6 is the reset code. In production, you search the code at 27 C and 1.8 V
-(a binary search of four or five steps converges) and store it, and the filter then
-holds the centre within the specification's limits over temperature and supply. The
-table gives the Gm per unit (`make gmcode`, tt, 27 C) and the centre frequency that it
-implies from the sign-off run's centre at code 6.
+and store the code whose centre frequency (the midpoint of the -3 dB edges of the
+quadrature response) lies nearest 2 MHz. Search for the first code at or above 2 MHz
+(a binary search of four or five steps converges), then compare it with the code
+below. The filter then holds the centre within the specification's limits over
+temperature and supply. The table gives the Gm per unit (`make gmcode`, tt, 27 C) and
+the centre frequency that it implies from the sign-off run's centre at code 6.
 
 | code | unit tail current (uA) | Gm per unit (uS) | centre at tt (MHz) |
 |---:|---:|---:|---:|
@@ -95,9 +99,10 @@ tester:
 
 1. Apply a +2 MHz quadrature tone (I leading Q by 90 degrees) of 100 mV peak
    differential, with the trim code set and ready_o high.
-2. Read the output amplitude with tm low.
-3. Raise tm_i, wait for ready_o, and read the output amplitude again.
-4. The ratio of the two readings is the image rejection.
+2. Read the amplitude at both the I and the Q output with tm low.
+3. Raise tm_i, wait for ready_o, and read the amplitude at both outputs again.
+4. Take the ratio of the two readings at each output; the smaller of the two ratios is
+   the image rejection.
 
 ## Characteristics
 
@@ -134,6 +139,9 @@ names its corner, temperature and supply, or its mismatch sample.
 | Model against transistors, centre-frequency gain, at the slow corner and 85 C | <= 0.5 dB | not judged here | 0.0002 dB (ss temp=85) | met | model, from block runs (sections extracted) |
 | Whole filter at the reset code, no trim search: quadrature tones at +2 MHz and at -2 MHz, wanted over image, each over its input | >= 30 dB | 44.405 dB | 44.405 dB (tt) | met | transistors, sections extracted |
 | Node 2 loss conductance, pole2 alone on the bias block, worse of trim codes 0 and 15 | <= 1.1 uS | 0.555418 uS | 1.31711 uS (ff) | **missed**, pending | transistors, pole2 extracted and the bias alone |
+
+The start-up figure is the time for the core reference current and vcm to settle within
+5 %; the tail and cascode bias lines (vbt, vbc) settle later.
 
 The passband gain at 2 MHz, from the I input of the quadrature drive to the I output
 (ac bench after trim, transistors with the three sections extracted), is the gain of the ladder at
